@@ -1,0 +1,72 @@
+# PITRO build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RTL := rtl/pll_logic.sv rtl/pll_dividers.sv
+
+COSIM_LIB := build/cosim/pll_dividers.so
+GL_NETLIST := build/logic/pll_logic_gl.sp
+GL_CELLS := build/logic/pll_logic_cells.txt
+
+.PHONY: all cosim gatelevel logic_test cells measure_test lock signoff test clean
+
+all: cosim gatelevel cells
+
+# Cosimulation library
+# vlnggen writes into the current directory and names the library after the first .v file.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): rtl/pll_dividers_cosim.v rtl/pll_dividers.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/pll_dividers_cosim.v ../../rtl/pll_dividers.sv \
+		> vlnggen.log 2>&1
+	@test -f build/cosim/pll_dividers_cosim.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/pll_dividers_cosim.so $@
+
+# Gate-level netlist
+gatelevel: $(GL_NETLIST)
+
+$(GL_NETLIST) $(GL_CELLS) &: $(RTL) rtl/pll_logic_gl.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/pll_logic_gl.tcl
+
+# Logic testbench, on the RTL and on the synthesised netlist
+logic_test: $(GL_NETLIST)
+	mkdir -p build/logic/test
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pll_logic_tb -o build/logic/test/rtl.vvp \
+		tests/logic/pll_logic_tb.sv $(RTL) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/logic/test/rtl.vvp
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pll_logic_tb -o build/logic/test/gl.vvp \
+		tests/logic/pll_logic_tb.sv build/logic/pll_logic_gl.v \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/logic/test/gl.vvp
+
+# Every kit cell of the synthesised logic must be a cell of the sign-off configuration
+cells: $(GL_CELLS)
+	@missing=0; for cell in $$(cat $(GL_CELLS)); do \
+		grep -q "^name = \"$$cell\"" signoff/pitro.toml || { echo "signoff/pitro.toml does not list $$cell"; missing=1; }; \
+	done; exit $$missing
+
+# Measurement scripts on synthetic waveforms
+measure_test:
+	tclsh tests/run.tcl
+
+# Main job: the whole circuit locking from reset at the typical corner
+lock: all
+	signoff sim signoff/pitro.toml pll_lock --corner tt_1v80_27c
+
+# Sign-off of every configuration, then the open items
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# What CI runs; the measurement tests close the output with their count
+test: signoff logic_test measure_test
+
+clean:
+	rm -rf build/cosim build/logic

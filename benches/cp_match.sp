@@ -1,0 +1,142 @@
+cp_match: pump up/down current mismatch before trim at the control voltage of 300 MHz
+.include $ROOT/circuits/vco.sp
+
+* supplies
+Vdda vdda 0 {vdd}
+
+* bias generator and ring on a forced control voltage
+Vctrl vctrl 0 1.0
+Vhold hold 0 0
+Xbias vdda 0 vctrl vbn vbp hold bias_gen
+Xring vdda 0 vbn vbp outp outn vco
+
+* switch drive, set from the control section
+Vup up 0 0
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 0
+
+* pump, output held at the control voltage
+Xcp vdda 0 up upb dn dnb vbn out cp
+Vout out 0 1.0
+
+* kick the ring out of its balanced point
+.ic v(outp)={vdd} v(outn)={vdd-0.6}
+
+.control
+set num_threads=1
+op
+let supply = v(vdda)
+set supply = "$&supply"
+
+* first guess of the 300 MHz point by corner, then a secant search on short runs
+set v1 = 1.036
+if $supply lt 1.7
+  set v1 = 0.581
+end
+if $supply gt 1.9
+  set v1 = 1.56
+end
+let upper_v = supply - 0.3
+set upper = "$&upper_v"
+set v0 = 0
+set f0 = 0
+set step = 0
+set found = 0
+set error = 1e12
+save outp outn i(vout)
+repeat 4
+  alter vctrl dc=$v1
+  tran 20p 40n
+  let ring = v(outp) - v(outn)
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when ring=0 rise=2 td=12n
+  meas tran t_last when ring=0 rise=8 td=12n
+  let frequency = 0
+  if t_last gt t_first
+    let frequency = 6/(t_last - t_first)
+  end
+  set f1 = "$&frequency"
+  echo "search: vctrl $v1 V gives $f1 Hz"
+  let miss = abs(frequency - 300e6)
+  if miss lt $error
+    set error = "$&miss"
+    set found = $v1
+  end
+  let next = $v1 - 0.05
+  if $step gt 0
+    let dv = $v1 - $v0
+    let next = $v1
+    if abs(dv) gt 1e-4
+      let slope = ($f1 - $f0)/dv
+      if slope lt 0
+        let next = $v1 + (300e6 - $f1)/slope
+      end
+    end
+  end
+  if next lt 0.4
+    let next = 0.4
+  end
+  if next gt $upper
+    let next = $upper
+  end
+  set v0 = $v1
+  set f0 = $f1
+  set v1 = "$&next"
+  set step = 1
+end
+
+* pump currents at the 300 MHz point and at the window ends
+set ups = ( )
+set dns = ( )
+alter vctrl dc=$found
+foreach vo $found 0.45 1.6
+  alter vout dc=$vo
+
+* UP asserted, sink into OUT
+  alter vup dc=$supply
+  alter vupb dc=0
+  alter vdn dc=0
+  alter vdnb dc=$supply
+  op
+  let current = -i(vout)*1e6
+  set ups = ( $ups "$&current" )
+
+* DN asserted, source out of OUT
+  alter vup dc=0
+  alter vupb dc=$supply
+  alter vdn dc=$supply
+  alter vdnb dc=0
+  op
+  let current = i(vout)*1e6
+  set dns = ( $dns "$&current" )
+end
+
+let i_up = vector(3)
+let i_dn = vector(3)
+let i_up[0] = $ups[1]
+let i_up[1] = $ups[2]
+let i_up[2] = $ups[3]
+let i_dn[0] = $dns[1]
+let i_dn[1] = $dns[2]
+let i_dn[2] = $dns[3]
+let mismatch = 200*(i_up - i_dn)/(i_up + i_dn)
+let i_up_ua = i_up[0]
+let i_dn_ua = i_dn[0]
+let mismatch_pct = mismatch[0]
+let mismatch_low_pct = mismatch[1]
+let mismatch_high_pct = mismatch[2]
+let miss_mhz = $error/1e6
+
+* print nothing unless the search got within 3 MHz of 300 MHz and the pump is alive
+if miss_mhz lt 3 & i_up_ua gt 5 & i_dn_ua gt 5
+  echo "vctrl_v = $found"
+  echo "i_up_ua = $&i_up_ua"
+  echo "i_dn_ua = $&i_dn_ua"
+  echo "mismatch_pct = $&mismatch_pct"
+  echo "mismatch_low_pct = $&mismatch_low_pct"
+  echo "mismatch_high_pct = $&mismatch_high_pct"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+* PITRO analog core with its kit-cell interface to the divider logic
+
+.subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD OUTQ CLKOUT
+
+* reference receiver
+Xrefrx REF VSS VSS VDDD VDDD REFCLK sky130_fd_sc_hd__clkbuf_4
+
+* phase detector inputs, matched buffers so both paths see one delay
+Xfrefbuf FREF_G VSS VSS VDDD VDDD fref sky130_fd_sc_hd__buf_2
+Xffbbuf FFB_G VSS VSS VDDD VDDD ffb sky130_fd_sc_hd__buf_2
+Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
+
+* integrating and proportional pumps, both mirrored from the delay-cell tails
+Xcpi VDDA VSS up upb dn dnb vbn vctrl cp
+Xcpp1 VDDA VSS up upb dn dnb vbn vbp cp
+Xcpp2 VDDA VSS up upb dn dnb vbn vbp cp
+
+Xcap VDDA vctrl vbp loop_cap
+Xbias VDDA VSS vctrl vbn vbp HOLD bias_gen
+Xvco VDDA VSS vbn vbp vcop vcon vco
+Xd2s VDDA VSS vcop vcon vbn vcod d2s
+
+* VCO clock to the dividers and the output flop
+Xclkbuf vcod VSS VSS VDDD VDDD VCOCLK sky130_fd_sc_hd__clkbuf_4
+
+* strong output buffer, every picosecond here is modulated by the supply
+Xoutbuf OUTQ VSS VSS VDDD VDDD CLKOUT sky130_fd_sc_hd__clkbuf_8
+
+* estimated wire loads
+Cw_vctrl vctrl VSS 10f
+Cw_vbn vbn VSS 20f
+Cw_vbp vbp VSS 20f
+Cw_fref fref VSS 5f
+Cw_ffb ffb VSS 5f
+Cw_vcoclk VCOCLK VSS 15f
+.ends pll_core

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had only the
+requirements and the plan, and who reported faults only with a failing case.
+The table keeps each case, its severity, what was changed and the bench, test
+or make target that now covers it. Cases R1 to R9 come from the first review,
+S1 to S5 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The VCO peak was unbounded. A fixed VCTRL floor allows near 1 GHz at
+       ff 125 C, the proportional pump adds a factor of 1.5 while UP is on,
+       and a loadable 6-bit counter closes only near 350 to 410 MHz at the
+       slow corner.
+     - serious
+     - bias_gen bounds the peak with a tail-current ceiling and a clamp on
+       VBP below VCTRL. div_fb has a full-rate divide-by-2/3 prescaler ahead
+       of a half-rate counter, and its terminal count leaves through one
+       clock-gate cell.
+     - overshoot bench (UP held on through both pumps, VBP free, gate-level
+       div_fb), printing lost_edges and peak_mhz at every corner
+   * - R2
+     - The ripple budget left out the CMOS output path, whose 1.4 ns moves
+       2.3 to 3.1 % per 1 % of supply at ss -40 C, and the planned bench ran
+       div_out behind fixed bridge delays.
+     - serious
+     - The budget carries the output path in quadrature with the VCO term.
+       The last flop is a kit cell clocked straight from the clock buffer
+       and drives a clkbuf_8.
+     - pll_ripple with the logic as kit-cell transistors; make ripple-split
+       for VDDA alone and VDDD alone
+   * - R3
+     - adc_bridge queues its event at the time point after the crossing, so
+       edges that pass a bridge carry up to one time step of error.
+     - serious
+     - Every edge that a figure times (FREF, FFB, CLKOUT) leaves a kit cell
+       clocked by an analog node. The cosimulated logic only drives the
+       enables and the flop's data input.
+     - pll_lock, pll_ripple and pll_current read analog nodes with
+       interpolated crossings (measure/lock.tcl, measure/clock.tcl)
+   * - R4
+     - Near-lock benches would relock after reset and pll_current could
+       average a quarter of the locked current and pass.
+     - serious
+     - pll_ripple and pll_current find the control voltage of 300 MHz in
+       the same run, start from it, and print only when their window is
+       within 100 ppm and the phase shows no drift.
+     - measure/clock.tcl refuses unlocked and drifting records (tests
+       period_unlocked, period_drifting)
+   * - R5
+     - lost_edges is 0 on a dead divider, pll_ripple had no lock check and
+       vco_range could read a stopped ring as a low fmin.
+     - serious
+     - Each figure has a liveness check in its own script.
+     - tests lock_dead_feedback, count_flat_ring, sweep_gap, sweep_dead,
+       period_flat_output
+   * - R6
+     - Pump mismatch used a 5 mV um matching constant and a worst-over-window
+       statistic whose 3 sigma is near 10 % when the budget closes at 8 %.
+     - serious
+     - Mirrors sized from the kit's per-device constants with cascodes.
+       cp_match prints one signed figure a sample at the control voltage of
+       300 MHz.
+     - cp_match, 30 fixed-seed samples, 3 sigma about the mean
+   * - R7
+     - The square-law Kvco (270 MHz/V) and the headroom estimates (700 to
+       930 MHz/V) disagree by a factor of three.
+     - serious
+     - C1 and the proportional pump are sized from measured gains.
+     - vco_range prints kvco_mhz_per_v, kvbp_mhz_per_v and id_ua at 300 MHz
+   * - R8
+     - The bias amplifier, the pump buffers and the converter had no
+       operating point at one end of the 0.45 to 1.6 V window, and the tail
+       had about 0.3 V at ss -40 C.
+     - serious
+     - Complementary amplifier inputs, a rail-to-rail converter output, and
+       an lvt input pair over the tail.
+     - bias_loop at every corner over the window, vco_range
+   * - R9
+     - A 100 us start-up ramp would be the longest run of the suite.
+     - moderate
+     - CI ramps in 100 ns and 10 us and stops a fixed number of cycles after
+       reset release. The 100 us ramp is a make target.
+     - bias_startup; make startup-slow

@@ -1,0 +1,145 @@
+// Reference, feedback and output dividers of the PLL, with the reset synchronisers and hold.
+// Each counter runs in its own clock domain (ref_clk or vco_clk) and every flop is reset
+// asynchronously by the two-flop synchroniser of that domain. The feedback divider puts a
+// full-rate 2/3 prescaler ahead of a counter clocked once per prescaler cycle (B = 2P + S),
+// so that only single-gate paths run at the full VCO rate.
+module pll_dividers (
+    input  logic       ref_clk,
+    input  logic       vco_clk,
+    input  logic       rst_n,
+    input  logic [2:0] div_i,
+    input  logic [5:0] div_b,
+    input  logic [3:0] div_o,
+    output logic       ref_en,
+    output logic       fb_en,
+    output logic       out_d,
+    output logic       hold
+);
+
+    // Reset synchronisers
+    logic [1:0] ref_reset_sync;
+    logic [1:0] vco_reset_sync;
+    logic       ref_rst_n;
+    logic       vco_rst_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) ref_reset_sync <= '0;
+        else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+    always_ff @(posedge vco_clk or negedge rst_n)
+        if (!rst_n) vco_reset_sync <= '0;
+        else        vco_reset_sync <= {vco_reset_sync[0], 1'b1};
+
+    assign ref_rst_n = ref_reset_sync[1];
+    assign vco_rst_n = vco_reset_sync[1];
+
+    // Hold until both domains run
+    // vco_rst_n crosses into the ref_clk domain through its own two flops. hold is stored
+    // inverted, as running, so that it reads high from an all-zero start. Verilator starts
+    // every flop at zero and sees no reset edge when rst_n is low from time zero.
+    logic [1:0] vco_ready_sync;
+    logic       running;
+
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            vco_ready_sync <= '0;
+            running        <= 1'b0;
+        end else begin
+            vco_ready_sync <= {vco_ready_sync[0], vco_rst_n};
+            running        <= vco_ready_sync[1];
+        end
+    /* verilator lint_on SYNCASYNCNET */
+
+    assign hold = ~running;
+
+    // Reference divider
+    // ref_en is high exactly when ref_count is zero, one ref_clk cycle in I.
+    logic [2:0] ref_count;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            ref_count <= 3'd1;
+            ref_en    <= 1'b0;
+        end else if (ref_en) begin
+            ref_count <= div_i;
+            ref_en    <= div_i == 3'd0;
+        end else begin
+            ref_count <= ref_count - 3'd1;
+            ref_en    <= ref_count == 3'd1;
+        end
+
+    // Feedback divider code map
+    logic [4:0] fb_half;
+    logic       fb_half_odd;
+
+    assign fb_half     = div_b < 6'd4 ? 5'd2 : div_b[5:1];
+    assign fb_half_odd = div_b >= 6'd4 && div_b[0];
+
+    // Full-rate prescaler
+    // tick is high for one cycle in every prescaler cycle, which lasts two cycles, or three
+    // when swallow is set. fb_half_clk is tick one cycle later and clocks the counter, so
+    // only the paths into these four flops run at the full VCO rate.
+    logic tick;
+    logic extra;
+    logic fb_half_clk;
+    logic swallow;
+    logic fb_last;
+
+    always_ff @(posedge vco_clk or negedge vco_rst_n)
+        if (!vco_rst_n) begin
+            tick        <= 1'b0;
+            extra       <= 1'b0;
+            fb_half_clk <= 1'b0;
+            fb_en       <= 1'b0;
+        end else begin
+            tick        <= ~(tick | extra);
+            extra       <= tick & swallow;
+            fb_half_clk <= tick;
+            fb_en       <= tick & fb_last;
+        end
+
+    // Half-rate counter
+    // fb_count steps once per prescaler cycle and runs P cycles from each reload. fb_last
+    // marks the last of them, ahead of the tick that reads it. When B is odd, swallow
+    // stretches the first prescaler cycle after the reload, so that P and S always come
+    // from the same reload. Their paths into the full-rate flops have two VCO cycles,
+    // because tick is low in the cycle in which they change.
+    logic [4:0] fb_count;
+
+    always_ff @(posedge fb_half_clk or negedge vco_rst_n)
+        if (!vco_rst_n) begin
+            fb_count <= 5'd1;
+            fb_last  <= 1'b0;
+            swallow  <= 1'b0;
+        end else begin
+            fb_count <= fb_count == 5'd0 ? fb_half - 5'd1 : fb_count - 5'd1;
+            fb_last  <= fb_count == 5'd1;
+            swallow  <= fb_count == 5'd0 && fb_half_odd;
+        end
+
+    // Output divider
+    // out_d toggles once every O / 2 cycles, so the output duty cycle is 50 %.
+    logic [3:0] out_half;
+    logic [3:0] out_count;
+    logic       out_last;
+
+    assign out_half = div_o == 4'd0 ? 4'd1 : div_o;
+
+    always_ff @(posedge vco_clk or negedge vco_rst_n)
+        if (!vco_rst_n) begin
+            out_count <= 4'd1;
+            out_last  <= 1'b0;
+            out_d     <= 1'b0;
+        end else begin
+            if (out_last) begin
+                out_count <= out_half - 4'd1;
+                out_last  <= out_half == 4'd1;
+            end else begin
+                out_count <= out_count - 4'd1;
+                out_last  <= out_count == 4'd1;
+            end
+            out_d <= out_d ^ out_last;
+        end
+
+endmodule

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# Measurement script tests on the synthetic waveforms of tests/cases
+
+set here [file dirname [file normalize [info script]]]
+set measure [file join [file dirname $here] measure]
+set cases [file join $here cases]
+exec [info nameofexecutable] [file join $here make_cases.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+proc run {script arguments} {
+    global measure
+    set status [catch {exec [info nameofexecutable] [file join $measure $script] {*}$arguments 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        return [list -1 $output]
+    }
+    return [list $status $output]
+}
+
+proc figures {output} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
+    }
+    return $result
+}
+
+proc outcome {name ok detail} {
+    global passed failed misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        lappend misses $name
+        puts "FAIL  $name: $detail"
+    }
+}
+
+# Known answers: each expected figure within its tolerance
+proc expect {name script arguments expected} {
+    lassign [run $script $arguments] status output
+    if {$status != 0} { outcome $name 0 "exit $status: $output"; return }
+    set found [figures $output]
+    foreach {figure value tolerance} $expected {
+        if {![dict exists $found $figure]} { outcome $name 0 "no $figure in: $output"; return }
+        set got [dict get $found $figure]
+        if {abs($got - $value) > $tolerance} { outcome $name 0 "$figure = $got, expected $value +/- $tolerance"; return }
+    }
+    outcome $name 1 ""
+}
+
+# Failures: non-zero exit, no figure at all, and the reason in the message
+proc refuse {name script arguments words} {
+    lassign [run $script $arguments] status output
+    set found [figures $output]
+    if {$status == 0} { outcome $name 0 "accepted: $output"; return }
+    if {[dict size $found] > 0} { outcome $name 0 "printed figures although it failed: $output"; return }
+    if {![regexp -nocase $words $output]} { outcome $name 0 "message does not say '$words': $output"; return }
+    outcome $name 1 ""
+}
+
+# lock.tcl
+set lock [list --vdd 1.8 --fout 150e6]
+expect lock_known_answer lock.tcl [list --file $cases/lock_good.txt {*}$lock] \
+    {spo_ps 30 0.1 fout_error_ppm 50 2 duty_pct 49 0.05 settle_us 0.92 0.001}
+expect lock_peak_rate lock.tcl [list --file $cases/lock_good.txt {*}$lock --vco clkout] {peak_vco_mhz 150.0 0.1}
+expect lock_negative_offset lock.tcl [list --file $cases/lock_negative.txt {*}$lock] {spo_ps -30 0.1}
+expect lock_release_time lock.tcl [list --file $cases/lock_good.txt {*}$lock --release 0.5e-6] {settle_us 0.42 0.001}
+refuse lock_dead_feedback lock.tcl [list --file $cases/lock_dead.txt {*}$lock] dead
+refuse lock_unlocked lock.tcl [list --file $cases/lock_unlocked.txt {*}$lock] {not locked|missing}
+refuse lock_stuck_at_maximum lock.tcl [list --file $cases/lock_stuck_max.txt {*}$lock] {not locked|missing}
+refuse lock_missing_file lock.tcl [list --file $cases/none.txt {*}$lock] {no waveform file}
+refuse lock_garbled lock.tcl [list --file $cases/garbled.txt {*}$lock] {not a number|fields}
+refuse lock_no_frequency lock.tcl [list --file $cases/lock_good.txt --vdd 1.8] {expected output frequency}
+
+# clock.tcl
+set clock [list --vdd 1.8 --fout 150e6 --start 0.2e-6 --current idd]
+expect period_long_first clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock] {period_pp_ps 30 0.05 idd_ma 1.2 0.001}
+expect period_short_first clock.tcl [list --file $cases/ripple_short_first.txt {*}$clock] {period_pp_ps 30 0.05}
+refuse period_unlocked clock.tcl [list --file $cases/ripple_unlocked.txt {*}$clock] {not locked}
+refuse period_drifting clock.tcl [list --file $cases/ripple_drifting.txt {*}$clock] {not settled}
+refuse period_flat_output clock.tcl [list --file $cases/ripple_flat.txt {*}$clock] {output edges}
+refuse period_garbled clock.tcl [list --file $cases/garbled.txt {*}$clock] {not a number|fields}
+
+# count.tcl
+set count [list --vdd 1.8 --ratio 12]
+expect count_known_answer count.tcl [list --file $cases/count_good.txt {*}$count] {lost_edges 0 0 peak_mhz 300 0.5}
+expect count_lost_edge count.tcl [list --file $cases/count_lost.txt {*}$count] {lost_edges 1 0}
+refuse count_flat_ring count.tcl [list --file $cases/count_flat.txt {*}$count] {ring cycles}
+refuse count_no_ratio count.tcl [list --file $cases/count_good.txt --vdd 1.8] {ratio}
+
+# loopgain.tcl: T = 1000 / ((1 + jf/1k)(1 + jf/p2)); p2 = 1 MHz crosses unity at
+# 786.15 kHz with 51.90 deg of margin, p2 = 100 MHz near 1 MHz with 89.4 deg
+expect loop_worst_first loopgain.tcl [list --file $cases/loop_weak_first.txt] {phase_margin_deg 51.90 0.1 ugb_mhz 0.78615 0.002}
+expect loop_worst_last loopgain.tcl [list --file $cases/loop_weak_last.txt] {phase_margin_deg 51.90 0.1 ugb_mhz 0.78615 0.002}
+refuse loop_low_gain loopgain.tcl [list --file $cases/loop_low_gain.txt] {not above 1}
+refuse loop_inverted loopgain.tcl [list --file $cases/loop_inverted.txt] {sign}
+refuse loop_garbled loopgain.tcl [list --file $cases/garbled.txt] {not a number|fields}
+
+# sweep.tcl
+expect sweep_known_answer sweep.tcl [list --file $cases/sweep_good/x --current id] \
+    {fmin_mhz 200 0.5 fmax_mhz 400 0.5 kvco_mhz_per_v -250 1 vctrl_target_v 0.8 0.002 id_ua 40 0.1}
+refuse sweep_gap sweep.tcl [list --file $cases/sweep_gap/x] {gap}
+refuse sweep_dead sweep.tcl [list --file $cases/sweep_dead/x] {oscillate}
+refuse sweep_missing sweep.tcl [list --file $cases/none/x] {no files}
+
+# supply.tcl
+expect supply_rising supply.tcl [list --file $cases/supply_up/x] {sens_pct_per_pct 0.15 0.003}
+expect supply_falling supply.tcl [list --file $cases/supply_down/x] {sens_pct_per_pct -0.15 0.003}
+refuse supply_unstepped supply.tcl [list --file $cases/supply_unstepped/x] {not stepped}
+
+if {$misses ne {}} { puts "misses: [join $misses {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,55 @@
+# Replica bias generator
+
+## Design
+
+bias_gen sets VBN so that a replica half cell, with its pair device fully on and its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. VBP is then a buffered copy of VCTRL with an output impedance of about 1/(2 gm) of a load, near 4.8 kohm at tt, which is the effective loop resistor that the proportional pump drives.
+
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.58 V (300 MHz at ss) to above 1.7 V (the floor at ff). It contains two five-transistor halves whose outputs are tied together. The nfet_01v8 pair has an lvt mirror, so that it keeps its headroom with VCTRL near 1.6 V. The pfet_01v8_lvt pair has an nfet mirror. The amplifier output drives an lvt pfet whose current is turned into VBN by a diode that is half a tail, so VBN sits at the tail's own Vgs. A 1 pF MIM capacitor on the amplifier output is the dominant pole. The VBN node has a low impedance and its pole stays above the crossover with the full VBN load.
+
+A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt. It biases both amplifier tails, and three more parts are set from it:
+
+| Part | Setting | Purpose |
+|---|---|---|
+| Current ceiling | 25 x reference through a series pfet above the driver | Bounds the tail current at about 50 x reference a tail |
+| Current floor | one eighth of a tail against about 1 uA | Below the floor a pull-down sinks VCTRL until the tails carry the floor again |
+| HOLD preset | 5 uA pull-up on VCTRL while HOLD is high | The floor holds VCTRL back, so the preset sits at the floor current |
+
+The floor does the start-up as well. At power-up VCTRL follows VDDA through the loop capacitor, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDDA, VSS | supply | |
+| VCTRL | inout | Loop capacitor node. High impedance except while the floor or HOLD acts |
+| VBN | output | Tail bias for the ring, the converter and both pumps |
+| VBP | output | Load bias, the copy of VCTRL that the proportional pump drives |
+| HOLD | input | Active high, 0/1.8 V from a standard cell |
+
+The file also defines bias_core, which is bias_gen with the replica output (REP) and the amplifier input (SENSE) on separate ports. bias_gen ties them together. The stability bench opens the loop between them with a 1 GH inductor and feeds the input through a 1 F capacitor, so the loop gain is T = -v(REP)/v(SENSE). bias_loop includes the file itself, because no bias_gen is placed in that deck.
+
+## Results
+
+| Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|
+| phase_margin_deg (worst) | 53.0 | 57.8 | 66.0 |
+| ugb_mhz (lowest) | 5.9 | 8.5 | 8.8 |
+| start_us | 0.030 | 0.053 | 0.069 |
+| restart_us | 0.65 | 0.91 | 0.37 |
+
+bias_loop only uses points where the replica sits within 20 mV of VCTRL and the floor is off, because VCTRL can't reach the others while the loop is closed. In bias_startup, start_us is the time from HOLD release to the tenth full-swing clock edge after the clkbuf_4. The ring already runs at the floor current while HOLD is high, so this figure is short. In the restart case VCTRL starts at the 300 MHz point and a 10 uA current pulls it toward VDDA. restart_us is the time until VCTRL has made 95 % of its rise to where the floor holds it, and the case counts only if the clock is still full swing 4 us in. That time is set mostly by the 10 uA charging the 20 pF.
+
+## Known limits
+
+- The ceiling follows a pfet reference, which is low at ss and high at ff. That is the wrong way round for the ring, which needs about three times more current at ss than at ff for the same frequency. With enough ceiling for 340 MHz at ss, the ceiling does not bound the peak at tt or ff. There the peak is set only by the 0.45 V end of VCTRL (about 0.8 GHz at tt and 1.26 GHz at ff).
+- The VBP clamp is not yet in place.
+- The loop crossover is above 20 MHz over the middle of the window at every corner (41 to 54 MHz at 1.0 V), but it falls toward the high-current end, to about 6 MHz at VCTRL = 0.45 V at tt and about 12 MHz at the ss 300 MHz point. There the driver leaves saturation against the ceiling device, and only the pfet half of the amplifier is working. The worst phase margin is at the low-current end, at 53 degrees. A larger driver, or amplifier tails that follow the tail current, are the next things to try.
+- The replica pair gate is at VDDA, so the replica tail has about 0.3 V more Vds than a ring tail at its crossing point.
+
+## Design failures
+
+- The first cut held the N half's mirror on pfet_01v8, which left the nfet pair with about 20 mV of Vds at VCTRL = 1.4 V. The regulation error reached 65 mV there. Going to an lvt mirror and an lvt driver raised the amplifier output above the pair's source, and the error fell to about 5 mV.
+- The first series ceiling device sat under the driver, so its own Vsg shrank and the ceiling came out near 57 uA instead of 120 uA. It was moved above the driver.
+- With a 0.5 pF compensation capacitor, bias_loop at tt gave 41 degrees at VCTRL = 1.3 V and 22 degrees at 1.6 V. At low current the VBN diode's gm falls and its pole comes in. The capacitor went to 1 pF, and points where the floor acts were taken out of the window.
+- vco_range at ss first topped out at 207 MHz, because a ceiling of six times the reference was too low there. At fourteen times, ss reached 380 MHz, but its 300 MHz point was still close enough to the ceiling that the loop crossover fell to about 9 MHz and vco_supply gave 0.34 %/%. At 25 times the sensitivity is 0.29 %/%, which still misses.
+- The restart case first took the floor sense node crossing half of VDDA as the moment the floor engaged. At ff the floor holds VCTRL with that node well below half of VDDA, so no figure came out. The case now measures when VCTRL has made 95 % of its rise.

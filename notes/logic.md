@@ -1,0 +1,116 @@
+# Divider logic
+
+The logic is `pll_logic` in `rtl/pll_logic.sv`. It holds the core `pll_dividers` (`rtl/pll_dividers.sv`), which contains every counter, both reset synchronisers and hold, and three kit cells that launch the edges the analog blocks time. The core only produces enables and data, each launched by a rising clock edge, and the kit cells turn them into edges clocked directly by ref_clk and vco_clk. We keep it that way because a cosimulation bridge quantises every edge it passes to the simulator's time step, and the kit cells are then simulated as transistors in every bench.
+
+| Output | Kit cell | Clock | Input |
+|---|---|---|---|
+| fref | sky130_fd_sc_hd__dlclkp_1 (ref_gate) | ref_clk | ref_en |
+| ffb | sky130_fd_sc_hd__dlclkp_1 (fb_gate) | vco_clk | fb_en |
+| clkout_q | sky130_fd_sc_hd__dfxtp_4 (out_flop) | vco_clk | out_d |
+| hold | none, an inverter in the core | | |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | Reference clock after the receiver cell |
+| vco_clk | input | VCO clock after clkbuf |
+| rst_n | input | Asynchronous reset, active low |
+| div_i[2:0] | input | I - 1 |
+| div_b[5:0] | input | B, codes 0 to 3 divide by 4 |
+| div_o[3:0] | input | O / 2, code 0 gives O = 2 |
+| fref | output | One ref_clk high phase every I ref_clk cycles (fref = ref_clk for I = 1) |
+| ffb | output | One vco_clk high phase every B vco_clk cycles |
+| clkout_q | output | vco_clk / O, 50 % duty cycle |
+| hold | output | High from reset until both clock domains run |
+
+## Operation
+
+Each domain has a two-flop reset synchroniser, cleared asynchronously by rst_n. Every other flop of the domain is reset asynchronously by that synchroniser, so reset asserts at once and releases on a clock edge. hold is set asynchronously by reset. It is released in the ref_clk domain once vco_rst_n has crossed into it through two more flops, which takes about five REF edges after rst_n rises (202 ns at 25 MHz in the cosimulation check). If the VCO does not run, hold stays high.
+
+The clock gates latch their enable while the clock is low and pass the clock while it is high. The enables come from rising-edge flops of the same clock, so they change early in the high phase, after the latch has closed, and ffb and fref are one clean pulse each. Note that a pulse already latched is completed when reset asserts.
+
+div_ref and div_out are down counters with a terminal flag held in its own flop (ref_en, out_last), which is high exactly when the count is zero. At the terminal count the counter reloads from the pins. out_d toggles on every terminal count, so it toggles every O / 2 vco_clk cycles and the duty cycle is 50 % by construction. The dfxtp_4 only retimes it.
+
+div_fb must count at the VCO's acquisition peak (about 600 MHz at the slow corner), so it is split as B = 2P + S, with P = B / 2 and S the lowest bit of B. A 2/3 prescaler runs at the full rate:
+
+| Flop | Next value | Meaning |
+|---|---|---|
+| tick | NOR(tick, extra) | High for one cycle of every prescaler cycle |
+| extra | AND(tick, swallow) | The third cycle of a stretched prescaler cycle |
+| fb_half_clk | tick | Clock of the half-rate counter |
+| fb_en | AND(tick, fb_last) | Enable of ffb, one vco_clk cycle in B |
+
+Only one gate sits between full-rate flops, and tick drives four inputs. The counter (fb_count, fb_last, swallow) is clocked by fb_half_clk, at most every second VCO cycle. It counts P prescaler cycles from each reload. fb_last marks the last of them and swallow stretches the first prescaler cycle after the reload when B is odd, so P and S always come from the same reload. For B = 5 (P = 2, S = 1) a period is one prescaler cycle of three VCO cycles and one of two.
+
+A change on the divider pins takes effect at the next terminal count of that divider. The period in progress ends with the old value and every later period has the new one (checked for B = 63 to 33).
+
+## Timing for the flow
+
+| Item | Constraint |
+|---|---|
+| dividers.fb_half_clk (Q of its flop) | Generated clock from vco_clk, divide by 2 (its shortest period) |
+| fb_last, swallow to extra, fb_en | Multicycle, setup 2 vco_clk cycles. tick is low in the cycle in which they change |
+| fb_count to fb_count | Single cycle of fb_half_clk, which is at least 2 vco_clk cycles |
+| tick, extra, fb_en, fb_half_clk | Single cycle at the VCO's peak frequency |
+| div_out counters | Single cycle, needed only up to 340 MHz. A miss during acquisition only disturbs clkout_q, because every count reaches zero again |
+| div_* pins | Static |
+
+The synthesised netlist is mapped against the tt Liberty without timing-driven sizing. It is a simulation netlist, and the flow builds its own.
+
+## Cosimulation
+
+`make cosim` builds `build/cosim/pll_dividers.so` from the wrapper `rtl/pll_dividers_cosim.v`, which puts all inputs in one vector and all outputs in another.
+
+| Bit | din | Bit | dout |
+|---|---|---|---|
+| 15:12 | div_o[3:0] | 3 | hold |
+| 11:6 | div_b[5:0] | 2 | out_d |
+| 5:3 | div_i[2:0] | 1 | fb_en |
+| 2 | rst_n | 0 | ref_en |
+| 1 | ref_clk | | |
+| 0 | vco_clk | | |
+
+In the bracketed node lists of the d_cosim instance the first node is the top bit, so the order is
+
+    acosim [o3 o2 o1 o0 b5 b4 b3 b2 b1 b0 i2 i1 i0 rst ref vco] [hold out_d fb_en ref_en] dividers
+    .model dividers d_cosim simulation="build/cosim/pll_dividers.so" delay=200p
+
+The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns and 0.6 ns. Below that, an enable can reach the clock gate before its latch has closed, and above it the enable can miss the next rising edge at 600 MHz (half period 0.83 ns). ref_en, fb_en and out_d must then pass the kit cells of the table above, as in pll_logic. Verilator starts every flop at zero and sees no reset edge when rst_n is already low at time zero. The counters are reset at the first clock edge of their domain, and hold is stored inverted so that it reads high from the start.
+
+## Gate-level netlist
+
+`make gatelevel` synthesises pll_logic with Yosys to sky130_fd_sc_hd (tt_025C_1v80 Liberty) and writes `build/logic/pll_logic_gl.sp` through `rtl/pll_logic_gl.tcl`, which connects every kit cell by pin name from the kit's own `.subckt` lines. The subcircuit does not include the kit library. The distinct cells are listed in `build/logic/pll_logic_cells.txt` (31 types, 95 instances, 28 resettable flops). The port order is
+
+    .subckt pll_logic VDDD VSS ref_clk vco_clk rst_n div_i_2 div_i_1 div_i_0
+    + div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0 div_o_3 div_o_2 div_o_1 div_o_0
+    + fref ffb clkout_q hold
+
+VPWR and VPB connect to VDDD, VGND and VNB to VSS. Register outputs keep their RTL names with the hierarchy flattened (for example `dividers_fb_count_3`, `dividers_tick`, `dividers_out_d`), so a bench can set them with `.ic`. The other nets are numbered.
+
+## Verification
+
+`make logic_test` runs the testbench `tests/logic/pll_logic_tb.sv` with Icarus on the RTL and on the synthesised Verilog netlist, both with the kit's functional cell models. It counts input clock cycles between output edges and exits nonzero on any error. It covers I = 1 B = 12 O = 2, I = 3 B = 5 O = 6, B codes below 4, the largest and smallest codes, all 64 B codes with I and O codes stepping alongside, a change of B, I and O on the fly, hold in and out of reset, and the width of every ffb pulse.
+
+The gate-level subcircuit was also simulated in ngspice from reset with the kit's cells and models, driven by an ideal VCO clock with 60 ps edges, and with 5 fF on ffb and 10 fF on clkout_q. Periods are taken between interpolated crossings at 0.9 V.
+
+| Run | Corner | VCO clock | B, O | ffb period | ffb width | clkout_q period |
+|---|---|---|---|---|---|---|
+| Icarus, RTL and netlist | | | all codes | exact | one high phase | exact |
+| d_cosim | | 300 MHz | 12, 2 | 12.00 cycles | 3.33 ns | 2.00 cycles (out_d) |
+| Gate level | tt 1.8 V 27 C | 300 MHz | 12, 2 | 12.00 cycles | 1658 ps | 2.00 cycles |
+| Gate level | tt 1.8 V 27 C | 600 MHz | 12, 2 | 12.00 cycles | 825 ps | 2.00 cycles |
+| Gate level | ss 1.62 V -40 C | 600 MHz | 12, 2 | 12.00 cycles | 809 ps | 2.00 cycles |
+| Gate level | ss 1.62 V -40 C | 800 MHz | 12, 2 | 12.00 cycles | 601 ps | 2.00 cycles |
+| Gate level | ss 1.62 V -40 C | 1 GHz | 12, 2 | 12.00 cycles | 476 ps | 2.00 cycles |
+| Gate level | ss 1.62 V -40 C | 600 MHz | 13, 6 | 13.00 cycles | 809 ps | 6.00 cycles, 3.01 low |
+| Gate level | ss 1.62 V -40 C | 1 GHz | 13, 6 | 13.00 cycles | 476 ps | 6.00 cycles, 3.01 low |
+
+In the d_cosim run ref_en stayed high (I = 1) and hold was released at 202 ns. Note that the ffb pulse is the high phase of vco_clk less the clock gate's own skew, about 25 ps narrower at 1 GHz. The gate-level runs take 6 to 9 minutes of CPU each for 120 to 220 ns, so a bench should start near its operating point.
+
+## Design failures
+
+- The first div_fb clocked its counter from vco_clk with a duplicate of tick as the enable. Yosys merged the duplicate into tick, and abc shared the AND of fb_en with the counter's next-state logic, which left two gates and a heavy load on the full-rate path into fb_en. We now clock the counter from fb_half_clk, a flop copy of tick, so the full-rate flops see only a NOR and two ANDs.
+- In the next version swallow stretched the prescaler cycle that ends the period. That cycle belongs to the following period, so after a change of B one period came out as 2 P(new) + S(old). The change check of the testbench showed 4, 32, 33 for a change from 4 to 33. swallow now stretches the first prescaler cycle after the reload.
+- hold read low until the first REF edge in Verilator when rst_n was low from time zero, because no reset edge is seen. It is now stored inverted.
+- The first gate-level ngspice run used a 5 ps step in `tran`, which ngspice also takes as the largest time step, and covered about 8 ns of simulated time a minute. With 20 ps (10 ps at 1 GHz) the crossings are still interpolated and it covers about 45 ns a minute.
