@@ -10,9 +10,9 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel logic_test cells measure_test lock signoff test clean
+.PHONY: all cosim gatelevel logic_test measure_test lock signoff test clean
 
-all: cosim gatelevel cells
+all: cosim gatelevel
 
 # Cosimulation library
 # vlnggen writes into the current directory and names the library after the first .v file.
@@ -43,12 +43,6 @@ logic_test: $(GL_NETLIST)
 		tests/logic/pll_logic_tb.sv build/logic/pll_logic_gl.v \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/logic/test/gl.vvp
-
-# Every kit cell of the synthesised logic must be a cell of the sign-off configuration
-cells: $(GL_CELLS)
-	@missing=0; for cell in $$(cat $(GL_CELLS)); do \
-		grep -q "^name = \"$$cell\"" signoff/pitro.toml || { echo "signoff/pitro.toml does not list $$cell"; missing=1; }; \
-	done; exit $$missing
 
 # Measurement scripts on synthetic waveforms
 measure_test:

@@ -1,4 +1,4 @@
-bias_loop: loop gain of the replica-bias amplifier
+bias_loop: loop gain of every feedback amplifier, the replica-bias amplifier and the pump buffer
 .include $ROOT/circuits/vco.sp
 * bias_core is only reachable through its own file, bias_gen is not instanced here
 .include $ROOT/circuits/bias_gen.sp
@@ -18,11 +18,22 @@ Vinject INJECT 0 dc 0 ac 1
 
 * full VBN load: the ring, the converter, and two tails standing in for the pump mirrors
 Xring VDDA 0 VBN VBP OUTP OUTN vco
+.ic v(outp)={vdd} v(outn)={vdd-0.6}
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xpump_a VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpump_b VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpump_c VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpump_d VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pump under test on the same VBN, OUT driven over the window; its replica
+* buffer follows OUT, so the loop gain is T/(1-T) of the gain T from OUT to
+* the replica node
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp VDDA 0 up upb dn dnb VBN out cp
+Vout out 0 dc 0.9 ac 0
 
 .control
 set num_threads=1
@@ -84,10 +95,100 @@ while k < points
   let k = k + 1
 end
 
-if used >= 2
-  let ugbmin = ugbmin/1e6
-  echo "phase_margin_deg = $&worst"
-  echo "ugb_mhz = $&ugbmin"
+set bias_worst = "$&worst"
+set bias_ugb = "$&ugbmin"
+set bias_used = "$&used"
+
+* pump replica buffer, bias loop closed again, over the control voltages of
+* 340, 300 and 200 MHz at this corner
+* The search runs transients, so the loop break is shorted for it: a 1 GH
+* inductor and a 1 F capacitor make every time step stiff.
+alter vinject ac=0
+alter lbreak = 1e-12
+alter cinject = 1e-18
+set window = ( )
+foreach target 340 300 200
+  source $ROOT/benches/lib/ring_search.ctl
+  echo "window: $found_mhz MHz at vctrl $found V"
+  set window = ( $window $found )
+end
+alter lbreak = 1e9
+alter cinject = 1
+op
+let supply = v(vdda)
+set supply = "$&supply"
+
+* The follower feeds its output straight back, so the loop gain is T/(1-T) of the closed-loop
+* gain T from OUT to the replica node, with every load in place.
+set margins = ( )
+set ugbs = ( )
+foreach vo $window
+  alter vout dc=$vo
+  alter vout ac=1
+  alter vinject ac=0
+  alter vset dc=$vo
+
+* both switches on the replica, the state between pulses
+  alter vup dc=0
+  alter vupb dc=$supply
+  alter vdn dc=0
+  alter vdnb dc=$supply
+  ac dec 40 10k 10g
+  let gain = v(xcp.rep)/(1 - v(xcp.rep))
+  let gain_db = db(gain)
+  let gain_deg = 180/pi*cph(gain)
+  let dc_db = gain_db[0]
+  meas ac ugb when gain_db=0 fall=1
+  meas ac phase_at find gain_deg at=ugb
+  let pm = 180 + phase_at
+  let ugb_mhz = ugb/1e6
+  echo "point out=$vo idle: dc_gain_db $&dc_db, ugb_mhz $&ugb_mhz, pm_deg $&pm"
+  set margins = ( $margins "$&pm" )
+  set ugbs = ( $ugbs "$&ugb_mhz" )
+
+* UP or DN held: the whole other current lands on the replica node, which the buffer can only
+* hold near mid-window; shown for reference, because pulses in lock are far shorter than 1/ugb
+  alter vup dc=$supply
+  alter vupb dc=0
+  ac dec 10 10k 10k
+  let held = db(v(xcp.rep)/(1 - v(xcp.rep)))
+  let held_db = held
+  echo "point out=$vo up held: dc_gain_db $&held_db"
+  alter vup dc=0
+  alter vupb dc=$supply
+  alter vdn dc=$supply
+  alter vdnb dc=0
+  ac dec 10 10k 10k
+  let held = db(v(xcp.rep)/(1 - v(xcp.rep)))
+  let held_db = held
+  echo "point out=$vo dn held: dc_gain_db $&held_db"
+end
+
+* worst over both loops; a point with no crossing leaves a stale meas, so
+* count the good ones
+let count = 0
+let worst_pm = 1000
+let least_ugb = 1e6
+foreach value $margins
+  if $value lt worst_pm
+    let worst_pm = $value
+  end
+  let count = count + 1
+end
+foreach value $ugbs
+  if $value lt least_ugb
+    let least_ugb = $value
+  end
+end
+let bias_pm = $bias_worst
+let bias_ugb_mhz = $bias_ugb/1e6
+echo "bias amplifier: worst margin $&bias_pm deg, lowest crossover $&bias_ugb_mhz MHz"
+echo "pump buffer: worst margin $&worst_pm deg, lowest crossover $&least_ugb MHz"
+if count eq 3 & worst_pm lt 180 & least_ugb gt 0 & $bias_used ge 2
+  let phase_margin_deg = min(worst_pm, bias_pm)
+  let ugb_mhz = min(least_ugb, bias_ugb_mhz)
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "ugb_mhz = $&ugb_mhz"
 end
 .endc
 .end

@@ -54,7 +54,8 @@ while r < 2
   meas tran tedge when ckn=0.9 td=trel rise=$&cycles
   let t_low = -1
   meas tran t_low when ckn=0.1 td=trel fall=$&cycles
-  meas tran vsup find v(vdda) at=tstop
+  let samples = length(v(vdda))
+  let vsup = v(vdda)[samples - 1]
   set vdd_var = "$&vsup"
   let start_now = -1
   if tedge > trel & t_low > trel
@@ -129,8 +130,8 @@ if found >= 0
   reset
   tran 50p 4u
   let ckn = v(ckb)/v(vdda)
-  let vend = 0
-  meas tran vend find v(vctrl) at=4u
+  let samples = length(v(vctrl))
+  let vend = v(vctrl)[samples - 1]
   let vhold = g + 0.95*(vend - g)
   let tclamp = -1
   meas tran tclamp when v(vctrl)=vhold rise=1

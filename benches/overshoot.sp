@@ -40,9 +40,8 @@ Cw_ffb ffb 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 save outp outn ffb vctrl
-tran 5p 500n 100n
+tran 20p 350n 50n
 let vctrl_v = v(vctrl)
 wrdata overshoot.txt outp outn ffb vctrl_v
 .endc

@@ -1,55 +1,23 @@
 PITRO whole circuit from reset, cosimulated dividers, Fref 25 MHz I 1 B 12 O 2
 
-.include $ROOT/circuits/vco.sp
-.include $ROOT/circuits/pll_core.sp
-
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
+Vload vload 0 {vddd}
 
-* reference through 50 ohm with 200 ps edges, reset released at 0.2 us
-Vref ref_source 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
-Rref ref_source ref 50
-Vrst rst_n 0 pwl(0 0 0.2u 0 0.2002u {vddd})
-Vhigh tie_high 0 {vddd}
-Vlow tie_low 0 0
-
-Xcore vdda vddd 0 ref refclk vcoclk fref_g ffb_g hold outq clkout pll_core
-
-* divider logic in Verilator behind the kit cells it really drives; event
-* nodes carry a d_ prefix, because one that shares an analog node name shorts it
-* din = {div_o[3:0], div_b[5:0], div_i[2:0], rst_n, ref_clk, vco_clk}, top bit first
-Abridge_in [tie_low tie_low tie_low tie_high  tie_low tie_low tie_high tie_high tie_low tie_low
-+ tie_low tie_low tie_low  rst_n refclk vcoclk]
-+ [d_o3 d_o2 d_o1 d_o0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_i2 d_i1 d_i0 d_rst d_ref d_vco] adc_in
-.model adc_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
-Acosim [d_o3 d_o2 d_o1 d_o0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_i2 d_i1 d_i0 d_rst d_ref d_vco]
-+ [d_hold d_out d_fb_en d_ref_en] dividers
-.model dividers d_cosim simulation="$ROOT/build/cosim/pll_dividers.so" delay=200p
-Abridge_out [d_hold d_out d_fb_en d_ref_en] [hold_a out_d_a fb_en_a ref_en_a] dac_out
-.model dac_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p input_load=1f
-
-* edge cells, the only sources of timed edges
-Xref_gate refclk ref_en_a 0 0 vddd vddd fref_g sky130_fd_sc_hd__dlclkp_1
-Xfb_gate vcoclk fb_en_a 0 0 vddd vddd ffb_g sky130_fd_sc_hd__dlclkp_1
-Xout_flop vcoclk out_d_a 0 0 vddd vddd outq sky130_fd_sc_hd__dfxtp_4
-Xhold_buf hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-
-* output load
-Xload clkout 0 0 vddd vddd load_out sky130_fd_sc_hd__clkbuf_16
-Cload clkout 0 50f
+.include $ROOT/benches/lib/pll_cosim.sp
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
-save xcore.fref xcore.ffb clkout vcoclk xcore.vctrl
-tran 20p 6u
+save xcore.fref xcore.ffb clkout vcoclk xcore.vctrl xcore.vbp
+tran 50p 4u
 let fref = v(xcore.fref)
 let ffb = v(xcore.ffb)
 
 let vctrl = v(xcore.vctrl)
-wrdata pll_lock.txt fref ffb clkout vcoclk vctrl
+let vbp = v(xcore.vbp)
+wrdata pll_lock.txt fref ffb clkout vcoclk vctrl vbp
 .endc
 .end

@@ -130,7 +130,7 @@ if gaps = 0 & first >= 0 & v300 > 0
   let j = 0
   while j < cases
     let vs = v300 + step*(j=0) - step*(j=1)
-    let ip = 8e-6*(j=2) - 8e-6*(j=3)
+    let ip = 2e-6*(j=2) - 2e-6*(j=3)
     alter Vset dc = $&vs
     alter Ipump dc = $&ip
     tran 20p 80n 30n

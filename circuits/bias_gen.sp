@@ -29,12 +29,13 @@ Xap_ld1 APM APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 Xap_ld2 A APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xap_ld1
 
 * dominant pole
-Xcomp A VDDA sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ about 1 pF, keeps the VBN pole above the crossover at low current
+Xcomp A VDDA sky130_fd_pr__cap_mim_m3_1 W=27 L=27  $ about 1.5 pF, keeps the crossover below the VBN pole with both pumps loading VBN
 
 * VBN driver with current ceiling
 Xlim DRV PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ ceiling at 25 times the reference, so the ss 300 MHz point keeps its loop gain
-Xdrv VBN A DRV VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the amplifier output above the nfet pair
-Xvbn_a VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a tail, so VBN sits at the tail's own Vgs
+Xdrv VBN A DRV VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the amplifier output above the nfet pair, twice the width for the whole-tail diode
+Xvbn_a VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xvbn_b a whole tail, so VBN sits at the tail's own Vgs
+Xvbn_b VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ doubles the diode gm, which puts the VBN pole above the crossover with both pumps on VBN
 
 * replica half cell, low side held at VCTRL
 Xrep_tail_a RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same tail as the delay cell
@@ -43,12 +44,19 @@ Xrep_in REP VDDA RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 a
 Xrep_dio REP REP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 Xrep_bias REP VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 
-* VBP buffer, a second replica with both loads as diodes
-Xbuf_tail_a BT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same tail as the delay cell
-Xbuf_tail_b BT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
-Xbuf_in VBP VDDA BT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same pair device as the delay cell
-Xbuf_dio VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
-Xbuf_bias VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
+* VBP buffer, a quarter-scale replica with both loads as diodes
+* Its 1/gm is the loop resistor that the proportional pump works into, so it
+* is scaled down to a quarter of a half cell at the same current density.
+Xbuf_tail BT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of the delay-cell tail
+Xbuf_in VBP VDDA BT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest lvt, fully on like the replica pair
+Xbuf_dio VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
+Xbuf_bias VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
+
+* VBP clamp
+* While UP is on, the proportional pump pulls VBP far below VCTRL through the
+* quarter-scale buffer, and past about the load overdrive the ring stops. The
+* diode holds VBP within one lvt threshold of VCTRL, its well on VCTRL.
+Xclamp VBP VBP VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its leakage at ff 125 C stays near a nanoampere
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
@@ -61,7 +69,7 @@ Xflr_pull VCTRL FLR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.
 Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
 Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA pull-up
-Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, off-state leakage into VCTRL sets part of the static phase offset at ff 125 C
 
 * wire load
 Cwire_vbn VBN VSS 20f

@@ -2,8 +2,8 @@
 
 .subckt loop_cap VDDA VCTRL VBP
 
-* C1, 11 units of 30 x 30 um, about 1.82 pF each and 20 pF in all at tt
-* The unit count will follow the loop gains.
+* C1, 16 units of 30 x 30 um, about 1.82 pF each and 29 pF in all at tt
+* The count sets wn/wref near 1/14 at B = 12 with the measured Kvco of about 900 MHz/V.
 Xc1_1 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ largest square unit kept in one instance
 Xc1_2 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_3 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
@@ -15,9 +15,14 @@ Xc1_8 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_9 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_10 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_11 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_12 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_13 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_14 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_15 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_16 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
-* C2, one 22 x 22 um unit, about 1 pF
-Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1  $ near C1/20, filters the proportional pump pulses
+* C2, one 15.5 x 15.5 um unit, about 0.5 pF
+Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1  $ with the 19 kohm at VBP a pole near 16 MHz, above the loop and below Fref
 
 * wire load
 Cw_vctrl VCTRL VDDA 10f

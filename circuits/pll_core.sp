@@ -12,8 +12,7 @@ Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, both mirrored from the delay-cell tails
 Xcpi VDDA VSS up upb dn dnb vbn vctrl cp
-Xcpp1 VDDA VSS up upb dn dnb vbn vbp cp
-Xcpp2 VDDA VSS up upb dn dnb vbn vbp cp
+Xcpp VDDA VSS up upb dn dnb vbn vbp cp
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD bias_gen

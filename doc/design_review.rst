@@ -91,3 +91,53 @@ S1 to S5 from the second.
      - CI ramps in 100 ns and 10 us and stops a fixed number of cycles after
        reset release. The 100 us ramp is a make target.
      - bias_startup; make startup-slow
+   * - S1
+     - Locked loop, REF stops: DN stays on, the integrating pump drives
+       VCTRL toward VDDA and every self-biased current falls toward zero.
+       When REF returns, the pump current may be below the leakage, and
+       HOLD acts only on reset.
+     - serious
+     - The current floor in bias_gen stays armed after reset. Whenever the
+       tails fall below about 8 uA, it sinks VCTRL until they carry the
+       floor current again, so the ring never stops.
+     - bias_startup restart case (VCTRL pulled toward VDDA by a 10 uA
+       source, prints restart_us). A whole-circuit REF stop and return is
+       not built yet and is on the pending list.
+   * - S2
+     - The proportional pump moves only VBP, and the ring's gain from VBP
+       is a quarter to a third of its gain from VCTRL, so zeta falls far
+       below the square-law estimate, most at B = 34.
+     - serious
+     - vco_range prints kvbp_mhz_per_v beside kvco_mhz_per_v. The VBP
+       buffer is a quarter-scale replica (about 19 kohm at tt) so that one
+       proportional pump gives zeta near 0.75 at B = 12 with C1 of 29 pF.
+       A clamp holds VBP within an lvt threshold of VCTRL during
+       acquisition. Zeta at B = 34 is near 0.45 by the same relations.
+     - vco_range; pll_lock. Zeta of at least 0.6 at B = 34 waits for the
+       model and is on the pending list.
+   * - S3
+     - Only the VCO core rows were to run on the extracted core, so a
+       layout that raises the supply sensitivity from 0.1 to 0.19 %/%
+       would pass vco_supply and still break the ripple row.
+     - serious
+     - Once the core is drawn, every bench that contains vco or bias_gen
+       (pll_lock, pll_ripple, pll_current, overshoot, bias_loop,
+       bias_startup) runs on its extracted netlist.
+     - Not built yet: the drawn core is on the pending list with this rule.
+   * - S4
+     - In the cosimulated whole circuit, div_out's last flop was a
+       Verilator model behind bridges, with equal rise and fall delays, so
+       the duty row could pass with a real flop 140 ps off.
+     - moderate
+     - The last flop is a sky130_fd_sc_hd__dfxtp_4 simulated as
+       transistors, clocked from clkbuf. d_cosim only drives its data
+       input.
+     - pll_lock duty_pct from CLKOUT after outbuf
+   * - S5
+     - pll_lock runs nominal devices, so the pump mismatch that the static
+       phase offset budget counts (20 of 50 ps) is never simulated with
+       the leakage and path terms.
+     - moderate
+     - Not built yet: a pll_lock variant with cp_match's 3-sigma error on
+       the integrating pump, signed to worsen the offset.
+     - On the pending list.

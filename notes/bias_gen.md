@@ -2,9 +2,9 @@
 
 ## Design
 
-bias_gen sets VBN so that a replica half cell, with its pair device fully on and its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. VBP is then a buffered copy of VCTRL with an output impedance of about 1/(2 gm) of a load, near 4.8 kohm at tt, which is the effective loop resistor that the proportional pump drives.
+bias_gen sets VBN so that a replica half cell, with its pair device fully on and its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. It is drawn at a quarter of a half cell at the same current density, so VBP is a buffered copy of VCTRL (within about 1 mV at tt) with an output impedance near 19.5 kohm at tt. That impedance is the effective loop resistor that the proportional pump drives. A pfet_01v8_lvt diode from VCTRL to VBP, with its well on VCTRL, clamps VBP to within one lvt threshold below VCTRL while UP is held on.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.58 V (300 MHz at ss) to above 1.7 V (the floor at ff). It contains two five-transistor halves whose outputs are tied together. The nfet_01v8 pair has an lvt mirror, so that it keeps its headroom with VCTRL near 1.6 V. The pfet_01v8_lvt pair has an nfet mirror. The amplifier output drives an lvt pfet whose current is turned into VBN by a diode that is half a tail, so VBN sits at the tail's own Vgs. A 1 pF MIM capacitor on the amplifier output is the dominant pole. The VBN node has a low impedance and its pole stays above the crossover with the full VBN load.
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.58 V (300 MHz at ss) to above 1.7 V (the floor at ff). It contains two five-transistor halves whose outputs are tied together. The nfet_01v8 pair has an lvt mirror, so that it keeps its headroom with VCTRL near 1.6 V. The pfet_01v8_lvt pair has an nfet mirror. The amplifier output drives an lvt pfet whose current is turned into VBN by a diode that is half a tail, so VBN sits at the tail's own Vgs. A 1.5 pF MIM capacitor on the amplifier output is the dominant pole. The VBN diode is a whole tail, so the VBN pole stays above the crossover with both pumps' mirrors on VBN.
 
 A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt. It biases both amplifier tails, and three more parts are set from it:
 
@@ -26,9 +26,11 @@ The floor does the start-up as well. At power-up VCTRL follows VDDA through the 
 | VBP | output | Load bias, the copy of VCTRL that the proportional pump drives |
 | HOLD | input | Active high, 0/1.8 V from a standard cell |
 
-The file also defines bias_core, which is bias_gen with the replica output (REP) and the amplifier input (SENSE) on separate ports. bias_gen ties them together. The stability bench opens the loop between them with a 1 GH inductor and feeds the input through a 1 F capacitor, so the loop gain is T = -v(REP)/v(SENSE). bias_loop includes the file itself, because no bias_gen is placed in that deck.
+The file also defines bias_core, which is bias_gen with the replica output (REP) and the amplifier input (SENSE) on separate ports. bias_gen ties them together. The stability bench opens the loop between them with a 1 GH inductor and feeds the input through a 1 F capacitor, so the loop gain is T = -v(REP)/v(SENSE). It shorts the break for its transient search of the control window. bias_loop includes the file itself, because no bias_gen is placed in that deck.
 
 ## Results
+
+These are first-cut figures from `signoff sim` runs of the block benches on the schematic, made before the loop was closed around it. The bias generator changed after them (quarter-scale VBP buffer, VBP clamp, whole-tail VBN diode, 1.5 pF compensation). The README gives the figures of the current circuit and the run that made them.
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
@@ -42,7 +44,7 @@ bias_loop only uses points where the replica sits within 20 mV of VCTRL and the 
 ## Known limits
 
 - The ceiling follows a pfet reference, which is low at ss and high at ff. That is the wrong way round for the ring, which needs about three times more current at ss than at ff for the same frequency. With enough ceiling for 340 MHz at ss, the ceiling does not bound the peak at tt or ff. There the peak is set only by the 0.45 V end of VCTRL (about 0.8 GHz at tt and 1.26 GHz at ff).
-- The VBP clamp is not yet in place.
+- The VBP clamp holds VBP within one lvt threshold of VCTRL. That is too loose at the low tail current just after HOLD, where the ring can still stall during acquisition (see the integration notes).
 - The loop crossover is above 20 MHz over the middle of the window at every corner (41 to 54 MHz at 1.0 V), but it falls toward the high-current end, to about 6 MHz at VCTRL = 0.45 V at tt and about 12 MHz at the ss 300 MHz point. There the driver leaves saturation against the ceiling device, and only the pfet half of the amplifier is working. The worst phase margin is at the low-current end, at 53 degrees. A larger driver, or amplifier tails that follow the tail current, are the next things to try.
 - The replica pair gate is at VDDA, so the replica tail has about 0.3 V more Vds than a ring tail at its crossing point.
 

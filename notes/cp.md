@@ -34,6 +34,8 @@ Three instances put about 2.5 pF on VBN and draw about 0.5 mA at the tt 300 MHz 
 
 ## Results
 
+These are the block's first-cut figures from `signoff sim` runs made before the loop was closed. The pump buffer's stability now runs inside bias_loop on the real bias, over the control voltages of 340, 300 and 200 MHz that it finds at each corner. The README gives the current figures and the run that made them.
+
 cp_match places bias_gen and the vco on a forced control voltage and finds the 300 MHz point with a secant search on short transients of the ring, four steps from a per-corner first guess. Each sample searches again with its own mismatch draw. The pump currents then come from operating points at that voltage with UP or DN asserted, and at OUT = 0.45 V and 1.6 V for the low and high figures. cp_buffer_loop derives the loop gain as T/(1 - T) from the closed-loop gain T from OUT to REP, at OUT = 0.45 V, 1.0 V and the lower of 1.6 V and VDDA - 0.4 V, with both switches on the replica. It runs on a stand-in bias, a diode-connected tail fed with 40 uA.
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
@@ -54,7 +56,7 @@ A cp_match sample takes 7 to 10 s of CPU, most of it in the frequency search. cp
 
 ## Loop capacitor
 
-loop_cap holds C1 from VCTRL to VDDA as 11 cap_mim_m3_1 units of 30 x 30 um, 20.0 pF at tt (22.4 pF at ss and 17.7 pF at ff with the kit's cap corners). The top plate is VCTRL and the bottom plate is VDDA. C2 is one 22 x 22 um unit from VBP to VDDA, about 1 pF. The unit count of C1 follows the loop gains once they are known.
+loop_cap holds C1 from VCTRL to VDDA as 16 cap_mim_m3_1 units of 30 x 30 um, about 29 pF at tt. The top plate is VCTRL and the bottom plate is VDDA. C2 is one 15.5 x 15.5 um unit from VBP to VDDA, about 0.5 pF, which with the 19.5 kohm of the VBP buffer puts a pole near 16 MHz. The first cut had 11 units and 1 pF. The count now follows the measured loop gains (see the integration notes).
 
 ## Held pulses
 
@@ -62,7 +64,7 @@ The buffer can sink or source only about half the pump current when one input pa
 
 ## Open items
 
-At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch then needs about 1.26 V of Vsg. The source cascode drain sits well above OUT and the cascode enters triode, which is the 2.6 % at ss. Switches of 6/0.35 bring it to 0.15 % (0.01 % at tt, -0.27 % at ff), but with three pumps on the outputs the pfd's zero-charge phase then spreads from -30 to +32 ps over the corners for any one UPB size. The narrow switches stay until the pfd output stage is reworked for the larger load.
+At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch then needs about 1.26 V of Vsg. The source cascode drain sits well above OUT and the cascode enters triode, which is the 2.6 % at ss. Switches of 6/0.35 bring it to 0.15 % (0.01 % at tt, -0.27 % at ff), but with the pumps on the outputs the pfd's zero-charge phase then spreads from -30 to +32 ps over the corners for any one UPB size. The narrow switches stay until the pfd output stage is reworked for the larger load.
 
 ## Design failures
 

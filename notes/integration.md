@@ -5,3 +5,15 @@ The first pll_lock run never released HOLD. The REF receiver's input sat 1 V abo
 
 ## Vector names in .control
 `let c = ...` and `let vco = ...` gave vectors that wrdata could not write (`c` is ngspice's speed-of-light constant). The benches write node vectors under their own names (`vcoclk`) or under longer names.
+
+## Interpolated output
+With `option interp` the search runs of pll_current wrote ring voltages of tens of volts and the search read 1.8 GHz at VCTRL = 0.9 V. The same deck without interp gave sane waveforms. The whole-circuit pll_lock run with interp had looked sane, so the fault does not show every time. No deck uses interp now; the benches write every time point, and tstart keeps the files short where only a late window is measured.
+
+## Ring stall during acquisition
+The first whole-circuit lock at tt stopped the ring for about 0.55 us during acquisition. With UP on most of the time, the proportional pump pulled VBP far below VCTRL through the bias generator's buffer. At the low tail current just after HOLD (about 8 uA a tail), the VBP-biased loads then carried more than the tail, both outputs sat high and the ring stopped. The loop only recovered once the integrating pump had raised the tail current, and the VCO came back near 1 GHz. A pfet_01v8_lvt clamp from VCTRL to VBP now holds VBP within one lvt threshold of VCTRL. The stall is shorter with it, but not gone at tt (the clock is still missing from about 0.44 to 0.99 us, and the peak over four cycles is 728 MHz). A tighter clamp, for example one that tracks the load overdrive, is the next step.
+
+## Loop gains from the block runs
+vco_range at tt gives Kvco of -914 MHz/V from VCTRL, but only -216 MHz/V from VBP with VBN held, and the VBP buffer's output impedance with the full-size replica was 4.7 kohm. With two proportional pumps that gave an effective loop resistor near 2.4 kohm and zeta near 0.3 with C1 of 20 pF. The buffer is now a quarter-scale replica at the same current density (19.5 kohm, 1 mV from VCTRL at tt), one proportional pump drives it, and C1 is 16 units (29 pF at tt). By the loop relations that gives wn/wref near 1/14 and zeta near 0.75 at B = 12.
+
+## Bias amplifier with the pumps on VBN
+With a pump's 0.83 pF of mirror gates on VBN, bias_loop fell from 53 to 27 degrees at VCTRL = 1.3 V at tt. The VBN diode is now a whole tail (twice the gm, so the VBN pole doubles) and the compensation capacitor is 1.5 pF. The worst margins are now 47 (tt), 50 (ss) and 61 (ff) degrees, with the pump buffer loop at 82 degrees or more over the 340 to 200 MHz control window.

@@ -24,6 +24,8 @@ d2s is an lvt pair on its own delay-cell tail at VBN, with diode-connected lvt l
 
 ## Results
 
+These are first-cut figures from `signoff sim` runs of the block benches on the schematic, made before the loop was closed around it. The bias generator changed after them (quarter-scale VBP buffer, VBP clamp, whole-tail VBN diode, 1.5 pF compensation). The README gives the figures of the current circuit and the run that made them.
+
 Measured with vco_range, vco_supply and delay_noise. The figures are from the schematic with estimated wire loads. Kvco and kvbp are both negative because the frequency rises as VCTRL and VBP fall.
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
