@@ -18,4 +18,15 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 
 ## CPU time
 
-CPU_TABLE
+Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run is timed in the README.
+
+| Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|
+| pll_lock | 15.0 min | 18.7 min | 17.4 min |
+| vco_range | 52 s | 49 s | 72 s |
+| vco_supply | 44 s | 49 s | 53 s |
+| delay_noise | 32 s | 33 s | 37 s |
+| bias_startup | 186 s | 163 s | 177 s |
+| cp_match, 30 samples | 74 s wall | | |
+
+pll_lock, pll_ripple and pll_current cost about 4 CPU minutes a simulated microsecond. With the synthesised dividers as transistors the whole circuit cost about five CPU minutes per 100 ns, which is why pll_ripple keeps the counters in cosimulation and pll_current powers its gate-level dividers only for the last 0.9 us. The figures above are wall times of single runs taken while other runs shared the machine.
