@@ -36,8 +36,10 @@ S1 to S5 from the second.
      - The budget carries the output path in quadrature with the VCO term.
        The last flop is a kit cell clocked straight from the clock buffer
        and drives a clkbuf_8.
-     - pll_ripple with the logic as kit-cell transistors; make ripple-split
-       for VDDA alone and VDDD alone
+     - pll_ripple, whose last output flop and clock gates are kit cells
+       simulated as transistors. The counters behind them are cosimulated,
+       and the split runs with ripple on VDDA alone and VDDD alone are not
+       made yet (both on the pending list)
    * - R3
      - adc_bridge queues its event at the time point after the crossing, so
        edges that pass a bridge carry up to one time step of error.
@@ -51,9 +53,10 @@ S1 to S5 from the second.
      - Near-lock benches would relock after reset and pll_current could
        average a quarter of the locked current and pass.
      - serious
-     - pll_ripple and pll_current find the control voltage of 300 MHz in
-       the same run, start from it, and print only when their window is
-       within 100 ppm and the phase shows no drift.
+     - pll_ripple and pll_current lock from reset as pll_lock does, because
+       the planned search start cost several CPU minutes per step with the
+       gate-level logic, and they print only when their window is within
+       100 ppm and the phase shows no drift.
      - measure/clock.tcl refuses unlocked and drifting records (tests
        period_unlocked, period_drifting)
    * - R5
@@ -61,8 +64,10 @@ S1 to S5 from the second.
        vco_range could read a stopped ring as a low fmin.
      - serious
      - Each figure has a liveness check in its own script.
-     - tests lock_dead_feedback, count_flat_ring, sweep_gap, sweep_dead,
-       period_flat_output
+     - measurement tests lock_dead_feedback, count_flat_ring,
+       period_flat_output and period_unlocked; vco_range counts only points
+       whose ring and clock run at one rate with full-swing edges and prints
+       nothing on a gap
    * - R6
      - Pump mismatch used a 5 mV um matching constant and a worst-over-window
        statistic whose 3 sigma is near 10 % when the budget closes at 8 %.
@@ -90,7 +95,8 @@ S1 to S5 from the second.
      - moderate
      - CI ramps in 100 ns and 10 us and stops a fixed number of cycles after
        reset release. The 100 us ramp is a make target.
-     - bias_startup; make startup-slow
+     - bias_startup. The 100 us ramp is not a make target yet and is on
+       the pending list
    * - S1
      - Locked loop, REF stops: DN stays on, the integrating pump drives
        VCTRL toward VDDA and every self-biased current falls toward zero.

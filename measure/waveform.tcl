@@ -193,35 +193,3 @@ proc wave::main {script body} {
         exit 1
     }
 }
-
-# Frequency of a differential oscillation over the later part of a record.
-# Returns {} unless at least cycles full-swing cycles are seen there and the
-# swing of the later half is no smaller than half that of the whole window,
-# so a dying ring is never read as a slow one.
-proc wave::oscillation {times positive negative {cycles 10} {from 0.5}} {
-    set differential [wave::difference $positive $negative]
-    set start [expr {[lindex $times 0] + $from * ([lindex $times end] - [lindex $times 0])}]
-    set window {}
-    foreach t $times v $differential { if {$t >= $start} { lappend window $v } }
-    if {[llength $window] < 4} { return {} }
-    set swing [expr {[wave::max $window] - [wave::min $window]}]
-    if {$swing < 0.05} { return {} }
-    set edges [wave::after [wave::crossings $times $differential 0.0 rise [expr {0.2 * $swing}]] $start]
-    if {[llength $edges] < $cycles + 1} { return {} }
-    set late [lrange $window [expr {[llength $window] / 2}] end]
-    if {[wave::max $late] - [wave::min $late] < 0.5 * $swing} { return {} }
-    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
-    return [expr {([llength $edges] - 1) / $span}]
-}
-
-# Files of a sweep, ordered by the number in their names
-proc wave::sweep {options pattern} {
-    set folder [file dirname [wave::input $options $pattern]]
-    set files [glob -nocomplain -directory $folder $pattern]
-    if {$files eq {}} { error "no files $pattern in $folder" }
-    return [lsort -command {apply {{a b} {
-        regexp {(\d+)\.[^.]*$} $a -> x
-        regexp {(\d+)\.[^.]*$} $b -> y
-        expr {$x - $y}
-    }}} $files]
-}

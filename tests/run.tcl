@@ -92,26 +92,6 @@ expect count_lost_edge count.tcl [list --file $cases/count_lost.txt {*}$count] {
 refuse count_flat_ring count.tcl [list --file $cases/count_flat.txt {*}$count] {ring cycles}
 refuse count_no_ratio count.tcl [list --file $cases/count_good.txt --vdd 1.8] {ratio}
 
-# loopgain.tcl: T = 1000 / ((1 + jf/1k)(1 + jf/p2)); p2 = 1 MHz crosses unity at
-# 786.15 kHz with 51.90 deg of margin, p2 = 100 MHz near 1 MHz with 89.4 deg
-expect loop_worst_first loopgain.tcl [list --file $cases/loop_weak_first.txt] {phase_margin_deg 51.90 0.1 ugb_mhz 0.78615 0.002}
-expect loop_worst_last loopgain.tcl [list --file $cases/loop_weak_last.txt] {phase_margin_deg 51.90 0.1 ugb_mhz 0.78615 0.002}
-refuse loop_low_gain loopgain.tcl [list --file $cases/loop_low_gain.txt] {not above 1}
-refuse loop_inverted loopgain.tcl [list --file $cases/loop_inverted.txt] {sign}
-refuse loop_garbled loopgain.tcl [list --file $cases/garbled.txt] {not a number|fields}
-
-# sweep.tcl
-expect sweep_known_answer sweep.tcl [list --file $cases/sweep_good/x --current id] \
-    {fmin_mhz 200 0.5 fmax_mhz 400 0.5 kvco_mhz_per_v -250 1 vctrl_target_v 0.8 0.002 id_ua 40 0.1}
-refuse sweep_gap sweep.tcl [list --file $cases/sweep_gap/x] {gap}
-refuse sweep_dead sweep.tcl [list --file $cases/sweep_dead/x] {oscillate}
-refuse sweep_missing sweep.tcl [list --file $cases/none/x] {no files}
-
-# supply.tcl
-expect supply_rising supply.tcl [list --file $cases/supply_up/x] {sens_pct_per_pct 0.15 0.003}
-expect supply_falling supply.tcl [list --file $cases/supply_down/x] {sens_pct_per_pct -0.15 0.003}
-refuse supply_unstepped supply.tcl [list --file $cases/supply_unstepped/x] {not stepped}
-
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

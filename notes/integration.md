@@ -17,3 +17,9 @@ vco_range at tt gives Kvco of -914 MHz/V from VCTRL, but only -216 MHz/V from VB
 
 ## Bias amplifier with the pumps on VBN
 With a pump's 0.83 pF of mirror gates on VBN, bias_loop fell from 53 to 27 degrees at VCTRL = 1.3 V at tt. The VBN diode is now a whole tail (twice the gm, so the VBN pole doubles) and the compensation capacitor is 1.5 pF. The worst margins are now 47 (tt), 50 (ss) and 61 (ff) degrees, with the pump buffer loop at 82 degrees or more over the 340 to 200 MHz control window.
+
+## Ripple row at tt
+The first pll_ripple run at tt (with the first, wider VBP clamp) gave 49 ps peak-to-peak against 40 ps, with the loop locked (7 ppm). The static supply sensitivity at tt is 0.09 %/%, so the VCO term of the budget is small. The likely extra is the reference-rate pattern that the proportional pump puts on VBP: the quarter-scale VBP buffer that sets zeta also raises each pump pulse's step on VBP fourfold. A larger C2 or a pump with better up/down matching at the PFD reset overlap are the next things to try. Runs with ripple on VDDA alone and on VDDD alone, which would split the causes, are not made yet.
+
+## Static phase offset at ff against lock at ss
+pll_lock at ff first gave a static phase offset of 117 ps. A DC run of bias_gen and a pump with VCTRL held at its ff 300 MHz value showed 99 nA flowing into VCTRL, 88 nA of it through the VBP clamp (an lvt pfet at W/L = 4/0.35 with a few millivolts across it at 125 C) and 12 nA through the HOLD switch. Both were made long (W/L = 1/1), the leakage fell to 3.3 nA and the offset at ff to -21 ps. The weaker clamp then let VBP dip further during acquisition, and in the CI run the loop at ss_1v62_m40c had not settled by the end of the 4 us run (its phase was still moving over the last ten reference cycles). With the first clamp it had settled at ss in 1.29 us. A clamp that is strong during acquisition and has no voltage across it in lock, for example one referred to a replica of VBP rather than to VCTRL, should serve both corners.
