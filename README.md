@@ -30,7 +30,7 @@ The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-
 | Static phase offset (pll_lock) | within 50 ps | -11.9 ps | not locked | -21.2 ps | open at ss |
 | Output period deviation with 20 mV, 5 MHz ripple (pll_ripple) | at most 40 ps | not settled by 3 us (127 ppm off) | not settled (209 ppm off) | 36.8 ps | open at tt and ss |
 | Supply current with the dividers (pll_current) | at most 1.5 mA | did not finish in 45 min | | | open |
-| Divider edges lost at the VCO peak (overshoot) | 0 | OVER_TT | OVER_SS | OVER_FF | OVER_STATUS |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 1130 MHz | 0 at 862 MHz | 0 at 1511 MHz | met |
 | Lowest VCO frequency (vco_range) | at most 200 MHz | 93.6 MHz | 129.4 MHz | 128.3 MHz | met |
 | Highest VCO frequency (vco_range) | at least 340 MHz | 767.5 MHz | 360.1 MHz | 1202.6 MHz | met |
 | Supply sensitivity at 300 MHz, control held (vco_supply) | within 0.2 %/% | 0.088 | 0.316 | 0.092 | open at ss |

@@ -18,7 +18,7 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 
 ## CPU time
 
-Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run is timed in the README.
+Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run (45 minutes of wall time, 214 CPU minutes, with overshoot not started and pll_current stopped at its 45-minute limit) is described in the README.
 
 | Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
@@ -27,6 +27,7 @@ Measured with `signoff sim` on this machine (8 cores, several runs at once), one
 | vco_supply | 44 s | 49 s | 53 s |
 | delay_noise | 32 s | 33 s | 37 s |
 | bias_startup | 186 s | 163 s | 177 s |
+| overshoot | 16.3 min | 14.8 min | 15.8 min |
 | cp_match, 30 samples | 74 s wall | | |
 
 pll_lock, pll_ripple and pll_current cost about 4 CPU minutes a simulated microsecond. With the synthesised dividers as transistors the whole circuit cost about five CPU minutes per 100 ns, which is why pll_ripple keeps the counters in cosimulation and pll_current powers its gate-level dividers only for the last 0.9 us. The figures above are wall times of single runs taken while other runs shared the machine.
