@@ -2,7 +2,7 @@
 
 PITRO is a clock-multiplying PLL hard macro in SKY130 for an industrial motor-control chip. It takes a 10 to 50 MHz reference and gives a CMOS clock at Fout = (Fref / I) x B / O, with O at least 2 so that the duty cycle is 50 %. The loop is a self-biased PLL after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE Journal of Solid-State Circuits, 1996). The delay cells, both charge pumps and the bias generator share one bias current, so the pump currents and the effective loop resistor follow the ring's own operating point, and the loop bandwidth tracks the reference. The proportional charge pump drives the bias generator's VBP output, whose 1/gm replaces the loop resistor, and the loop capacitor is returned to VDDA so that the control voltage follows supply ripple.
 
-The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog, cosimulated through ngspice's d_cosim with Verilator in the whole-circuit run from reset, and simulated as sky130_fd_sc_hd transistors from their synthesised netlist in the near-lock benches.
+The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, beside the cosimulated ones in pll_current.
 
 ## Block diagram
 
