@@ -3,11 +3,11 @@
 .subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD OUTQ CLKOUT
 
 * reference receiver
-Xrefrx REF VSS VSS VDDD VDDD REFCLK sky130_fd_sc_hd__clkbuf_4
+Xrefrx REF VSS VSS VDDD VDDD REFCLK sky130_fd_sc_hd__clkbuf_4  $ clock buffer for balanced edges, drive 4 for the divider's clock tree input
 
 * phase detector inputs, matched buffers so both paths see one delay
-Xfrefbuf FREF_G VSS VSS VDDD VDDD fref sky130_fd_sc_hd__buf_2
-Xffbbuf FFB_G VSS VSS VDDD VDDD ffb sky130_fd_sc_hd__buf_2
+Xfrefbuf FREF_G VSS VSS VDDD VDDD fref sky130_fd_sc_hd__buf_2  $ drive 2 is ample for one pfd flop input
+Xffbbuf FFB_G VSS VSS VDDD VDDD ffb sky130_fd_sc_hd__buf_2  $ the same cell as Xfrefbuf, so both paths match
 Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, both mirrored from the delay-cell tails
@@ -20,10 +20,10 @@ Xvco VDDA VSS vbn vbp vcop vcon vco
 Xd2s VDDA VSS vcop vcon vbn vcod d2s
 
 * VCO clock to the dividers and the output flop
-Xclkbuf vcod VSS VSS VDDD VDDD VCOCLK sky130_fd_sc_hd__clkbuf_4
+Xclkbuf vcod VSS VSS VDDD VDDD VCOCLK sky130_fd_sc_hd__clkbuf_4  $ drives the prescaler flops, the clock gate and the output flop
 
 * strong output buffer, every picosecond here is modulated by the supply
-Xoutbuf OUTQ VSS VSS VDDD VDDD CLKOUT sky130_fd_sc_hd__clkbuf_8
+Xoutbuf OUTQ VSS VSS VDDD VDDD CLKOUT sky130_fd_sc_hd__clkbuf_8  $ drive 8 into a clkbuf_16 input and 50 fF keeps the edge, and its supply sensitivity, short
 
 * estimated wire loads
 Cw_vctrl vctrl VSS 10f

@@ -1,5 +1,7 @@
 # Whole-circuit integration notes
 
+Every figure in these notes comes from a `signoff sim` run (or a plain ngspice run of its deck) on the schematic netlists at the corner named, made while the loop was being closed. The README gives the figures of the final circuit from the CI run.
+
 ## Event node names in the cosimulation bench
 The first pll_lock run never released HOLD. The REF receiver's input sat 1 V above its source, because the adc_bridge's digital output nodes were named `ref` and `vco`, the same names as analog nodes of the deck, and ngspice joined them. The event nodes now carry a `d_` prefix.
 

@@ -80,7 +80,7 @@ The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns
 
 ## Gate-level netlist
 
-`make gatelevel` synthesises pll_logic with Yosys to sky130_fd_sc_hd (tt_025C_1v80 Liberty) and writes `build/logic/pll_logic_gl.sp` through `rtl/pll_logic_gl.tcl`, which connects every kit cell by pin name from the kit's own `.subckt` lines. The subcircuit does not include the kit library. The distinct cells are listed in `build/logic/pll_logic_cells.txt` (31 types, 95 instances, 28 resettable flops). The port order is
+`make gatelevel` synthesises pll_logic with Yosys to sky130_fd_sc_hd (tt_025C_1v80 Liberty) and writes `build/logic/pll_logic_gl.sp` through `rtl/pll_logic_gl.tcl`, which connects every kit cell by pin name from the kit's own `.subckt` lines. The file carries a copy of each kit cell it uses after the subcircuit, because sign-off adds only the cells that a deck places by name. The distinct cells are listed in `build/logic/pll_logic_cells.txt` (31 types, 95 instances, 28 resettable flops). The port order is
 
     .subckt pll_logic VDDD VSS ref_clk vco_clk rst_n div_i_2 div_i_1 div_i_0
     + div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0 div_o_3 div_o_2 div_o_1 div_o_0
