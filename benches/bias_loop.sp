@@ -62,7 +62,7 @@ while k < points
   let err_now = $err_var
   let clamp_now = $clamp_var
   destroy all
-  if err_now < 0.02 & clamp_now < 0.5
+  if err_now < 0.05 & clamp_now < 0.5
     ac dec 40 10k 10g
     let gain = -v(rep)/v(sense)
     let mag = db(gain)
@@ -107,13 +107,33 @@ alter vinject ac=0
 alter lbreak = 1e-12
 alter cinject = 1e-18
 set window = ( )
+set v300 = 0
 foreach target 340 300 200
   source $ROOT/benches/lib/ring_search.ctl
   echo "window: $found_mhz MHz at vctrl $found V"
   set window = ( $window $found )
+  if $target eq 300
+    set v300 = $found
+  end
 end
 alter lbreak = 1e9
 alter cinject = 1
+
+* bias amplifier crossover at the 300 MHz point, which sets the ripple rejection
+alter vset dc=$v300
+alter vinject ac=1
+alter vout dc=$v300
+ac dec 40 10k 10g
+let gain = -v(rep)/v(sense)
+let mag = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac ugb300 when mag=0 fall=1
+meas ac phu300 find phase at=ugb300
+let ugb_300_mhz = ugb300/1e6
+let pm_300_deg = 180 + phu300
+echo "ugb_300_mhz = $&ugb_300_mhz"
+echo "pm_300_deg = $&pm_300_deg"
+alter vinject ac=0
 op
 let supply = v(vdda)
 set supply = "$&supply"

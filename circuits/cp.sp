@@ -31,7 +31,7 @@ Xdn_out OUT DNB src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0
 Xdn_rep REP DN src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ matches Xdn_out
 
 * cascode bias
-Xcn_src VCN VPB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1  $ quarter of the pump current
+Xcn_src VCN VCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=7.5 L=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1  $ half of Xcp_top, about a quarter of the pump current; its gate is on VCP, which VBN sets directly, because on VPB the cascode bias had a stable zero-current state
 Xcn_dio VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  $ long, leaves about 0.3 V across the sink stack
 Xcp_snk VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=1 ad=1.31 as=1.31 pd=9.58 ps=9.58 nf=1  $ about 0.4 of the pump current
 Xcp_top cp_mid VCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1  $ quarter of Xsrc, runs in triode

@@ -2,19 +2,30 @@
 
 ## Design
 
-bias_gen sets VBN so that a replica half cell, with its pair device fully on and its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. It is drawn at a quarter of a half cell at the same current density, so VBP is a buffered copy of VCTRL (within about 1 mV at tt) with an output impedance near 19.5 kohm at tt. That impedance is the effective loop resistor that the proportional pump drives. A pfet_01v8_lvt diode from VCTRL to VBP, with its well on VCTRL, clamps VBP to within one lvt threshold below VCTRL while UP is held on.
+bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. It is drawn at a quarter of a half cell at the same current density, so VBP is a buffered copy of VCTRL with an output impedance near 19.5 kohm at tt. That impedance is the effective loop resistor that the proportional pump drives.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.58 V (300 MHz at ss) to above 1.7 V (the floor at ff). It contains two five-transistor halves whose outputs are tied together. The nfet_01v8 pair has an lvt mirror, so that it keeps its headroom with VCTRL near 1.6 V. The pfet_01v8_lvt pair has an nfet mirror. The amplifier output drives an lvt pfet whose current is turned into VBN by a diode that is half a tail, so VBN sits at the tail's own Vgs. A 1.5 pF MIM capacitor on the amplifier output is the dominant pole. The VBN diode is a whole tail, so the VBN pole stays above the crossover with both pumps' mirrors on VBN.
+The replica's pair device does not sit with its gate at VDDA. Its gate is a tap three eighths of the way from VDDA down to VBP, on a string of eight long lvt diodes that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss.
 
-A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt. It biases both amplifier tails, and three more parts are set from it:
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node, which a 2.5 pF MIM capacitor makes the dominant pole. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies half a ring tail, so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail.
+
+A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, lower at ss and higher at ff. Four parts are set from it:
 
 | Part | Setting | Purpose |
 |---|---|---|
-| Current ceiling | 25 x reference through a series pfet above the driver | Bounds the tail current at about 50 x reference a tail |
-| Current floor | one eighth of a tail against about 1 uA | Below the floor a pull-down sinks VCTRL until the tails carry the floor again |
-| HOLD preset | 5 uA pull-up on VCTRL while HOLD is high | The floor holds VCTRL back, so the preset sits at the floor current |
+| Current ceiling | 50 x reference through a series pfet above the driver | Bounds the tail current, about twice the ss 300 MHz need |
+| Current floor | one eighth of a tail against about 1 uA, sink limited to 20 x reference | Below the floor VCTRL is pulled down until the tails carry the floor current |
+| HOLD preset | 10 x reference pull-up on VCTRL while HOLD is high | Brings VCTRL to the floor point from below |
+| Amplifier fixed tails | 1 x reference each | Start-up of the self-biased tails |
 
-The floor does the start-up as well. At power-up VCTRL follows VDDA through the loop capacitor, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
+The floor also does the start-up. At power-up VCTRL follows VDDA through C1, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
+
+### Preset
+
+Under HOLD the pull-up and the floor meet at the floor point, where the ring runs slowly (45 to 75 MHz at tt, about 30 MHz at ss and 150 MHz at ff in the preset runs below). From a discharged C1 (VCTRL at VDDA, the power-up state) the floor brings VCTRL there within 0.2 us at tt and ff and 0.5 us at ss. From ground the pull-up needs up to 1.1 us at ss, where the reference is weakest. RST_N must therefore be held for at least 1.2 us after a reset with the loop running, and 0.5 us at power-up. The point is defined to about 50 mV, because the floor loop hunts slowly against the pull-up.
+
+### VBP clamp
+
+While UP is on, the proportional pump pulls VBP below VCTRL. Once a VBP-biased load carries much more than its share of the tail current, the delay cell's gain falls below what the ring needs and it stops. The clamp compares a copy of the delay cell's load, with its gate on VBP, against three quarters of a tail. Past 1.5 times the load's share the sense node rises and a native (nfet_03v3_nvt) follower sources current into VBP. The follower is native because VBP sits near 1.4 V at ff, where an lvt follower with its body at ground hardly conducts. In lock the sense node sits at ground and the follower has a negative Vgs, so the clamp puts no current on VBP or VCTRL. The earlier clamp, a diode from VCTRL, leaked into C1 at ff 125 C and was too weak at low tail current.
 
 ## Ports
 
