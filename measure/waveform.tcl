@@ -138,6 +138,17 @@ proc wave::average {times values from to} {
     return [expr {$area / $span}]
 }
 
+# Value at time t, interpolated between the samples around it
+proc wave::at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "[format %.4g $t] s is outside the waveform" }
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 >= $t} {
+            return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        }
+    }
+}
+
 # Nearest edge of others to each edge of reference, within half a period
 proc wave::pair {reference others window} {
     set errors {}

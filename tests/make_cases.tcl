@@ -70,9 +70,32 @@ proc ring {frequency stop {amplitude 0.4} {samples 24}} {
 set vdd 1.8
 set pi [expr {acos(-1)}]
 
+# VCO clock rising edges at 100 MHz from 10 ns, with stretches of six cycles
+# at 70 MHz from 1.0 us and at 200 MHz from 1.5 us, and no edges in gaps
+proc vco_edges {stop gaps} {
+    set rises {}
+    set highs {}
+    set t 10e-9
+    while {$t < $stop - 5e-9} {
+        set period [expr {1.0 / 100e6}]
+        foreach {from rate} {1.0e-6 70e6 1.5e-6 200e6} {
+            if {$t >= $from && $t < $from + 5.5 / $rate} { set period [expr {1.0 / $rate}] }
+        }
+        set inGap 0
+        foreach {from to} $gaps { if {$t >= $from && $t < $to} { set inGap 1 } }
+        if {!$inGap} {
+            lappend rises $t
+            lappend highs [expr {0.4 * $period}]
+        }
+        set t [expr {$t + $period}]
+    }
+    return [list $rises $highs]
+}
+
 # Lock: 25 MHz reference, feedback error decaying from 2 ns to a final offset,
-# 150 MHz output with a known frequency error and duty cycle
-proc lock_case {path offset {fbRatio 1.0} {outputFrequency 150.0075e6} {duty 0.49} {feedback live}} {
+# 150 MHz output with a known frequency error and duty cycle, VCTRL falling
+# from 1.2 V by 0.1 V a microsecond
+proc lock_case {path offset {fbRatio 1.0} {outputFrequency 150.0075e6} {duty 0.49} {feedback live} {gaps {}}} {
     global vdd
     set reference 40e-9
     set stop 4e-6
@@ -92,16 +115,21 @@ proc lock_case {path offset {fbRatio 1.0} {outputFrequency 150.0075e6} {duty 0.4
     set outHighs [lrepeat [llength $outRises] [expr {$duty * $period}]]
     set fb [square $fbRises $fbHighs $vdd]
     if {$feedback eq "flat"} { set fb [list 0.0 0.0 $stop 0.0] }
-    write_table $path {fref ffb clkout} [list [square $refRises $highs $vdd] $fb [square $outRises $outHighs $vdd]] $stop
+    lassign [vco_edges $stop $gaps] vcoRises vcoHighs
+    write_table $path {fref ffb clkout vcoclk vctrl} [list [square $refRises $highs $vdd] $fb \
+        [square $outRises $outHighs $vdd] [square $vcoRises $vcoHighs $vdd 50e-12] [list 0.0 1.2 $stop 0.8]] $stop
 }
 lock_case $folder/lock_good.txt 30e-12
 lock_case $folder/lock_negative.txt -30e-12
 lock_case $folder/lock_dead.txt 30e-12 1.0 150.0075e6 0.49 flat
 lock_case $folder/lock_unlocked.txt 30e-12 1.001
 lock_case $folder/lock_stuck_max.txt 30e-12 0.5 400e6
+lock_case $folder/lock_late_ring.txt 30e-12 1.0 150.0075e6 0.49 live {0.0 0.45e-6}
+lock_case $folder/lock_stalled.txt 30e-12 1.0 150.0075e6 0.49 live {2.0e-6 2.3e-6}
+lock_case $folder/lock_ring_stops.txt 30e-12 1.0 150.0075e6 0.49 live {3.6e-6 4e-6}
 
 # Period spread: alternate long and short periods around 150 MHz, in both orders
-proc ripple_case {path first {fbDrift 0.0} {frequency 150e6} {current -1.2e-3}} {
+proc ripple_case {path first {fbDrift 0.0} {frequency 150e6} {current -1.2e-3} {fbOffset 10e-12}} {
     global vdd
     set stop 3e-6
     set period [expr {1.0 / $frequency}]
@@ -118,7 +146,7 @@ proc ripple_case {path first {fbDrift 0.0} {frequency 150e6} {current -1.2e-3}} 
     set fbRises {}
     for {set k 1} {$k * 40e-9 < $stop - 20e-9} {incr k} {
         lappend refRises [expr {$k * 40e-9}]
-        lappend fbRises [expr {$k * 40e-9 + 10e-12 + $fbDrift * $k * 40e-9 / $stop}]
+        lappend fbRises [expr {$k * 40e-9 + $fbOffset + $fbDrift * $k * 40e-9 / $stop}]
     }
     set supply [list 0.0 $current $stop $current]
     write_table $path {fref ffb clkout idd} [list \
@@ -130,6 +158,8 @@ ripple_case $folder/ripple_long_first.txt 1
 ripple_case $folder/ripple_short_first.txt -1
 ripple_case $folder/ripple_unlocked.txt 1 0.0 150.03e6
 ripple_case $folder/ripple_drifting.txt 1 100e-12
+ripple_case $folder/ripple_late_feedback.txt 1 0.0 150e6 -1.2e-3 2e-9
+ripple_case $folder/ripple_early_feedback.txt 1 0.0 150e6 -1.2e-3 -2e-9
 ripple_case $folder/ripple_flat.txt 1 0.0 150e6
 set handle [open $folder/ripple_flat.txt r]
 set text [read $handle]
@@ -144,6 +174,45 @@ foreach line [split [string trimright $text \n] \n] {
     puts $handle $line
 }
 close $handle
+
+# Locked with 5 MHz ripple: output edges swing 500 ps in phase, feedback 300 ps,
+# so the first and last output edges alone would read about 500 ppm off
+proc swing_case {path} {
+    global vdd pi
+    set stop 1.1e-6
+    set period [expr {1.0 / 150e6}]
+    set omega [expr {2 * $pi * 5e6}]
+    set outRises {}
+    for {set k 0} {$k * $period < $stop - 10e-9} {incr k} {
+        lappend outRises [expr {10e-9 + $k * $period + 500e-12 * sin($omega * $k * $period - 0.5 * $omega * $period)}]
+    }
+    set refRises {}
+    set fbRises {}
+    for {set k 1} {$k * 40e-9 < $stop - 20e-9} {incr k} {
+        lappend refRises [expr {$k * 40e-9}]
+        lappend fbRises [expr {$k * 40e-9 + 300e-12 * sin($omega * $k * 40e-9)}]
+    }
+    write_table $path {fref ffb clkout idd} [list \
+        [square $refRises [lrepeat [llength $refRises] 20e-9] $vdd] \
+        [square $fbRises [lrepeat [llength $fbRises] 2e-9] $vdd] \
+        [square $outRises [lrepeat [llength $outRises] [expr {0.5 * $period}]] $vdd] [list 0.0 -1e-3 $stop -1e-3]] $stop
+}
+swing_case $folder/ripple_swing.txt
+
+# Gate-level logic run: 150 MHz output, a feedback pulse every 40 ns, 0.3 mA,
+# and the same with the output stopped
+proc logic_case {path {running 1}} {
+    global vdd
+    set stop 80e-9
+    set outRises {}
+    for {set t 1e-9} {$t < $stop - 4e-9} {set t [expr {$t + 1.0 / 150e6}]} { lappend outRises $t }
+    set out [square $outRises [lrepeat [llength $outRises] [expr {0.5 / 150e6}]] $vdd]
+    if {!$running} { set out [list 0.0 0.0 $stop 0.0] }
+    set fb [square {20e-9 60e-9} {1.5e-9 1.5e-9} $vdd]
+    write_table $path {ffb outq idd} [list $fb $out [list 0.0 -0.3e-3 $stop -0.3e-3]] $stop
+}
+logic_case $folder/logic_running.txt
+logic_case $folder/logic_stopped.txt 0
 
 # Divider count: 300 MHz ring, a feedback pulse every 12 cycles, one interval of 13
 proc count_case {path skip {stop 600e-9} {frequency 300e6} {amplitude 0.4}} {

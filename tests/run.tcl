@@ -65,24 +65,42 @@ proc refuse {name script arguments words} {
 # lock.tcl
 set lock [list --vdd 1.8 --fout 150e6]
 expect lock_known_answer lock.tcl [list --file $cases/lock_good.txt {*}$lock] \
-    {spo_ps 30 0.1 fout_error_ppm 50 2 duty_pct 49 0.05 settle_us 0.92 0.001}
-expect lock_peak_rate lock.tcl [list --file $cases/lock_good.txt {*}$lock --vco clkout] {peak_vco_mhz 150.0 0.1}
+    {spo_ps 30 0.1 fout_error_ppm 50 2 duty_pct 49 0.05 settle_us 0.92 0.001 vco_min_mhz 70 0.1 peak_vco_mhz 200 0.1}
+expect lock_output_rate lock.tcl [list --file $cases/lock_good.txt {*}$lock --vco clkout] {peak_vco_mhz 150.0 0.1 vco_min_mhz 150.0 0.1}
 expect lock_negative_offset lock.tcl [list --file $cases/lock_negative.txt {*}$lock] {spo_ps -30 0.1}
-expect lock_release_time lock.tcl [list --file $cases/lock_good.txt {*}$lock --release 0.5e-6] {settle_us 0.42 0.001}
+expect lock_release_time lock.tcl [list --file $cases/lock_good.txt {*}$lock --release 0.5e-6] \
+    {settle_us 0.42 0.001 vctrl_release_v 1.15 0.0005}
+expect lock_ring_late_before_release lock.tcl [list --file $cases/lock_late_ring.txt {*}$lock --release 0.5e-6] \
+    {settle_us 0.42 0.001 vco_min_mhz 70 0.1}
+refuse lock_ring_late_after_release lock.tcl [list --file $cases/lock_late_ring.txt {*}$lock --release 0.2e-6] stalls
+refuse lock_ring_stalls lock.tcl [list --file $cases/lock_stalled.txt {*}$lock] stalls
+refuse lock_ring_stops lock.tcl [list --file $cases/lock_ring_stops.txt {*}$lock] stalls
+refuse lock_ring_below_floor lock.tcl [list --file $cases/lock_good.txt {*}$lock --floor 80e6] stalls
 refuse lock_dead_feedback lock.tcl [list --file $cases/lock_dead.txt {*}$lock] dead
 refuse lock_unlocked lock.tcl [list --file $cases/lock_unlocked.txt {*}$lock] {not locked|missing}
 refuse lock_stuck_at_maximum lock.tcl [list --file $cases/lock_stuck_max.txt {*}$lock] {not locked|missing}
 refuse lock_missing_file lock.tcl [list --file $cases/none.txt {*}$lock] {no waveform file}
 refuse lock_garbled lock.tcl [list --file $cases/garbled.txt {*}$lock] {not a number|fields}
 refuse lock_no_frequency lock.tcl [list --file $cases/lock_good.txt --vdd 1.8] {expected output frequency}
+refuse lock_no_vctrl lock.tcl [list --file $cases/lock_good.txt {*}$lock --vctrl vbp] {no column}
 
 # clock.tcl
 set clock [list --vdd 1.8 --fout 150e6 --start 0.2e-6 --current idd]
 expect period_long_first clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock] {period_pp_ps 30 0.05 idd_ma 1.2 0.001}
 expect period_short_first clock.tcl [list --file $cases/ripple_short_first.txt {*}$clock] {period_pp_ps 30 0.05}
+expect period_phase_swing clock.tcl [list --file $cases/ripple_swing.txt --vdd 1.8 --fout 150e6 --start 0.2e-6 --stop 0.97e-6 --cycles 30] \
+    {period_pp_ps 209.06 0.05 fout_error_ppm 0 0.5}
+refuse period_phase_swing_unsynchronised clock.tcl [list --file $cases/ripple_swing.txt --vdd 1.8 --fout 150e6 --start 0.2e-6 --stop 0.97e-6] {not locked}
 refuse period_unlocked clock.tcl [list --file $cases/ripple_unlocked.txt {*}$clock] {not locked}
 refuse period_drifting clock.tcl [list --file $cases/ripple_drifting.txt {*}$clock] {not settled}
+refuse period_late_feedback clock.tcl [list --file $cases/ripple_late_feedback.txt {*}$clock] {2000.0 ps from the reference}
+refuse period_early_feedback clock.tcl [list --file $cases/ripple_early_feedback.txt {*}$clock] {-2000.0 ps from the reference}
 refuse period_flat_output clock.tcl [list --file $cases/ripple_flat.txt {*}$clock] {output edges}
+expect current_with_logic clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock --logic $cases/logic_running.txt] \
+    {idd_ma 1.5 0.001 idd_core_ma 1.2 0.001 idd_logic_ma 0.3 0.001}
+refuse current_logic_stopped clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock --logic $cases/logic_stopped.txt] {logic did not run}
+refuse current_logic_missing clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock --logic $cases/none.txt] {no waveform file}
+refuse current_logic_unlocked clock.tcl [list --file $cases/ripple_unlocked.txt {*}$clock --logic $cases/logic_running.txt] {not locked}
 refuse period_garbled clock.tcl [list --file $cases/garbled.txt {*}$clock] {not a number|fields}
 
 # count.tcl
