@@ -7,6 +7,12 @@ Vload vload 0 {vddd}
 
 .include $ROOT/benches/lib/pll_cosim.sp
 
+* reference through 50 ohm with 200 ps edges, reset released at 0.2 us
+Vref ref_source 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
+Rref ref_source ref 50
+Vrst rst_n 0 pwl(0 0 0.2u 0 0.2002u {vddd})
+Xhold_buf hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
+
 .control
 set num_threads=1
 set wr_singlescale

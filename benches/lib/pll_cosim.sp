@@ -1,13 +1,9 @@
-* PITRO whole circuit from reset with the dividers cosimulated behind their kit edge cells
-* The deck supplies vdda, vddd and vload.
+* PITRO whole circuit with the dividers cosimulated behind their kit edge cells
+* The deck supplies vdda, vddd and vload, drives ref and rst_n, and buffers hold.
 
 .include $ROOT/circuits/vco.sp
 .include $ROOT/circuits/pll_core.sp
 
-* reference through 50 ohm with 200 ps edges, reset released at 0.2 us
-Vref ref_source 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
-Rref ref_source ref 50
-Vrst rst_n 0 pwl(0 0 0.2u 0 0.2002u {vddd})
 Vhigh tie_high 0 {vddd}
 Vlow tie_low 0 0
 
@@ -30,7 +26,6 @@ Abridge_out [d_hold d_out d_fb_en d_ref_en] [hold_a out_d_a fb_en_a ref_en_a] da
 Xref_gate refclk ref_en_a 0 0 vddd vddd fref_g sky130_fd_sc_hd__dlclkp_1
 Xfb_gate vcoclk fb_en_a 0 0 vddd vddd ffb_g sky130_fd_sc_hd__dlclkp_1
 Xout_flop vcoclk out_d_a 0 0 vddd vddd outq sky130_fd_sc_hd__dfxtp_4
-Xhold_buf hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 
 * output load on its own supply, outside the macro
 Xload clkout 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_16
