@@ -1,48 +1,46 @@
-PITRO feedback divider at the VCO peak, UP held on through both pumps, gate-level div_fb
-
-.include $ROOT/circuits/vco.sp
+PITRO feedback divider at the VCO peak, UP held on through the core's own pfd, gate-level div_fb
 
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
+Vload vload 0 {vddd}
 Vhigh tie_high 0 {vddd}
 Vlow tie_low 0 0
 
-* pump switches from kit inverters: UP on, DN off
-Xup tie_low 0 0 vddd vddd up sky130_fd_sc_hd__inv_2
-Xupb tie_high 0 0 vddd vddd upb sky130_fd_sc_hd__inv_2
-Xdn tie_high 0 0 vddd vddd dn sky130_fd_sc_hd__inv_2
-Xdnb tie_low 0 0 vddd vddd dnb sky130_fd_sc_hd__inv_2
-Xhold tie_high 0 0 vddd vddd hold sky130_fd_sc_hd__inv_2
+.include $ROOT/circuits/vco.sp
+.include $ROOT/circuits/pll_core.sp
 
-* loop at its limit: VCTRL on C1 pulled down, VBP free under the proportional pumps
-Xbias vdda 0 vctrl vbn vbp hold bias_gen
-Xcpi vdda 0 up upb dn dnb vbn vctrl cp
-Xcpp1 vdda 0 up upb dn dnb vbn vbp cp
-Xcpp2 vdda 0 up upb dn dnb vbn vbp cp
-Xcap vdda vctrl vbp loop_cap
-Xvco vdda 0 vbn vbp outp outn vco
-Xd2s vdda 0 outp outn vbn vcod d2s
-Xclkbuf vcod 0 0 vddd vddd vcoclk sky130_fd_sc_hd__clkbuf_4
+* The core as built, with REF idle. One edge on FREF_G sets the pfd's UP flop
+* and FFB_G stays low, so UP stays on and both pumps pull as in acquisition.
+Vfref fref_source 0 pwl(0 0 2n 0 2.2n {vddd})
+Rfref fref_source fref_g 50
+Xhold_buf tie_low 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
+Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold outq clkout pll_core
+Xload clkout 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_16
+Cload clkout 0 50f
 
-* gate-level logic, B = 12, reset released at 20 ns
-Vref ref_source 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
-Rref ref_source ref 50
-Xrefrx ref 0 0 vddd vddd refclk sky130_fd_sc_hd__clkbuf_4
-Vrst rst_n 0 pwl(0 0 20n 0 20.2n {vddd})
+* gate-level logic, B = 12, reset released at 2 ns; its ffb drives a copy of
+* the core's ffb buffer
+Vrst rst_n 0 pwl(0 0 2n 0 2.2n {vddd})
 Xlogic vddd 0 refclk vcoclk rst_n tie_low tie_low tie_low
 + tie_low tie_low tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_high
-+ fref ffb clkout_q hold_logic pll_logic
++ fref_logic ffb outq hold_logic pll_logic
+Xffb_load ffb 0 0 vddd vddd ffb_load sky130_fd_sc_hd__buf_2
 Cw_ffb ffb 0 5f
 
-.ic v(vctrl)=0.5
+* VCTRL at the bottom of the pumps' compliance, the ring kicked
+.ic v(xcore.vctrl)=0.45 v(xcore.vcop)={vdd} v(xcore.vcon)={vdd-0.6}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn ffb vctrl
-tran 20p 350n 50n
-let vctrl_v = v(vctrl)
-wrdata overshoot.txt outp outn ffb vctrl_v
+save xcore.vcop xcore.vcon ffb xcore.vctrl xcore.vbp
+tran 20p 130n
+let outp = v(xcore.vcop)
+let outn = v(xcore.vcon)
+let vctrl = v(xcore.vctrl)
+let vbp = v(xcore.vbp)
+wrdata overshoot.txt outp outn ffb vctrl vbp
 .endc
 .end
