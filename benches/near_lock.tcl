@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Whole-circuit bench started near lock: tclsh benches/near_lock.tcl DECK
+# Whole-circuit benches started near lock: tclsh benches/near_lock.tcl DECK ?LOGIC_DECK?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure waveform.tcl]

@@ -1,13 +1,13 @@
 # Benches and their cost
 
-Every row of the specification has a bench under `benches/`, a plain ngspice deck that signoff runs at each corner of the locked limits. REF enters through 50 ohm with 200 ps edges, every block drives its next stage, and CLKOUT drives a sky130_fd_sc_hd__clkbuf_16 input and 50 fF. Figures of the whole-circuit benches come from the Tcl scripts in `measure/`, which read the waveforms that the decks write and find interpolated crossings on analog nodes. The block benches still take their figures from ngspice `meas` lines inside the decks.
+Every row of the specification has a bench under `benches/`, a plain ngspice deck that signoff runs at each corner of the locked limits, except pll_ripple and pll_current, which are command benches (see below). REF enters through 50 ohm with 200 ps edges, every block drives its next stage, and CLKOUT drives a sky130_fd_sc_hd__clkbuf_16 input and 50 fF. Figures of the whole-circuit benches come from the Tcl scripts in `measure/`, which read the waveforms that the decks write and find interpolated crossings on analog nodes. The block benches still take their figures from ngspice `meas` lines inside the decks.
 
 | Bench | Circuit and condition | Figures | Script |
 |---|---|---|---|
-| pll_lock | Whole circuit from reset (released at 0.2 us), dividers cosimulated behind their kit edge cells, 4 us | fout_error_ppm, duty_pct, settle_us, spo_ps, peak_vco_mhz | measure/lock.tcl |
-| pll_ripple | As pll_lock with 20 mV peak at 5 MHz on VDDA and VDDD, period read from 3.0 to 4.5 us | period_pp_ps, fout_error_ppm | measure/clock.tcl |
-| pll_current | As pll_lock, with the synthesised dividers powered and reset beside the cosimulated ones once the loop has locked, current from 2.8 to 3.3 us | idd_ma | measure/clock.tcl |
-| overshoot | bias_gen, both pumps with UP held on, VBP free, vco, d2s, clkbuf, gate-level logic, 50 to 350 ns | lost_edges, peak_mhz | measure/count.tcl |
+| pll_lock | Whole circuit from reset (released at 0.2 us), dividers cosimulated behind their kit edge cells, 4 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
+| pll_ripple | Whole circuit started near lock with 20 mV peak at 5 MHz on VDDA and VDDD, dividers cosimulated, lock checked and period read from 0.2 to 1.0 us | period_pp_ps, fout_error_ppm | measure/clock.tcl |
+| pll_current | Whole circuit started near lock, lock checked and current read from 0.2 to 0.6 us, plus the synthesised dividers on transistors over one reference period on the loop's own clocks | idd_ma (idd_core_ma plus idd_logic_ma) | measure/clock.tcl |
+| overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 130 ns | lost_edges, peak_mhz | measure/count.tcl |
 | vco_range | bias_gen, vco, d2s and clkbuf over VCTRL from 0.45 V, with Kvco, kvbp and I_D at 300 MHz | fmin_mhz, fmax_mhz | deck |
 | vco_supply | As vco_range at 300 MHz with VCTRL held as an offset from VDDA, VDDA stepped by 1 % | sens_pct_per_pct | deck |
 | cp_match | cp with bias_gen at the VCTRL of 300 MHz found in each sample, 30 fixed-seed samples | mismatch_pct | deck |
@@ -16,18 +16,39 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | delay_noise | .noise on one delay cell at 300 MHz, turned into a period jitter estimate | period_jitter_rms_ps | deck |
 | pfd_cp | pfd and one cp on a stand-in bias, reset pulse, skew and charge against phase | (no row) | deck |
 
+## Benches that start near lock
+
+pll_ripple and pll_current start from the locked state instead of from reset, so that their windows open on a locked loop a few hundred nanoseconds into the run. `benches/near_lock.tcl` runs them. It writes each deck from the corner's header (`$SIGNOFF_HEADER`), the cells (`$SIGNOFF_NETLIST`) and the bench file, and stops with an error on any ngspice error or missing result.
+
+First it runs `benches/lib/vco_search.sp`, which holds bias_gen, vco, d2s and the VCO clock buffer with the loads they have in pll_core, and forces VCTRL. A secant search on the ring's rate over ten cycles stops within 0.01 MHz of 300 MHz (five or six 75 ns runs). The last run at the point found records the first VCO clock edges after the same `.ic` kick that the whole circuit gets, and the delay of the REF receiver.
+
+The whole-circuit deck (`benches/lib/near_lock.sp` after `benches/lib/pll_cosim.sp`) then starts with VCTRL set by `.ic` to the value found, VBP from the operating point, both phase detector flops clear and HOLD low. Reset is released between two VCO edges after 10 ns. The two dividers must then give their first edges together:
+
+| Divider | First edge after reset release | How the bench meets it |
+|---|---|---|
+| div_fb (cosimulated) | ffb on the 17th VCO edge | The 25 MHz REF train starts on the predicted 17th edge, less the receiver delay |
+| div_ref (cosimulated) | fref on the 4th REF edge | Three 2 ns REF pulses go in during the 12 ns before the train |
+
+From a true reset, as on transistors, div_fb gives its first ffb on the 7th VCO edge. Verilator starts the half-rate counter at zero, and its clock has no edge during reset, so the cosimulated one takes ten edges more. At tt the first phase error was 17 ps, and the error stayed within 20 ps of its final value (-12 ps) from there on.
+
+`measure/clock.tcl` prints a figure only for a locked window, which means every reference edge in it has its feedback edge, the mean phase error is within 500 ps, the mean errors of the two halves of the window differ by at most 20 ps, and the output frequency is within 100 ppm. The frequency is the mean over whole groups of `--cycles` output periods (30, one ripple period, in pll_ripple and 6, one reference period, in pll_current), because the ripple swings the output phase by up to ±550 ps (ss) and a mean over part of a ripple period would read that as a frequency error.
+
+In pll_current the counters draw nothing in cosimulation, so a second deck (`benches/pll_current_logic.sp`) runs the synthesised pll_logic with the VCO clock buffer on its own supply. It is clocked by the last 50 ns of the whole run's d2s output and REF pin, replayed as pwl sources, and its current is averaged over one reference period (one whole feedback division) after 10 ns. The reference domain is still in reset there (it needs three REF edges), and its share at 25 MHz is small. The sum counts the three edge cells and the clock buffer twice, once in each run, so it errs high by their share. A run that leaves HOLD asserted or VCTRL held by the preset fails the lock check, so it prints no figure.
+
 ## CPU time
 
-Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run (45 minutes of wall time, 214 CPU minutes, with overshoot not started and pll_current stopped at its 45-minute limit) is described in the README.
+Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run (45 minutes of wall time, 214 CPU minutes, with overshoot not started and pll_current stopped at its 45-minute limit) is described in the README. It predates the near-lock benches and the new overshoot bench, whose times below come from single runs on 2026-12-23, each named by its folder under `build/signoff/`.
 
 | Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
-| pll_lock | 15.0 min | 18.7 min | 17.4 min |
+| pll_lock | 11.6 min (lock_tt_1v80_27c) | 18.7 min | 17.4 min |
+| pll_ripple | 4.6 min (ripple_tt_1v80_27c) | 4.1 min (ripple_ss_1v62_m40c) | 4.5 min (ripple_ff_1v98_125c) |
+| pll_current | 3.9 min (current_tt_1v80_27c) | | |
+| overshoot | 3.9 min (over_tt_1v80_27c) | 5.4 min (over_ss_1v62_m40c) | 5.3 min (over_ff_1v98_125c) |
 | vco_range | 52 s | 49 s | 72 s |
 | vco_supply | 44 s | 49 s | 53 s |
 | delay_noise | 32 s | 33 s | 37 s |
 | bias_startup | 186 s | 163 s | 177 s |
-| overshoot | 16.3 min | 14.8 min | 15.8 min |
 | cp_match, 30 samples | 74 s wall | | |
 
-pll_lock, pll_ripple and pll_current cost about 4 CPU minutes a simulated microsecond. With the synthesised dividers as transistors the whole circuit cost about five CPU minutes per 100 ns, which is why pll_ripple keeps the counters in cosimulation and pll_current powers its gate-level dividers only for the last 0.9 us. The figures above are wall times of single runs taken while other runs shared the machine.
+The whole circuit with cosimulated counters costs about 4 CPU minutes a simulated microsecond (3.6 with 20 ps steps in pll_ripple). The block search of the near-lock benches takes about one minute. The synthesised dividers cost far more: on their own, clocked from a replayed VCO, about 3.7 s of CPU a nanosecond, and beside the whole circuit more still, even unpowered, because ngspice evaluates every device at every step. That is why they run for one reference period in pll_current and count in overshoot only. The overshoot bench at 20 ps steps costs 1.8 to 2.5 s a nanosecond. With 40 ps steps it was a quarter cheaper, but its peak read 0.5 % low with cycle-to-cycle scatter, so it keeps 20 ps.

@@ -25,3 +25,28 @@ The first pll_ripple run at tt (with the first, wider VBP clamp) gave 49 ps peak
 
 ## Static phase offset at ff against lock at ss
 pll_lock at ff first gave a static phase offset of 117 ps. A DC run of bias_gen and a pump with VCTRL held at its ff 300 MHz value showed 99 nA flowing into VCTRL, 88 nA of it through the VBP clamp (an lvt pfet at W/L = 4/0.35 with a few millivolts across it at 125 C) and 12 nA through the HOLD switch. Both were made long (W/L = 1/1), the leakage fell to 3.3 nA and the offset at ff to -21 ps. The weaker clamp then let VBP dip further during acquisition, and in the CI run the loop at ss_1v62_m40c had not settled by the end of the 4 us run (its phase was still moving over the last ten reference cycles). With the first clamp it had settled at ss in 1.29 us. A clamp that is strong during acquisition and has no voltage across it in lock, for example one referred to a replica of VBP rather than to VCTRL, should serve both corners.
+
+## Near-lock start, first runs
+The near-lock benches are command benches (`benches/near_lock.tcl`), and their first runs failed on the bench rather than the circuit:
+
+- The whole-circuit deck stopped on "Cannot read environmental variable ROOT". ngspice reads `$ROOT` in an `.include` line as an environment variable, and signoff fills it in only for decks that it runs itself. The script now reads the project's includes into the deck with the root filled in.
+- The block search stepped VCTRL to -0.1 V and stayed there. Its `save` line came before `op`, so `v(vdda)` was not kept and the supply read as nothing. The `op` now runs before the `save`.
+- At tt the first whole run was 18456 ppm off in its window. The first fref came on time, but the first ffb came 17 ns later, and that one UP pulse pulled VBP from 1.03 to 0.72 V and the ring to about 800 MHz, from which the loop had not recovered by 1 us. Verilator starts every flop at zero, and the half-rate counter of div_fb is clocked by fb_half_clk, which has no edge during reset, so it is never reset and its first period ends on the 17th VCO edge after release instead of the 7th. The REF train now starts on the 17th edge. With that, the first phase error at tt was 17 ps and the loop stayed within 20 ps of its final -13 ps.
+
+## Gate-level logic beside the whole circuit
+A 200 ns run of the near-lock circuit with the synthesised dividers beside it, unpowered, had used more than 7 CPU minutes when it was stopped, against 69 s for 250 ns without them. ngspice evaluates every device at every time step whether it is powered or not, so the logic cannot wait unpowered through the lock. pll_current therefore runs the logic in its own short deck, clocked by the locked loop's last 90 ns of d2s output and REF pin.
+
+## Window of the ripple bench
+The first pll_ripple run at ss_1v62_m40c was refused as 180 ppm off, although the phase error repeated exactly every 200 ns. Under the ripple the phase at ss swings by about ±550 ps at 5 MHz, and a mean period taken from the first to the last output edge of the window reads that swing as a frequency error. `measure/clock.tcl` now takes the mean over whole groups of `--cycles` output periods (30, one ripple period at 150 MHz), which gives -7 ppm for the same record. The period deviation of that record is 412 ps peak-to-peak, against 48.6 ps at tt.
+
+## Ripple at every corner, near lock
+With the near-lock start, pll_ripple gave 48.9 ps at tt (locked, -3.7 ppm), 411 ps at ss (locked, -7.1 ppm) and 36.7 ps at ff (0.04 ppm) against 40 ps. tt and ff agree with the runs from reset. At ss the phase error at the pfd swings by about ±550 ps at 5 MHz against ±95 ps at tt, although VCTRL follows VDDA by the same 36 mV peak-to-peak at both. The static sensitivity at ss is 3.6 times that at tt, and the bias loop crosses over near 5.6 MHz there, which together account for most of it. This is a circuit result, not a bench one.
+
+## Supply current and the preset
+pll_current at tt gave 0.965 mA (0.852 mA for the core and its kit cells, 0.113 mA for the synthesised dividers), locked at 5 ppm. The first run took its window from 0.1 us and read 66 ppm, because the phase error was still settling from +12 to -12 ps over the first four reference cycles. The window now opens at 0.2 us. A copy of the same run with the hold buffer's input tied high, so that the pfd is held clear and the preset acts on VCTRL, read 194649 ppm off and printed no figure.
+
+## Overshoot on the core as built
+With pll_core itself, one proportional pump and UP held through its own pfd, VBP falls to 0.14 V within 7 ns and the ring sits at the tail-current ceiling from then on, while VCTRL keeps falling to 0 V. The peak is 1085.9 MHz at tt, 823.5 MHz at ss and 1460.6 MHz at ff, each with no lost edge, against 1130, 862 and 1511 MHz with the old bench's two pumps. The window now opens at 10 ns and ends at 130 ns, which leaves at least the 96 ring cycles that seven feedback intervals need at the ss peak.
+
+## Stall check in pll_lock
+`measure/lock.tcl` now refuses a record in which the ring runs slower than 50 MHz over any four cycles after reset release, counting the release and the end of the record as edges. The tt run of the present circuit (lock_tt_1v80_27c) is refused: four cycles take 81 ns from 0.27 us, and the lowest rate over four cycles is 5.6 MHz. Read without the floor, the same record gives 24.8 ppm, 50.1 %, 2.97 us, -11.7 ps, VCTRL of 1.387 V at release and a peak of 916 MHz, so only the stall fails it.
