@@ -10,9 +10,9 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel logic_test measure_test lock signoff test clean
+.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock signoff test clean
 
-all: cosim gatelevel
+all: cosim gatelevel layout
 
 # Cosimulation library
 # vlnggen writes into the current directory and names the library after the first .v file.
@@ -32,6 +32,28 @@ gatelevel: $(GL_NETLIST)
 $(GL_NETLIST) $(GL_CELLS) &: $(RTL) rtl/pll_logic_gl.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/pll_logic_gl.tcl
+
+# Layout of the drawn core, one Magic script a block
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := vco
+LAYOUT_GDS := build/layout/delay_cell.gds $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
+
+layout: $(LAYOUT_GDS)
+
+build/layout/delay_cell.gds: build/layout/vco.gds
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@grep "^DRC" build/layout/$*.log
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# Pictures of the drawn blocks for the datasheet
+layout_png: $(LAYOUT_GDS)
+	for cell in delay_cell $(LAYOUT_BLOCKS); do \
+		$(PYTHON_EXE) layout/png.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Logic testbench, on the RTL and on the synthesised netlist
 logic_test: $(GL_NETLIST)
@@ -63,4 +85,4 @@ signoff: all
 test: signoff logic_test measure_test
 
 clean:
-	rm -rf build/cosim build/logic
+	rm -rf build/cosim build/logic build/layout

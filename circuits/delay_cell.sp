@@ -19,8 +19,4 @@ Xbias_p OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.43
 * node capacitance, referred to VDDA like the loads
 Xcap_n OUTN VDDA sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8  $ sets 300 MHz near 45 uA at tt
 Xcap_p OUTP VDDA sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8  $ matched to Xcap_n
-
-* wire load
-Cwire_n OUTN VSS 3f
-Cwire_p OUTP VSS 3f
 .ends delay_cell
