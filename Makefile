@@ -35,7 +35,7 @@ $(GL_NETLIST) $(GL_CELLS) &: $(RTL) rtl/pll_logic_gl.tcl
 
 # Layout of the drawn core, one Magic script a block
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := vco
+LAYOUT_BLOCKS := vco bias_gen
 LAYOUT_GDS := build/layout/delay_cell.gds $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
 
 layout: $(LAYOUT_GDS)

@@ -15,7 +15,11 @@ Xref_pmir PREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58
 Xref_pdio PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet mirror master at 10 uA
 
 * amplifier, nfet input half
+* Each half has a fixed tail for start-up and a second one that follows the
+* ring's tail current, so the loop's crossover moves with the ring's current
+* and stays well above the 5 MHz ripple band at every corner.
 Xan_tail ANT NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA tail
+Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail
 Xan_in1 ANM VCTRL ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for weak inversion, reaches down to about 0.8 V
 Xan_in2 A SENSE ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xan_in1
 Xan_ld1 ANM ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves the pair headroom with VCTRL at 1.6 V
@@ -23,16 +27,19 @@ Xan_ld2 A ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58
 
 * amplifier, pfet input half
 Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail
+Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail into the pfet mirror
+Xap_mdio APB APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror master
+Xap_tail_vbn APT APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a low Vdsat, the pair leaves 0.15 V at ss
 Xap_in1 APM VCTRL APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt covers VCTRL down to 0.45 V
 Xap_in2 A SENSE APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xap_in1
 Xap_ld1 APM APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 Xap_ld2 A APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xap_ld1
 
 * dominant pole
-Xcomp A VDDA sky130_fd_pr__cap_mim_m3_1 W=27 L=27  $ about 1.5 pF, keeps the crossover below the VBN pole with both pumps loading VBN
+Xcomp A VDDA sky130_fd_pr__cap_mim_m3_1 W=35 L=35  $ about 2.5 pF, keeps the self-biased crossover below the VBN pole with both pumps loading VBN
 
 * VBN driver with current ceiling
-Xlim DRV PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ ceiling at 25 times the reference, so the ss 300 MHz point keeps its loop gain
+Xlim DRV PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=200 L=2 nf=1 ad=58.0 as=58.0 pd=400.58 ps=400.58  $ ceiling at 50 times the reference, twice the ss 300 MHz need, so the loop keeps its gain there
 Xdrv VBN A DRV VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the amplifier output above the nfet pair, twice the width for the whole-tail diode
 Xvbn_a VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xvbn_b a whole tail, so VBN sits at the tail's own Vgs
 Xvbn_b VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ doubles the diode gm, which puts the VBN pole above the crossover with both pumps on VBN
@@ -40,7 +47,24 @@ Xvbn_b VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd
 * replica half cell, low side held at VCTRL
 Xrep_tail_a RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same tail as the delay cell
 Xrep_tail_b RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
-Xrep_in REP VDDA RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same pair device as the delay cell
+Xrep_in REP MID RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same pair device as the delay cell
+
+* replica pair gate three eighths down the swing
+* The ring's tails spend their switching time near the crossing point, where
+* their Vds is lower than with the gate at VDDA. The replica tail is put at a
+* Vds between the two, so that the loop also corrects the tails' drain-voltage
+* dependence, which set most of the supply sensitivity at ss. The tap is steep
+* at ss: halfway down gave -0.87 %/%, two fifths 0.006, three eighths 0.071
+* and a third 0.142. Eight equal long diodes split VDDA to VBP, each well on
+* its own source, and draw nanoamperes from VBP.
+Xmid_1 MD1 MD1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, subthreshold current only
+Xmid_2 MD2 MD2 MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_3 MID MID MD2 MD2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_4 MD4 MD4 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_5 MD5 MD5 MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_6 MD6 MD6 MD5 MD5 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_7 MD7 MD7 MD6 MD6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_8 VBP VBP MD7 MD7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
 Xrep_dio REP REP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 Xrep_bias REP VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 
@@ -53,25 +77,31 @@ Xbuf_dio VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.
 Xbuf_bias VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
 
 * VBP clamp
-* While UP is on, the proportional pump pulls VBP far below VCTRL through the
-* quarter-scale buffer, and past about the load overdrive the ring stops. The
-* diode holds VBP within one lvt threshold of VCTRL, its well on VCTRL.
-Xclamp VBP VBP VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its leakage at ff 125 C stays near a nanoampere
+* A copy of the VBP-biased load is compared with three quarters of a tail.
+* While UP pulls VBP so far down that a load would carry 1.5 times its share,
+* the ring's gain falls toward stall, so the sense node rises and a native
+* follower holds VBP there. In lock the sense node sits at ground and the
+* follower is off, so the clamp puts no current on VBP or VCTRL.
+Xcl_sense CLS VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
+Xcl_ref_a CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xcl_ref_b three quarters of a tail
+Xcl_ref_b CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of a tail
+Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so it still follows with VBP near 1.4 V at ff and its source high above the substrate
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
 * the floor current again. This also leaves the zero-current state at power-up.
+* The sink is limited, because an unlimited one took VCTRL from VDDA down to
+* 0.2 V at ss before the floor loop caught it.
 Xflr_sense FLR VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one eighth of a tail
 Xflr_ref FLR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA, so the floor is near 8 uA a tail
-Xflr_pull VCTRL FLR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats the HOLD pull-up and a down pump
+Xflr_pull VCTRL FLR FLS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats the HOLD pull-up and a down pump
+Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twenty times the reference, so a discharged C1 comes down without overshooting to the ceiling
 
-* HOLD preset, a weak pull-up that the floor holds back
+* HOLD preset
+* The pull-up is ten times the reference, so HOLD lifts VCTRL from ground to
+* the floor point within the reset time, and the floor then holds it there.
 Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
-Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA pull-up
-Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, off-state leakage into VCTRL sets part of the static phase offset at ff 125 C
-
-* wire load
-Cwire_vbn VBN VSS 20f
-Cwire_vbp VBP VSS 10f
+Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ ten times the reference
+Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long against off-state leakage into VCTRL at ff 125 C, wide enough to pass the pull-up
 .ends bias_core

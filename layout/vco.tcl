@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Each half holds one tail half, one input device, its two loads and its MIM
 # cap, and the right half is the left half moved by 6 um. The halves therefore
 # match in orientation and surroundings, and every output node sees the same wiring.
-load delay_cell -force
+fresh delay_cell
 set width 12.0
 set top 12.6
 
@@ -14,46 +14,11 @@ foreach {half side input output} {0 a INP OUTN 6 b INN OUTP} {
     set x [expr {$half * 1.0}]
     if {$side eq "a"} { set suffix n } else { set suffix p }
     if {$side eq "a"} { set pair in_p } else { set pair in_n }
-
-    # devices
-    device tail_$side sky130_fd_pr__nfet_01v8 [expr {$x + 1.6}] 3.6 w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
-    device $pair sky130_fd_pr__nfet_01v8_lvt [expr {$x + 2.215}] 7.405 w 1.5 l 0.15 nf 1 guard 0 topc 1 botc 0
-    device bias_$suffix sky130_fd_pr__pfet_01v8_lvt [expr {$x + 3.4}] 10.2 w 1.5 l 0.35 nf 1 guard 0 topc 0 botc 1
-    device diode_$suffix sky130_fd_pr__pfet_01v8_lvt [expr {$x + 4.8}] 10.2 w 1.5 l 0.35 nf 1 guard 0 topc 0 botc 1
-    device cap_$suffix sky130_fd_pr__cap_mim_m3_1 [expr {$x + 3.0}] 9.5 w 3.8 l 3.8
-
-    # tail source to VSS, gate to VBN
-    rect metal1 [expr {$x + 0.6}] 1.755 [expr {$x + 1.32}] 1.985
-    rect metal1 [expr {$x + 0.6}] 0.24 [expr {$x + 0.83}] 1.985
-    via1 [expr {$x + 1.6}] 1.48
-
-    # tail drain to the pair source
-    rect metal1 [expr {$x + 1.88}] 5.755 [expr {$x + 2.11}] 6.5
-
-    # pair drain up to the loads
-    via1 [expr {$x + 2.435}] 6.63
-    rect metal2 [expr {$x + 2.305}] 6.5 [expr {$x + 3.3}] 6.76
-    rect metal2 [expr {$x + 3.04}] 6.5 [expr {$x + 3.3}] $top
-
-    # load drains, diode gate, bias gate to VBP
-    rect metal1 [expr {$x + 3.835}] 10.25 [expr {$x + 4.365}] 10.51
-    via1 [expr {$x + 4.1}] 10.38
-    rect metal2 [expr {$x + 3.04}] 10.25 [expr {$x + 4.23}] 10.51
-    rect metal1 [expr {$x + 4.365}] 9.195 [expr {$x + 4.955}] 9.425
-    rect metal1 [expr {$x + 4.365}] 9.425 [expr {$x + 4.595}] 9.63
-    rect metal1 [expr {$x + 3.245}] 8.6 [expr {$x + 3.555}] 9.195
-
-    # load sources to VDDA
-    rect metal1 [expr {$x + 2.965}] 11.13 [expr {$x + 3.195}] 11.7
-    rect metal1 [expr {$x + 5.005}] 11.13 [expr {$x + 5.235}] 11.7
-
-    # input gate up to the top edge
-    via1 [expr {$x + 2.215}] 8.275
-    rect metal2 [expr {$x + 2.085}] 8.115 [expr {$x + 2.345}] $top
+    half_cell $x tail_$side $pair bias_$suffix diode_$suffix
 
     # cap top plate to the output, bottom plate to VDDA
     # The via stack sits 1.34 um below the cap (capm.11).
-    rect metal2 [expr {$x + 3.04}] 5.75 [expr {$x + 3.3}] 6.5
+    device cap_$suffix sky130_fd_pr__cap_mim_m3_1 [expr {$x + 3.0}] 9.5 w 3.8 l 3.8
     via2 [expr {$x + 3.17}] 5.95
     rect metal3 [expr {$x + 2.87}] 5.7 [expr {$x + 3.47}] 6.2
     via3 [expr {$x + 3.17}] 5.95
@@ -70,13 +35,7 @@ foreach {half side input output} {0 a INP OUTN 6 b INN OUTP} {
 rect metal1 1.88 5.9 8.11 6.2
 
 # rails and buses across the cell, so that abutted cells join
-rect metal1 0 0 $width 0.48
-ties p 0.2 [expr {$width - 0.2}] 0.24
-rect metal2 0 1.35 $width 1.61
-rect metal1 0 8.6 $width 8.9
-rect metal1 0 11.7 $width 12.2
-ties n 0.2 [expr {$width - 0.2}] 11.95
-rect nwell 0 9.13 $width 12.45
+half_cell_rails 0 $width
 
 # bottom plates of both caps in one piece, also across abutted cells
 rect metal3 0 7.4 $width 11.6
@@ -90,7 +49,7 @@ save delay_cell
 # Ring
 # Four delay cells abut in a row, so the rails and bias buses join. The stage
 # links run on metal3 tracks above the row, and the last stage feeds back crossed.
-load vco -force
+fresh vco
 for {set stage 1} {$stage <= 4} {incr stage} {
     box [expr {($stage - 1) * $width}]um 0um [expr {($stage - 1) * $width}]um 0um
     getcell delay_cell
