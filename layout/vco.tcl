@@ -88,6 +88,15 @@ link 1 OUTN 2 INN 2
 link 3 OUTN 4 INN 2
 link 2 OUTN 3 INN 3
 
+# An OUTP link is a third as long as an OUTN link, because the two outputs
+# sit in opposite halves of the cell. Its track runs on toward the next OUTP
+# column as far as the spacing allows, which narrows the difference in wiring.
+for {set stage 1} {$stage <= 3} {incr stage} {
+    set x1 [expr {$stage * $width + $column(INP)}]
+    set x2 [expr {$stage * $width + $column(OUTP) - 0.9}]
+    rect metal3 $x1 [expr {$track(1) - 0.2}] $x2 [expr {$track(1) + 0.2}]
+}
+
 # crossed feedback: the last stage's OUTN drives the first stage's INP
 link 4 OUTN 1 INP 4
 link 4 OUTP 1 INN 5

@@ -1,0 +1,75 @@
+# Layout of the drawn core
+
+The drawn core is the ring VCO and its bias generator. Each block is drawn by its own Magic Tcl script under `layout/`, from the kit's device generators (`magic::gencell`), with the devices placed by hand and every wire written out in the script. `make layout` runs the scripts and writes `build/layout/delay_cell.gds`, `vco.gds` and `bias_gen.gds`; `make layout_png` draws the pictures in `doc/`. The helpers that both scripts use (placing a device by its gate centre, vias with their pads, tap rows, pins, and the delay cell's half) are in `layout/common.tcl`.
+
+Routing uses the metals the same way in both blocks:
+
+| Layer | Use |
+|---|---|
+| li, metal1 | device strips, gate pads, rails and short local joins |
+| metal2 | vertical lines from a device to its net, the VBN bus in the delay cell |
+| metal3 | horizontal tracks, MIM bottom plates (VDDA) |
+| metal4 | MIM top plates, vertical spines that join a net's tracks in bias_gen |
+
+## Delay cell
+
+The cell is 12.0 x 12.6 um and is built from two identical halves. A half holds one W = 4 um tail device, one input device, its VBP-gated load and its diode load, and the MIM cap of its output node. The right half is the left half moved by 6 um, so the two input devices, the two pairs of loads and the two caps match in orientation and surroundings, and OUTP and OUTN see the same wiring. From the bottom: the VSS rail over a substrate tap row, the VBN bus on metal2 with the tail gates under it, the tails, the tail node joining both halves on metal1, the input devices, the VBP bus, the loads in one n-well, and the VDDA rail over an n-tap row. The caps lie over the input devices and loads, their bottom plates one metal3 sheet on VDDA and their top plates brought down to the output column by a via stack 1.34 um below the cap.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VSS, VDDA, VBP | metal1 | rails across the cell, both edges |
+| VBN | metal2 | bus across the cell, both edges |
+| INP, INN | metal2 | top edge, x = 2.215 and 8.215 um |
+| OUTN, OUTP | metal2 | top edge, x = 3.17 and 9.17 um |
+
+Rails and buses run edge to edge, so cells that abut share them.
+
+## Ring
+
+vco places four delay cells side by side (48.0 x 16.0 um). The links between stages run on five metal3 tracks above the row, each pin rising to its track on metal2. Stage outputs go to the next stage's inputs on the two lower tracks (two OUTN links share one), and the crossed feedback from the last stage to the first takes the two upper tracks, which also carry the ring outputs OUTP and OUTN for the converter. VDDA, VSS, VBN and VBP are labelled at the left end of the row.
+
+The two outputs of a cell sit in opposite halves, and each feeds the next cell's input of the same sign, which sits in the other half. An OUTN link is therefore about 17 um long and an OUTP link about 5 um. Each OUTP track runs on toward the next OUTP column as far as the spacing allows, which brings the wiring of the inner nodes to 8.6 to 8.8 fF (OUTP side) against 10.0 to 10.9 fF (OUTN side), from 7.4 to 7.7 against 9.6 to 10.8 fF before. The feedback nodes carry 14.4 fF (OUTP) and 12.8 fF (OUTN). All of these are small beside the 29 fF MIM cap and the device capacitance on each node, but a ring with mirrored cells would remove the difference.
+
+## Bias generator
+
+bias_gen is drawn from a device table in the script: each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets. Changing a size or adding a device is a one-line edit, and the rows, channels and tracks follow. The devices fill four rows (two nfet rows, one pfet row in a shared n-well and one row of the VCTRL-to-VBP divider devices, each in its own n-well tied to its source). Each row's diffusions share a bottom edge. Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. In a channel the nets that only rise from the row below take the lowest tracks and nets that only come down from the row above take the highest, so their lines cannot cross. The script reports any two lines of different nets that would still meet, and the row order is then changed by hand. Nets that appear in more than one channel are joined by metal4 spines at the right edge, where the ports are labelled as well. VBN is the rightmost spine, on the edge that faces the pumps.
+
+Wide devices are split into fingers of at most 10 um (the ceiling device is 20 fingers of 10 um, the floor limit and the HOLD source 4 fingers). The 2.5 pF compensation cap is a 2 x 2 array of 17.5 um caps under the lowest channel; a metal4 strap joins the four top plates and a metal3 fill joins the bottom plates, because the kit's array joins them only in columns.
+
+The replica half cell is drawn by the same code as a half of the delay cell, with the second tail device in the place of the other half's tail. Its input device, loads and tail therefore match the ring's in orientation and surroundings. In the replica the VBP bus carries VCTRL and the input column carries MID.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VDDA, VSS, VCTRL, VBP, HOLD, VBN | metal4 | spines at the right edge, VBN outermost |
+
+The extracted wiring adds about 100 fF to VBN, 60 fF to VBP and 65 fF to REP, against the 20 fF and 10 fF that the schematic assumed for VBN and VBP. Most of it is in the long tracks to the spines. The block is 16,700 um2, mostly empty space right of the short rows.
+
+## Checks
+
+Every check of the drawn core passes in `signoff run signoff/pitro_core.toml` (SIGNOFF PASS): DRC in Magic's full rules and the kit's KLayout deck, LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (51 after the fingers are merged), and the planted fault (`tests/faults/pair_drain_via.patch`, the drain via of the shared half cell left out, caught by LVS).
+
+core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up, on the extracted ring and bias generator. From `signoff sim signoff/pitro_core.toml core_range --corner ...`:
+
+| Corner | fmax_mhz | fmin_mhz |
+|---|---|---|
+| tt_1v80_27c | 748.4 | 207.0 |
+| ss_1v62_m40c | 411.5 | 180.4 |
+| ff_1v98_125c | 1058.0 | 153.1 |
+
+The row core_vco_fmax needs at least 340 MHz.
+
+## Problems met
+
+**Schematic wire loads refused by LVS.** The delay cell and bias_core carried ideal capacitors as estimated wire loads, and LVS refuses ideal elements. They were removed from both schematics once the blocks were drawn, because the extraction now supplies the wiring.
+
+**MIM spacing to other metal3 (capm.11).** The via stack from the output column to the cap's top plate first sat 0.5 um below the cap, and the neighbouring half's bottom plate was 0.54 um from the cap. The stack was moved 1.34 um below the cap, and the two bottom plates became one metal3 sheet across the whole cell, which also clears the wide-metal3 spacing.
+
+**N-tap at the cell edge.** The tap rows ran to the cell edge, where the n-well's 0.18 um overlap of the tap fails on a cell drawn alone. The tap rows stop 0.2 um inside the edge.
+
+**Open drains in bias_gen.** The first extraction had 88 nets against 30, because the metal1 extension of every second strip (the one with the higher via) started 0.25 um above the strip top. It now starts at the strip top.
+
+**Bottom plates of the cap array apart.** The kit's 2 x 2 array connects the top plates in columns and the bottom plates in pairs, so LVS found two caps on a separate net. A metal4 strap and a metal3 fill join them.
+
+**Magic reusing saved cells.** `load` reads a cell saved by an earlier run, so a second run placed the replica on top of its old copy, and after `getcell` the selected cell became the target of the next device. Each script now deletes a cell's old .mag before it starts the cell, and the device helper clears the selection first.
+
+**Extracted ring slower than the schematic.** With the bias generator of the previous commit (ceiling at 25 times the reference), the extracted ring reached only 308 MHz at ss against 360 MHz on the schematic, because each output node carries about 5.5 fF of wiring against the 3 fF assumed. The current bias generator (ceiling at 50 times the reference) gives 411.5 MHz at ss on the extracted core.
