@@ -28,7 +28,7 @@ Rails and buses run edge to edge, so cells that abut share them.
 
 vco places four delay cells side by side (48.0 x 16.0 um). The links between stages run on five metal3 tracks above the row, each pin rising to its track on metal2. Stage outputs go to the next stage's inputs on the two lower tracks (two OUTN links share one), and the crossed feedback from the last stage to the first takes the two upper tracks, which also carry the ring outputs OUTP and OUTN for the converter. VDDA, VSS, VBN and VBP are labelled at the left end of the row.
 
-The two outputs of a cell sit in opposite halves, and each feeds the next cell's input of the same sign, which sits in the other half. An OUTN link is therefore about 17 um long and an OUTP link about 5 um. Each OUTP track runs on toward the next OUTP column as far as the spacing allows, which brings the wiring of the inner nodes to 8.6 to 8.8 fF (OUTP side) against 10.0 to 10.9 fF (OUTN side), from 7.4 to 7.7 against 9.6 to 10.8 fF before. The feedback nodes carry 14.4 fF (OUTP) and 12.8 fF (OUTN). All of these are small beside the 29 fF MIM cap and the device capacitance on each node, but a ring with mirrored cells would remove the difference.
+The two outputs of a cell sit in opposite halves, and each feeds the next cell's input of the same sign, which sits in the other half. An OUTN link is therefore about 17 um long and an OUTP link about 5 um. Each OUTP track runs on toward the next OUTP column as far as the spacing allows, which brings the wiring of the inner nodes to 8.6 to 8.8 fF (OUTP side) against 10.0 to 10.9 fF (OUTN side), from 7.4 to 7.7 against 9.6 to 10.8 fF before. The feedback nodes carry 14.4 fF (OUTP) and 12.8 fF (OUTN). All of these are small beside the 29 fF MIM cap and the device capacitance on each node.
 
 ## Bias generator
 
@@ -46,15 +46,15 @@ The extracted wiring adds about 100 fF to VBN, 60 fF to VBP and 65 fF to REP, ag
 
 ## Checks
 
-Every check of the drawn core passes in `signoff run signoff/pitro_core.toml` (SIGNOFF PASS): DRC in Magic's full rules and the kit's KLayout deck, LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (51 after the fingers are merged), and the planted fault (`tests/faults/pair_drain_via.patch`, the drain via of the shared half cell left out, caught by LVS).
+Every check of the drawn core passes in `signoff run signoff/pitro_core.toml` (SIGNOFF PASS): DRC in Magic's full rules and the kit's KLayout deck, LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (52, with the fingers merged), and the planted fault (`tests/faults/pair_drain_via.patch`, the drain via of the shared half cell left out, caught by LVS).
 
-core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up, on the extracted ring and bias generator. From `signoff sim signoff/pitro_core.toml core_range --corner ...`:
+core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up, on the extracted ring and bias generator. A point counts only when the ring and the buffered clock run at the same rate with full swing. The figures below are from that sign-off run:
 
 | Corner | fmax_mhz | fmin_mhz |
 |---|---|---|
-| tt_1v80_27c | 748.4 | 207.0 |
-| ss_1v62_m40c | 411.5 | 180.4 |
-| ff_1v98_125c | 1058.0 | 153.1 |
+| tt_1v80_27c | 732.0 | 202.2 |
+| ss_1v62_m40c | 403.2 | 176.6 |
+| ff_1v98_125c | 1033.0 | 149.3 |
 
 The row core_vco_fmax needs at least 340 MHz.
 
@@ -72,4 +72,4 @@ The row core_vco_fmax needs at least 340 MHz.
 
 **Magic reusing saved cells.** `load` reads a cell saved by an earlier run, so a second run placed the replica on top of its old copy, and after `getcell` the selected cell became the target of the next device. Each script now deletes a cell's old .mag before it starts the cell, and the device helper clears the selection first.
 
-**Extracted ring slower than the schematic.** With the bias generator of the previous commit (ceiling at 25 times the reference), the extracted ring reached only 308 MHz at ss against 360 MHz on the schematic, because each output node carries about 5.5 fF of wiring against the 3 fF assumed. The current bias generator (ceiling at 50 times the reference) gives 411.5 MHz at ss on the extracted core.
+**Extracted ring slower than the schematic.** With the bias generator of the previous commit (ceiling at 25 times the reference), the extracted ring reached only 308 MHz at ss against 360 MHz on the schematic, because each output node carries about 5.5 fF of wiring against the 3 fF assumed. The current bias generator (ceiling at 50 times the reference) gives 403.2 MHz at ss on the extracted core. The longer OUTP links cost about 2% of the frequency (411.5 MHz at ss before them).
