@@ -42,7 +42,7 @@ let k = 0
 while k < points
   let vs = vset[k]
   alter Vset dc = $&vs
-  tran 20p 60n 30n
+  tran 20p 70n 30n
   let t1 = -1
   let t2 = -1
   let c1 = -1
@@ -52,9 +52,9 @@ while k < points
   let ckn = v(ckb)/v(vdda)
   meas tran c1 when ckn=0.5 td=32n rise=1
   meas tran c2 when ckn=0.5 td=32n rise=4
-  meas tran ckmax max ckn from=32n to=60n
-  meas tran ckmin min ckn from=32n to=60n
-  meas tran vc avg v(vctrl) from=32n to=60n
+  meas tran ckmax max ckn from=32n to=70n
+  meas tran ckmin min ckn from=32n to=70n
+  meas tran vc avg v(vctrl) from=32n to=70n
   let f_now = 0
   if t1 > 0 & t2 > t1 & c1 > 0 & c2 > c1
     let fr = 3/(t2-t1)

@@ -52,11 +52,11 @@ core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over V
 
 | Corner | fmax_mhz | fmin_mhz |
 |---|---|---|
-| tt_1v80_27c | 732.0 | 202.2 |
-| ss_1v62_m40c | 403.2 | 176.6 |
-| ff_1v98_125c | 1033.0 | 149.3 |
+| tt_1v80_27c | 732.0 | 134.8 |
+| ss_1v62_m40c | 403.2 | 111.5 |
+| ff_1v98_125c | 1033.0 | 102.5 |
 
-The row core_vco_fmax needs at least 340 MHz.
+The row core_vco_fmax needs at least 340 MHz. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
 
 ## Problems met
 
