@@ -104,8 +104,4 @@ Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
 Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ ten times the reference
 Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long against off-state leakage into VCTRL at ff 125 C, wide enough to pass the pull-up
-
-* wire load
-Cwire_vbn VBN VSS 20f
-Cwire_vbp VBP VSS 10f
 .ends bias_core
