@@ -1,7 +1,5 @@
 bias_loop: loop gain of every feedback amplifier, the replica-bias amplifier and the pump buffer
 .include $ROOT/circuits/vco.sp
-* bias_core is only reachable through its own file, bias_gen is not instanced here
-.include $ROOT/circuits/bias_gen.sp
 
 * The loop is opened between the replica output and the amplifier input with
 * a large inductor and a large capacitor, so DC stays closed and AC sees
@@ -11,7 +9,7 @@ Vset VCTRL 0 1.0
 Rhold HOLDIN HOLD 1k
 Vhold HOLDIN 0 0
 
-Xcore VDDA 0 VCTRL VBN VBP HOLD REP SENSE bias_core
+Xcore VDDA 0 VCTRL VBN VBP HOLD REP SENSE bias_gen
 Lbreak REP SENSE 1G
 Cinject SENSE INJECT 1
 Vinject INJECT 0 dc 0 ac 1

@@ -23,7 +23,7 @@ Rleak VCTRL VDDA 1G
 * the down pump's weak state for the restart case
 Ipull VDDA VCTRL pwl(0 0 10n 0 10.2n {pull})
 
-Xbias VDDA 0 VCTRL VBN VBP HOLD bias_gen
+Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xbuf CK 0 0 VDDA VDDA CKB sky130_fd_sc_hd__clkbuf_4

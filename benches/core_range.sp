@@ -1,6 +1,5 @@
 core_range: drawn core frequency over the reachable control voltage
 .include $ROOT/circuits/vco.sp
-.include $ROOT/circuits/bias_gen.sp
 .include $ROOT/circuits/d2s.sp
 
 Vdda VDDA 0 {vdd}
@@ -11,7 +10,7 @@ Rset VSET VCTRL 2k
 Rhold HOLDIN HOLD 1k
 Vhold HOLDIN 0 0
 
-Xbias VDDA 0 VCTRL VBN VBP HOLD bias_gen
+Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xbuf CK 0 0 VDDA VDDA CKB sky130_fd_sc_hd__clkbuf_4

@@ -7,7 +7,7 @@ Vdda vdda 0 {vdd}
 * bias generator and ring on a forced control voltage
 Vctrl vctrl 0 1.0
 Vhold hold 0 0
-Xbias vdda 0 vctrl vbn vbp hold bias_gen
+Xbias vdda 0 vctrl vbn vbp hold rep rep bias_gen
 Xring vdda 0 vbn vbp outp outn vco
 
 * switch drive, set from the control section

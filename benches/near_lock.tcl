@@ -9,16 +9,39 @@ proc setting {name} {
     return $::env($name)
 }
 
+# Subcircuits that signoff supplies, which a deck's own copies must not redefine
+proc supplied {} {
+    global suppliedCells
+    if {![info exists suppliedCells]} {
+        set suppliedCells {}
+        set handle [open [setting SIGNOFF_NETLIST] r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { lappend suppliedCells [string tolower $name] }
+        }
+        close $handle
+    }
+    return $suppliedCells
+}
+
 # A project file with $ROOT filled in and its project includes read in, as
-# signoff does for a deck; ngspice would look for ROOT in the environment
+# signoff does for a deck; ngspice would look for ROOT in the environment.
+# Subcircuits that the netlist already holds are left out, as signoff does.
 proc project_text {path} {
     global root
     set handle [open $path r]
     set text [string map [list {$ROOT} $root] [read $handle]]
     close $handle
     set result {}
+    set skipping 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)} $line -> included] && [string first $root/ $included] == 0} {
+        if {$skipping} {
+            if {[regexp -nocase {^\.ends} $line]} { set skipping 0 }
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && [string tolower $name] in [supplied]} {
+            set skipping 1
+            lappend result "* $name: from the netlist"
+        } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)} $line -> included] && [string first $root/ $included] == 0} {
             lappend result "* $line" [project_text $included]
         } else {
             lappend result $line

@@ -7,7 +7,7 @@ Vset VCTRL 0 1.0
 Rhold HOLDIN HOLD 1k
 Vhold HOLDIN 0 0
 
-Xbias VDDA 0 VCTRL VBN VBP HOLD bias_gen
+Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xbuf CK 0 0 VDDA VDDA CKB sky130_fd_sc_hd__clkbuf_4

@@ -1,12 +1,9 @@
 * PITRO replica bias generator
 
-.subckt bias_gen VDDA VSS VCTRL VBN VBP HOLD
-Xcore VDDA VSS VCTRL VBN VBP HOLD REP REP bias_core
-.ends bias_gen
-
-* The replica output and the amplifier input are separate ports so that the
-* stability bench can open the loop between them.
-.subckt bias_core VDDA VSS VCTRL VBN VBP HOLD REP SENSE
+* The replica output REP and the amplifier input SENSE are separate pins, so
+* that the stability bench can open the loop between them on the drawn block.
+* The level above joins them.
+.subckt bias_gen VDDA VSS VCTRL VBN VBP HOLD REP SENSE
 
 * reference current
 Xref_src NREF VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate at ground, about 10 uA at tt and tracks the pfet corner
@@ -19,7 +16,7 @@ Xref_pdio PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.
 * ring's tail current, so the loop's crossover moves with the ring's current
 * and stays well above the 5 MHz ripple band at every corner.
 Xan_tail ANT NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA tail
-Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail
+Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of a ring tail; half a tail left 44.7 degrees with the drawn wiring
 Xan_in1 ANM VCTRL ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for weak inversion, reaches down to about 0.8 V
 Xan_in2 A SENSE ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xan_in1
 Xan_ld1 ANM ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves the pair headroom with VCTRL at 1.6 V
@@ -27,7 +24,7 @@ Xan_ld2 A ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58
 
 * amplifier, pfet input half
 Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail
-Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail into the pfet mirror
+Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail into the pfet mirror, for the crossover at ss where only this half works
 Xap_mdio APB APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror master
 Xap_tail_vbn APT APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a low Vdsat, the pair leaves 0.15 V at ss
 Xap_in1 APM VCTRL APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt covers VCTRL down to 0.45 V
@@ -77,31 +74,46 @@ Xbuf_dio VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.
 Xbuf_bias VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
 
 * VBP clamp
-* A copy of the VBP-biased load is compared with three quarters of a tail.
-* While UP pulls VBP so far down that a load would carry 1.5 times its share,
-* the ring's gain falls toward stall, so the sense node rises and a native
-* follower holds VBP there. In lock the sense node sits at ground and the
-* follower is off, so the clamp puts no current on VBP or VCTRL.
+* A copy of the VBP-biased load is compared with one tail current. While UP
+* pulls VBP so far down that a load would carry twice its share, the ring's
+* gain falls toward stall, so the sense node rises and a native follower
+* holds VBP there. In lock the sense node sits at ground and the follower is
+* off, so the clamp puts no current on VBP or VCTRL. At 1.5 times the share
+* the clamp cut the proportional path's up kicks so much that the loop at tt
+* fell into a limit cycle.
 Xcl_sense CLS VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
-Xcl_ref_a CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xcl_ref_b three quarters of a tail
-Xcl_ref_b CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of a tail
+Xcl_ref_a CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xcl_ref_b one tail
+Xcl_ref_b CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
 Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so it still follows with VBP near 1.4 V at ff and its source high above the substrate
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
 * the floor current again. This also leaves the zero-current state at power-up.
-* The sink is limited, because an unlimited one took VCTRL from VDDA down to
-* 0.2 V at ss before the floor loop caught it.
 Xflr_sense FLR VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one eighth of a tail
-Xflr_ref FLR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA, so the floor is near 8 uA a tail
+Xflr_ref FLR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA, so the floor is near 8 uA a tail and the ring stays under 200 MHz there at ff
 Xflr_pull VCTRL FLR FLS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats the HOLD pull-up and a down pump
-Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twenty times the reference, so a discharged C1 comes down without overshooting to the ceiling
+Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ five times the reference; the floor loop is slow at low current, and a stronger sink overshot far below the floor
 
 * HOLD preset
-* The pull-up is ten times the reference, so HOLD lifts VCTRL from ground to
-* the floor point within the reset time, and the floor then holds it there.
+* Under HOLD, VCTRL is driven to the swing at which a load-type lvt pfet
+* carries about 0.15 uA a square, which sits above the swing where the ring
+* stops at ss -40 C and below the 300 MHz point at ff 125 C. The floor can't
+* serve as the preset, because no current is both high enough for the ring
+* to run at ss and low enough for it to stay under 200 MHz at ff. The
+* comparator's sink is a long nfet with its gate at VDDA, whose current
+* spreads less over the corners than the pfet reference. A current-limited
+* push-pull moves VCTRL from either side, a discharged C1 included, and both
+* halves sit behind switches that are open outside HOLD.
+Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ six squares of the load device type, gate only on VCTRL
+Xpre_ref PSN VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 1.4 to 2.6 uA from ss to ff
+Xpre_inv_p PDRV PSN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator
+Xpre_inv_n PDRV PSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator
 Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
-Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ ten times the reference
-Xhold_sw VCTRL HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long against off-state leakage into VCTRL at ff 125 C, wide enough to pass the pull-up
-.ends bias_core
+Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ twenty times the reference, 100 uA at ss, so C1 moves 1 V in 0.3 us
+Xhold_sw HUP HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the pull-up keeps its current up to the preset at 0.5 V below VDDA
+Xpre_up VCTRL PDRV HUP VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ pull-up half, as wide as Xhold_sw
+Xpre_dn VCTRL PDRV HDN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pull-down half
+Xhold_dsw HDN HOLD HSNK VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ a second off device under Xpre_dn outside HOLD
+Xhold_snk HSNK NREF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twenty times the reference
+.ends bias_gen

@@ -15,7 +15,7 @@ Xcpi VDDA VSS up upb dn dnb vbn vctrl cp
 Xcpp VDDA VSS up upb dn dnb vbn vbp cp
 
 Xcap VDDA vctrl vbp loop_cap
-Xbias VDDA VSS vctrl vbn vbp HOLD bias_gen
+Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen
 Xvco VDDA VSS vbn vbp vcop vcon vco
 Xd2s VDDA VSS vcop vcon vbn vcod d2s
 

@@ -18,12 +18,13 @@ set rows {
         ref_dio     n   2    2    1  NREF  NREF  VSS
         ref_pmir    n   2    2    1  PREF  NREF  VSS
         an_tail     n   2    2    1  ANT   NREF  VSS
-        flr_lim     n   10   2    4  FLS   NREF  VSS
+        flr_lim     n   10   2    1  FLS   NREF  VSS
+        hold_snk    n   10   2    4  HSNK  NREF  VSS
         ap_ld1      n   2    1    1  APM   APM   VSS
         ap_ld2      n   2    1    1  A     APM   VSS
         an_in1      n   4    0.5  1  ANM   VCTRL ANT
-        an_in2      n   4    0.5  1  A     REP   ANT
-        an_tail_vbn n   4    0.5  1  ANT   VBN   VSS
+        an_in2      n   4    0.5  1  A     SENSE ANT
+        an_tail_vbn n   2    0.5  1  ANT   VBN   VSS
     }
     nfet {
         vbn_a       n   4    0.5  1  VBN   VBN   VSS
@@ -32,10 +33,14 @@ set rows {
         buf_tail    n   2    0.5  1  BT    VBN   VSS
         buf_in      nl  0.42 0.15 1  VBP   VDDA  BT
         cl_ref_a    n   4    0.5  1  CLS   VBN   VSS
-        cl_ref_b    n   2    0.5  1  CLS   VBN   VSS
+        cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
         flr_pull    n   2    0.5  1  VCTRL FLR   FLS
         hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
+        pre_ref     n   0.42 10   1  PSN   VDDA  VSS
+        pre_inv_n   n   0.42 1    1  PDRV  PSN   VSS
+        pre_dn      n   8    0.5  1  VCTRL PDRV  HDN
+        hold_dsw    n   8    0.5  1  HDN   HOLD  HSNK
         cl_pull     nn  4    0.6  1  VDDA  CLS   VBP
     }
     pfet {
@@ -43,7 +48,7 @@ set rows {
         ref_pdio    p   4    2    1  PREF  PREF  VDDA
         ap_tail     p   4    2    1  APT   PREF  VDDA
         flr_ref     p   0.42 8    1  FLR   PREF  VDDA
-        hold_src    p   10   2    4  HSRC  PREF  VDDA
+        hold_src    p   10   2    8  HSRC  PREF  VDDA
         lim         p   10   2    20 DRV   PREF  VDDA
         drv         pl  8    0.5  1  VBN   A     DRV
         an_ld1      pl  2    1    1  ANM   ANM   VDDA
@@ -51,12 +56,15 @@ set rows {
         ap_mdio     p   8    0.5  1  APB   APB   VDDA
         ap_tail_vbn p   8    0.5  1  APT   APB   VDDA
         ap_in1      pl  8    0.5  1  APM   VCTRL APT
-        ap_in2      pl  8    0.5  1  A     REP   APT
+        ap_in2      pl  8    0.5  1  A     SENSE APT
         buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
         buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
         cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
         hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
-        hold_sw     p   4    1    2  VCTRL HOLDB HSRC
+        hold_sw     p   8    0.5  2  HUP   HOLDB HSRC
+        pre_up      p   8    0.5  2  VCTRL PDRV  HUP
+        pre_inv_p   p   0.42 1    1  PDRV  PSN   VDDA
+        pre_sense   pl  3    0.5  1  PSN   VCTRL VDDA
     }
     wells {
         mid_1       pl  0.42 8    1  MD1   MD1   VDDA
@@ -317,7 +325,7 @@ foreach a $lines {
 }
 
 # Tracks, and metal4 spines at the right joining a net's tracks
-set pins {VDDA VSS VCTRL VBP HOLD VBN}
+set pins {VDDA VSS VCTRL VBP HOLD REP SENSE VBN}
 set spine_nets {}
 foreach key [array names track] {
     lassign [split $key ,] channel net

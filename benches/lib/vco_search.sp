@@ -11,7 +11,7 @@ Rhold hold_in hold 1k
 Vhold hold_in 0 0
 
 * the core's ring, converter and clock buffer with the loads they see in pll_core
-Xbias vdda 0 vctrl vbn vbp hold bias_gen
+Xbias vdda 0 vctrl vbn vbp hold rep rep bias_gen
 Xvco vdda 0 vbn vbp vcop vcon vco
 Xd2s vdda 0 vcop vcon vbn vcod d2s
 Xclkbuf vcod 0 0 vddd vddd vcoclk sky130_fd_sc_hd__clkbuf_4
