@@ -16,7 +16,7 @@ Xref_pdio PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.
 * ring's tail current, so the loop's crossover moves with the ring's current
 * and stays well above the 5 MHz ripple band at every corner.
 Xan_tail ANT NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA tail
-Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of a ring tail; half a tail left 44.7 degrees with the drawn wiring
+Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ eighth of a ring tail; half a tail left 44.7 degrees and a quarter 46.2 with the drawn wiring
 Xan_in1 ANM VCTRL ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for weak inversion, reaches down to about 0.8 V
 Xan_in2 A SENSE ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xan_in1
 Xan_ld1 ANM ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves the pair headroom with VCTRL at 1.6 V

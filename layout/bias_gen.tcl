@@ -24,7 +24,7 @@ set rows {
         ap_ld2      n   2    1    1  A     APM   VSS
         an_in1      n   4    0.5  1  ANM   VCTRL ANT
         an_in2      n   4    0.5  1  A     SENSE ANT
-        an_tail_vbn n   2    0.5  1  ANT   VBN   VSS
+        an_tail_vbn n   1    0.5  1  ANT   VBN   VSS
     }
     nfet {
         vbn_a       n   4    0.5  1  VBN   VBN   VSS
