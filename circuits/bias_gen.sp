@@ -96,7 +96,7 @@ Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd
 
 * HOLD preset
 * Under HOLD, VCTRL is driven to the swing at which a load-type lvt pfet
-* carries about 0.15 uA a square, which sits above the swing where the ring
+* carries about 0.4 uA a square, which sits above the swing where the ring
 * stops at ss -40 C and below the 300 MHz point at ff 125 C. The floor can't
 * serve as the preset, because no current is both high enough for the ring
 * to run at ss and low enough for it to stay under 200 MHz at ff. The
@@ -104,7 +104,7 @@ Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd
 * spreads less over the corners than the pfet reference. A current-limited
 * push-pull moves VCTRL from either side, a discharged C1 included, and both
 * halves sit behind switches that are open outside HOLD.
-Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ six squares of the load device type, gate only on VCTRL
+Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ five squares of the load device type, gate only on VCTRL
 Xpre_ref PSN VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 1.4 to 2.6 uA from ss to ff
 Xpre_inv_p PDRV PSN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator
 Xpre_inv_n PDRV PSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator

@@ -64,7 +64,7 @@ set rows {
         hold_sw     p   8    0.5  2  HUP   HOLDB HSRC
         pre_up      p   8    0.5  2  VCTRL PDRV  HUP
         pre_inv_p   p   0.42 1    1  PDRV  PSN   VDDA
-        pre_sense   pl  3    0.5  1  PSN   VCTRL VDDA
+        pre_sense   pl  2.5  0.5  1  PSN   VCTRL VDDA
     }
     wells {
         mid_1       pl  0.42 8    1  MD1   MD1   VDDA

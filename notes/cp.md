@@ -74,3 +74,4 @@ At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch t
 - The first replica buffer (pairs at L = 0.5, mirrors at L = 1) had 30 dB of loop gain mid-window and 12 to 24 dB at the ends. Doubling the lengths raised the middle to 35 dB. The ends stayed at 12 to 31 dB, because there the pump's own output conductance loads REP as its cascodes leave saturation.
 - The first cp_buffer_loop showed no loop gain after the first point, because `alter` of a source's DC value also cleared its AC magnitude. The deck now sets `ac=1` again after each change.
 - ngspice keeps `let` vectors in the plot of the last analysis, so a loop that runs `op` loses its counters. cp_match keeps its results in `set` variables instead.
+- The first whole-circuit run from discharged loop capacitors stopped at ss with UP held and VCTRL still: the integrating pump carried no current. The sink cascode's gate VCN came from a pfet mirrored off VPB, and VPB in turn needs the reference leg, whose cascode is biased by VCN. That loop has a stable zero-current state, and it stayed there when VBN rose from zero (VCN at 0.27 V, VPB at 1.40 V of 1.62 V at ss). The VCN source now mirrors VCP, which the Xcp_snk sink sets straight from VBN. cp_match at tt after the change gave a 3 sigma spread of -3.1 to 2.9 % (30 samples), as before.
