@@ -10,7 +10,7 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock signoff test clean
+.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean
 
 all: cosim gatelevel layout
 
@@ -73,6 +73,14 @@ measure_test:
 # Main job: the whole circuit locking from reset at the typical corner
 lock: all
 	signoff sim signoff/pitro.toml pll_lock --corner tt_1v80_27c
+
+# Block benches at the corner crossings, outside CI (build/crossings/summary.txt)
+crossings: all
+	tclsh benches/crossings.tcl
+
+# Ring period under 5 MHz ripple on VDDA alone with the control held, outside CI
+core_ripple: all
+	tclsh benches/crossings.tcl --locked core_ripple
 
 # Sign-off of every configuration, then the open items
 signoff: all

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Block benches at the corner crossings that the operating ranges allow
+# Block benches at the corner crossings that the operating ranges allow, or
+# with --locked at the three locked corners (for benches kept out of CI)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -14,6 +15,19 @@ set crossings {
     ff_1v98_125c_rchi {process ff vdd 1.98 temp 125 res high cap high}
 }
 set benches {vco_range vco_supply bias_loop bias_startup delay_noise pfd_cp}
+set extra {core_ripple {may_fail = ["t1", "t2", "t_prev", "t_now"]}}
+set locked 0
+if {[lindex $argv 0] eq "--locked"} {
+    set locked 1
+    set argv [lrange $argv 1 end]
+    set out build/locked
+    file mkdir $out
+    set crossings {
+        tt_1v80_27c  {process tt vdd 1.8 temp 27 res "" cap ""}
+        ss_1v62_m40c {process ss vdd 1.62 temp -40 res high cap high}
+        ff_1v98_125c {process ff vdd 1.98 temp 125 res low cap low}
+    }
+}
 if {[llength $argv] > 0} { set benches $argv }
 
 # Configuration: the project's cells and benches, with these corners in place of the locked ones
@@ -29,7 +43,13 @@ foreach line [split $text \n] {
 foreach {name corner} $crossings {
     dict with corner {
         puts $config "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp"
-        puts $config "res = \"$res\"\ncap = \"$cap\"\nparams = {vddd = $vdd}"
+        if {$res ne ""} { puts $config "res = \"$res\"\ncap = \"$cap\"" }
+        puts $config "params = {vddd = $vdd}"
+    }
+}
+dict for {bench settings} $extra {
+    if {$bench in $benches} {
+        puts $config "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"benches/$bench.sp\"\n$settings"
     }
 }
 close $config

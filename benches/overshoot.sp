@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xcore.vcop xcore.vcon ffb xcore.vctrl xcore.vbp
-tran 20p 130n
+tran 20p 190n
 let outp = v(xcore.vcop)
 let outn = v(xcore.vcon)
 let vctrl = v(xcore.vctrl)

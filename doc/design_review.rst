@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed twice before design work by reviewers who had only the
 requirements and the plan, and who reported faults only with a failing case.
-The table keeps each case, its severity, what was changed and the bench, test
-or make target that now covers it. Cases R1 to R9 come from the first review,
-S1 to S5 from the second.
+The first whole circuit was reviewed again after it landed, from its
+netlists, benches and the waveforms of its CI run. The table keeps each case,
+its severity, what was changed and the bench, test or make target that now
+covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
+from the second, and L1 to L7 from the review of the first whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +149,80 @@ S1 to S5 from the second.
      - Not built yet: a pll_lock variant with cp_match's 3-sigma error on
        the integrating pump, signed to worsen the offset.
      - On the pending list.
+   * - L1
+     - Reset did not preset the loop. HOLD's 5 uA pull-up moved the 29 pF of
+       C1 by about 0.17 V a microsecond, so pll_lock started wherever the
+       operating point had left VCTRL (1.39, 1.02 and 0 V at tt, ss and ff),
+       and at ff the ring sat at its 1.2 GHz ceiling through reset.
+     - serious
+     - Under HOLD a comparator drives VCTRL with a current-limited push-pull
+       (20 times the reference each way) to the swing at which a load-type
+       lvt pfet carries about 0.4 uA a square, so the ring runs slowly
+       (roughly 60 to 220 MHz over the corners). pll_lock starts from the
+       power-up state, both loop capacitors discharged, holds reset for
+       0.8 us and prints VCTRL at release.
+     - pll_lock (vctrl_release_v, from .ic of VCTRL and VBP at VDDA). The
+       preset runs of the bias generator alone are in the bias generator
+       notes.
+   * - L2
+     - The ring stopped during acquisition. The proportional pump pulled VBP
+       far below VCTRL and the VCTRL-referenced clamp was too weak at low
+       tail current, so the ring stalled for 0.5 us at tt and three times
+       at ss.
+     - serious
+     - The clamp compares a copy of the delay cell's load, with its gate on
+       VBP, against one tail current. Past twice the load's share a native
+       follower holds VBP, and in lock the follower is off, so no current
+       reaches VBP or VCTRL. The preset point runs the ring at every
+       corner, so the ring also runs at release.
+     - pll_lock prints vco_min_mhz, and measure/lock.tcl refuses a record in
+       which the VCO runs below 50 MHz over any four cycles after release
+       (tests lock_stalled, lock_late_ring, lock_ring_stops)
+   * - L3
+     - Supply ripple at 5 MHz was rejected about 3.5 times worse than the
+       static sensitivity said. The bias amplifier ran from a fixed 10 uA
+       and its loop crossed over at 5.6 to 10 MHz.
+     - serious
+     - Each amplifier half has a second tail that copies part of the ring's
+       tail current, as in the published self-biased form, and the
+       compensation is 2.5 pF. The crossover at the 300 MHz point is now 18
+       to 31 MHz on the extracted core, with 47 to 55 degrees.
+     - bias_loop (ugb_300_mhz, pm_300_deg, phase_margin_deg); core_ripple,
+       20 mV at 5 MHz on VDDA alone with the control held from VDDA, before
+       and after (bias generator notes)
+   * - L4
+     - The static supply sensitivity at ss was 0.32 %/%, because the 300 MHz
+       point sat near the tail-current ceiling.
+     - serious
+     - The ceiling went from 25 to 50 times the reference. Most of the rest
+       came from the ring's tails, which are close to triode at their
+       crossing at ss -40 C while the replica's tail was not. The replica
+       pair's gate now sits three eighths of the way from VDDA down to VBP,
+       so the replica's tail sees a similar Vds and the loop corrects it.
+     - vco_supply at every corner on the extracted core; the planted fault
+       replica_gate_vdda puts the gate back on VDDA and must fail this row
+   * - L5
+     - The overshoot bench drove VBP with two proportional pumps where
+       pll_core has one.
+     - moderate
+     - overshoot instantiates pll_core itself, with UP held through its own
+       phase detector, VCTRL from 0.45 V and VBP free.
+     - overshoot (lost_edges, peak_mhz)
+   * - L6
+     - At ff, 1.98 V, -40 C the ring was dead from about 1.53 to 1.57 V of
+       VCTRL, where the floor held it, so vco_range printed nothing.
+     - moderate
+     - The preset no longer rests on the floor, and the crossing is kept as
+       a recorded run.
+     - make crossings (benches/crossings.tcl), results in the VCO notes
+   * - L7
+     - pll_ripple and pll_current locked from reset, so their windows opened
+       before lock and pll_current did not finish in 45 minutes.
+     - serious
+     - Both start near lock from a block-level search for the 300 MHz
+       control voltage in the same run, with the dividers released so that
+       the first feedback edge meets a reference edge. They check lock in
+       their own window. pll_current adds the synthesised dividers from a
+       short run on the loop's own clocks.
+     - pll_ripple, pll_current (benches/near_lock.tcl); a run with HOLD
+       forced high printed no figure

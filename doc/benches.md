@@ -7,7 +7,7 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | pll_lock | Whole circuit from reset (released at 0.2 us), dividers cosimulated behind their kit edge cells, 4 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
 | pll_ripple | Whole circuit started near lock with 20 mV peak at 5 MHz on VDDA and VDDD, dividers cosimulated, lock checked and period read from 0.2 to 1.0 us | period_pp_ps, fout_error_ppm | measure/clock.tcl |
 | pll_current | Whole circuit started near lock, lock checked and current read from 0.2 to 0.6 us, plus the synthesised dividers on transistors over one reference period on the loop's own clocks | idd_ma (idd_core_ma plus idd_logic_ma) | measure/clock.tcl |
-| overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 130 ns | lost_edges, peak_mhz | measure/count.tcl |
+| overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 190 ns | lost_edges, peak_mhz | measure/count.tcl |
 | vco_range | bias_gen, vco, d2s and clkbuf over VCTRL from 0.45 V, with Kvco, kvbp and I_D at 300 MHz | fmin_mhz, fmax_mhz | deck |
 | vco_supply | As vco_range at 300 MHz with VCTRL held as an offset from VDDA, VDDA stepped by 1 % | sens_pct_per_pct | deck |
 | cp_match | cp with bias_gen at the VCTRL of 300 MHz found in each sample, 30 fixed-seed samples | mismatch_pct | deck |
