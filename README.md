@@ -2,7 +2,11 @@
 
 PITRO is a clock-multiplying PLL hard macro in SKY130 for an industrial motor-control chip. It takes a 10 to 50 MHz reference and gives a CMOS clock at Fout = (Fref / I) x B / O, with O at least 2 so that the duty cycle is 50 %. The loop is a self-biased PLL after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE Journal of Solid-State Circuits, 1996). The delay cells, both charge pumps and the bias generator share one bias current, so the pump currents and the effective loop resistor follow the ring's own operating point, and the loop bandwidth tracks the reference. The proportional charge pump drives the bias generator's VBP output, whose 1/gm replaces the loop resistor, and the loop capacitor is returned to VDDA so that the control voltage follows supply ripple.
 
-The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, beside the cosimulated ones in pll_current.
+The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, in a short separate run of pll_current on the loop's own clocks.
+
+The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
+
+At power-up C1 is discharged, so VCTRL starts at VDDA. While RST_N is low, HOLD clears the phase detector and drives VCTRL to a preset swing at which the ring runs slowly (about 60 to 220 MHz over the corners). RST_N must be held low for at least 0.8 us after the supplies are up, which is what pll_lock does.
 
 ## Block diagram
 
@@ -48,10 +52,12 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the logic and runs the whole circuit from reset at tt_1v80_27c, printing its lock figures (15 to 19 minutes) |
+| `make lock` | Builds everything and runs the whole circuit from reset at tt_1v80_27c, printing its lock figures (about 12 minutes) |
 | `bash .ci/run` | What CI runs: installs what is missing, builds everything, runs `signoff run` on every configuration in `signoff/`, prints the open items, then the logic and measurement tests |
 | `make all` | Builds the cosimulation library, the gate-level netlist and the layout of the drawn core |
 | `make layout_png` | Draws the pictures of the drawn blocks in `doc/` |
+| `make crossings` | Runs the block benches at the corner crossings, outside CI |
+| `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held, outside CI |
 | `signoff sim signoff/pitro.toml BENCH --corner tt_1v80_27c` | One bench at one corner while designing |
 
 ## Layout of the repository

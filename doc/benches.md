@@ -1,20 +1,21 @@
 # Benches and their cost
 
-Every row of the specification has a bench under `benches/`, a plain ngspice deck that signoff runs at each corner of the locked limits, except pll_ripple and pll_current, which are command benches (see below). REF enters through 50 ohm with 200 ps edges, every block drives its next stage, and CLKOUT drives a sky130_fd_sc_hd__clkbuf_16 input and 50 fF. Figures of the whole-circuit benches come from the Tcl scripts in `measure/`, which read the waveforms that the decks write and find interpolated crossings on analog nodes. The block benches still take their figures from ngspice `meas` lines inside the decks.
+Every row of the specification has a bench under `benches/`, a plain ngspice deck that signoff runs at each corner of the locked limits, except pll_ripple and pll_current, which are command benches (see below). REF enters through 50 ohm with 200 ps edges, every block drives its next stage, and CLKOUT drives a sky130_fd_sc_hd__clkbuf_16 input and 50 fF. Figures of the whole-circuit benches come from the Tcl scripts in `measure/`, which read the waveforms that the decks write and find interpolated crossings on analog nodes. The block benches still take their figures from ngspice `meas` lines inside the decks. The ring (vco, with its delay cells) and bias_gen are simulated from their extracted layouts in every bench that holds them. `make crossings` runs the block benches at the corner crossings (results in the VCO notes).
 
 | Bench | Circuit and condition | Figures | Script |
 |---|---|---|---|
-| pll_lock | Whole circuit from reset (released at 0.2 us), dividers cosimulated behind their kit edge cells, 4 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
+| pll_lock | Whole circuit from the power-up state (C1 and C2 discharged, so VCTRL and VBP start at VDDA), reset held for 0.8 us while the HOLD preset brings VCTRL to its start point, dividers cosimulated behind their kit edge cells, 4.6 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
 | pll_ripple | Whole circuit started near lock with 20 mV peak at 5 MHz on VDDA and VDDD, dividers cosimulated, lock checked and period read from 0.2 to 1.0 us | period_pp_ps, fout_error_ppm | measure/clock.tcl |
 | pll_current | Whole circuit started near lock, lock checked and current read from 0.2 to 0.6 us, plus the synthesised dividers on transistors over one reference period on the loop's own clocks | idd_ma (idd_core_ma plus idd_logic_ma) | measure/clock.tcl |
 | overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 190 ns | lost_edges, peak_mhz | measure/count.tcl |
 | vco_range | bias_gen, vco, d2s and clkbuf over VCTRL from 0.45 V, with Kvco, kvbp and I_D at 300 MHz | fmin_mhz, fmax_mhz | deck |
 | vco_supply | As vco_range at 300 MHz with VCTRL held as an offset from VDDA, VDDA stepped by 1 % | sens_pct_per_pct | deck |
 | cp_match | cp with bias_gen at the VCTRL of 300 MHz found in each sample, 30 fixed-seed samples | mismatch_pct | deck |
-| bias_loop | Loop gain of the bias amplifier over the VCTRL window and of the pump buffer at the VCTRL of 340, 300 and 200 MHz | phase_margin_deg | deck |
+| bias_loop | Loop gain of the bias amplifier over the VCTRL window and at the 300 MHz point (the loop is opened between the drawn block's REP and SENSE pins), and of the pump buffer at the VCTRL of 340, 300 and 200 MHz | phase_margin_deg, ugb_300_mhz, pm_300_deg | deck |
 | bias_startup | Supply ramps of 100 ns and 10 us with HOLD released after, and a restart with VCTRL pulled toward VDDA | start_us, restart_us | deck |
 | delay_noise | .noise on one delay cell at 300 MHz, turned into a period jitter estimate | period_jitter_rms_ps | deck |
 | pfd_cp | pfd and one cp on a stand-in bias, reset pulse, skew and charge against phase | (no row) | deck |
+| core_ripple | bias_gen, vco, d2s and clkbuf at 300 MHz with VCTRL held as an offset from VDDA and 20 mV at 5 MHz on VDDA, outside CI (`make core_ripple`) | core_period_pp_ps, core_dynamic_sens_pct_per_pct | deck |
 
 ## Benches that start near lock
 

@@ -6,26 +6,36 @@ bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by V
 
 The replica's pair device does not sit with its gate at VDDA. Its gate is a tap three eighths of the way from VDDA down to VBP, on a string of eight long lvt diodes that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node, which a 2.5 pF MIM capacitor makes the dominant pole. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies half a ring tail, so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail.
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node, which a 2.5 pF MIM capacitor makes the dominant pole. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a half for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail.
 
-A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, lower at ss and higher at ff. Four parts are set from it:
+A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, 5 uA at ss and 16 uA at ff. These parts are set from it:
 
 | Part | Setting | Purpose |
 |---|---|---|
 | Current ceiling | 50 x reference through a series pfet above the driver | Bounds the tail current, about twice the ss 300 MHz need |
-| Current floor | one eighth of a tail against about 1 uA, sink limited to 20 x reference | Below the floor VCTRL is pulled down until the tails carry the floor current |
-| HOLD preset | 10 x reference pull-up on VCTRL while HOLD is high | Brings VCTRL to the floor point from below |
-| Amplifier fixed tails | 1 x reference each | Start-up of the self-biased tails |
+| Current floor | one eighth of a tail against about 1 uA, sink limited to 5 x reference | Below the floor VCTRL is pulled down until the tails carry the floor current |
+| HOLD push-pull | 20 x reference each way | Drives VCTRL to the preset point under HOLD |
+| Amplifier fixed tails | half the reference each | Start-up of the self-biased tails |
 
 The floor also does the start-up. At power-up VCTRL follows VDDA through C1, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
 
 ### Preset
 
-Under HOLD the pull-up and the floor meet at the floor point, where the ring runs slowly (45 to 75 MHz at tt, about 30 MHz at ss and 150 MHz at ff in the preset runs below). From a discharged C1 (VCTRL at VDDA, the power-up state) the floor brings VCTRL there within 0.2 us at tt and ff and 0.5 us at ss. From ground the pull-up needs up to 1.1 us at ss, where the reference is weakest. RST_N must therefore be held for at least 1.2 us after a reset with the loop running, and 0.5 us at power-up. The point is defined to about 50 mV, because the floor loop hunts slowly against the pull-up.
+No current floor can serve as the preset. The ring needs about 20 uA a tail to run at ss -40 C, while at ff 125 C 20 uA already gives about 200 MHz, and every simple reference on the chip moves the wrong way or too far over the corners. The preset is therefore a swing. Under HOLD a comparator (an lvt pfet of four squares with its gate on VCTRL, against a long nfet with its gate at VDDA) drives a current-limited push-pull on VCTRL, so VCTRL settles where that pfet carries about 0.5 uA a square. This sits above the swing where the ring stops at ss and below the 300 MHz point at ff. Both halves of the push-pull sit behind switches that are open outside HOLD.
+
+Whole-circuit runs from discharged loop capacitors (VCTRL at VDDA) gave these points at reset release (0.8 us):
+
+| Run (build/signoff/) | Corner | VCTRL at release | Ring after release |
+|---|---|---|---|
+| c2_lock_tt (four squares was five here) | tt_1v80_27c | 1.32 V | lowest 66 MHz over four cycles |
+| w2_lock_ss | ss_1v62_m40c | 0.88 V, moving by about 40 mV | 48.5 MHz over four cycles at 0.94 us |
+| lock_ff_1v98_125c (six squares) | ff_1v98_125c | 1.72 V | lowest 108 MHz |
+
+The point hunts by about 40 mV at ss, and right after release a first DN-led phase detector cycle can lift VCTRL further, so at ss the ring falls briefly just under the 50 MHz that the lock measurement asks for. The loop still locks there about 1 us after release.
 
 ### VBP clamp
 
-While UP is on, the proportional pump pulls VBP below VCTRL. Once a VBP-biased load carries much more than its share of the tail current, the delay cell's gain falls below what the ring needs and it stops. The clamp compares a copy of the delay cell's load, with its gate on VBP, against three quarters of a tail. Past 1.5 times the load's share the sense node rises and a native (nfet_03v3_nvt) follower sources current into VBP. The follower is native because VBP sits near 1.4 V at ff, where an lvt follower with its body at ground hardly conducts. In lock the sense node sits at ground and the follower has a negative Vgs, so the clamp puts no current on VBP or VCTRL. The earlier clamp, a diode from VCTRL, leaked into C1 at ff 125 C and was too weak at low tail current.
+While UP is on, the proportional pump pulls VBP below VCTRL. Once a VBP-biased load carries much more than its share of the tail current, the delay cell's gain falls below what the ring needs and it stops. The clamp compares a copy of the delay cell's load, with its gate on VBP, against one tail current. Past twice the load's share the sense node rises and a native (nfet_03v3_nvt) follower sources current into VBP. The follower is native because VBP sits near 1.4 V at ff, where an lvt follower with its body at ground hardly conducts. In lock the sense node sits at ground and the follower has a negative Vgs, so the clamp puts no current on VBP or VCTRL.
 
 ## Ports
 
@@ -36,31 +46,45 @@ While UP is on, the proportional pump pulls VBP below VCTRL. Once a VBP-biased l
 | VBN | output | Tail bias for the ring, the converter and both pumps |
 | VBP | output | Load bias, the copy of VCTRL that the proportional pump drives |
 | HOLD | input | Active high, 0/1.8 V from a standard cell |
+| REP | output | Replica output, joined to SENSE by the level above |
+| SENSE | input | Amplifier input, joined to REP by the level above |
 
-The file also defines bias_core, which is bias_gen with the replica output (REP) and the amplifier input (SENSE) on separate ports. bias_gen ties them together. The stability bench opens the loop between them with a 1 GH inductor and feeds the input through a 1 F capacitor, so the loop gain is T = -v(REP)/v(SENSE). It shorts the break for its transient search of the control window. bias_loop includes the file itself, because no bias_gen is placed in that deck.
+REP and SENSE are separate pins of the drawn block, so that bias_loop can open the loop on the extracted netlist. It does so with a 1 GH inductor between them and feeds SENSE through a 1 F capacitor, so the loop gain is T = -v(REP)/v(SENSE). Every other instance joins the two pins with a net.
 
 ## Results
 
-These are first-cut figures from `signoff sim` runs of the block benches on the schematic, made before the loop was closed around it. The bias generator changed after them (quarter-scale VBP buffer, VBP clamp, whole-tail VBN diode, 1.5 pF compensation). The README gives the figures of the current circuit and the run that made them.
+From `signoff sim` runs on 2026-12-23 of the extracted bias generator and ring with the schematic converter and pumps (folders sim_BENCH_CORNER under build/signoff/, the bias_loop runs after the last change of the amplifier's tails).
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
-| phase_margin_deg (worst) | 53.0 | 57.8 | 66.0 |
-| ugb_mhz (lowest) | 5.9 | 8.5 | 8.8 |
-| start_us | 0.030 | 0.053 | 0.069 |
-| restart_us | 0.65 | 0.91 | 0.37 |
+| phase_margin_deg (worst of both loops) | 57.8 | 65.4 | 60.5 |
+| ugb_300_mhz (bias loop at the 300 MHz point) | 26.5 | 17.2 | 19.5 |
+| sens_pct_per_pct | 0.084 | -0.108 | 0.081 |
 
-bias_loop only uses points where the replica sits within 20 mV of VCTRL and the floor is off, because VCTRL can't reach the others while the loop is closed. In bias_startup, start_us is the time from HOLD release to the tenth full-swing clock edge after the clkbuf_4. The ring already runs at the floor current while HOLD is high, so this figure is short. In the restart case VCTRL starts at the 300 MHz point and a 10 uA current pulls it toward VDDA. restart_us is the time until VCTRL has made 95 % of its rise to where the floor holds it, and the case counts only if the clock is still full swing 4 us in. That time is set mostly by the 10 uA charging the 20 pF.
+The ripple rejection of the core alone was recorded with `make core_ripple` (benches/core_ripple.sp): 20 mV at 5 MHz on VDDA with VCTRL held as an offset from VDDA, as C1 holds it, ring period peak-to-peak over two ripple periods.
+
+| Circuit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|
+| Bias generator of the first whole circuit, schematic | 11.5 ps (0.155 %/%) | 101.1 ps (1.23 %/%) | 7.5 ps (0.111 %/%) |
+| Self-biased amplifier and replica tap, schematic, before the drawn wiring | 7.7 ps (0.104 %/%) | 17.7 ps (0.216 %/%) | 8.3 ps (0.123 %/%) |
+| Drawn core extracted, nfet half at a quarter tail, 2.5 pF | 14.5 ps (0.196 %/%) | 31.1 ps (0.378 %/%) | 11.2 ps (0.167 %/%) |
+
+The drawn wiring added about 100 fF on VBN and 170 fF on the amplifier output, and the self-biased tails had to come down to keep 45 degrees with it, so the crossover fell and the 5 MHz rejection with it. At ss the dynamic sensitivity is still about three times the static one.
 
 ## Known limits
 
-- The ceiling follows a pfet reference, which is low at ss and high at ff. That is the wrong way round for the ring, which needs about three times more current at ss than at ff for the same frequency. With enough ceiling for 340 MHz at ss, the ceiling does not bound the peak at tt or ff. There the peak is set only by the 0.45 V end of VCTRL (about 0.8 GHz at tt and 1.26 GHz at ff).
-- The VBP clamp holds VBP within one lvt threshold of VCTRL. That is too loose at the low tail current just after HOLD, where the ring can still stall during acquisition (see the integration notes).
-- The loop crossover is above 20 MHz over the middle of the window at every corner (41 to 54 MHz at 1.0 V), but it falls toward the high-current end, to about 6 MHz at VCTRL = 0.45 V at tt and about 12 MHz at the ss 300 MHz point. There the driver leaves saturation against the ceiling device, and only the pfet half of the amplifier is working. The worst phase margin is at the low-current end, at 53 degrees. A larger driver, or amplifier tails that follow the tail current, are the next things to try.
-- The replica pair gate is at VDDA, so the replica tail has about 0.3 V more Vds than a ring tail at its crossing point.
+- The ceiling follows the pfet reference, which is low at ss and high at ff. With enough ceiling for 340 MHz at ss it does not bound the peak at tt or ff, where the 0.45 V end of VCTRL sets it.
+- The bias loop's crossover at the 300 MHz point (17 to 27 MHz) is limited by the VBN pole with both pumps and the drawn wiring on VBN. A wider compensation capacitor in the layout, or a buffer between VBN and the pump mirrors, would let the self-biased tails rise again.
+- The replica tap is steep at ss (two fifths of the swing gave 0.006 %/% on the schematic and one half -0.87 %/%), so its position must be checked again after any change of the tails or the ring.
 
 ## Design failures
 
+- The first preset was the floor point, reached by a 5 uA pull-up on 29 pF. A 10 x pull-up made it fast, but the ring was stopped at the floor at tt and ss (the floor current, set from the pfet reference, was four times weaker at ss), so HOLD could have waited for VCO edges for ever. A floor from a long nfet with its gate at VDDA spread less but still could not serve both ss and ff, which led to the swing comparator.
+- An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
+- The first push-pull had long narrow switches, and its pull-up ran out of headroom 0.5 V below VDDA, so the preset took over 1 us from below. Wider 0.5 um switches fixed it.
+- The clamp at 1.5 times the load's share cut the proportional pump's up kicks so much that pll_lock at tt fell into a limit cycle (VBP thrown to 1.7 V, 180 to 415 MHz). At twice the share tt locked in 1.2 us after release.
+- With the amplifier's self-biased tails at half a ring tail each, bias_loop gave 38.8 degrees at tt (schematic). A 2.5 pF capacitor restored 50 degrees, the drawn wiring took it back to 44.7, and the nfet half's tail went to a quarter (46.2) and then an eighth (47.9). At the ff 1.98 V -40 C crossing the low-current end still had 36 degrees, because the fixed start-up tails kept the crossover up while the VBN pole fell. Halving the fixed tails gave 46 degrees there and 58 to 65 degrees at the locked corners.
+- A 3.2 pF capacitor was tried for the margin, but the drawn array's straps are placed for 17.5 um units, so the layout did not match. The margin came from the tails instead.
 - The first cut held the N half's mirror on pfet_01v8, which left the nfet pair with about 20 mV of Vds at VCTRL = 1.4 V. The regulation error reached 65 mV there. Going to an lvt mirror and an lvt driver raised the amplifier output above the pair's source, and the error fell to about 5 mV.
 - The first series ceiling device sat under the driver, so its own Vsg shrank and the ceiling came out near 57 uA instead of 120 uA. It was moved above the driver.
 - With a 0.5 pF compensation capacitor, bias_loop at tt gave 41 degrees at VCTRL = 1.3 V and 22 degrees at 1.6 V. At low current the VBN diode's gm falls and its pole comes in. The capacitor went to 1 pF, and points where the floor acts were taken out of the window.
