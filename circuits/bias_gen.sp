@@ -15,7 +15,7 @@ Xref_pdio PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.
 * Each half has a fixed tail for start-up and a second one that follows the
 * ring's tail current, so the loop's crossover moves with the ring's current
 * and stays well above the 5 MHz ripple band at every corner.
-Xan_tail ANT NREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA for start-up; at 10 uA the low-current end at ff -40 C had 36 degrees
+Xan_tail ANT NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA for start-up; at 5 uA the bias did not start within 0.4 us of a 100 ns ramp at ss
 Xan_tail_vbn ANT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ eighth of a ring tail; half a tail left 44.7 degrees and a quarter 46.2 with the drawn wiring
 Xan_in1 ANM VCTRL ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for weak inversion, reaches down to about 0.8 V
 Xan_in2 A SENSE ANT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xan_in1
@@ -23,7 +23,7 @@ Xan_ld1 ANM ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.
 Xan_ld2 A ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xan_ld1
 
 * amplifier, pfet input half
-Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA for start-up, as Xan_tail
+Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA for start-up, as Xan_tail
 Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail into the pfet mirror, for the crossover at ss where only this half works
 Xap_mdio APB APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror master
 Xap_tail_vbn APT APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a low Vdsat, the pair leaves 0.15 V at ss

@@ -17,7 +17,7 @@ set rows {
     nfet {
         ref_dio     n   2    2    1  NREF  NREF  VSS
         ref_pmir    n   2    2    1  PREF  NREF  VSS
-        an_tail     n   1    2    1  ANT   NREF  VSS
+        an_tail     n   2    2    1  ANT   NREF  VSS
         flr_lim     n   10   2    1  FLS   NREF  VSS
         hold_snk    n   10   2    4  HSNK  NREF  VSS
         ap_ld1      n   2    1    1  APM   APM   VSS
@@ -46,7 +46,7 @@ set rows {
     pfet {
         ref_src     p   2    4    1  NREF  VSS   VDDA
         ref_pdio    p   4    2    1  PREF  PREF  VDDA
-        ap_tail     p   2    2    1  APT   PREF  VDDA
+        ap_tail     p   4    2    1  APT   PREF  VDDA
         flr_ref     p   0.42 8    1  FLR   PREF  VDDA
         hold_src    p   10   2    8  HSRC  PREF  VDDA
         lim         p   10   2    20 DRV   PREF  VDDA
