@@ -80,6 +80,7 @@ wave::main clock.tcl {
 
     wave::figure period_pp_ps [expr {([wave::max $periods] - [wave::min $periods]) * 1e12}] %.2f
     wave::figure fout_error_ppm $errorPpm %.2f
+    wave::figure spo_ps [expr {$offset * 1e12}] %.2f
     if {$current ne ""} {
         wave::figure idd_core_ma [expr {$core * 1e3}] %.4f
         wave::figure idd_logic_ma [expr {$logic * 1e3}] %.4f

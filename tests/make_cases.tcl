@@ -161,6 +161,7 @@ ripple_case $folder/ripple_drifting.txt 1 100e-12
 ripple_case $folder/ripple_late_feedback.txt 1 0.0 150e6 -1.2e-3 2e-9
 ripple_case $folder/ripple_early_feedback.txt 1 0.0 150e6 -1.2e-3 -2e-9
 ripple_case $folder/ripple_flat.txt 1 0.0 150e6
+ripple_case $folder/ripple_lagging.txt 1 0.0 150e6 -1.2e-3 -25e-12
 set handle [open $folder/ripple_flat.txt r]
 set text [read $handle]
 close $handle
@@ -233,6 +234,29 @@ proc count_case {path skip {stop 600e-9} {frequency 300e6} {amplitude 0.4}} {
 count_case $folder/count_good.txt 0
 count_case $folder/count_lost.txt 1
 count_case $folder/count_flat.txt 0 600e-9 300e6 0.0
+
+# Phase error after lock from reset at 10 MHz: listed deviations from the
+# final offset, in ps, one a reference edge, then settled
+proc phase_case {path offset deviations} {
+    global vdd
+    set stop 6e-6
+    set refRises {}
+    set fbRises {}
+    for {set k 1} {$k * 100e-9 < $stop - 50e-9} {incr k} {
+        set deviation [expr {$k <= [llength $deviations] ? [lindex $deviations [expr {$k - 1}]] : 0.0}]
+        lappend refRises [expr {$k * 100e-9}]
+        lappend fbRises [expr {$k * 100e-9 + $offset + $deviation * 1e-12}]
+    }
+    write_table $path {fref ffb} [list \
+        [square $refRises [lrepeat [llength $refRises] 50e-9] $vdd] \
+        [square $fbRises [lrepeat [llength $fbRises] 2e-9] $vdd]] $stop
+}
+phase_case $folder/phase_damped.txt 30e-12 {2000 800 300 90 -60 -40 30 25 -10 5}
+phase_case $folder/phase_damped_negative.txt -30e-12 {-2000 -800 -300 -90 60 40 -30 -25 10 -5}
+phase_case $folder/phase_ringing.txt 30e-12 {90 -80 70 -60 50 -40 30 -25}
+set sustained {}
+for {set k 0} {$k < 60} {incr k} { lappend sustained [expr {$k % 2 ? -150 : 150}] }
+phase_case $folder/phase_sustained.txt 30e-12 $sustained
 
 # Garbled and truncated tables
 set handle [open $folder/garbled.txt w]

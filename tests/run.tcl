@@ -88,6 +88,8 @@ refuse lock_no_vctrl lock.tcl [list --file $cases/lock_good.txt {*}$lock --vctrl
 set clock [list --vdd 1.8 --fout 150e6 --start 0.2e-6 --current idd]
 expect period_long_first clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock] {period_pp_ps 30 0.05 idd_ma 1.2 0.001}
 expect period_short_first clock.tcl [list --file $cases/ripple_short_first.txt {*}$clock] {period_pp_ps 30 0.05}
+expect offset_leading clock.tcl [list --file $cases/ripple_long_first.txt {*}$clock] {spo_ps 10 0.05}
+expect offset_lagging clock.tcl [list --file $cases/ripple_lagging.txt {*}$clock] {spo_ps -25 0.05}
 expect period_phase_swing clock.tcl [list --file $cases/ripple_swing.txt --vdd 1.8 --fout 150e6 --start 0.2e-6 --stop 0.97e-6 --cycles 30] \
     {period_pp_ps 209.06 0.05 fout_error_ppm 0 0.5}
 refuse period_phase_swing_unsynchronised clock.tcl [list --file $cases/ripple_swing.txt --vdd 1.8 --fout 150e6 --start 0.2e-6 --stop 0.97e-6] {not locked}
@@ -109,6 +111,22 @@ expect count_known_answer count.tcl [list --file $cases/count_good.txt {*}$count
 expect count_lost_edge count.tcl [list --file $cases/count_lost.txt {*}$count] {lost_edges 1 0}
 refuse count_flat_ring count.tcl [list --file $cases/count_flat.txt {*}$count] {ring cycles}
 refuse count_no_ratio count.tcl [list --file $cases/count_good.txt --vdd 1.8] {ratio}
+
+# ringing.tcl
+set ringing [list --vdd 1.8]
+expect ringing_damped ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing] \
+    {phase_swings 2 0 first_entry_us 0.4 0.0005 overshoot_ps 90 0.5}
+expect ringing_damped_negative ringing.tcl [list --file $cases/phase_damped_negative.txt {*}$ringing] \
+    {phase_swings 2 0 first_entry_us 0.4 0.0005 overshoot_ps 90 0.5}
+expect ringing_many_swings ringing.tcl [list --file $cases/phase_ringing.txt {*}$ringing] \
+    {phase_swings 7 0 first_entry_us 0.1 0.0005 overshoot_ps 90 0.5}
+expect ringing_release ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing --release 0.35e-6] \
+    {phase_swings 2 0 first_entry_us 0.05 0.0005}
+refuse ringing_sustained ringing.tcl [list --file $cases/phase_sustained.txt {*}$ringing] {never comes within}
+refuse ringing_dead_feedback ringing.tcl [list --file $cases/lock_dead.txt {*}$ringing] dead
+refuse ringing_missing_file ringing.tcl [list --file $cases/none.txt {*}$ringing] {no waveform file}
+refuse ringing_garbled ringing.tcl [list --file $cases/garbled.txt {*}$ringing] {not a number|fields}
+refuse ringing_deadband ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing --deadband 200e-12] {narrower}
 
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
