@@ -10,7 +10,8 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock signoff test clean
+.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock signoff test clean \
+	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
 
 all: cosim gatelevel layout
 
@@ -73,6 +74,19 @@ measure_test:
 # Main job: the whole circuit locking from reset at the typical corner
 lock: all
 	signoff sim signoff/pitro.toml pll_lock --corner tt_1v80_27c
+
+# Recorded runs, outside CI; each appends its lines to build/records/summary.txt
+startup_slow_ramp: all
+	tclsh benches/startup_slow_ramp.tcl
+
+ripple_split: all
+	tclsh benches/ripple_split.tcl
+
+zeta_b34: all
+	tclsh benches/zeta_b34.tcl
+
+spo_mismatch: all
+	tclsh benches/spo_mismatch.tcl 5
 
 # Sign-off of every configuration, then the open items
 signoff: all
