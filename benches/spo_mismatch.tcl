@@ -7,20 +7,22 @@ set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 5}]
 set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt_1v80_27c"}]
 set cores [expr {[llength $argv] > 2 ? [lindex $argv 2] : 3}]
 
-# pll_ripple's near-lock start without the ripple
+# pll_ripple's near-lock start without the ripple, run to 2.2 us. The search
+# deck draws its own mismatch for the ring, so a sample starts off its 300 MHz
+# point and its first phase error reaches 3 to 17 ns. It settles by about
+# 0.7 us with a tail of 50 ps, so the window opens at 1.2 us.
 derived_deck benches/pll_ripple.sp build/records/pll_quiet.sp {
     "with 20 mV peak 5 MHz ripple on VDDA and VDDD" "without ripple"
     "Vddd vddd 0 sin({vddd} 0.02 5meg)" "Vddd vddd 0 {vddd}"
     "Vdda vdda 0 sin({vdd} 0.02 5meg)" "Vdda vdda 0 {vdd}"
+    "tran 20p 1.0u 0.1u" "tran 20p 2.2u 0.1u"
 }
 
-# The row gives the bench its samples. The search deck draws its own mismatch
-# for the ring, so the start is only near the sample's 300 MHz point and the
-# loop pulls it in during the first 0.2 us, before the window.
+# The row gives the bench its samples
 set config [scratch_config build/records/spo_mismatch.toml "
 \[\[bench\]\]
 name = \"pll_quiet\"
-command = \"tclsh benches/near_lock.tcl build/records/pll_quiet.sp; tclsh measure/clock.tcl --fout 150e6 --name pll_ripple.txt --start 0.2e-6 --cycles 6\"
+command = \"tclsh benches/near_lock.tcl build/records/pll_quiet.sp; tclsh measure/clock.tcl --fout 150e6 --name pll_ripple.txt --start 1.2e-6 --cycles 6\"
 cell = \[\"delay_cell\", \"vco\", \"bias_gen\", \"d2s\", \"pfd\", \"cp\", \"loop_cap\", \"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hd__clkbuf_8\",
         \"sky130_fd_sc_hd__clkbuf_16\", \"sky130_fd_sc_hd__buf_2\", \"sky130_fd_sc_hd__dlclkp_1\", \"sky130_fd_sc_hd__dfxtp_4\"\]
 minutes = 20

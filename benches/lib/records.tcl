@@ -37,10 +37,11 @@ proc derived_deck {source target edits} {
     return $target
 }
 
-# Runs of signoff sim, at most --jobs at once, each timed by /usr/bin/time
+# Runs of signoff sim, at most parallel at once (fewer with RECORD_CORES), each timed by /usr/bin/time
 # for the CPU of all its simulations. A job is {label config bench corner ?options?}.
 proc run_all {jobs parallel} {
-    global running results
+    global running results env
+    if {[info exists env(RECORD_CORES)]} { set parallel [expr {min($parallel, $env(RECORD_CORES))}] }
     set running 0
     foreach job $jobs {
         lassign $job label config bench corner options
@@ -67,11 +68,12 @@ proc run_all {jobs parallel} {
     while {$running > 0} { vwait running }
 }
 
-# Figures printed as "name = number" in every run.log under a run's folder,
+# Figures printed as "name = number" in the log of every run in a folder,
 # keyed by the run folder's name (the corner, or corner_sample_N)
 proc run_figures {label} {
     set result {}
-    foreach log [lsort -dictionary [glob -nocomplain build/signoff/$label/spec/*/*/run.log]] {
+    set logs [glob -nocomplain build/signoff/$label/spec/*/*/run.log build/signoff/$label/spec/*/*/command.log]
+    foreach log [lsort -dictionary $logs] {
         set figures {}
         set handle [open $log r]
         foreach line [split [read $handle] \n] {
