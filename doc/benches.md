@@ -52,3 +52,49 @@ Measured with `signoff sim` on this machine (8 cores, several runs at once), one
 | cp_match, 30 samples | 74 s wall | | |
 
 The whole circuit with cosimulated counters costs about 4 CPU minutes a simulated microsecond (3.6 with 20 ps steps in pll_ripple). The block search of the near-lock benches takes about one minute. The synthesised dividers cost far more: on their own, clocked from a replayed VCO, about 3.7 s of CPU a nanosecond, and beside the whole circuit more still, even unpowered, because ngspice evaluates every device at every step. That is why they run for one reference period in pll_current and count in overshoot only. The overshoot bench at 20 ps steps costs 1.8 to 2.5 s a nanosecond. With 40 ps steps it was a quarter cheaper, but its peak read 0.5 % low with cycle-to-cycle scatter, so it keeps 20 ps.
+
+## Recorded runs
+
+Runs that are too long or too special for CI are make targets. Each writes a scratch configuration under `build/records/` with the project's own configuration and its extra benches, derives its decks from the CI decks by exact text edits (a deck that no longer holds the edited line stops the run), runs `signoff sim` into its own folder under `build/signoff/`, and appends one line a run to `build/records/summary.txt` with its figures, a verdict and its CPU time. A run with a missing figure is a failure. At most three runs go at once, fewer with `RECORD_CORES=N`. Every figure below is from the drawn core (vco and bias_gen) extracted and the other blocks as schematics, on 2026-12-23, on a machine shared with other runs, so wall times are longer than CPU times.
+
+| Target | What it runs |
+|---|---|
+| `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp and the restart case stay in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
+| `make ripple_split` | pll_ripple as in CI, with the ripple on VDDA alone and on VDDD alone, at tt and ss |
+| `make zeta_b34` | pll_lock with Fref 10 MHz and B = 34 (Fvco 340 MHz, CLKOUT 170 MHz) to 9.6 us, at tt (ss with `tclsh benches/zeta_b34.tcl ss_1v62_m40c`) |
+| `make spo_mismatch` | pll_ripple's near-lock start without ripple to 2.2 us, five fixed-seed mismatch samples at tt, static phase offset read from 1.2 to 2.2 us |
+
+### Start-up after a 100 us supply ramp
+
+The limit is that of the bias_startup row, 1 us from HOLD release.
+
+| Corner | Folder | start_slow_us | start_us (both ramps) | restart_us | CPU | Result |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | startup_slow_tt_1v80_27c | 0.047 | 0.047 | 0.81 | 17.5 min | met |
+| ss_1v62_m40c | startup_slow_ss_1v62_m40c | 0.023 | 0.300 | none | 15.4 min | met |
+| ff_1v98_125c | startup_slow_ff_1v98_125c | 0.296 | 0.296 | 0.55 | 16.0 min | met |
+
+The slow ramp starts the ring at every corner. The restart case of the same deck (no row of its own) printed no figure at ss. There VCTRL was pulled up to 1.023 V, where the floor held it, but the clock was no longer full swing at 3.8 us. The restart search of the same run read 0 MHz at VCTRL 0.72 and 0.82 V, so at ss the floor holds VCTRL inside the range where the ring is dead. This is the case that ref_stop_restart is about, and it fails at ss.
+
+### Static phase offset with mismatch
+
+The limit is the specification's 50 ps. Each sample draws its own mismatch for every device (fixed seeds 1 to 5 in `signoff sim --samples`), so the pumps, the phase detector and the ring all differ from the typical circuit.
+
+| Sample (tt_1v80_27c) | Folder | spo_ps | period_pp_ps, no ripple | fout_error_ppm | Result |
+|---|---|---|---|---|---|
+| 1 | spo_mismatch_tt_1v80_27c | -12.6 | 11.7 | 0.01 | met |
+| 2 | spo_mismatch_tt_1v80_27c | 9.7 | 2.1 | 0.01 | met |
+| 3 to 5 | spo_mismatch_tt_1v80_27c | not finished | | | stopped for time |
+
+Only two of the five samples were run, so the row is still open. The first attempt (`spo_mismatch_1us_attempt`) read the window from 0.2 to 1.0 us as pll_ripple does, and samples 1, 2 and 4 were 1095, 541 and 2270 ppm off there. The near-lock search runs the ring alone, and with mismatch its devices draw other values than the same devices in the whole circuit, so the start misses the sample's own 300 MHz point. The first phase error was 3.2 ns in sample 1 and 17 ns in sample 4, and the loop needed about 0.7 us to settle. With the run lengthened to 2.2 us and the window from 1.2 us, both samples held their offset within 2 ps over the window. A sample costs about 15 CPU minutes (2.2 us of whole circuit and the search, 35.2 CPU minutes for the two samples and the start of two more), so five samples would take about 75 CPU minutes, close to a third of the 240 CPU minutes that CI has on 8 cores in 30 minutes. A near-lock search that draws the same mismatch as the whole circuit would let the run stay at 1 us.
+
+### Lock at Fref 10 MHz and B = 34
+
+The run must lock (lock.tcl with --fout 170e6 over the last 170 output cycles), and its phase error must change sign at most three times once it has first come within 100 ps of its final value (`measure/ringing.tcl`, excursions under 20 ps not counted).
+
+| Corner | Folder | Result | CPU |
+|---|---|---|---|
+| tt_1v80_27c | zeta_b34_tt_1v80_27c | not locked by 9.6 us, a limit cycle | 38.2 min |
+| ss_1v62_m40c | | not run, stopped for time | |
+
+The loop did not lock at tt. After HOLD the ring came up from 80 MHz and reached 470 MHz by 2.0 us, and from there it swept in a limit cycle of about 1.2 us for the rest of the run. In each cycle VCTRL falls from 1.22 to about 0.8 V while the rate rises from 150 to about 500 MHz, then VBP is thrown up to 1.76 V (40 mV under VDDA) and held there for about 0.5 us while the rate falls back to 130 to 200 MHz, and VCTRL rises again. The feedback divider slipped five cycles against the reference (80 feedback edges against 85 reference edges after release), so lock.tcl stopped on missing feedback edges near the end and ringing.tcl was not reached. The proportional pump drives VBP to the rail each time the feedback leads, and the integrating path overshoots in turn. This resembles the limit cycle at a low reference in the review of the first whole circuit (finding L2), here without a stall, since the ring never fell below 80 MHz. The proportional path must be resized before this case can lock, and the zeta figure then read.
