@@ -98,3 +98,18 @@ The run must lock (lock.tcl with --fout 170e6 over the last 170 output cycles), 
 | ss_1v62_m40c | | not run, stopped for time | |
 
 The loop did not lock at tt. After HOLD the ring came up from 80 MHz and reached 470 MHz by 2.0 us, and from there it swept in a limit cycle of about 1.2 us for the rest of the run. In each cycle VCTRL falls from 1.22 to about 0.8 V while the rate rises from 150 to about 500 MHz, then VBP is thrown up to 1.76 V (40 mV under VDDA) and held there for about 0.5 us while the rate falls back to 130 to 200 MHz, and VCTRL rises again. The feedback divider slipped five cycles against the reference (80 feedback edges against 85 reference edges after release), so lock.tcl stopped on missing feedback edges near the end and ringing.tcl was not reached. The proportional pump drives VBP to the rail each time the feedback leads, and the integrating path overshoots in turn. This resembles the limit cycle at a low reference in the review of the first whole circuit (finding L2), here without a stall, since the ring never fell below 80 MHz. The proportional path must be resized before this case can lock, and the zeta figure then read.
+
+### Ripple on one supply at a time
+
+The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Each run checks lock in its own window as pll_ripple does.
+
+| Corner | Ripple on | Folder | period_pp_ps | fout_error_ppm | CPU | Result |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | VDDA and VDDD | ripple_split_pll_ripple_tt_1v80_27c | 60.4 | 4.5 | 11.0 min | missed |
+| tt_1v80_27c | VDDA alone | ripple_split_ripple_vdda_tt_1v80_27c | 58.0 | 7.5 | 10.8 min | missed |
+| tt_1v80_27c | VDDD alone | ripple_split_ripple_vddd_tt_1v80_27c | 5.9 | 0.2 | 11.2 min | met |
+| ss_1v62_m40c | VDDA and VDDD | ripple_split_pll_ripple_ss_1v62_m40c | 164.9 | -5.4 | 10.1 min | missed |
+| ss_1v62_m40c | VDDA alone | ripple_split_ripple_vdda_ss_1v62_m40c | 164.3 | -0.5 | 9.7 min | missed |
+| ss_1v62_m40c | VDDD alone | ripple_split_ripple_vddd_ss_1v62_m40c | 14.7 | 0.4 | 9.7 min | met |
+
+VDDA carries almost all of the deviation, at both corners, and VDDD alone stays well inside the limit. At ss the deviation does not follow the ripple as a sine. The largest period errors come in pairs of adjacent output cycles at two points of each 0.2 us ripple period, 80 ns (two reference periods) apart, +68 ps and then -96 ps, and the periods in between stay within 40 ps of the mean. A near-lock run without ripple at tt gave 2.1 and 11.7 ps in two mismatch samples (see below). The figures match finding L3 of the review of the first whole circuit, in which VDDA alone gave 46.9 ps and VDDD alone 6.5 ps at tt.
