@@ -10,7 +10,8 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean
+.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
+	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
 
 all: cosim gatelevel layout
 
@@ -81,6 +82,19 @@ crossings: all
 # Ring period under 5 MHz ripple on VDDA alone with the control held, outside CI
 core_ripple: all
 	tclsh benches/crossings.tcl --locked core_ripple
+=======
+# Recorded runs, outside CI; each appends its lines to build/records/summary.txt
+startup_slow_ramp: all
+	tclsh benches/startup_slow_ramp.tcl
+
+ripple_split: all
+	tclsh benches/ripple_split.tcl
+
+zeta_b34: all
+	tclsh benches/zeta_b34.tcl
+
+spo_mismatch: all
+	tclsh benches/spo_mismatch.tcl 5
 
 # Sign-off of every configuration, then the open items
 signoff: all
