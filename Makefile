@@ -82,7 +82,7 @@ crossings: all
 # Ring period under 5 MHz ripple on VDDA alone with the control held, outside CI
 core_ripple: all
 	tclsh benches/crossings.tcl --locked core_ripple
-=======
+
 # Recorded runs, outside CI; each appends its lines to build/records/summary.txt
 startup_slow_ramp: all
 	tclsh benches/startup_slow_ramp.tcl
