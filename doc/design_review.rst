@@ -40,8 +40,8 @@ from the second, and L1 to L7 from the review of the first whole circuit.
        and drives a clkbuf_8.
      - pll_ripple, whose last output flop and clock gates are kit cells
        simulated as transistors. The counters behind them are cosimulated,
-       and the split runs with ripple on VDDA alone and VDDD alone are not
-       made yet (both on the pending list)
+       and make ripple_split records ripple on VDDA alone (58.0 ps at tt,
+       164.3 at ss) and on VDDD alone (5.9 and 14.7 ps)
    * - R3
      - adc_bridge queues its event at the time point after the crossing, so
        edges that pass a bridge carry up to one time step of error.
@@ -97,8 +97,8 @@ from the second, and L1 to L7 from the review of the first whole circuit.
      - moderate
      - CI ramps in 100 ns and 10 us and stops a fixed number of cycles after
        reset release. The 100 us ramp is a make target.
-     - bias_startup. The 100 us ramp is not a make target yet and is on
-       the pending list
+     - bias_startup; make startup_slow_ramp (100 us ramp), recorded on
+       2026-12-23: start 0.047, 0.023 and 0.296 us at tt, ss and ff
    * - S1
      - Locked loop, REF stops: DN stays on, the integrating pump drives
        VCTRL toward VDDA and every self-biased current falls toward zero.
@@ -121,8 +121,10 @@ from the second, and L1 to L7 from the review of the first whole circuit.
        proportional pump gives zeta near 0.75 at B = 12 with C1 of 29 pF.
        A clamp holds VBP within an lvt threshold of VCTRL during
        acquisition. Zeta at B = 34 is near 0.45 by the same relations.
-     - vco_range; pll_lock. Zeta of at least 0.6 at B = 34 waits for the
-       model and is on the pending list.
+     - vco_range; pll_lock; make zeta_b34 (Fref 10 MHz, B = 34, counted by
+       measure/ringing.tcl). At tt the loop falls into a limit cycle and
+       does not lock, so the proportional path must be resized for large
+       B. On the pending list.
    * - S3
      - Only the VCO core rows were to run on the extracted core, so a
        layout that raises the supply sensitivity from 0.1 to 0.19 %/%
@@ -131,7 +133,9 @@ from the second, and L1 to L7 from the review of the first whole circuit.
      - Once the core is drawn, every bench that contains vco or bias_gen
        (pll_lock, pll_ripple, pll_current, overshoot, bias_loop,
        bias_startup) runs on its extracted netlist.
-     - Not built yet: the drawn core is on the pending list with this rule.
+     - signoff/pitro.toml lists vco and bias_gen with their layouts, so
+       every bench that holds them simulates the extraction, bias_loop
+       included (the drawn block has REP and SENSE pins)
    * - S4
      - In the cosimulated whole circuit, div_out's last flop was a
        Verilator model behind bridges, with equal rise and fall delays, so
@@ -146,9 +150,11 @@ from the second, and L1 to L7 from the review of the first whole circuit.
        phase offset budget counts (20 of 50 ps) is never simulated with
        the leakage and path terms.
      - moderate
-     - Not built yet: a pll_lock variant with cp_match's 3-sigma error on
-       the integrating pump, signed to worsen the offset.
-     - On the pending list.
+     - make spo_mismatch: the near-lock start with fixed-seed mismatch
+       samples, printing spo_ps once locked.
+     - Two of five samples at tt gave -12.6 and +9.7 ps. At about 15 CPU
+       minutes a sample it is not a CI row yet, and it is on the pending
+       list.
    * - L1
      - Reset did not preset the loop. HOLD's 5 uA pull-up moved the 29 pF of
        C1 by about 0.17 V a microsecond, so pll_lock started wherever the
@@ -186,10 +192,13 @@ from the second, and L1 to L7 from the review of the first whole circuit.
      - Each amplifier half has a second tail that copies part of the ring's
        tail current, as in the published self-biased form, and the
        compensation is 2.5 pF. The crossover at the 300 MHz point is now 18
-       to 31 MHz on the extracted core, with 47 to 55 degrees.
-     - bias_loop (ugb_300_mhz, pm_300_deg, phase_margin_deg); core_ripple,
-       20 mV at 5 MHz on VDDA alone with the control held from VDDA, before
-       and after (bias generator notes)
+       to 31 MHz on the extracted core, with 48 to 55 degrees. C2 went from
+       0.5 to 1.9 pF to spread the proportional pump's reference-rate
+       kicks.
+     - bias_loop (ugb_300_mhz, pm_300_deg, phase_margin_deg); make
+       core_ripple, 20 mV at 5 MHz on VDDA alone with the control held from
+       VDDA, before and after (bias generator notes); make ripple_split.
+       The ripple row itself is still missed and on the pending list.
    * - L4
      - The static supply sensitivity at ss was 0.32 %/%, because the 300 MHz
        point sat near the tail-current ceiling.
