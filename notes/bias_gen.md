@@ -15,7 +15,7 @@ A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, 5 uA at ss and
 | Current ceiling | 50 x reference through a series pfet above the driver | Bounds the tail current, about twice the ss 300 MHz need |
 | Current floor | one eighth of a tail against about 1 uA, sink limited to 5 x reference | Below the floor VCTRL is pulled down until the tails carry the floor current |
 | HOLD push-pull | 20 x reference each way | Drives VCTRL to the preset point under HOLD |
-| Amplifier fixed tails | half the reference each | Start-up of the self-biased tails |
+| Amplifier fixed tails | 1 x reference each | Start-up of the self-biased tails |
 
 The floor also does the start-up. At power-up VCTRL follows VDDA through C1, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
 
@@ -53,12 +53,12 @@ REP and SENSE are separate pins of the drawn block, so that bias_loop can open t
 
 ## Results
 
-From `signoff sim` runs on 2026-12-23 of the extracted bias generator and ring with the schematic converter and pumps (folders sim_BENCH_CORNER under build/signoff/, the bias_loop runs after the last change of the amplifier's tails).
+From `signoff sim` runs on 2026-12-23 of the extracted bias generator and ring with the schematic converter and pumps (folders sim_BENCH_CORNER under build/signoff/), with the amplifier's tails as they are now. The CI run's figures are in the README.
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
-| phase_margin_deg (worst of both loops) | 57.8 | 65.4 | 60.5 |
-| ugb_300_mhz (bias loop at the 300 MHz point) | 26.5 | 17.2 | 19.5 |
+| phase_margin_deg (worst of both loops) | 47.9 | 53.8 | 54.9 |
+| ugb_300_mhz (bias loop at the 300 MHz point) | 30.5 | 17.6 | 23.8 |
 | sens_pct_per_pct | 0.084 | -0.108 | 0.081 |
 
 The ripple rejection of the core alone was recorded with `make core_ripple` (benches/core_ripple.sp): 20 mV at 5 MHz on VDDA with VCTRL held as an offset from VDDA, as C1 holds it, ring period peak-to-peak over two ripple periods.
@@ -83,7 +83,7 @@ The drawn wiring added about 100 fF on VBN and 170 fF on the amplifier output, a
 - An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
 - The first push-pull had long narrow switches, and its pull-up ran out of headroom 0.5 V below VDDA, so the preset took over 1 us from below. Wider 0.5 um switches fixed it.
 - The clamp at 1.5 times the load's share cut the proportional pump's up kicks so much that pll_lock at tt fell into a limit cycle (VBP thrown to 1.7 V, 180 to 415 MHz). At twice the share tt locked in 1.2 us after release.
-- With the amplifier's self-biased tails at half a ring tail each, bias_loop gave 38.8 degrees at tt (schematic). A 2.5 pF capacitor restored 50 degrees, the drawn wiring took it back to 44.7, and the nfet half's tail went to a quarter (46.2) and then an eighth (47.9). At the ff 1.98 V -40 C crossing the low-current end still had 36 degrees, because the fixed start-up tails kept the crossover up while the VBN pole fell. Halving the fixed tails gave 46 degrees there and 58 to 65 degrees at the locked corners.
+- With the amplifier's self-biased tails at half a ring tail each, bias_loop gave 38.8 degrees at tt (schematic). A 2.5 pF capacitor restored 50 degrees, the drawn wiring took it back to 44.7, and the nfet half's tail went to a quarter (46.2) and then an eighth (47.9). At the ff 1.98 V -40 C crossing the low-current end still had 36 degrees, because the fixed start-up tails kept the crossover up while the VBN pole fell. Halving the fixed tails gave 46 degrees there and 58 to 65 degrees at the locked corners, but then the bias did not start within 0.4 us of a 100 ns supply ramp at ss (bias_startup printed no start_us), so the fixed tails are back at the reference and the crossing stays on the pending list.
 - A 3.2 pF capacitor was tried for the margin, but the drawn array's straps are placed for 17.5 um units, so the layout did not match. The margin came from the tails instead.
 - The first cut held the N half's mirror on pfet_01v8, which left the nfet pair with about 20 mV of Vds at VCTRL = 1.4 V. The regulation error reached 65 mV there. Going to an lvt mirror and an lvt driver raised the amplifier output above the pair's source, and the error fell to about 5 mV.
 - The first series ceiling device sat under the driver, so its own Vsg shrank and the ceiling came out near 57 uA instead of 120 uA. It was moved above the driver.
