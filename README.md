@@ -24,27 +24,28 @@ Square brackets mark logic. The clock gates (ICG, sky130_fd_sc_hd__dlclkp_1) and
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (signoff 1.6c), on the schematic netlists with estimated wire loads, except the overshoot row, which that run could not start (the gate-level cell lacked its schematic key) and which comes from `signoff sim` runs of the same circuit made afterwards. The CI run took 45 minutes of wall time and 214 CPU minutes on 8 cores. No block is drawn yet, so no figure is from an extracted layout, and the model is not built yet. Rows that are not met stand in `signoff/pending` with their reasons.
+The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (signoff 1.6c), which ended SIGNOFF OPEN for `signoff/pitro.toml` and SIGNOFF PASS for `signoff/pitro_core.toml` and took 27.6 minutes of wall time and 191 CPU minutes on 8 cores. The ring (vco) and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads (signoff's table calls every figure of this configuration "schematic"). The model is not built yet. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Status |
 |---|---|---|---|---|---|
-| Output frequency error after lock (pll_lock) | within 100 ppm | 22.2 ppm | not locked in 4 us | -4.1 ppm | met at tt (function_tt), open at ss |
-| Output duty cycle (pll_lock) | 48 to 52 % | 50.10 % | not locked | 50.36 % | open at ss |
-| Lock time from reset release (pll_lock) | at most 5 us | 2.97 us | not locked | 2.09 us | open at ss |
-| Static phase offset (pll_lock) | within 50 ps | -11.9 ps | not locked | -21.2 ps | open at ss |
-| Output period deviation with 20 mV, 5 MHz ripple (pll_ripple) | at most 40 ps | not settled by 3 us (127 ppm off) | not settled (209 ppm off) | 36.8 ps | open at tt and ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | did not finish in 45 min | | | open |
-| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 1130 MHz | 0 at 862 MHz | 0 at 1511 MHz | met |
-| Lowest VCO frequency (vco_range) | at most 200 MHz | 93.6 MHz | 129.4 MHz | 128.3 MHz | met |
-| Highest VCO frequency (vco_range) | at least 340 MHz | 767.5 MHz | 360.1 MHz | 1202.6 MHz | met |
-| Supply sensitivity at 300 MHz, control held (vco_supply) | within 0.2 %/% | 0.088 | 0.316 | 0.092 | open at ss |
-| Pump up/down mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | mean -0.22 %, sigma 1.23 % | | | met |
-| Phase margin of the bias amplifier and pump buffer (bias_loop) | at least 45 deg | 47.1 deg | 50.2 deg | 61.0 deg | met |
-| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.026 us | 0.102 us | 0.072 us | met |
-| Period jitter estimate from .noise, stretch (delay_noise) | at most 5 ps | 3.5 ps | 2.4 ps | 6.0 ps | stretch, missed at ff |
-| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.088 | 0.316 | 0.092 | stretch, missed at ss |
+| Output frequency error after lock (pll_lock) | within 100 ppm | -5.1 ppm | refused: ring at 48.5 MHz just after release | -0.2 ppm | met at tt and ff, open at ss |
+| Output duty cycle (pll_lock) | 48 to 52 % | 50.08 % | refused | 50.36 % | open at ss |
+| Lock time from reset release (pll_lock) | at most 5 us | 1.89 us | refused | 1.29 us | open at ss |
+| Static phase offset (pll_lock) | within 50 ps | 4.3 ps | refused | -25.8 ps | open at ss |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 63.4 ps | 123.6 ps | 39.4 ps | open at tt and ss |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.33 mA | | | met |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 899 MHz | 0 at 585 MHz | 0 at 1208 MHz | met |
+| Lowest VCO frequency (vco_range, extracted core) | at most 200 MHz | 135.0 MHz | 111.3 MHz | 102.2 MHz | met |
+| Highest VCO frequency (vco_range, extracted core) | at least 340 MHz | 731.9 MHz | 403.1 MHz | 1026.5 MHz | met |
+| Highest ring frequency, pitro_core (core_range) | at least 340 MHz | | 403.2 MHz (worst) | | met, DRC clean, LVS match |
+| Supply sensitivity at 300 MHz (vco_supply, extracted core) | within 0.2 %/% | 0.090 | -0.108 | 0.081 | met |
+| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.80 to 3.83 % | | | met |
+| Phase margin of the bias loop and pump buffer (bias_loop) | at least 45 deg | 47.8 | 53.8 | 54.9 | met; crossover at 300 MHz 30.5, 17.6, 23.8 MHz |
+| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.017 us | 0.299 us | 0.055 us | met |
+| Period jitter estimate from .noise, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
+| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.090 | -0.108 | 0.081 | stretch, missed at ss |
 
-The block runs of the same CI run also give, at 300 MHz, Kvco of -914, -870 and -828 MHz/V (tt, ss, ff), a gain from VBP of -216, -336 and -259 MHz/V, and tail currents of 47, 76 and 25 uA. The peak VCO rate over four cycles during acquisition in pll_lock is 909 MHz at tt and 1206 MHz at ff. The jitter figure is an estimate from `.noise` on one delay cell, because ngspice transients are noiseless.
+pll_lock prints VCTRL at reset release (1.20 V at tt, 1.63 V at ff) and the lowest VCO rate over four cycles after release (61 and 86 MHz). The two planted faults (the replica pair's gate on VDDA, and a missing via in the half cell) were caught in the same run. Runs outside CI (crossings, core ripple, 100 us ramp, ripple split, B = 34, mismatch offset) are recorded in `doc/benches.md` and the block notes.
 
 ## Using it
 
