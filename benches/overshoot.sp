@@ -35,8 +35,22 @@ Cw_ffb ffb 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xcore.vcop xcore.vcon ffb xcore.vctrl xcore.vbp
+save xcore.vcop xcore.vcon ffb xcore.vctrl xcore.vbp xcore.vcod vcoclk vdda vddd
 tran 20p 190n
+
+* clock slews at the peak, 20 to 80 %, for the logic flow's constraints
+let conv_lo = 0.2*v(vdda)[0]
+let conv_hi = 0.8*v(vdda)[0]
+let clk_lo = 0.2*v(vddd)[0]
+let clk_hi = 0.8*v(vddd)[0]
+meas tran conv_20 when v(xcore.vcod)=$&conv_lo rise=1 td=150n
+meas tran conv_80 when v(xcore.vcod)=$&conv_hi rise=1 td=$&conv_20
+meas tran clk_20 when v(vcoclk)=$&clk_lo rise=1 td=150n
+meas tran clk_80 when v(vcoclk)=$&clk_hi rise=1 td=$&clk_20
+let d2s_slew = (conv_80 - conv_20)*1e12
+let vcoclk_slew = (clk_80 - clk_20)*1e12
+echo "d2s_slew_ps = $&d2s_slew"
+echo "vcoclk_slew_ps = $&vcoclk_slew"
 let outp = v(xcore.vcop)
 let outn = v(xcore.vcon)
 let vctrl = v(xcore.vctrl)

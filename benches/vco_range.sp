@@ -60,6 +60,8 @@ while k < points
   meas tran ckmax max ckn from=32n to=80n
   meas tran ckmin min ckn from=32n to=80n
   meas tran vc avg v(vctrl) from=32n to=80n
+  meas tran vb avg v(vbp) from=32n to=80n
+  meas tran iring avg i(vring) from=32n to=80n
   let f_now = 0
   if t1 > 0 & t2 > t1 & c1 > 0 & c2 > c1
     let fr = 3/(t2-t1)
@@ -70,10 +72,13 @@ while k < points
   end
   set f_var = "$&f_now"
   set vc_var = "$&vc"
+  set vb_var = "$&vb"
+  let id_now = -iring/4*1e6
+  set id_var = "$&id_now"
   setplot const
   let freq[k] = $f_var
   let vnode[k] = $vc_var
-  echo "point vset=$&vs vctrl=$vc_var f_mhz=$f_var"
+  echo "point vset=$&vs vctrl=$vc_var f_mhz=$f_var vbp=$vb_var id_ua=$id_var"
   destroy all
   let k = k + 1
 end
@@ -163,12 +168,14 @@ if gaps = 0 & first >= 0 & v300 > 0
     let kvbp = (fcase[2]-fcase[3])/(vbpcase[2]-vbpcase[3])
     let id300 = (idcase[0]+idcase[1])/2
     let vc300 = (vccase[0]+vccase[1])/2
+    let rvbp = (vbpcase[3]-vbpcase[2])/4e-6/1e3
     echo "fmin_mhz = $&fmin"
     echo "fmax_mhz = $&fmax"
     echo "kvco_mhz_per_v = $&kvco"
     echo "kvbp_mhz_per_v = $&kvbp"
     echo "id_ua = $&id300"
     echo "vctrl_300_v = $&vc300"
+    echo "rvbp_kohm = $&rvbp"
   end
 end
 .endc
