@@ -104,10 +104,10 @@ Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd
 * spreads less over the corners than the pfet reference. A current-limited
 * push-pull moves VCTRL from either side, a discharged C1 included, and both
 * halves sit behind switches that are open outside HOLD.
-Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four squares of the load device type, gate only on VCTRL
-Xpre_ref PSN VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 1.4 to 2.6 uA from ss to ff
-Xpre_inv_p PDRV PSN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator
-Xpre_inv_n PDRV PSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gain stage after the comparator
+Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight squares of the load device type, gate only on VCTRL; twice the current of four squares halves the comparator's delay
+Xpre_ref PSN VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=10 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2.8 to 5.2 uA from ss to ff, long for a small spread
+Xpre_inv_p PDRV PSN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short, little Miller load on the comparator and a fast swing on the push-pull gates
+Xpre_inv_n PDRV PSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as Xpre_inv_p
 Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
 Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ twenty times the reference, 100 uA at ss, so C1 moves 1 V in 0.3 us

@@ -37,8 +37,8 @@ set rows {
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
         flr_pull    n   2    0.5  1  VCTRL FLR   FLS
         hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
-        pre_ref     n   0.42 10   1  PSN   VDDA  VSS
-        pre_inv_n   n   0.42 1    1  PDRV  PSN   VSS
+        pre_ref     n   0.84 10   1  PSN   VDDA  VSS
+        pre_inv_n   n   0.5  0.15 1  PDRV  PSN   VSS
         pre_dn      n   8    0.5  1  VCTRL PDRV  HDN
         hold_dsw    n   8    0.5  1  HDN   HOLD  HSNK
         cl_pull     nn  4    0.6  1  VDDA  CLS   VBP
@@ -63,8 +63,8 @@ set rows {
         hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
         hold_sw     p   8    0.5  2  HUP   HOLDB HSRC
         pre_up      p   8    0.5  2  VCTRL PDRV  HUP
-        pre_inv_p   p   0.42 1    1  PDRV  PSN   VDDA
-        pre_sense   pl  2    0.5  1  PSN   VCTRL VDDA
+        pre_inv_p   p   1    0.15 1  PDRV  PSN   VDDA
+        pre_sense   pl  4    0.5  1  PSN   VCTRL VDDA
     }
     wells {
         mid_1       pl  0.42 8    1  MD1   MD1   VDDA
