@@ -3,8 +3,9 @@ core_ripple: ring period under 20 mV peak 5 MHz ripple on VDDA, control held fro
 
 * VCTRL rides VDDA through Vset, as C1 holds it inside a reference cycle
 .param ripple=0
+.param ripple_hz=5meg
 Vdda VDDA RIP {vdd}
-Vrip RIP 0 sin(0 {ripple} 5meg)
+Vrip RIP 0 sin(0 {ripple} {ripple_hz})
 Vset VDDA VCTRL 0.9
 Rhold HOLDIN HOLD 1k
 Vhold HOLDIN 0 0

@@ -1,0 +1,31 @@
+preset: VCTRL that the bias generator's HOLD preset reaches from a discharged C1
+.include $ROOT/circuits/vco.sp
+
+Vdda VDDA 0 {vdd}
+Vhold HOLD 0 {vddd}
+
+* both pumps idle, as the cleared detector leaves them
+Vlow PUMP_LOW 0 0
+Vhigh PUMP_HIGH 0 {vdd}
+Xcpi VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN VCTRL cp
+Xcpp VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN VBP cp
+
+Xcap VDDA VCTRL VBP loop_cap
+Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
+Xring VDDA 0 VBN VBP OUTP OUTN vco
+Xconv VDDA 0 OUTP OUTN VBN CK d2s
+Xbuf CK 0 0 VDDA VDDA CKB sky130_fd_sc_hd__clkbuf_4
+Cload CKB 0 20f
+
+* power-up state of the whole circuit
+.ic v(vctrl)={vdd} v(vbp)={vdd}
+
+.control
+set num_threads=1
+save v(vctrl) v(vbp)
+tran 50p 0.8u
+meas tran preset_vctrl_v avg v(vctrl) from=0.75u to=0.8u
+meas tran preset_vbp_v avg v(vbp) from=0.75u to=0.8u
+meas tran preset_drift_v pp v(vctrl) from=0.7u to=0.8u
+.endc
+.end
