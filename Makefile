@@ -10,7 +10,7 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
+.PHONY: all cosim gatelevel layout layout_png plots logic_test measure_test lock crossings core_ripple signoff test clean \
 	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
 
 all: cosim gatelevel layout
@@ -55,6 +55,13 @@ layout_png: $(LAYOUT_GDS)
 	for cell in delay_cell $(LAYOUT_BLOCKS); do \
 		$(PYTHON_EXE) layout/png.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
 	done
+
+# Datasheet curves from a whole sign-off run (make test) and the model's ripple sweep
+PLOT_RUN ?= build/signoff/pitro
+
+plots: layout_png
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh doc/plots.tcl --run $(PLOT_RUN) --ripple build/model/ripple_sweep.txt --out doc
 
 # Logic testbench, on the RTL and on the synthesised netlist
 logic_test: $(GL_NETLIST)
