@@ -10,7 +10,7 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
+.PHONY: all cosim gatelevel layout layout_png logic_test logic_reset flow measure_test lock crossings core_ripple signoff test clean \
 	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
 
 all: cosim gatelevel layout
@@ -66,6 +66,19 @@ logic_test: $(GL_NETLIST)
 		tests/logic/pll_logic_tb.sv build/logic/pll_logic_gl.v \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/logic/test/gl.vvp
+
+# Reset test in Icarus from an all-unknown start; prints unknown_outputs
+RESET_DIR ?= build/logic/reset
+
+logic_reset:
+	mkdir -p $(RESET_DIR)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pll_logic_reset_tb -o $(RESET_DIR)/reset.vvp \
+		tests/logic/pll_logic_reset_tb.sv $(RTL) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(RESET_DIR)/reset.vvp
+
+# Stock OpenROAD flow on the logic, with slack at the slow and fast Liberty corners
+flow:
+	tclsh flow/logic_flow.tcl
 
 # Measurement scripts on synthetic waveforms
 measure_test:
