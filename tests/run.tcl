@@ -128,6 +128,37 @@ refuse ringing_missing_file ringing.tcl [list --file $cases/none.txt {*}$ringing
 refuse ringing_garbled ringing.tcl [list --file $cases/garbled.txt {*}$ringing] {not a number|fields}
 refuse ringing_deadband ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing --deadband 200e-12] {narrower}
 
+# flow.tcl
+proc flow_files {route drc slow fast} {
+    global cases
+    return [list --route $cases/$route --drc $cases/$drc --slow $cases/$slow --fast $cases/$fast]
+}
+expect flow_known_answer flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow.txt flow_fast.txt] \
+    {route_violations 0 0 vco_period_slow_ns 1.71 0.00005 setup_slack_slow_ns 0.2191 0.00005 hold_slack_slow_ns 0.075 0.00005
+     vco_period_fast_ns 0.8282 0.00005 setup_slack_fast_ns -0.1234 0.00005 hold_slack_fast_ns 0.0628 0.00005}
+expect flow_last_count_nonzero flow.tcl [flow_files flow_route_late.txt flow_drc_three.txt flow_slow.txt flow_fast.txt] \
+    {route_violations 3 0}
+expect flow_antenna_nets flow.tcl [flow_files flow_route_antenna.txt flow_drc_empty.txt flow_slow.txt flow_fast.txt] \
+    {route_violations 1 0}
+refuse flow_report_disagrees flow.tcl [flow_files flow_route_clean.txt flow_drc_three.txt flow_slow.txt flow_fast.txt] {lists 3}
+refuse flow_route_unfinished flow.tcl [flow_files flow_route_unfinished.txt flow_drc_empty.txt flow_slow.txt flow_fast.txt] \
+    {no detailed routing count}
+refuse flow_route_garbled flow.tcl [flow_files flow_route_garbled.txt flow_drc_empty.txt flow_slow.txt flow_fast.txt] unparsed
+refuse flow_drc_garbled flow.tcl [flow_files flow_route_late.txt flow_drc_garbled.txt flow_slow.txt flow_fast.txt] unparsed
+refuse flow_drc_missing flow.tcl [flow_files flow_route_clean.txt none.txt flow_slow.txt flow_fast.txt] {no DRC report}
+refuse flow_corners_swapped flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_fast.txt flow_slow.txt] {is of the}
+refuse flow_unclocked flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow_unclocked.txt flow_fast.txt] \
+    {unclocked}
+refuse flow_no_paths flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow_unconstrained.txt flow_fast.txt] \
+    {no max slack}
+refuse flow_two_slacks flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow_twice.txt flow_fast.txt] {two max}
+refuse flow_slack_garbled flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow_garbled.txt flow_fast.txt] \
+    {no max slack}
+refuse flow_slack_truncated flow.tcl [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow_truncated.txt flow_fast.txt] \
+    {no hold slack}
+refuse flow_no_fast_log flow.tcl [lrange [flow_files flow_route_clean.txt flow_drc_empty.txt flow_slow.txt flow_fast.txt] 0 5] \
+    {no fast corner log}
+
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
