@@ -53,8 +53,10 @@ A change on the divider pins takes effect at the next terminal count of that div
 | fb_last, swallow to extra, fb_en | Multicycle, setup 2 vco_clk cycles. tick is low in the cycle in which they change |
 | fb_count to fb_count | Single cycle of fb_half_clk, which is at least 2 vco_clk cycles |
 | tick, extra, fb_en, fb_half_clk | Single cycle at the VCO's peak frequency |
-| div_out counters | Single cycle, needed only up to 340 MHz. A miss during acquisition only disturbs clkout_q, because every count reaches zero again |
-| div_* pins | Static |
+| div_out counters, out_d into out_flop | Max delay of one period at 340 MHz (2.94 ns). A miss during acquisition only disturbs clkout_q, because every count reaches zero again |
+| vco_rst_n to the fb_half_clk flops | Recovery single cycle, no removal check. fb_half_clk is held low by the same reset and first rises two VCO cycles after the release |
+| vco_rst_n into vco_ready_sync (ref_clk) | Max delay of one VCO period without clock latency, no hold check |
+| div_* pins, rst_n | No input delay. The pins are static and rst_n passes a synchroniser in each domain |
 
 The synthesised netlist is mapped against the tt Liberty without timing-driven sizing. It is a simulation netlist, and the flow builds its own.
 
@@ -88,9 +90,70 @@ The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns
 
 VPWR and VPB connect to VDDD, VGND and VNB to VSS. Register outputs keep their RTL names with the hierarchy flattened (for example `dividers_fb_count_3`, `dividers_tick`, `dividers_out_d`), so a bench can set them with `.ic`. The other nets are numbered.
 
+## Stock flow
+
+`make flow` (or the logic_flow bench) runs `flow/logic_flow.tcl`, which takes pll_logic from the RTL through the stock OpenROAD flow scripts on sky130hd. It writes `config.mk` and one SDC for each Liberty corner into `build/flow/pll_logic`, runs `make -f $FLOW_HOME/Makefile` there, and then times the final database once for each corner, with only that corner's Liberty loaded and the flow's extracted SPEF. `measure/flow.tcl` reads the figures from the router's log and DRC report and from the two timing logs.
+
+| Setting | Value |
+|---|---|
+| CORNERS | slow fast |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib |
+| Derate | set_timing_derate -early 0.95 -late 1.05 |
+| HOLD_SLACK_MARGIN | 0.05 ns |
+| SYNTH_ARGS | -noabc |
+| DONT_USE_CELLS | the platform's list and every flop with a set pin (dfstp, dfsbp, dfbbp, dfbbn) |
+| DIE_AREA, CORE_AREA | 80 x 80 um, core 70 x 70 um |
+| OR_SEED, NUM_CORES | 7, 2 |
+
+The clocks come from `flow/clocks.tcl`. vco_clk runs at the VCO's peak from the overshoot bench, and its port gets the measured 20-80 % rise at the clkbuf output, because the stock flow would otherwise time an ideal edge. The peaks and slews are those of `signoff sim signoff/pitro.toml overshoot` at ss_1v62_m40c and ff_1v98_125c (run folders p_over_ss and p_over_ff of 2026-12-23).
+
+| Liberty corner | VCO peak from | vco_clk | Period | Slew |
+|---|---|---|---|---|
+| slow (ss_100C_1v60) | ss_1v62_m40c | 584.8 MHz | 1.710 ns | 160.8 ps |
+| fast (ff_n40C_1v95) | ff_1v98_125c | 1207.5 MHz | 0.828 ns | 96.4 ps |
+| both | | ref_clk 50 MHz | 20 ns | 200 ps |
+
+One flow session reads one SDC, and a clock has the same period at every corner of the session. We therefore let the flow place, build the clock tree and repair against the slow corner's period, which binds setup, and repair hold at both corners. The figures then come from two separate sessions on `6_final.odb`, each with its own corner's period and slew. This also avoids a trap of the two-corner session, in which the generated clock fb_half_clk takes the slow corner's latency at the fast corner too.
+
+Results of `signoff sim signoff/pitro.toml logic_flow --corner tt_1v80_27c --out build/signoff/logic_flow` (the corner is only nominal, the bench has no_corners). `make flow` gave the same figures.
+
+| Figure | Value |
+|---|---|
+| route_violations (router DRC and antenna nets) | 0 |
+| setup_slack_slow_ns (tick to extra) | 0.219 |
+| hold_slack_slow_ns (removal at ref_en) | 0.075 |
+| setup_slack_fast_ns | 0.383 |
+| hold_slack_fast_ns | 0.063 |
+
+The routed block has 105 cells after synthesis and 1944 um2 of cells after repair (41 % of the core). The flow took 75 to 88 s of wall time on 2 cores, and the bench about 72 s in all. At the slow corner the output divider has 0.71 ns of slack against its 2.94 ns, and the half-rate counter 0.44 ns against 3.42 ns.
+
 ## Verification
 
 `make logic_test` runs the testbench `tests/logic/pll_logic_tb.sv` with Icarus on the RTL and on the synthesised Verilog netlist, both with the kit's functional cell models. It counts input clock cycles between output edges and exits nonzero on any error. It covers I = 1 B = 12 O = 2, I = 3 B = 5 O = 6, B codes below 4, the largest and smallest codes, all 64 B codes with I and O codes stepping alongside, a change of B, I and O on the fly, hold in and out of reset, and the width of every ffb pulse.
+
+`make logic_reset` and the logic_reset bench run the reset test `tests/logic/pll_logic_reset_tb.sv` in Icarus on the RTL, with the kit's functional cell models. Five copies of pll_logic start from power-up with every flop unknown, and rst_n goes from unknown to low, because in RTL an asynchronous reset acts only on an edge. REF runs at 50 MHz and the VCO at 600 MHz, reset is held for 120 ns, and the logic then runs for 800 ns.
+
+| Case | Clocks | I, B, O |
+|---|---|---|
+| running | Both run. Reset comes in a low phase of ref_clk, and again later while the logic runs | 1, 12, 2 |
+| running_ref_high | Both run. Reset comes in a high phase of ref_clk, and again later | 3, 13, 6 |
+| vco_waits_low | vco_clk held low until 57 ns into reset | 1, 12, 2 |
+| vco_waits_high | vco_clk held high until 57 ns into reset | 1, 5, 6 |
+| vco_after_release | vco_clk held low until 42 ns after the release | 1, 12, 2 |
+
+From the first assertion on, all four outputs are checked 50 ps after every edge of either clock, at each release and at the end of the case. An output found unknown outside its window counts once for its case. The test lists each one with its time and check point and prints `unknown_outputs`. Each window closes after one clock edge, and the check at the end of a case has none.
+
+| Output | May be unknown until | Because |
+|---|---|---|
+| fref | the first falling edge of ref_clk after reset asserts | the clock gate's latch opens only while its clock is low |
+| ffb | the first falling edge of vco_clk after reset asserts | the same, in fb_gate |
+| clkout_q | the first rising edge of vco_clk after reset asserts | out_flop has no reset and then loads the reset out_d |
+| hold | never | it is set asynchronously |
+
+So while the ring has not started, clkout_q stays unknown, and so does ffb if vco_clk waits high. hold keeps the PFD cleared meanwhile, and it can't fall before vco_clk has run. The test prints no figure and exits nonzero if compilation or simulation fails, if a case does not finish, if hold is not high in reset and low at the end, or if an output does not pulse after the release.
+
+`signoff sim signoff/pitro.toml logic_reset --corner tt_1v80_27c --out build/signoff/logic_reset` gave unknown_outputs = 0. The planted fault `tests/faults/out_last_no_reset.patch` leaves out_last out of its reset. Applied to a scratch copy of the project and rebuilt with `make cosim gatelevel`, it gave unknown_outputs = 5 (clkout_q in every case), while the clean copy gave 0. Leaving out the reset of any one of out_d, out_count, fb_en, fb_count, tick, ref_en or running was also counted in all five cases, in a trial outside the repository.
 
 The gate-level subcircuit was also simulated in ngspice from reset with the kit's cells and models, driven by an ideal VCO clock with 60 ps edges, and with 5 fF on ffb and 10 fF on clkout_q. Periods are taken between interpolated crossings at 0.9 V.
 
@@ -114,3 +177,7 @@ In the d_cosim run ref_en stayed high (I = 1) and hold was released at 202 ns. N
 - In the next version swallow stretched the prescaler cycle that ends the period. That cycle belongs to the following period, so after a change of B one period came out as 2 P(new) + S(old). The change check of the testbench showed 4, 32, 33 for a change from 4 to 33. swallow now stretches the first prescaler cycle after the reload.
 - hold read low until the first REF edge in Verilator when rst_n was low from time zero, because no reset edge is seen. It is now stored inverted.
 - The first gate-level ngspice run used a 5 ps step in `tran`, which ngspice also takes as the largest time step, and covered about 8 ns of simulated time a minute. With 20 ps (10 ps at 1 GHz) the crossings are still interpolated and it covers about 45 ns a minute.
+- The first reset test counted every output of every case as unknown. In Icarus, `$isunknown` of a function call returns 1 whatever the value, so the value now goes through a variable first.
+- In the first flow run the counters' set bits (reset value 1) were mapped to dfstp_1, whose rising clock-to-Q is 1.23 ns in the slow Liberty, and the output divider missed by 0.58 ns. With dfstp on the dont-use list synthesis took dfbbp_1 (1.06 ns). Every flop with a set pin is now left out, so the set bits are kept inverted in dfrtp cells.
+- With dfrtp cells the output divider still missed the slow corner's VCO peak by 0.31 ns (out_count[0] to out_count[3], a clock-to-Q of 0.87 ns and three gates), and repair_timing stopped at -0.33 ns. Its paths are now held to the lock period, as the timing table above allows.
+- The first flow run also reported removal misses of 1.18 ns from vco_rst_n to the half-rate counter at the fast corner, where the two-corner session gave fb_half_clk the slow corner's latency. That removal check has no real clock edge, because fb_half_clk is held low by the same reset, so it is a hold false path now, and the figures come from one-corner sessions.
