@@ -126,7 +126,7 @@ Results of `signoff sim signoff/pitro.toml logic_flow --corner tt_1v80_27c --out
 | setup_slack_fast_ns | 0.383 |
 | hold_slack_fast_ns | 0.063 |
 
-The routed block has 105 cells after synthesis and 1944 um2 of cells after repair (41 % of the core). The flow took 75 to 88 s of wall time on 2 cores, and the bench about 72 s in all. At the slow corner the output divider has 0.71 ns of slack against its 2.94 ns, and the half-rate counter 0.44 ns against 3.42 ns.
+The routed block has 105 cells after synthesis and 1944 um2 of cells after repair (41 % of the core). The flow took 75 to 88 s of wall time on 2 cores, and the whole bench 71 to 84 s. At the slow corner the output divider has 0.71 ns of slack against its 2.94 ns, and the half-rate counter 0.44 ns against 3.42 ns.
 
 ## Verification
 
