@@ -10,7 +10,7 @@ Xsink4 sink_src VBN sink_3 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 ad=10.44 as=10
 Xsink_cas sink_drn VCN sink_src VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1  $ low overdrive keeps OUT down to 0.45 V
 
 * sink steering
-Xup_out OUT UP sink_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ same gate area as Xdn_out so UP and DN see equal loads
+Xup_out OUT UP sink_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ drops about 0.2 V at 110 uA with UP at the rail
 Xup_rep REP UPB sink_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ matches Xup_out
 
 * reference leg, copy of the sink into the source mirror
@@ -27,8 +27,8 @@ Xsrc src_src VPB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=60 L=2 ad=17.4 as=17.4 
 Xsrc_cas src_drn VCP src_src VDDA sky130_fd_pr__pfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1  $ wide and long, low Vdsat and little DIBL at the top of the window
 
 * source steering
-Xdn_out OUT DNB src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ lvt, or the source side rides a Vt above OUT when cold
-Xdn_rep REP DN src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ matches Xdn_out
+Xdn_out OUT DNB src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1  $ lvt and wide: its Vsg sets src_drn, and at 2 um the source mirror fell into triode at ss -40 C (7 % mismatch)
+Xdn_rep REP DN src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1  $ matches Xdn_out
 
 * cascode bias
 Xcn_src VCN VCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=7.5 L=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1  $ half of Xcp_top, about a quarter of the pump current; its gate is on VCP, which VBN sets directly, because on VPB the cascode bias had a stable zero-current state

@@ -59,9 +59,9 @@ Xupb VDDA VSS up_p UPB pfd_inv wn=0.5 wp=3  $ slow fall, fast rise: the nfet pai
 
 * DN outputs, mirror of UP
 Xdn1 VDDA VSS q_dn dn_n pfd_inv
-Xdn2 VDDA VSS dn_n DN pfd_inv wn=1 wp=2  $ drives the pfet switch gates of three pumps
+Xdn2 VDDA VSS dn_n DN pfd_inv wn=2 wp=4  $ drives the wide pfet switch gates of three pumps
 Xdnp VDDA VSS q_dn dn_p pfd_pass
-Xdnb VDDA VSS dn_p DNB pfd_inv wn=1 wp=2  $ drives the pfet switch gates of three pumps
+Xdnb VDDA VSS dn_p DNB pfd_inv wn=2 wp=4  $ drives the wide pfet switch gates of three pumps
 
 * wire load
 Cw_up UP VSS 5f
