@@ -75,3 +75,4 @@ At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch t
 - The first cp_buffer_loop showed no loop gain after the first point, because `alter` of a source's DC value also cleared its AC magnitude. The deck now sets `ac=1` again after each change.
 - ngspice keeps `let` vectors in the plot of the last analysis, so a loop that runs `op` loses its counters. cp_match keeps its results in `set` variables instead.
 - The first whole-circuit run from discharged loop capacitors stopped at ss with UP held and VCTRL still: the integrating pump carried no current. The sink cascode's gate VCN came from a pfet mirrored off VPB, and VPB in turn needs the reference leg, whose cascode is biased by VCN. That loop has a stable zero-current state, and it stayed there when VBN rose from zero (VCN at 0.27 V, VPB at 1.40 V of 1.62 V at ss). The VCN source now mirrors VCP, which the Xcp_snk sink sets straight from VBN. cp_match at tt after the change gave a 3 sigma spread of -3.1 to 2.9 % (30 samples), as before.
+- The down switches were 2 um wide, like the up switches. At ss -40 C and 110 uA such a switch needed a Vsg of 1.3 V, which held its source (src_drn) at 1.31 V with OUT at 0.54 V and left the source mirror with 0.24 V across it, in triode, while the reference device had 0.36 V. The pump was 6.9 % strong on UP at the 300 MHz point, and once the loop locked at ss its static phase offset was -62.6 ps (run w3_lock_ss). At 6 um the mismatch at ss is -0.8 % (run w4_cp_ss), at the window's 0.45 V end it went from 28 % to -3.4 %, and pll_lock gave 10.6 ps at ss (w5_lock_ss). The pfd's DN drivers were doubled for the wider gates.
