@@ -1,0 +1,430 @@
+// Real-number model of the PITRO loop around the product divider logic.
+// pitro_model holds the analog loop as state equations: the phase detector with its reset
+// overlap, the integrating pump into C1, the proportional pump into the VBP node, and the
+// ring as a phase integrator whose edges are placed at the exact half-cycle crossing.
+// pitro_model_top has the macro's pins and wires the model to pll_logic unchanged.
+`timescale 1ps / 1fs
+
+module pitro_model (
+    input  logic fref,
+    input  logic ffb,
+    input  logic hold,
+    input  real  vdda_ripple,
+    output logic vco_clk,
+    output real  vctrl,
+    output real  vbp,
+    output real  fvco
+);
+
+    localparam int MAX_POINTS = 64;
+
+    // Longest RK4 step, and the furthest the ring's next edge is looked for ahead
+    localparam real STEP_S = 100e-12;
+    localparam real HORIZON_S = 1e-9;
+
+    // Parameter file
+    string names[$];
+    real   values[$];
+    string corner;
+    bit    loaded = 1'b0;
+
+    real point_vctrl [0:MAX_POINTS-1];
+    real point_rate  [0:MAX_POINTS-1];
+    real point_vbp   [0:MAX_POINTS-1];
+    real point_id    [0:MAX_POINTS-1];
+    int  points = 0;
+
+    real ripple_hz   [0:MAX_POINTS-1];
+    real ripple_sens [0:MAX_POINTS-1];
+    int  ripples = 0;
+
+    real vdd_v, c1_f, c2_f, rvbp_ohm, kvbp_hz_per_v;
+    real up_per_id, dn_per_id, reset_overlap_s, fmax_hz, preset_vctrl_v;
+    real supply_sens;
+
+    // Loop state
+    // vc and vb are VCTRL and VBP less the ripple on VDDA, which is what C1 and C2 hold,
+    // so the tables taken at the nominal supply are looked up with them. phase counts
+    // ring cycles since the last vco_clk edge, which comes at half a cycle.
+    real t_state = 0.0;
+    real vc, vb, phase;
+    real ripple_v = 0.0;
+    bit  held = 1'b1;
+    bit  up = 1'b0;
+    bit  dn = 1'b0;
+    real worst_edge_error_s = 0.0;
+    event replan;
+
+    initial vco_clk = 1'b0;
+
+    function automatic real named(string name);
+        foreach (names[k]) if (names[k] == name) return values[k];
+        $fatal(1, "pitro_model: parameter '%s' missing from the parameter file", name);
+        return 0.0;
+    endfunction
+
+    // A number token, with nothing after it
+    task automatic to_number(input string text, output real value, inout bit ok);
+        string rest;
+        if ($sscanf(text, "%f%s", value, rest) != 1) ok = 1'b0;
+    endtask
+
+    task automatic read_parameters(string path);
+        int    file;
+        int    line_number;
+        int    count;
+        string line, first, second, third, fourth, fifth, extra;
+        real   number [0:3];
+        bit    ok;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "pitro_model: cannot open parameter file '%s'", path);
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            count = $sscanf(line, "%s %s %s %s %s %s", first, second, third, fourth, fifth, extra);
+            if (count <= 0 || first.substr(0, 0) == "#") continue;
+
+            if (first == "point") begin
+                ok = count == 5;
+                to_number(second, number[0], ok);
+                to_number(third, number[1], ok);
+                to_number(fourth, number[2], ok);
+                to_number(fifth, number[3], ok);
+                if (!ok) $fatal(1, "pitro_model: %s line %0d: garbled point line: %s", path, line_number, line);
+                if (points == MAX_POINTS) $fatal(1, "pitro_model: %s: more than %0d points", path, MAX_POINTS);
+                if (points > 0 && number[0] <= point_vctrl[points - 1])
+                    $fatal(1, "pitro_model: %s line %0d: point VCTRL not ascending", path, line_number);
+                if (number[1] < 0.0 || number[3] <= 0.0)
+                    $fatal(1, "pitro_model: %s line %0d: negative rate or no tail current", path, line_number);
+                point_vctrl[points] = number[0];
+                point_rate[points]  = number[1];
+                point_vbp[points]   = number[2];
+                point_id[points]    = number[3];
+                points++;
+            end else if (first == "ripple") begin
+                ok = count == 3;
+                to_number(second, number[0], ok);
+                to_number(third, number[1], ok);
+                if (!ok) $fatal(1, "pitro_model: %s line %0d: garbled ripple line: %s", path, line_number, line);
+                if (ripples == MAX_POINTS) $fatal(1, "pitro_model: %s: more than %0d ripple lines", path, MAX_POINTS);
+                if (ripples > 0 && number[0] <= ripple_hz[ripples - 1])
+                    $fatal(1, "pitro_model: %s line %0d: ripple frequency not ascending", path, line_number);
+                ripple_hz[ripples]   = number[0];
+                ripple_sens[ripples] = number[1];
+                ripples++;
+            end else if (first == "corner") begin
+                if (count != 2) $fatal(1, "pitro_model: %s line %0d: garbled corner line: %s", path, line_number, line);
+                corner = second;
+            end else begin
+                ok = count == 2;
+                to_number(second, number[0], ok);
+                if (!ok) $fatal(1, "pitro_model: %s line %0d: garbled line: %s", path, line_number, line);
+                foreach (names[k])
+                    if (names[k] == first) $fatal(1, "pitro_model: %s line %0d: '%s' given twice", path, line_number, first);
+                names.push_back(first);
+                values.push_back(number[0]);
+            end
+        end
+        $fclose(file);
+
+        if (line_number == 0) $fatal(1, "pitro_model: parameter file '%s' is empty", path);
+        if (points < 2) $fatal(1, "pitro_model: %s: fewer than two point lines", path);
+        if (point_rate[0] <= 0.0) $fatal(1, "pitro_model: %s: the ring is dead at the lowest VCTRL point", path);
+        if (ripples < 1) $fatal(1, "pitro_model: %s: no ripple line", path);
+    endtask
+
+    // Tables
+    function automatic int segment(real v);
+        int k;
+        k = 0;
+        while (k < points - 2 && v > point_vctrl[k + 1]) k++;
+        return k;
+    endfunction
+
+    function automatic real between(real v, int k, real y0, real y1);
+        return y0 + (y1 - y0) * (v - point_vctrl[k]) / (point_vctrl[k + 1] - point_vctrl[k]);
+    endfunction
+
+    // A segment with a dead end point is dead as a whole: below the lowest live rate the
+    // ring stops, and the table says nothing of where between the two points it does.
+    function automatic real table_rate(real v);
+        int k;
+        k = segment(v);
+        if (point_rate[k] <= 0.0 || point_rate[k + 1] <= 0.0) return 0.0;
+        return between(v, k, point_rate[k], point_rate[k + 1]);
+    endfunction
+
+    function automatic real table_vbp(real v);
+        int k;
+        k = segment(v);
+        return between(v, k, point_vbp[k], point_vbp[k + 1]);
+    endfunction
+
+    function automatic real table_id(real v);
+        int  k;
+        real id;
+        k = segment(v);
+        id = between(v, k, point_id[k], point_id[k + 1]);
+        return id > 0.0 ? id : 0.0;
+    endfunction
+
+    function automatic real sensitivity_at(real frequency);
+        int k;
+        if (frequency <= ripple_hz[0]) return ripple_sens[0];
+        if (frequency >= ripple_hz[ripples - 1]) return ripple_sens[ripples - 1];
+        k = 0;
+        while (frequency >= ripple_hz[k + 1]) k++;
+        return ripple_sens[k] + (ripple_sens[k + 1] - ripple_sens[k])
+               * (frequency - ripple_hz[k]) / (ripple_hz[k + 1] - ripple_hz[k]);
+    endfunction
+
+    // Ring frequency
+    //   f = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBPq(vc)),  bounded to [0, fmax]
+    // A stalled ring (F = 0) does not restart on a VBP excursion.
+    function automatic real ring_rate(real v_ctrl, real v_bp);
+        real rate;
+        rate = table_rate(v_ctrl);
+        if (rate <= 0.0) return 0.0;
+        rate = rate * (1.0 + supply_sens * ripple_v / vdd_v) + kvbp_hz_per_v * (v_bp - table_vbp(v_ctrl));
+        if (rate < 0.0) return 0.0;
+        if (rate > fmax_hz) return fmax_hz;
+        return rate;
+    endfunction
+
+    // State equations, with UP sinking from both nodes and DN sourcing into them
+    //   I_pump     = (DN ? i_dn/I_D : 0 - UP ? i_up/I_D : 0) I_D(vc)
+    //   C1 dvc/dt  = I_pump
+    //   C2 dvb/dt  = (VBPq(vc) - vb) / rvbp + I_pump
+    //   dphase/dt  = f(vc, vb)
+    task automatic slopes(input real v_ctrl, input real v_bp,
+                          output real d_ctrl, output real d_bp, output real rate);
+        real pump;
+        rate = ring_rate(v_ctrl, v_bp);
+        if (held) begin
+            d_ctrl = 0.0;
+            d_bp = 0.0;
+        end else begin
+            pump = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * table_id(v_ctrl);
+            d_ctrl = pump / c1_f;
+            d_bp = ((table_vbp(v_ctrl) - v_bp) / rvbp_ohm + pump) / c2_f;
+        end
+    endtask
+
+    task automatic rk4(inout real v_ctrl, inout real v_bp, inout real cycles, input real h);
+        real k1c, k1b, k1f, k2c, k2b, k2f, k3c, k3b, k3f, k4c, k4b, k4f;
+        slopes(v_ctrl, v_bp, k1c, k1b, k1f);
+        slopes(v_ctrl + 0.5 * h * k1c, v_bp + 0.5 * h * k1b, k2c, k2b, k2f);
+        slopes(v_ctrl + 0.5 * h * k2c, v_bp + 0.5 * h * k2b, k3c, k3b, k3f);
+        slopes(v_ctrl + h * k3c, v_bp + h * k3b, k4c, k4b, k4f);
+        v_ctrl = v_ctrl + h / 6.0 * (k1c + 2.0 * k2c + 2.0 * k3c + k4c);
+        v_bp   = v_bp   + h / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
+        cycles = cycles + h / 6.0 * (k1f + 2.0 * k2f + 2.0 * k3f + k4f);
+    endtask
+
+    function automatic real now_s();
+        return $realtime * 1e-12;
+    endfunction
+
+    task automatic publish();
+        vctrl = vc + ripple_v;
+        vbp = vb + ripple_v;
+        fvco = ring_rate(vc, vb);
+    endtask
+
+    // Integrate to t in steps of at most STEP_S. Callers change UP, DN, hold or the
+    // ripple only after this, so every pump pulse is integrated over its exact width.
+    task automatic advance_to(real t);
+        real h;
+        while (t - t_state > 1e-18) begin
+            h = t - t_state < STEP_S ? t - t_state : STEP_S;
+            rk4(vc, vb, phase, h);
+            t_state = t_state + h;
+        end
+        t_state = t;
+        publish();
+    endtask
+
+    // Time to the next half-cycle crossing with the present UP, DN and ripple, found by
+    // integrating a copy of the state with the same step pattern that advance_to will use,
+    // then Newton steps inside the last step. Returns HORIZON_S if no crossing comes by then.
+    task automatic find_next_edge(output real found);
+        real c, b, p, c0, b0, p0, rate, d_ctrl, d_bp, span, elapsed;
+        c = vc;
+        b = vb;
+        p = phase;
+        elapsed = 0.0;
+        while (elapsed < HORIZON_S) begin
+            c0 = c;
+            b0 = b;
+            p0 = p;
+            rk4(c, b, p, STEP_S);
+            if (p >= 0.5) begin
+                slopes(c0, b0, d_ctrl, d_bp, rate);
+                span = rate > 0.0 ? (0.5 - p0) / rate : 0.5 * STEP_S;
+                if (span > STEP_S) span = STEP_S;
+                repeat (4) begin
+                    c = c0;
+                    b = b0;
+                    p = p0;
+                    rk4(c, b, p, span);
+                    slopes(c, b, d_ctrl, d_bp, rate);
+                    if (rate <= 0.0) break;
+                    span = span + (0.5 - p) / rate;
+                    if (span > STEP_S) span = STEP_S;
+                    if (span < 0.0) span = 0.0;
+                end
+                found = elapsed + span;
+                return;
+            end
+            elapsed = elapsed + STEP_S;
+        end
+        found = HORIZON_S;
+    endtask
+
+    // Start-up
+    initial begin
+        string path;
+        real   rate_hz;
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "pitro_model: no +params=PATH given");
+        read_parameters(path);
+        vdd_v           = named("vdd_v");
+        c1_f            = named("c1_f");
+        c2_f            = named("c2_f");
+        rvbp_ohm        = named("rvbp_ohm");
+        kvbp_hz_per_v   = named("kvbp_hz_per_v");
+        up_per_id       = named("i_up_300_a") / named("id_300_a");
+        dn_per_id       = named("i_dn_300_a") / named("id_300_a");
+        reset_overlap_s = named("reset_overlap_s");
+        fmax_hz         = named("fmax_hz");
+        preset_vctrl_v  = named("preset_vctrl_v");
+        if (c1_f <= 0.0 || c2_f <= 0.0 || rvbp_ohm <= 0.0 || vdd_v <= 0.0 || fmax_hz <= 0.0)
+            $fatal(1, "pitro_model: %s: C1, C2, rvbp, vdd and fmax must be positive", path);
+
+        // The ripple's frequency sets the supply sensitivity of the ring
+        rate_hz = 0.0;
+        if ($value$plusargs("ripple_hz=%f", rate_hz) && rate_hz < 0.0)
+            $fatal(1, "pitro_model: negative +ripple_hz");
+        supply_sens = sensitivity_at(rate_hz);
+
+        vc = preset_vctrl_v;
+        vb = table_vbp(vc);
+        phase = 0.0;
+        held = hold !== 1'b0;
+        publish();
+        loaded = 1'b1;
+    end
+
+    // Phase detector
+    // Both flops clear reset_overlap_s after the later of the two edges. An edge that
+    // finds its flop already set is lost, as in the circuit.
+    always @(posedge fref) if (loaded && !held && !up) begin
+        advance_to(now_s());
+        up = 1'b1;
+        -> replan;
+    end
+
+    always @(posedge ffb) if (loaded && !held && !dn) begin
+        advance_to(now_s());
+        dn = 1'b1;
+        -> replan;
+    end
+
+    always begin
+        wait (up && dn);
+        #(reset_overlap_s * 1e12);
+        advance_to(now_s());
+        up = 1'b0;
+        dn = 1'b0;
+        -> replan;
+    end
+
+    // Preset under HOLD: the phase detector is cleared and both nodes are driven
+    always @(hold) if (loaded) begin
+        advance_to(now_s());
+        held = hold !== 1'b0;
+        if (held) begin
+            up = 1'b0;
+            dn = 1'b0;
+            vc = preset_vctrl_v;
+            vb = table_vbp(vc);
+            publish();
+        end
+        -> replan;
+    end
+
+    always @(vdda_ripple) if (loaded) begin
+        advance_to(now_s());
+        ripple_v = vdda_ripple;
+        publish();
+        -> replan;
+    end
+
+    // Ring edges
+    // The wait ends early whenever UP, DN, hold or the ripple changes, and the next edge
+    // is found again from the new state.
+    // An edge is due when the crossing lies within 1 fs, the time resolution.
+    always begin
+        real span, rate, late;
+        wait (loaded);
+        advance_to(now_s());
+        rate = ring_rate(vc, vb);
+        if (phase >= 0.5 || (rate > 0.0 && (0.5 - phase) / rate < 1e-15)) begin
+            late = rate > 0.0 ? (phase - 0.5) / rate : 0.0;
+            if (late < 0.0) late = -late;
+            if (late > worst_edge_error_s) worst_edge_error_s = late;
+            phase = phase - 0.5;
+            vco_clk = ~vco_clk;
+        end
+        find_next_edge(span);
+        fork
+            #(span * 1e12);
+            @(replan);
+        join_any
+        disable fork;
+    end
+
+endmodule
+
+module pitro_model_top (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic [2:0] div_i,
+    input  logic [5:0] div_b,
+    input  logic [3:0] div_o,
+    input  real        vdda_ripple,
+    output logic       clkout,
+    output real        vctrl,
+    output real        vbp,
+    output real        fvco,
+    output logic       fref,
+    output logic       ffb,
+    output logic       vco_clk,
+    output logic       hold
+);
+
+    pll_logic divider_logic (
+        .ref_clk  (ref_clk),
+        .vco_clk  (vco_clk),
+        .rst_n    (rst_n),
+        .div_i    (div_i),
+        .div_b    (div_b),
+        .div_o    (div_o),
+        .fref     (fref),
+        .ffb      (ffb),
+        .clkout_q (clkout),
+        .hold     (hold)
+    );
+
+    pitro_model loop (
+        .fref        (fref),
+        .ffb         (ffb),
+        .hold        (hold),
+        .vdda_ripple (vdda_ripple),
+        .vco_clk     (vco_clk),
+        .vctrl       (vctrl),
+        .vbp         (vbp),
+        .fvco        (fvco)
+    );
+
+endmodule
