@@ -1,0 +1,626 @@
+// Self-checking bench of the divider logic inside the loop model
+`timescale 1ns / 1fs
+
+module logic_bench;
+
+    // Lock is a window of 8 comparison cycles with Fout within 0.1 % of (Fref / I) x B / O,
+    // every ffb edge within 1 ns of its fref edge and no edge slipped. Every case must lock
+    // within 160 comparison cycles and hold lock over the next 16.
+    localparam int  WINDOW = 8;
+    localparam int  LOCK_LIMIT = 160;
+    localparam real FOUT_TOLERANCE = 1e-3;
+    localparam real PHASE_TOLERANCE = 1.0;
+
+    // Stimulus
+    logic       ref_clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic [2:0] div_i = 3'd0;
+    logic [5:0] div_b = 6'd12;
+    logic [3:0] div_o = 4'd1;
+    real        vdda_ripple = 0.0;
+
+    wire        clkout;
+    wire        fref;
+    wire        ffb;
+    wire        vco_clk;
+    wire        hold;
+    wire real   vctrl;
+    wire real   vbp;
+    wire real   fvco;
+
+    pitro_model_top model (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .div_i       (div_i),
+        .div_b       (div_b),
+        .div_o       (div_o),
+        .vdda_ripple (vdda_ripple),
+        .clkout      (clkout),
+        .vctrl       (vctrl),
+        .vbp         (vbp),
+        .fvco        (fvco),
+        .fref        (fref),
+        .ffb         (ffb),
+        .vco_clk     (vco_clk),
+        .hold        (hold)
+    );
+
+    // Reference clock
+    // REF keeps its grid while stopped, so it returns in phase with the edges it missed.
+    real ref_half = 20.0;
+    bit  ref_run = 1'b1;
+
+    always begin
+        #(ref_half);
+        if (ref_run) ref_clk = ~ref_clk;
+    end
+
+    // Operating point
+    int  ratio_i = 1;
+    int  ratio_b = 12;
+    int  ratio_o = 2;
+    real compare_period = 40.0;
+
+    // Edge counters
+    int vco_edges = 0;
+    int ref_edges = 0;
+
+    always @(posedge vco_clk) vco_edges++;
+    always @(posedge ref_clk) ref_edges++;
+
+    // Periods of fref in REF edges, of ffb in vco_clk edges, and half periods of clkout in
+    // vco_clk edges, each from the first output edge after clear_records
+    int fref_periods[$];
+    int ffb_periods[$];
+    int out_halves[$];
+    int out_levels[$];
+    int   fref_mark = -1;
+    int   ffb_mark = -1;
+    int   out_mark = -1;
+    event recorded;
+
+    always @(posedge fref) begin
+        if (fref_mark >= 0) fref_periods.push_back(ref_edges - fref_mark);
+        fref_mark = ref_edges;
+        -> recorded;
+    end
+
+    always @(posedge ffb) begin
+        if (ffb_mark >= 0) ffb_periods.push_back(vco_edges - ffb_mark);
+        ffb_mark = vco_edges;
+        -> recorded;
+    end
+
+    always @(clkout) begin
+        if (out_mark >= 0 && clkout !== 1'bx) begin
+            out_halves.push_back(vco_edges - out_mark);
+            out_levels.push_back(!clkout);
+        end
+        out_mark = vco_edges;
+        -> recorded;
+    end
+
+    task automatic clear_records;
+        fref_periods.delete();
+        ffb_periods.delete();
+        out_halves.delete();
+        out_levels.delete();
+        fref_mark = -1;
+        ffb_mark = -1;
+        out_mark = -1;
+    endtask
+
+    // Output frequency and phase error
+    // The phase error is taken at each ffb edge from the nearest fref edge, positive when
+    // ffb lags.
+    int      out_rises = 0;
+    realtime out_rise_time = 0;
+    int      ffb_rises = 0;
+    realtime fref_time = 0;
+    real     phase_worst = 0.0;
+
+    always @(posedge clkout) begin
+        out_rises++;
+        out_rise_time = $realtime;
+    end
+
+    always @(posedge fref) fref_time = $realtime;
+
+    always @(posedge ffb) begin
+        real phase;
+
+        ffb_rises++;
+        phase = $realtime - fref_time;
+        if (phase > compare_period / 2) phase -= compare_period;
+        if (phase < 0) phase = -phase;
+        if (phase > phase_worst) phase_worst = phase;
+    end
+
+    // Results
+    int checks = 0;
+    int failures = 0;
+
+    task automatic check(bit ok, string name, string detail);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Icarus takes no queue as an argument, so records are named
+    function automatic int entry(string record, int index);
+        if (record == "fref") return fref_periods[index];
+        if (record == "ffb") return ffb_periods[index];
+        return out_halves[index];
+    endfunction
+
+    function automatic int entries(string record);
+        if (record == "fref") return fref_periods.size();
+        if (record == "ffb") return ffb_periods.size();
+        return out_halves.size();
+    endfunction
+
+    function automatic string list_of(string record);
+        string text = "";
+
+        for (int index = 0; index < entries(record); index++) text = {text, $sformatf(" %0d", entry(record, index))};
+        return text;
+    endfunction
+
+    function automatic real magnitude(real value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    task automatic ref_cycles(int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Set the reference and the dividers by ratio. DIV_B codes below 4 are set after it.
+    task automatic set_point(real fref_mhz, int i, int b, int o);
+        ref_half = 500.0 / fref_mhz;
+        ratio_i = i;
+        ratio_b = b;
+        ratio_o = o;
+        compare_period = 2 * ref_half * i;
+        div_i = i - 1;
+        div_b = b;
+        div_o = o / 2;
+    endtask
+
+    function automatic real fout_target();
+        return 1e9 / compare_period * ratio_b / ratio_o;
+    endfunction
+
+    // Wait up to limit REF cycles for count entries in the chosen record
+    task automatic collect(string record, int count, int limit);
+        int start = ref_edges;
+
+        while (entries(record) < count && ref_edges - start < limit) @(recorded or posedge ref_clk);
+    endtask
+
+    // Mean Fout between the last clkout rises before and after a number of comparison
+    // cycles, with the worst phase error, the ffb edges and the mean VCO frequency
+    task automatic measure(int cycles, output real fout, output real phase, output int feedback, output real vco_rate);
+        int      rises_start = out_rises;
+        realtime rise_start = out_rise_time;
+        int      ffb_start = ffb_rises;
+        int      vco_start = vco_edges;
+        realtime time_start = $realtime;
+
+        phase_worst = 0.0;
+        ref_cycles(cycles * ratio_i);
+        fout = out_rises - rises_start >= 2 ? (out_rises - rises_start) / (out_rise_time - rise_start) * 1e9 : 0.0;
+        phase = phase_worst;
+        feedback = ffb_rises - ffb_start;
+        vco_rate = (vco_edges - vco_start) / ($realtime - time_start) * 1e9;
+    endtask
+
+    function automatic bit in_lock(real fout, real phase, int feedback, int cycles);
+        return magnitude(fout / fout_target() - 1.0) <= FOUT_TOLERANCE && phase <= PHASE_TOLERANCE
+               && feedback >= cycles - 1 && feedback <= cycles + 1;
+    endfunction
+
+    task automatic expect_lock(string name);
+        real fout;
+        real phase;
+        int  feedback;
+        real vco_rate;
+        int  lock_cycles = -1;
+
+        for (int cycles = WINDOW; cycles <= LOCK_LIMIT; cycles += WINDOW) begin
+            measure(WINDOW, fout, phase, feedback, vco_rate);
+            if (in_lock(fout, phase, feedback, WINDOW)) begin
+                lock_cycles = cycles;
+                break;
+            end
+        end
+        check(lock_cycles > 0, {name, " lock"},
+              $sformatf("after %0d cycles Fout %0.4f MHz, expected %0.4f MHz, phase error up to %0.3f ns, %0d ffb edges in %0d cycles, VCO at %0.1f MHz",
+                        LOCK_LIMIT, fout * 1e-6, fout_target() * 1e-6, phase, feedback, WINDOW, vco_rate * 1e-6));
+        if (lock_cycles < 0) return;
+
+        measure(2 * WINDOW, fout, phase, feedback, vco_rate);
+        check(in_lock(fout, phase, feedback, 2 * WINDOW), {name, " stays locked"},
+              $sformatf("Fout %0.4f MHz, expected %0.4f MHz, phase error up to %0.3f ns, %0d ffb edges in %0d cycles",
+                        fout * 1e-6, fout_target() * 1e-6, phase, feedback, 2 * WINDOW));
+        $display("note %s: locked within %0d cycles, then Fout %0.4f MHz (%+0.1f ppm), phase error up to %0.1f ps, VCO at %0.2f MHz, vctrl %0.3f V",
+                 name, lock_cycles, fout * 1e-6, (fout / fout_target() - 1.0) * 1e6, phase * 1e3, vco_rate * 1e-6, vctrl);
+    endtask
+
+    // Reset
+    // A pulse already latched in a clock gate is completed when reset asserts, so output
+    // edges are counted from 50 ns into reset.
+    int fref_rises = 0;
+    bit in_reset = 1'b0;
+    bit hold_dropped = 1'b0;
+
+    always @(posedge fref) fref_rises++;
+    always @(hold) if (in_reset && hold !== 1'b1) hold_dropped = 1'b1;
+
+    task automatic reset_loop(string name, int cycles_low, bit judge);
+        int      fref_start;
+        int      ffb_start;
+        int      out_start;
+        int      vco_start;
+        realtime time_start;
+        real     vctrl_start;
+        real     vbp_start;
+        real     fvco_reset;
+        int      release_cycles = -1;
+
+        rst_n = 1'b0;
+        #1;
+        if (judge) check(hold === 1'b1, {name, " hold asserts"}, $sformatf("hold is %b 1 ns into reset", hold));
+        in_reset = 1'b1;
+        hold_dropped = 1'b0;
+        #49;
+        fref_start = fref_rises;
+        ffb_start = ffb_rises;
+        out_start = out_rises;
+
+        ref_cycles(cycles_low / 2);
+        vctrl_start = vctrl;
+        vbp_start = vbp;
+        vco_start = vco_edges;
+        time_start = $realtime;
+        ref_cycles(cycles_low - cycles_low / 2);
+        fvco_reset = (vco_edges - vco_start) / ($realtime - time_start) * 1e9;
+        in_reset = 1'b0;
+
+        if (judge) begin
+            check(hold === 1'b1 && !hold_dropped, {name, " hold stays high"},
+                  $sformatf("hold is %b at the end of reset and %0s during it", hold, hold_dropped ? "fell" : "stayed high"));
+            check(fref_rises == fref_start, {name, " fref stops"},
+                  $sformatf("%0d fref rises after 50 ns of reset", fref_rises - fref_start));
+            check(ffb_rises == ffb_start, {name, " ffb stops"},
+                  $sformatf("%0d ffb rises after 50 ns of reset", ffb_rises - ffb_start));
+            check(out_rises == out_start, {name, " clkout stops"},
+                  $sformatf("%0d clkout rises after 50 ns of reset", out_rises - out_start));
+            check(fvco_reset > 0 && fvco_reset < 200e6, {name, " VCO preset"},
+                  $sformatf("the VCO runs at %0.1f MHz in the second half of reset, expected below 200 MHz and above zero",
+                            fvco_reset * 1e-6));
+            check(magnitude(vctrl - vctrl_start) < 0.01 && magnitude(vbp - vbp_start) < 0.01, {name, " loop held"},
+                  $sformatf("in the second half of reset vctrl moved from %0.4f to %0.4f V and vbp from %0.4f to %0.4f V",
+                            vctrl_start, vctrl, vbp_start, vbp));
+            $display("note %s: in reset the VCO ran at %0.1f MHz, vctrl %0.4f V, vbp %0.4f V", name, fvco_reset * 1e-6, vctrl, vbp);
+        end
+
+        rst_n = 1'b1;
+        for (int cycle = 1; cycle <= 8; cycle++) begin
+            @(posedge ref_clk);
+            #1;
+            if (hold === 1'b0) begin
+                release_cycles = cycle;
+                break;
+            end
+        end
+        check(release_cycles > 0, {name, " hold releases"}, $sformatf("hold is %b 8 REF cycles after reset", hold));
+        if (judge) $display("note %s: hold low %0d REF cycles after rst_n rose", name, release_cycles);
+    endtask
+
+    // Divider codes
+    // Three periods of one divider output are checked after each change of its code. The
+    // period in progress at the change and the one after it are skipped, because a change
+    // that comes between the reload and the output edge takes effect one period later.
+    task automatic expect_periods(string record, string name, int expected, int limit);
+        int      wanted = record == "out" ? 7 : 4;
+        int      vco_start = vco_edges;
+        realtime time_start = $realtime;
+        bit      period_ok = 1'b1;
+        bit      duty_ok = 1'b1;
+        string   first_level = "low";
+
+        clear_records();
+        collect(record, wanted, limit);
+        if (entries(record) < wanted) begin
+            check(1'b0, name, $sformatf("only %0d output edges in %0d REF cycles, fvco %0.1f MHz",
+                                        entries(record) + 1, limit, fvco * 1e-6));
+            return;
+        end
+
+        if (record == "out") begin
+            if (out_levels[0]) first_level = "high";
+            for (int index = 1; index < wanted; index += 2)
+                if (out_halves[index] + out_halves[index + 1] != expected) period_ok = 1'b0;
+            for (int index = 1; index < wanted; index++)
+                if (out_levels[index] && out_halves[index] != expected / 2) duty_ok = 1'b0;
+            check(period_ok, {name, " period"}, $sformatf("clkout half periods of%s vco_clk edges, the first %s, expected O of %0d",
+                                                           list_of(record), first_level, expected));
+            check(duty_ok, {name, " duty"}, $sformatf("clkout half periods of%s vco_clk edges, the first %s, expected %0d high",
+                                                       list_of(record), first_level, expected / 2));
+        end else begin
+            for (int index = 1; index < wanted; index++)
+                if (entry(record, index) != expected) period_ok = 1'b0;
+            check(period_ok, {name, " ratio"}, $sformatf("%s periods of%s %s edges, expected %0d", record, list_of(record),
+                                                          record == "fref" ? "REF" : "vco_clk", expected));
+        end
+        $display("note %s:%s, VCO at %0.1f MHz", name, list_of(record), (vco_edges - vco_start) / ($realtime - time_start) * 1e3);
+    endtask
+
+    // A code changes a quarter VCO period after a vco_clk edge, or half a REF high phase
+    // after a REF edge, so that no flop samples the pins in the same time step. The wait is
+    // bounded because the VCO may have stopped.
+    task automatic clear_of_vco_edge;
+        fork
+            @(posedge vco_clk);
+            #100;
+        join_any
+        disable fork;
+        #(fvco > 1e6 ? 0.25e9 / fvco : 1.0);
+    endtask
+
+    task automatic clear_of_ref_edge;
+        @(posedge ref_clk);
+        #(ref_half / 2);
+    endtask
+
+    // The loop stays closed through every sweep. Each count is in edges of the clock that
+    // the divider counts, so it is exact whether or not the loop has settled after a step.
+    task automatic sweep_codes;
+        int  expected;
+        real fcmp;
+
+        // DIV_O at the nominal point
+        for (int code = 0; code < 16; code++) begin
+            expected = code == 0 ? 2 : 2 * code;
+            clear_of_vco_edge();
+            ratio_o = expected;
+            div_o = code;
+            expect_periods("out", $sformatf("DIV_O code %0d", code), expected, 40);
+        end
+
+        // DIV_I with REF at 48 MHz and B = 6 I, so the VCO stays at 288 MHz. I of 6 to 8
+        // puts the comparison below 10 MHz.
+        for (int code = 0; code < 8; code++) begin
+            clear_of_ref_edge();
+            set_point(48.0, code + 1, 6 * (code + 1), 2);
+            expect_periods("fref", $sformatf("DIV_I code %0d", code), code + 1, 8 * (code + 1));
+        end
+
+        // DIV_B with the comparison at 270 MHz / B within 10 to 50 MHz. Above B = 34 the point
+        // lies beyond 340 MHz, outside the legal region.
+        for (int code = 0; code < 64; code++) begin
+            expected = code < 4 ? 4 : code;
+            fcmp = 270.0 / expected;
+            if (fcmp > 50.0) fcmp = 50.0;
+            if (fcmp < 10.0) fcmp = 10.0;
+            clear_of_vco_edge();
+            set_point(fcmp, 1, expected, 2);
+            div_b = code;
+            expect_periods("ffb", $sformatf("DIV_B code %0d", code), expected, 16);
+        end
+    endtask
+
+    // Change B in every VCO cycle of a period, back and forth between 11 and 16, so that P
+    // and S both move. div_fb reloads one VCO cycle before its output edge, so a change in
+    // the last cycle of a period comes after the reload and takes effect one period later.
+    task automatic sweep_change_points;
+        int    old_b;
+        int    new_b;
+        int    changed;
+        int    expected;
+        bit    ok;
+        string name;
+
+        set_point(40.0, 2, 11, 6);
+        ref_cycles(8 * ratio_i);
+        for (int cycle = 0; cycle < 16; cycle++)
+            for (int turn = 0; turn < 2; turn++) begin
+                old_b = ratio_b;
+                new_b = old_b == 11 ? 16 : 11;
+                name = $sformatf("change B %0d to %0d in VCO cycle %0d", old_b, new_b, cycle);
+                if (cycle < old_b) begin
+                    clear_records();
+                    collect("ffb", 2, 8 * ratio_i);
+                    if (ffb_periods.size() < 2) begin
+                        check(1'b0, name, "ffb stopped before the change");
+                        return;
+                    end
+                    @(posedge ffb);
+                    repeat (cycle) @(posedge vco_clk);
+                    #(0.25e9 / fvco);
+                    changed = ffb_periods.size();
+                    ratio_b = new_b;
+                    div_b = new_b;
+                    collect("ffb", changed + 4, 8 * ratio_i);
+                    ok = ffb_periods.size() >= changed + 4;
+                    for (int index = 0; index < ffb_periods.size(); index++) begin
+                        expected = index <= changed || (index == changed + 1 && cycle == old_b - 1) ? old_b : new_b;
+                        if (ffb_periods[index] != expected) ok = 1'b0;
+                    end
+                    check(ok, name, $sformatf("ffb periods of%s vco_clk edges, the change in period %0d",
+                                              list_of("ffb"), changed + 1));
+                end
+            end
+    endtask
+
+    // Lock at one point from reset
+    task automatic lock_case(real fref_mhz, int i, int b, int o);
+        string name;
+
+        name = $sformatf("lock Fref %0.0f MHz I %0d B %0d O %0d", fref_mhz, i, b, o);
+        set_point(fref_mhz, i, b, o);
+        reset_loop(name, 8, 1'b0);
+        expect_lock(name);
+    endtask
+
+    // Changes while locked
+    // Each change is made well inside a period, so the period in progress must keep the
+    // old ratio and every later one must have the new ratio.
+    function automatic bit follows_change(string record, int changed, int old_value, int new_value, int after);
+        if (entries(record) < changed + 1 + after) return 1'b0;
+        for (int index = 0; index < entries(record); index++)
+            if (entry(record, index) != (index <= changed ? old_value : new_value)) return 1'b0;
+        return 1'b1;
+    endfunction
+
+    // B changes half a period after an ffb edge, far from the reload one VCO cycle before
+    // the next edge
+    task automatic change_b(int b);
+        int    old_b = ratio_b;
+        int    changed;
+        string name = $sformatf("change B %0d to %0d", old_b, b);
+
+        clear_records();
+        collect("ffb", 3, 8 * ratio_i);
+        if (ffb_periods.size() < 3) begin
+            check(1'b0, name, "ffb stopped before the change");
+            return;
+        end
+        @(posedge ffb);
+        repeat (old_b / 2) @(posedge vco_clk);
+        #(0.25e9 / fvco);
+        changed = ffb_periods.size();
+        ratio_b = b;
+        div_b = b;
+        collect("ffb", changed + 5, 16 * ratio_i);
+        check(follows_change("ffb", changed, old_b, b, 4), name,
+              $sformatf("ffb periods of%s vco_clk edges, the change in period %0d", list_of("ffb"), changed + 1));
+        $display("note %s: ffb periods of%s vco_clk edges, the change in period %0d", name, list_of("ffb"), changed + 1);
+        expect_lock(name);
+    endtask
+
+    // clkout lags its counter's reload by one VCO cycle, so O changes in the middle of a
+    // half period of at least three cycles
+    task automatic change_o(int o);
+        int    old_o = ratio_o;
+        int    changed;
+        string name = $sformatf("change O %0d to %0d", old_o, o);
+
+        clear_records();
+        collect("out", 4, 8 * ratio_i);
+        if (out_halves.size() < 4) begin
+            check(1'b0, name, "clkout stopped before the change");
+            return;
+        end
+        @(clkout);
+        repeat ((old_o / 2 - 1) / 2) @(posedge vco_clk);
+        #(0.25e9 / fvco);
+        changed = out_halves.size();
+        ratio_o = o;
+        div_o = o / 2;
+        collect("out", changed + 7, 16 * ratio_i);
+        check(follows_change("out", changed, old_o / 2, o / 2, 6), name,
+              $sformatf("clkout half periods of%s vco_clk edges, the change in half period %0d",
+                        list_of("out"), changed + 1));
+        $display("note %s: clkout half periods of%s vco_clk edges, the change in half period %0d",
+                 name, list_of("out"), changed + 1);
+        expect_lock(name);
+    endtask
+
+    // I changes in the high phase of REF after an fref edge
+    task automatic change_i(int i);
+        int    old_i = ratio_i;
+        int    changed;
+        string name = $sformatf("change I %0d to %0d", old_i, i);
+
+        clear_records();
+        collect("fref", 3, 8 * old_i);
+        if (fref_periods.size() < 3) begin
+            check(1'b0, name, "fref stopped before the change");
+            return;
+        end
+        @(posedge fref);
+        #(ref_half / 2);
+        changed = fref_periods.size();
+        ratio_i = i;
+        compare_period = 2 * ref_half * i;
+        div_i = i - 1;
+        collect("fref", changed + 5, 8 * i);
+        check(follows_change("fref", changed, old_i, i, 4), name,
+              $sformatf("fref periods of%s REF edges, the change in period %0d", list_of("fref"), changed + 1));
+        $display("note %s: fref periods of%s REF edges, the change in period %0d", name, list_of("fref"), changed + 1);
+        expect_lock(name);
+    endtask
+
+    // Unknown outputs after the first lock
+    bit    watch_unknown = 1'b0;
+    string first_unknown = "";
+
+    always @(clkout or fref or ffb or vco_clk or hold)
+        if (watch_unknown && first_unknown == "" && ^{clkout, fref, ffb, vco_clk, hold} === 1'bx)
+            first_unknown = $sformatf("clkout %b fref %b ffb %b vco_clk %b hold %b at %0.3f ns",
+                                      clkout, fref, ffb, vco_clk, hold, $realtime);
+
+    initial begin
+        string params;
+        int    ffb_start;
+
+        if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE given for the model");
+
+        // Start from reset at the nominal point
+        // rst_n falls at 1 ns, because a reset held from time zero gives no edge to the
+        // asynchronous resets in simulation.
+        set_point(25.0, 1, 12, 2);
+        #1;
+        reset_loop("first reset", 25, 1'b1);
+        expect_lock("first lock");
+        watch_unknown = 1'b1;
+
+        sweep_codes();
+        sweep_change_points();
+
+        // Legal points, the corners of the region among them
+        lock_case(10.0, 1, 34, 2);
+        lock_case(50.0, 2, 12, 2);
+        lock_case(50.0, 1, 4, 2);
+        lock_case(50.0, 1, 6, 30);
+        lock_case(40.0, 4, 20, 4);
+        lock_case(30.0, 1, 11, 6);
+
+        // Divider changes while locked, each to a legal point. The change of B moves both the
+        // prescaler count P and the swallow bit S.
+        lock_case(40.0, 2, 11, 6);
+        change_b(16);
+        change_o(10);
+        change_i(3);
+
+        // Reset in the middle of lock
+        reset_loop("reset while locked", 25, 1'b1);
+        expect_lock("relock after reset");
+
+        // REF stops low for 2 us without reset
+        lock_case(25.0, 1, 12, 2);
+        @(negedge ref_clk);
+        ref_run = 1'b0;
+        ffb_start = ffb_rises;
+        #2000;
+        $display("note REF stop: %0d ffb edges while REF was stopped, fvco %0.1f MHz, vctrl %0.3f V at its return",
+                 ffb_rises - ffb_start, fvco * 1e-6, vctrl);
+        check(hold === 1'b0, "REF stop hold", $sformatf("hold is %b with REF stopped", hold));
+        ref_run = 1'b1;
+        expect_lock("relock after REF stop");
+
+        check(first_unknown == "", "unknown output", first_unknown);
+        $display("END checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+
+    // A wait for an edge of an output that has stopped ends here, and no count is printed.
+    initial begin
+        #5ms;
+        $fatal(1, "bench did not finish within 5 ms of simulated time");
+    end
+
+endmodule
