@@ -128,6 +128,17 @@ refuse ringing_missing_file ringing.tcl [list --file $cases/none.txt {*}$ringing
 refuse ringing_garbled ringing.tcl [list --file $cases/garbled.txt {*}$ringing] {not a number|fields}
 refuse ringing_deadband ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing --deadband 200e-12] {narrower}
 
+# logic_bench.tcl on bench logs, and on inputs that stop it before the simulation
+set bench [file join $here logic logic_bench.tcl]
+expect bench_clean $bench [list --log $cases/logic_bench_clean.txt] {failures 0 0}
+expect bench_three_failed $bench [list --log $cases/logic_bench_three.txt] {failures 3 0}
+refuse bench_cut_short $bench [list --log $cases/logic_bench_cut.txt] {did not reach its end}
+refuse bench_miscount $bench [list --log $cases/logic_bench_miscount.txt] {counted 3 failures but printed 2}
+refuse bench_simulator_error $bench [list --log $cases/logic_bench_error.txt] {unexpected line}
+refuse bench_missing_log $bench [list --log $cases/none.txt] {no bench log}
+refuse bench_missing_model $bench [list --model $cases/none.sv --out build/tests/logic_bench] {missing input}
+refuse bench_garbled_model $bench [list --model $cases/garbled.txt --out build/tests/logic_bench] {compilation failed}
+
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
