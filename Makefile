@@ -10,7 +10,7 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
+.PHONY: all cosim gatelevel layout layout_png logic_test logic_bench measure_test lock crossings core_ripple signoff test clean \
 	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
 
 all: cosim gatelevel layout
@@ -66,6 +66,12 @@ logic_test: $(GL_NETLIST)
 		tests/logic/pll_logic_tb.sv build/logic/pll_logic_gl.v \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/logic/test/gl.vvp
+
+# Divider bench around the loop model at tt; fails unless every check passes
+logic_bench:
+	mkdir -p build/logic/bench
+	set -o pipefail; tclsh tests/logic/logic_bench.tcl --out build/logic/bench | tee build/logic/bench/summary.txt
+	@grep -qx 'failures = 0' build/logic/bench/summary.txt
 
 # Measurement scripts on synthetic waveforms
 measure_test:
