@@ -108,6 +108,49 @@ The gate-level subcircuit was also simulated in ngspice from reset with the kit'
 
 In the d_cosim run ref_en stayed high (I = 1) and hold was released at 202 ns. Note that the ffb pulse is the high phase of vco_clk less the clock gate's own skew, about 25 ps narrower at 1 GHz. The gate-level runs take 6 to 9 minutes of CPU each for 120 to 220 ns, so a bench should start near its operating point.
 
+## Bench around the model
+
+`tests/logic/logic_bench.sv` drives the macro's pins of `pitro_model_top`, so the product pll_logic runs inside the real-number loop model with the typical parameters of `tests/cases/model_params_tt.txt`. `tests/logic/logic_bench.tcl` compiles it with Icarus and the kit's functional cell models, runs it, and prints one line for each failed check and then `failures = N`. It exits nonzero and prints no count if compilation or the run fails, if the bench does not reach its end, or if the log holds a line it can't read. `make logic_bench` runs it into `build/logic/bench`, and the command bench logic_bench gives the figure of the logic_bench row. It runs on one thread.
+
+Every REF edge, divider change and window is placed by the bench at a fixed time or after a fixed count of edges, with no random input. We take lock as a window of 8 comparison cycles in which the mean Fout between clkout rises is within 0.1 % of (Fref / I) x B / O, every ffb edge is within 1 ns of the nearest fref edge, and ffb gives 7 to 9 edges. Each lock check must find such a window within 160 comparison cycles and a second one over the 16 cycles after it.
+
+| Case | Setting | Checks |
+|---|---|---|
+| First reset | rst_n low for 25 REF cycles at 25 MHz | hold high 1 ns after rst_n falls and for the whole reset, no fref, ffb or clkout rise after the first 50 ns, the VCO running below 200 MHz, VCTRL and VBP moving less than 10 mV over the second half, hold low within 8 REF cycles of release, then lock |
+| DIV_O codes 0 to 15 | Fref 25 MHz, I 1, B 12 | three clkout periods of O vco_clk edges, each high for O / 2 |
+| DIV_I codes 0 to 7 | Fref 48 MHz, B = 6 I, so the VCO stays at 288 MHz | three fref periods of I REF edges |
+| DIV_B codes 0 to 63 | I 1, comparison at 270 MHz / B held within 10 to 50 MHz | three ffb periods of B vco_clk edges (4 for codes 0 to 3) |
+| Change point | Fref 40 MHz, I 2, B switched between 11 and 16 in each VCO cycle of a period | every ffb period around the change |
+| Lock | seven settings, each from an 8-cycle reset | lock as above |
+| Changes while locked | Fref 40 MHz, I 2, B 11, O 6, then B to 16, O to 10 and I to 3 | every period around each change, then lock |
+| Reset while locked | rst_n low for 25 REF cycles at the last setting | as for the first reset |
+| REF stop | REF held low for 2 us from a falling edge, no reset | hold stays low, then lock |
+| Unknown outputs | from the first lock to the end | no X or Z on clkout, fref, ffb, vco_clk or hold |
+
+The loop stays closed through the code sweeps. Their counts are taken in edges of the clock that the divider counts, so they are exact whether or not the loop has settled after a step, and we don't wait for it. The first two output periods after a step are skipped, because a code that changes after a reload takes effect one period later. Most steps land at a legal point, but DIV_B codes 35 to 63 run the VCO at 350 to 630 MHz, above the legal region (the model's peak is 732 MHz), and DIV_I codes 5 to 7 put the comparison at 8.0, 6.9 and 6.0 MHz.
+
+A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one. div_fb reloads one VCO cycle before its ffb edge, so a change of B in the last VCO cycle of a period comes after the reload and takes effect one period later. The change-point case expects exactly that. clkout follows its counter's reload by one VCO cycle, so for O = 2 every change falls in that window, and the bench changes O in the middle of a half period of at least three cycles. For I the reload is at the fref edge, so the change is made in the high phase of REF.
+
+Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt2): 183 checks ran and none failed, so the row reads 0. The run took 4 min 17 s of CPU. The sweeps gave the exact ratio at every code. Lock times and the windows after lock:
+
+| Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) | VCO (MHz) |
+|---|---|---|---|---|
+| Fref 25 MHz, I 1, B 12, O 2, from the first reset | 32 | +1.5 | 5.0 | 300.00 |
+| Fref 10 MHz, I 1, B 34, O 2 | 24 | 0.0 | 4.1 | 340.00 |
+| Fref 50 MHz, I 2, B 12, O 2 | 32 | +1.2 | 4.8 | 300.00 |
+| Fref 50 MHz, I 1, B 4, O 2 | 48 | +92.4 | 38.4 | 200.00 |
+| Fref 50 MHz, I 1, B 6, O 30 | 48 | +80.2 | 29.4 | 300.00 |
+| Fref 40 MHz, I 4, B 20, O 4 | 24 | -0.5 | 4.2 | 200.00 |
+| Fref 30 MHz, I 1, B 11, O 6 | 32 | +15.5 | 11.8 | 330.00 |
+| Fref 40 MHz, I 2, B 11, O 6 | 24 | -1.1 | 4.1 | 220.00 |
+| After B 11 to 16 | 16 | -1.0 | 4.8 | 320.00 |
+| After O 6 to 10 | 8 | 0.0 | 4.1 | 320.00 |
+| After I 2 to 3 | 16 | -0.2 | 4.1 | 213.33 |
+| After reset while locked | 24 | -0.1 | 4.1 | 213.33 |
+| After REF stop, Fref 25 MHz, I 1, B 12, O 2 | 72 | +3.8 | 8.5 | 300.00 |
+
+In both resets hold fell 4 REF cycles after rst_n rose, and the preset held VCTRL at 1.200 V with the VCO at 134.6 and 135.4 MHz. While REF was stopped, DN stayed on, VCTRL rose past 1.2 V, where the model's ring stops, and only 2 ffb edges came. VCTRL was at 1.455 V when REF returned. The loop then relocked within 72 comparison cycles (2.9 us).
+
 ## Design failures
 
 - The first div_fb clocked its counter from vco_clk with a duplicate of tick as the enable. Yosys merged the duplicate into tick, and abc shared the AND of fb_en with the counter's next-state logic, which left two gates and a heavy load on the full-rate path into fb_en. We now clock the counter from fb_half_clk, a flop copy of tick, so the full-rate flops see only a NOR and two ANDs.
