@@ -4,7 +4,7 @@
 module model_tb;
 
     logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic [2:0] div_i = 3'd0;
     logic [5:0] div_b = 6'd12;
     logic [3:0] div_o = 4'd1;
@@ -27,8 +27,9 @@ module model_tb;
     real   sample_s = 10e-9;
     real   ripple_mv = 0.0;
     real   ripple_hz = 0.0;
-    real   ripple_step_s = 0.25e-9;
+    real   ripple_step_s;
     real   fref_hz;
+    real   ref_start_s = 5.1e-9;
     real   vdd_v;
     int    code;
     int    out_file;
@@ -60,32 +61,39 @@ module model_tb;
         release_s = positive_plusarg("release", release_s);
         stop_s = positive_plusarg("stop", stop_s);
         sample_s = positive_plusarg("sample", sample_s);
-        ripple_step_s = positive_plusarg("ripple_step", ripple_step_s);
+        ref_start_s = positive_plusarg("ref_start", ref_start_s);
         void'($value$plusargs("ripple_mv=%f", ripple_mv));
         void'($value$plusargs("ripple_hz=%f", ripple_hz));
+        ripple_step_s = positive_plusarg("ripple_step", ripple_hz > 0.0 ? 1.0 / (400.0 * ripple_hz) : 1e-9);
         void'($value$plusargs("out=%s", out_path));
         if ($value$plusargs("div_i=%d", code)) div_i = code;
         if ($value$plusargs("div_b=%d", code)) div_b = code;
         if ($value$plusargs("div_o=%d", code)) div_o = code;
         if (stop_s <= release_s) $fatal(1, "model_tb: +stop must come after +release");
         if (ripple_mv != 0.0 && !(ripple_hz > 0.0)) $fatal(1, "model_tb: +ripple_mv needs a positive +ripple_hz");
+        $display("model_fout_hz = %.6e", fref_hz / (div_i + 1) * (div_b < 4 ? 4 : div_b) / (div_o == 0 ? 2 : 2 * div_o));
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "model_tb: cannot write %s", out_path);
-        $fdisplay(out_file, "# loop model, %s, Fref %g Hz, codes div_i %0d div_b %0d div_o %0d, ripple %g mV at %g Hz",
-                  dut.loop.corner, fref_hz, div_i, div_b, div_o, ripple_mv, ripple_hz);
+        $fdisplay(out_file, "# loop model, %s, vdd %g V, Fref %g Hz, codes div_i %0d div_b %0d div_o %0d, ripple %g mV at %g Hz",
+                  dut.loop.corner, vdd_v, fref_hz, div_i, div_b, div_o, ripple_mv, ripple_hz);
         $fdisplay(out_file, "time fref ffb clkout vcoclk vctrl vbp");
 
-        #(release_s * 1e12) rst_n = 1'b1;
+        #(release_s * 1e12 - $realtime) rst_n = 1'b1;
     end
 
-    // Reference, first rising edge at 5.1 ns as in the transistor bench
+    // Reset from 1 ps, so that every flop sees the falling edge
+    initial begin
+        #1 rst_n = 1'b0;
+    end
+
+    // Reference, by default with its first rising edge at 5.1 ns as in the transistor bench
     initial begin
         real first_ps, half_ps;
         longint edge_count;
         wait (dut.loop.loaded);
         #0;
-        first_ps = 5100.0;
+        first_ps = ref_start_s * 1e12;
         half_ps = 0.5e12 / fref_hz;
         edge_count = 0;
         forever begin

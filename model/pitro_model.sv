@@ -20,7 +20,8 @@ module pitro_model (
 
     // Longest RK4 step, and the furthest the ring's next edge is looked for ahead
     localparam real STEP_S = 100e-12;
-    localparam real HORIZON_S = 1e-9;
+    localparam int  HORIZON_STEPS = 10;
+    localparam real HORIZON_S = HORIZON_STEPS * STEP_S;
 
     // Parameter file
     string names[$];
@@ -41,6 +42,8 @@ module pitro_model (
     real vdd_v, c1_f, c2_f, rvbp_ohm, kvbp_hz_per_v;
     real up_per_id, dn_per_id, reset_overlap_s, fmax_hz, preset_vctrl_v;
     real supply_sens;
+    real id_300_a, overdrive_300_v;
+    bit  replica_vbp;
 
     // Loop state
     // vc and vb are VCTRL and VBP less the ripple on VDDA, which is what C1 and C2 hold,
@@ -53,6 +56,8 @@ module pitro_model (
     bit  up = 1'b0;
     bit  dn = 1'b0;
     real worst_edge_error_s = 0.0;
+    real planned_t, planned_vc, planned_vb, planned_phase;
+    bit  planned_valid = 1'b0;
     event replan;
 
     initial vco_clk = 1'b0;
@@ -135,6 +140,9 @@ module pitro_model (
     endtask
 
     // Tables
+    // Linear between points. A segment with a dead end point is dead as a whole: below the
+    // lowest live rate the ring stops, and the table says nothing of where between the two
+    // points it does.
     function automatic int segment(real v);
         int k;
         k = 0;
@@ -142,32 +150,17 @@ module pitro_model (
         return k;
     endfunction
 
-    function automatic real between(real v, int k, real y0, real y1);
-        return y0 + (y1 - y0) * (v - point_vctrl[k]) / (point_vctrl[k + 1] - point_vctrl[k]);
-    endfunction
-
-    // A segment with a dead end point is dead as a whole: below the lowest live rate the
-    // ring stops, and the table says nothing of where between the two points it does.
-    function automatic real table_rate(real v);
-        int k;
-        k = segment(v);
-        if (point_rate[k] <= 0.0 || point_rate[k + 1] <= 0.0) return 0.0;
-        return between(v, k, point_rate[k], point_rate[k + 1]);
-    endfunction
-
-    function automatic real table_vbp(real v);
-        int k;
-        k = segment(v);
-        return between(v, k, point_vbp[k], point_vbp[k + 1]);
-    endfunction
-
-    function automatic real table_id(real v);
+    task automatic look_up(input real v, output real rate, output real vbp_q, output real id);
         int  k;
-        real id;
+        real w;
         k = segment(v);
-        id = between(v, k, point_id[k], point_id[k + 1]);
-        return id > 0.0 ? id : 0.0;
-    endfunction
+        w = (v - point_vctrl[k]) / (point_vctrl[k + 1] - point_vctrl[k]);
+        rate = point_rate[k] > 0.0 && point_rate[k + 1] > 0.0
+               ? point_rate[k] + w * (point_rate[k + 1] - point_rate[k]) : 0.0;
+        vbp_q = point_vbp[k] + w * (point_vbp[k + 1] - point_vbp[k]);
+        id = point_id[k] + w * (point_id[k + 1] - point_id[k]);
+        if (id < 0.0) id = 0.0;
+    endtask
 
     function automatic real sensitivity_at(real frequency);
         int k;
@@ -182,32 +175,55 @@ module pitro_model (
     // Ring frequency
     //   f = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBPq(vc)),  bounded to [0, fmax]
     // A stalled ring (F = 0) does not restart on a VBP excursion.
-    function automatic real ring_rate(real v_ctrl, real v_bp);
-        real rate;
-        rate = table_rate(v_ctrl);
+    function automatic real ring_rate(real rate, real vbp_q, real v_bp);
         if (rate <= 0.0) return 0.0;
-        rate = rate * (1.0 + supply_sens * ripple_v / vdd_v) + kvbp_hz_per_v * (v_bp - table_vbp(v_ctrl));
+        rate = rate * (1.0 + supply_sens * ripple_v / vdd_v) + kvbp_hz_per_v * (v_bp - vbp_q);
         if (rate < 0.0) return 0.0;
         if (rate > fmax_hz) return fmax_hz;
         return rate;
     endfunction
 
+    // VBP buffer current into the VBP node
+    // Linear: (VBPq - vb) / rvbp. Replica: the quarter-scale replica's tail sinks
+    // Iq = I_D / 4 and its diode loads source Iq ((Vov + VBPq - vb) / Vov)^2. That is
+    // 1 / rvbp at VBPq with Vov = 2 Iq rvbp at 300 MHz, and Vov goes as sqrt(I_D).
+    function automatic real buffer_current(real vbp_q, real id, real v_bp);
+        real overdrive, drive;
+        if (!replica_vbp) return (vbp_q - v_bp) / rvbp_ohm;
+        overdrive = overdrive_300_v * $sqrt(id / id_300_a);
+        drive = (overdrive + vbp_q - v_bp) / overdrive;
+        if (drive < 0.0) drive = 0.0;
+        return 0.25 * id * (drive * drive - 1.0);
+    endfunction
+
+    // The clamp holds VBP where a load carries twice its share, sqrt(2) Vov from VDDA less
+    // the threshold, and the pump cannot drive VBP past VDDA.
+    task automatic bound_vbp(input real v_ctrl, inout real v_bp);
+        real rate, vbp_q, id, floor;
+        if (!replica_vbp) return;
+        look_up(v_ctrl, rate, vbp_q, id);
+        floor = vbp_q - ($sqrt(2.0) - 1.0) * overdrive_300_v * $sqrt(id / id_300_a);
+        if (v_bp < floor) v_bp = floor;
+        if (v_bp > vdd_v) v_bp = vdd_v;
+    endtask
+
     // State equations, with UP sinking from both nodes and DN sourcing into them
-    //   I_pump     = (DN ? i_dn/I_D : 0 - UP ? i_up/I_D : 0) I_D(vc)
-    //   C1 dvc/dt  = I_pump
-    //   C2 dvb/dt  = (VBPq(vc) - vb) / rvbp + I_pump
-    //   dphase/dt  = f(vc, vb)
+    //   I_pump    = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) * I_D(vc)
+    //   C1 dvc/dt = I_pump
+    //   C2 dvb/dt = I_buffer(vc, vb) + I_pump
+    //   dphase/dt = f(vc, vb)
     task automatic slopes(input real v_ctrl, input real v_bp,
                           output real d_ctrl, output real d_bp, output real rate);
-        real pump;
-        rate = ring_rate(v_ctrl, v_bp);
+        real table_rate, vbp_q, id, pump;
+        look_up(v_ctrl, table_rate, vbp_q, id);
+        rate = ring_rate(table_rate, vbp_q, v_bp);
         if (held) begin
             d_ctrl = 0.0;
             d_bp = 0.0;
         end else begin
-            pump = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * table_id(v_ctrl);
+            pump = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * id;
             d_ctrl = pump / c1_f;
-            d_bp = ((table_vbp(v_ctrl) - v_bp) / rvbp_ohm + pump) / c2_f;
+            d_bp = (buffer_current(vbp_q, id, v_bp) + pump) / c2_f;
         end
     endtask
 
@@ -220,41 +236,62 @@ module pitro_model (
         v_ctrl = v_ctrl + h / 6.0 * (k1c + 2.0 * k2c + 2.0 * k3c + k4c);
         v_bp   = v_bp   + h / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
         cycles = cycles + h / 6.0 * (k1f + 2.0 * k2f + 2.0 * k3f + k4f);
+        bound_vbp(v_ctrl, v_bp);
     endtask
 
     function automatic real now_s();
         return $realtime * 1e-12;
     endfunction
 
+    task automatic preset();
+        real rate, id;
+        vc = preset_vctrl_v;
+        look_up(vc, rate, vb, id);
+    endtask
+
     task automatic publish();
+        real rate, vbp_q, id;
+        look_up(vc, rate, vbp_q, id);
         vctrl = vc + ripple_v;
         vbp = vb + ripple_v;
-        fvco = ring_rate(vc, vb);
+        fvco = ring_rate(rate, vbp_q, vb);
     endtask
 
     // Integrate to t in steps of at most STEP_S. Callers change UP, DN, hold or the
     // ripple only after this, so every pump pulse is integrated over its exact width.
+    // The state at the planned edge is already known from find_next_edge and is taken
+    // over when nothing has changed since.
     task automatic advance_to(real t);
         real h;
+        if (planned_valid && t - t_state > 1e-18 && (t - planned_t < 0.25e-15 && planned_t - t < 0.25e-15)) begin
+            vc = planned_vc;
+            vb = planned_vb;
+            phase = planned_phase;
+            t_state = t;
+        end
         while (t - t_state > 1e-18) begin
             h = t - t_state < STEP_S ? t - t_state : STEP_S;
             rk4(vc, vb, phase, h);
             t_state = t_state + h;
         end
         t_state = t;
+        planned_valid = 1'b0;
         publish();
     endtask
 
-    // Time to the next half-cycle crossing with the present UP, DN and ripple, found by
-    // integrating a copy of the state with the same step pattern that advance_to will use,
-    // then Newton steps inside the last step. Returns HORIZON_S if no crossing comes by then.
+    // Time from t_state to the next half-cycle crossing with the present UP, DN and
+    // ripple. A copy of the state is integrated with the step pattern of advance_to,
+    // the crossing is found by Newton steps inside the last step and rounded to the
+    // 1 fs grid, and the state there is kept for advance_to. Without a crossing by
+    // HORIZON_S the plan ends there.
     task automatic find_next_edge(output real found);
         real c, b, p, c0, b0, p0, rate, d_ctrl, d_bp, span, elapsed;
         c = vc;
         b = vb;
         p = phase;
-        elapsed = 0.0;
-        while (elapsed < HORIZON_S) begin
+        found = HORIZON_S;
+        for (int step = 0; step < HORIZON_STEPS; step++) begin
+            elapsed = step * STEP_S;
             c0 = c;
             b0 = b;
             p0 = p;
@@ -274,12 +311,20 @@ module pitro_model (
                     if (span > STEP_S) span = STEP_S;
                     if (span < 0.0) span = 0.0;
                 end
-                found = elapsed + span;
-                return;
+                found = $floor((t_state + elapsed + span) * 1e15 + 0.5) * 1e-15 - t_state;
+                span = found - elapsed;
+                c = c0;
+                b = b0;
+                p = p0;
+                if (span > 0.0) rk4(c, b, p, span);
+                break;
             end
-            elapsed = elapsed + STEP_S;
         end
-        found = HORIZON_S;
+        planned_t = t_state + found;
+        planned_vc = c;
+        planned_vb = b;
+        planned_phase = p;
+        planned_valid = 1'b1;
     endtask
 
     // Start-up
@@ -292,6 +337,8 @@ module pitro_model (
         c1_f            = named("c1_f");
         c2_f            = named("c2_f");
         rvbp_ohm        = named("rvbp_ohm");
+        id_300_a        = named("id_300_a");
+        overdrive_300_v = 0.5 * id_300_a * rvbp_ohm;
         kvbp_hz_per_v   = named("kvbp_hz_per_v");
         up_per_id       = named("i_up_300_a") / named("id_300_a");
         dn_per_id       = named("i_dn_300_a") / named("id_300_a");
@@ -301,14 +348,15 @@ module pitro_model (
         if (c1_f <= 0.0 || c2_f <= 0.0 || rvbp_ohm <= 0.0 || vdd_v <= 0.0 || fmax_hz <= 0.0)
             $fatal(1, "pitro_model: %s: C1, C2, rvbp, vdd and fmax must be positive", path);
 
+        replica_vbp = !$test$plusargs("vbp_linear");
+
         // The ripple's frequency sets the supply sensitivity of the ring
         rate_hz = 0.0;
         if ($value$plusargs("ripple_hz=%f", rate_hz) && rate_hz < 0.0)
             $fatal(1, "pitro_model: negative +ripple_hz");
         supply_sens = sensitivity_at(rate_hz);
 
-        vc = preset_vctrl_v;
-        vb = table_vbp(vc);
+        preset();
         phase = 0.0;
         held = hold !== 1'b0;
         publish();
@@ -346,8 +394,7 @@ module pitro_model (
         if (held) begin
             up = 1'b0;
             dn = 1'b0;
-            vc = preset_vctrl_v;
-            vb = table_vbp(vc);
+            preset();
             publish();
         end
         -> replan;
@@ -368,7 +415,7 @@ module pitro_model (
         real span, rate, late;
         wait (loaded);
         advance_to(now_s());
-        rate = ring_rate(vc, vb);
+        rate = fvco;
         if (phase >= 0.5 || (rate > 0.0 && (0.5 - phase) / rate < 1e-15)) begin
             late = rate > 0.0 ? (phase - 0.5) / rate : 0.0;
             if (late < 0.0) late = -late;
