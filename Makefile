@@ -11,7 +11,7 @@ GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
 .PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
-	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
+	startup_slow_ramp ripple_split zeta_b34 spo_mismatch model_lock model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -95,6 +95,21 @@ zeta_b34: all
 
 spo_mismatch: all
 	tclsh benches/spo_mismatch.tcl 5
+
+# Loop model runs, outside CI, on a parameter file from block runs
+PARAMS ?= tests/cases/model_params_tt.txt
+
+model_lock:
+	tclsh model/run.tcl --params $(PARAMS) --dir build/model/lock
+
+model_loop:
+	tclsh model/loop.tcl --params $(PARAMS)
+
+divider_sweep:
+	tclsh model/divider_sweep.tcl --params $(PARAMS) --dir build/model/divider_sweep
+
+ripple_sweep:
+	tclsh model/ripple_sweep.tcl --params $(PARAMS) --dir build/model/ripple_sweep --table build/model/ripple_sweep.txt
 
 # Sign-off of every configuration, then the open items
 signoff: all

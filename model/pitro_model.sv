@@ -18,10 +18,11 @@ module pitro_model (
 
     localparam int MAX_POINTS = 64;
 
-    // Longest RK4 step, and the furthest the ring's next edge is looked for ahead
-    localparam real STEP_S = 100e-12;
+    // Longest RK4 step while a pump is on and while none is, and the number of steps
+    // that the ring's next edge is looked for ahead
+    localparam real PUMP_STEP_S = 100e-12;
+    localparam real IDLE_STEP_S = 1e-9;
     localparam int  HORIZON_STEPS = 10;
-    localparam real HORIZON_S = HORIZON_STEPS * STEP_S;
 
     // Parameter file
     string names[$];
@@ -257,12 +258,17 @@ module pitro_model (
         fvco = ring_rate(rate, vbp_q, vb);
     endtask
 
-    // Integrate to t in steps of at most STEP_S. Callers change UP, DN, hold or the
+    function automatic real step_size();
+        return (up || dn) && !held ? PUMP_STEP_S : IDLE_STEP_S;
+    endfunction
+
+    // Integrate to t in steps of at most step_size(). Callers change UP, DN, hold or the
     // ripple only after this, so every pump pulse is integrated over its exact width.
     // The state at the planned edge is already known from find_next_edge and is taken
     // over when nothing has changed since.
     task automatic advance_to(real t);
-        real h;
+        real h, step;
+        step = step_size();
         if (planned_valid && t - t_state > 1e-18 && (t - planned_t < 0.25e-15 && planned_t - t < 0.25e-15)) begin
             vc = planned_vc;
             vb = planned_vb;
@@ -270,7 +276,7 @@ module pitro_model (
             t_state = t;
         end
         while (t - t_state > 1e-18) begin
-            h = t - t_state < STEP_S ? t - t_state : STEP_S;
+            h = t - t_state < step ? t - t_state : step;
             rk4(vc, vb, phase, h);
             t_state = t_state + h;
         end
@@ -283,35 +289,37 @@ module pitro_model (
     // ripple. A copy of the state is integrated with the step pattern of advance_to,
     // the crossing is found by Newton steps inside the last step and rounded to the
     // 1 fs grid, and the state there is kept for advance_to. Without a crossing by
-    // HORIZON_S the plan ends there.
+    // HORIZON_STEPS steps the plan ends there.
     task automatic find_next_edge(output real found);
-        real c, b, p, c0, b0, p0, rate, d_ctrl, d_bp, span, elapsed;
+        real c, b, p, c0, b0, p0, rate, d_ctrl, d_bp, span, elapsed, step;
         c = vc;
         b = vb;
         p = phase;
-        found = HORIZON_S;
-        for (int step = 0; step < HORIZON_STEPS; step++) begin
-            elapsed = step * STEP_S;
+        step = step_size();
+        found = HORIZON_STEPS * step;
+        for (int count = 0; count < HORIZON_STEPS; count++) begin
+            elapsed = count * step;
             c0 = c;
             b0 = b;
             p0 = p;
-            rk4(c, b, p, STEP_S);
+            rk4(c, b, p, step);
             if (p >= 0.5) begin
                 slopes(c0, b0, d_ctrl, d_bp, rate);
-                span = rate > 0.0 ? (0.5 - p0) / rate : 0.5 * STEP_S;
-                if (span > STEP_S) span = STEP_S;
-                repeat (4) begin
+                span = rate > 0.0 ? (0.5 - p0) / rate : 0.5 * step;
+                if (span > step) span = step;
+                repeat (6) begin
                     c = c0;
                     b = b0;
                     p = p0;
                     rk4(c, b, p, span);
                     slopes(c, b, d_ctrl, d_bp, rate);
-                    if (rate <= 0.0) break;
+                    if (rate <= 0.0 || (p - 0.5 < 1e-12 && 0.5 - p < 1e-12)) break;
                     span = span + (0.5 - p) / rate;
-                    if (span > STEP_S) span = STEP_S;
+                    if (span > step) span = step;
                     if (span < 0.0) span = 0.0;
                 end
                 found = $floor((t_state + elapsed + span) * 1e15 + 0.5) * 1e-15 - t_state;
+                if (found < 1e-15) found = 1e-15;
                 span = found - elapsed;
                 c = c0;
                 b = b0;

@@ -45,14 +45,18 @@ proc model::figures {text} {
     return $result
 }
 
+# A child's output without the line that exec adds on a non-zero exit
+proc model::message {output} {
+    return [string trim [regsub {\n?child process exited abnormally$} [string trim $output] {}]]
+}
+
 # Run the testbench in dir and return its figures; any failure of the run is an error
 proc model::simulate {dir params table plusargs} {
     set image [model::compile $dir]
-    if {![file exists $params]} { error "no parameter file $params" }
     file delete [file join $dir $table]
     set status [catch {exec vvp -n $image +params=[file normalize $params] \
         +out=[file join [file normalize $dir] $table] {*}$plusargs 2>@1} output]
-    if {$status} { error "the model run failed: [string trim $output]" }
+    if {$status} { error "the model run failed: [model::message $output]" }
     set found [model::figures $output]
     foreach name {model_fout_hz model_edge_error_fs} {
         if {![dict exists $found $name]} { error "the model run printed no $name: [string trim $output]" }
@@ -62,12 +66,12 @@ proc model::simulate {dir params table plusargs} {
 }
 
 # measure/lock.tcl on the record; returns its figures or raises its message
-proc model::lock {dir table fout release {window 100}} {
+proc model::lock {dir table fout release {window 100} {floor 50e6}} {
     variable root
     set status [catch {exec [info nameofexecutable] [file join $root measure lock.tcl] \
         --file [file join $dir $table] --vdd [model::vdd $dir $table] --fout $fout \
-        --release $release --vco vcoclk --window $window 2>@1} output]
-    if {$status} { error [string trim $output] }
+        --release $release --vco vcoclk --window $window --floor $floor 2>@1} output]
+    if {$status} { error [model::message $output] }
     return [model::figures $output]
 }
 

@@ -2,7 +2,8 @@
 # Measurement script tests on the synthetic waveforms of tests/cases
 
 set here [file dirname [file normalize [info script]]]
-set measure [file join [file dirname $here] measure]
+set root [file dirname $here]
+set measure [file join $root measure]
 set cases [file join $here cases]
 exec [info nameofexecutable] [file join $here make_cases.tcl]
 
@@ -10,9 +11,11 @@ set passed 0
 set failed 0
 set misses {}
 
+# A script named with its folder (model/loop.tcl) is taken from the project root
 proc run {script arguments} {
-    global measure
-    set status [catch {exec [info nameofexecutable] [file join $measure $script] {*}$arguments 2>@1} output options]
+    global measure root
+    set path [expr {[string match */* $script] ? [file join $root $script] : [file join $measure $script]}]
+    set status [catch {exec [info nameofexecutable] $path {*}$arguments 2>@1} output options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         return [list -1 $output]
     }
@@ -127,6 +130,35 @@ refuse ringing_dead_feedback ringing.tcl [list --file $cases/lock_dead.txt {*}$r
 refuse ringing_missing_file ringing.tcl [list --file $cases/none.txt {*}$ringing] {no waveform file}
 refuse ringing_garbled ringing.tcl [list --file $cases/garbled.txt {*}$ringing] {not a number|fields}
 refuse ringing_deadband ringing.tcl [list --file $cases/phase_damped.txt {*}$ringing --deadband 200e-12] {narrower}
+
+# model/loop.tcl
+set tt $cases/model_params_tt.txt
+expect loop_known_answer model/loop.tcl [list --params $tt] \
+    {r_eff_ohm 4732.5 1 wn_wref_b4 0.13296 0.0001 zeta_b4 1.4381 0.001 wn_wref_b12 0.07676 0.0001 zeta_b12 0.8303 0.001 \
+     wn_wref_b34 0.04560 0.0001 zeta_b34 0.4933 0.001}
+expect loop_ref_divide model/loop.tcl [list --params $tt --fref 50e6 --ref-divide 2] {wn_wref_b12 0.07676 0.0001}
+expect loop_pumps_swapped model/loop.tcl [list --params $cases/model_params_swapped.txt] {wn_wref_b12 0.07676 0.0001}
+refuse loop_missing_file model/loop.tcl [list --params $cases/none.txt] {no parameter file}
+refuse loop_missing_name model/loop.tcl [list --params $cases/model_params_missing.txt] {c1_f.*missing}
+refuse loop_garbled_point model/loop.tcl [list --params $cases/model_params_garbled.txt] {point line}
+refuse loop_bad_number model/loop.tcl [list --params $cases/model_params_bad_number.txt] {not a number}
+
+# Loop model lock runs through model/run.tcl
+# The static phase offset is the reset overlap times the pump mismatch over the up
+# current, (64.4 - 63.6) / 63.6 x 323.9 ps = 4.07 ps, with FREF leading while DN is
+# the stronger pump, and lagging by as much when the currents are swapped.
+set modelDir [file join $root build model tests]
+set short [list --dir $modelDir --stop 4e-6]
+expect model_offset_dn_stronger model/run.tcl [list --params $tt {*}$short] \
+    {spo_ps 4.074 0.05 fout_error_ppm 0 1 vctrl_release_v 1.2 0.0001 model_fout_hz 150e6 1}
+expect model_offset_up_stronger model/run.tcl [list --params $cases/model_params_swapped.txt {*}$short] \
+    {spo_ps -4.074 0.05 fout_error_ppm 0 1}
+expect model_output_divider model/run.tcl [list --params $tt {*}$short +div_o=3 --window 50] \
+    {model_fout_hz 50e6 1 fout_error_ppm 0 1 duty_pct 50 0.01}
+refuse model_missing_file model/run.tcl [list --params $cases/none.txt {*}$short] {cannot open parameter file}
+refuse model_missing_name model/run.tcl [list --params $cases/model_params_missing.txt {*}$short] {c1_f.*missing}
+refuse model_garbled_point model/run.tcl [list --params $cases/model_params_garbled.txt {*}$short] {garbled point line}
+refuse model_bad_number model/run.tcl [list --params $cases/model_params_bad_number.txt {*}$short] {garbled line}
 
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
