@@ -412,46 +412,96 @@ module logic_bench;
         end
     endtask
 
-    // Change B in every VCO cycle of a period, back and forth between 11 and 16, so that P
-    // and S both move. div_fb reloads one VCO cycle before its output edge, so a change in
-    // the last cycle of a period comes after the reload and takes effect one period later.
-    task automatic sweep_change_points;
-        int    old_b;
-        int    new_b;
+    // Change points
+    // A divider is switched back and forth between two ratios, with the change in each
+    // cycle of the period in turn (of the half period for O). A change that comes after the
+    // divider's reload takes effect one period later. div_fb reloads one VCO cycle before
+    // its ffb edge, and clkout follows its counter by one VCO cycle, so for B and O that is
+    // a change in the last VCO cycle. div_ref reloads at the fref edge itself.
+    int change_first;
+    int change_second;
+
+    function automatic int ratio_of(string record);
+        if (record == "fref") return ratio_i;
+        if (record == "ffb") return ratio_b;
+        return ratio_o;
+    endfunction
+
+    task automatic set_ratio(string record, int value);
+        if (record == "fref") begin
+            ratio_i = value;
+            compare_period = 2 * ref_half * value;
+            div_i = value - 1;
+        end else if (record == "ffb") begin
+            ratio_b = value;
+            div_b = value;
+        end else begin
+            ratio_o = value;
+            div_o = value / 2;
+        end
+    endtask
+
+    task automatic change_at(string record, int cycle);
+        int    old_ratio = ratio_of(record);
+        int    new_ratio;
+        int    unit = record == "out" ? 2 : 1;
+        int    span = old_ratio / unit;
         int    changed;
         int    expected;
+        bit    late;
         bit    ok;
         string name;
+        string output_name = record;
 
-        set_point(40.0, 2, 11, 6);
+        if (record == "out") output_name = "clkout half";
+        new_ratio = old_ratio == change_first ? change_second : change_first;
+        name = $sformatf("change %s %0d to %0d in cycle %0d", record == "fref" ? "I" : record == "ffb" ? "B" : "O",
+                         old_ratio, new_ratio, cycle);
+        clear_records();
+        collect(record, 2, 8 * ratio_i);
+        if (entries(record) < 2) begin
+            check(1'b0, name, "the output stopped before the change");
+            return;
+        end
+
+        if (record == "fref") @(posedge fref);
+        else if (record == "ffb") @(posedge ffb);
+        else @(clkout);
+        if (record == "fref") begin
+            repeat (cycle) @(posedge ref_clk);
+            #(ref_half / 2);
+        end else begin
+            repeat (cycle) @(posedge vco_clk);
+            #(0.25e9 / fvco);
+        end
+        changed = entries(record);
+        set_ratio(record, new_ratio);
+        collect(record, changed + 4, 8 * ratio_i);
+
+        late = record != "fref" && cycle == span - 1;
+        ok = entries(record) >= changed + 4;
+        for (int index = 0; index < entries(record); index++) begin
+            expected = index <= changed || (index == changed + 1 && late) ? old_ratio : new_ratio;
+            if (entry(record, index) != expected / unit) ok = 1'b0;
+        end
+        check(ok, name, $sformatf("%s periods of%s %s edges, the change in period %0d", output_name,
+                                  list_of(record), record == "fref" ? "REF" : "vco_clk", changed + 1));
+    endtask
+
+    // When a cycle lies beyond the period of the ratio in force, the change is made in the
+    // middle of that period instead, so the two ratios keep alternating.
+    task automatic sweep_change_points(string record, int first, int second);
+        int unit = record == "out" ? 2 : 1;
+        int span;
+
+        change_first = first;
+        change_second = second;
+        set_ratio(record, first);
         ref_cycles(8 * ratio_i);
-        for (int cycle = 0; cycle < 16; cycle++)
-            for (int turn = 0; turn < 2; turn++) begin
-                old_b = ratio_b;
-                new_b = old_b == 11 ? 16 : 11;
-                name = $sformatf("change B %0d to %0d in VCO cycle %0d", old_b, new_b, cycle);
-                if (cycle < old_b) begin
-                    clear_records();
-                    collect("ffb", 2, 8 * ratio_i);
-                    if (ffb_periods.size() < 2) begin
-                        check(1'b0, name, "ffb stopped before the change");
-                        return;
-                    end
-                    @(posedge ffb);
-                    repeat (cycle) @(posedge vco_clk);
-                    #(0.25e9 / fvco);
-                    changed = ffb_periods.size();
-                    ratio_b = new_b;
-                    div_b = new_b;
-                    collect("ffb", changed + 4, 8 * ratio_i);
-                    ok = ffb_periods.size() >= changed + 4;
-                    for (int index = 0; index < ffb_periods.size(); index++) begin
-                        expected = index <= changed || (index == changed + 1 && cycle == old_b - 1) ? old_b : new_b;
-                        if (ffb_periods[index] != expected) ok = 1'b0;
-                    end
-                    check(ok, name, $sformatf("ffb periods of%s vco_clk edges, the change in period %0d",
-                                              list_of("ffb"), changed + 1));
-                end
+        for (int cycle = 0; cycle < (first > second ? first : second) / unit; cycle++)
+            repeat (2) begin
+                span = ratio_of(record) / unit;
+                change_at(record, cycle < span ? cycle : span / 2);
             end
     endtask
 
@@ -579,7 +629,10 @@ module logic_bench;
         watch_unknown = 1'b1;
 
         sweep_codes();
-        sweep_change_points();
+        set_point(40.0, 2, 11, 6);
+        sweep_change_points("ffb", 11, 16);
+        sweep_change_points("out", 6, 10);
+        sweep_change_points("fref", 2, 3);
 
         // Legal points, the corners of the region among them
         lock_case(10.0, 1, 34, 2);
