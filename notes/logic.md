@@ -183,7 +183,7 @@ Every REF edge, divider change and window is placed by the bench at a fixed time
 | DIV_O codes 0 to 15 | Fref 25 MHz, I 1, B 12 | three clkout periods of O vco_clk edges, each high for O / 2 |
 | DIV_I codes 0 to 7 | Fref 48 MHz, B = 6 I, so the VCO stays at 288 MHz | three fref periods of I REF edges |
 | DIV_B codes 0 to 63 | I 1, comparison at 270 MHz / B held within 10 to 50 MHz | three ffb periods of B vco_clk edges (4 for codes 0 to 3) |
-| Change point | Fref 40 MHz, I 2, B switched between 11 and 16 in each VCO cycle of a period | every ffb period around the change |
+| Change points | Fref 40 MHz, I 2. B between 11 and 16, O between 6 and 10, I between 2 and 3, each changed in every cycle of the period in turn, both ways | every period around each change |
 | Lock | seven settings, each from an 8-cycle reset | lock as above |
 | Changes while locked | Fref 40 MHz, I 2, B 11, O 6, then B to 16, O to 10 and I to 3 | every period around each change, then lock |
 | Reset while locked | rst_n low for 25 REF cycles at the last setting | as for the first reset |
@@ -192,27 +192,27 @@ Every REF edge, divider change and window is placed by the bench at a fixed time
 
 The loop stays closed through the code sweeps. Their counts are taken in edges of the clock that the divider counts, so they are exact whether or not the loop has settled after a step, and we don't wait for it. The first two output periods after a step are skipped, because a code that changes after a reload takes effect one period later. Most steps land at a legal point, but DIV_B codes 35 to 63 run the VCO at 350 to 630 MHz, above the legal region (the model's peak is 732 MHz), and DIV_I codes 5 to 7 put the comparison at 8.0, 6.9 and 6.0 MHz.
 
-A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one. div_fb reloads one VCO cycle before its ffb edge, so a change of B in the last VCO cycle of a period comes after the reload and takes effect one period later. The change-point case expects exactly that. clkout follows its counter's reload by one VCO cycle, so for O = 2 every change falls in that window, and the bench changes O in the middle of a half period of at least three cycles. For I the reload is at the fref edge, so the change is made in the high phase of REF.
+A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one, with no edge lost or added. The exception is a change that comes after the divider has reloaded for its next period, which takes effect one period later. div_fb reloads one VCO cycle before its ffb edge, and clkout follows its counter by one VCO cycle, so for B and O this is a change in the last VCO cycle of the period (of the half period for O). For O = 2 every change falls in that window. div_ref reloads at the fref edge itself, so I has no such window. The change-point case expects exactly this, and each change is made a quarter VCO period after a vco_clk edge (half a REF high phase after a REF edge for I) so that no flop samples the pins in the same time step. The changes while locked are made in the middle of a period.
 
-Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt2): 183 checks ran and none failed, so the row reads 0. The run took 4 min 17 s of CPU. The sweeps gave the exact ratio at every code. Lock times and the windows after lock:
+Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt4): 209 checks ran and none failed, so the row reads 0. The run took 33 s of CPU. The sweeps gave the exact ratio at every code. At the change points the new ratio came one period late exactly where expected, for B in cycle 10 (11 to 16) and cycle 15 (16 to 11) and for O in cycle 2 (6 to 10) and cycle 4 (10 to 6). Lock times and the windows after lock:
 
-| Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) | VCO (MHz) |
-|---|---|---|---|---|
-| Fref 25 MHz, I 1, B 12, O 2, from the first reset | 32 | +1.5 | 5.0 | 300.00 |
-| Fref 10 MHz, I 1, B 34, O 2 | 24 | 0.0 | 4.1 | 340.00 |
-| Fref 50 MHz, I 2, B 12, O 2 | 32 | +1.2 | 4.8 | 300.00 |
-| Fref 50 MHz, I 1, B 4, O 2 | 48 | +92.4 | 38.4 | 200.00 |
-| Fref 50 MHz, I 1, B 6, O 30 | 48 | +80.2 | 29.4 | 300.00 |
-| Fref 40 MHz, I 4, B 20, O 4 | 24 | -0.5 | 4.2 | 200.00 |
-| Fref 30 MHz, I 1, B 11, O 6 | 32 | +15.5 | 11.8 | 330.00 |
-| Fref 40 MHz, I 2, B 11, O 6 | 24 | -1.1 | 4.1 | 220.00 |
-| After B 11 to 16 | 16 | -1.0 | 4.8 | 320.00 |
-| After O 6 to 10 | 8 | 0.0 | 4.1 | 320.00 |
-| After I 2 to 3 | 16 | -0.2 | 4.1 | 213.33 |
-| After reset while locked | 24 | -0.1 | 4.1 | 213.33 |
-| After REF stop, Fref 25 MHz, I 1, B 12, O 2 | 72 | +3.8 | 8.5 | 300.00 |
+| Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) |
+|---|---|---|---|
+| Fref 25 MHz, I 1, B 12, O 2, from the first reset | 40 | -2.6 | 4.1 |
+| Fref 10 MHz, I 1, B 34, O 2 | 24 | -0.1 | 4.1 |
+| Fref 50 MHz, I 2, B 12, O 2 | 32 | -18.0 | 7.0 |
+| Fref 50 MHz, I 1, B 4, O 2 | 48 | +51.7 | 31.7 |
+| Fref 50 MHz, I 1, B 6, O 30 | 48 | -81.4 | 16.5 |
+| Fref 40 MHz, I 4, B 20, O 4 | 24 | -0.2 | 4.1 |
+| Fref 30 MHz, I 1, B 11, O 6 | 40 | -12.5 | 4.0 |
+| Fref 40 MHz, I 2, B 11, O 6 | 32 | -15.8 | 5.9 |
+| After B 11 to 16 | 24 | -0.8 | 4.1 |
+| After O 6 to 10 | 8 | 0.0 | 4.1 |
+| After I 2 to 3 | 16 | -7.2 | 4.1 |
+| After reset while locked | 24 | -3.9 | 4.1 |
+| After REF stop, Fref 25 MHz, I 1, B 12, O 2 | 72 | -27.4 | 16.4 |
 
-In both resets hold fell 4 REF cycles after rst_n rose, and the preset held VCTRL at 1.200 V with the VCO at 134.6 and 135.4 MHz. While REF was stopped, DN stayed on, VCTRL rose past 1.2 V, where the model's ring stops, and only 2 ffb edges came. VCTRL was at 1.455 V when REF returned. The loop then relocked within 72 comparison cycles (2.9 us).
+In both resets hold fell 4 REF cycles after rst_n rose, and the preset held VCTRL at 1.200 V with the VCO at 134.6 and 135.4 MHz. While REF was stopped, DN stayed on and VCTRL rose past 1.2 V, where the model's ring stops, so only one ffb edge came. VCTRL was at 1.455 V when REF returned, and the loop relocked within 72 comparison cycles (2.9 us).
 
 ## Design failures
 
