@@ -172,6 +172,7 @@ refuse bench_simulator_error $bench [list --log $cases/logic_bench_error.txt] {u
 refuse bench_missing_log $bench [list --log $cases/none.txt] {no bench log}
 refuse bench_missing_model $bench [list --model $cases/none.sv --out build/tests/logic_bench] {missing input}
 refuse bench_garbled_model $bench [list --model $cases/garbled.txt --out build/tests/logic_bench] {compilation failed}
+refuse bench_model_stops $bench [list --params $cases/model_params_garbled.txt --out build/tests/logic_bench] {simulation failed}
 
 # model/loop.tcl
 set tt $cases/model_params_tt.txt
