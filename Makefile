@@ -10,8 +10,8 @@ COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
-.PHONY: all cosim gatelevel layout layout_png plots logic_test logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	startup_slow_ramp ripple_split zeta_b34 spo_mismatch
+.PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
+	startup_slow_ramp ripple_split zeta_b34 spo_mismatch model_lock model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -87,6 +87,12 @@ logic_reset:
 flow:
 	tclsh flow/logic_flow.tcl
 
+# Divider bench around the loop model at tt; fails unless every check passes
+logic_bench:
+	mkdir -p build/logic/bench
+	set -o pipefail; tclsh tests/logic/logic_bench.tcl --out build/logic/bench | tee build/logic/bench/summary.txt
+	@grep -qx 'failures = 0' build/logic/bench/summary.txt
+
 # Measurement scripts on synthetic waveforms
 measure_test:
 	tclsh tests/run.tcl
@@ -115,6 +121,21 @@ zeta_b34: all
 
 spo_mismatch: all
 	tclsh benches/spo_mismatch.tcl 5
+
+# Loop model runs, outside CI, on a parameter file from block runs
+PARAMS ?= tests/cases/model_params_tt.txt
+
+model_lock:
+	tclsh model/run.tcl --params $(PARAMS) --dir build/model/lock
+
+model_loop:
+	tclsh model/loop.tcl --params $(PARAMS)
+
+divider_sweep:
+	tclsh model/divider_sweep.tcl --params $(PARAMS) --dir build/model/divider_sweep
+
+ripple_sweep:
+	tclsh model/ripple_sweep.tcl --params $(PARAMS) --dir build/model/ripple_sweep --table build/model/ripple_sweep.txt
 
 # Sign-off of every configuration, then the open items
 signoff: all

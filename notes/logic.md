@@ -171,6 +171,49 @@ The gate-level subcircuit was also simulated in ngspice from reset with the kit'
 
 In the d_cosim run ref_en stayed high (I = 1) and hold was released at 202 ns. Note that the ffb pulse is the high phase of vco_clk less the clock gate's own skew, about 25 ps narrower at 1 GHz. The gate-level runs take 6 to 9 minutes of CPU each for 120 to 220 ns, so a bench should start near its operating point.
 
+## Bench around the model
+
+`tests/logic/logic_bench.sv` drives the macro's pins of `pitro_model_top`, so the product pll_logic runs inside the real-number loop model with the typical parameters of `tests/cases/model_params_tt.txt`. `tests/logic/logic_bench.tcl` compiles it with Icarus and the kit's functional cell models, runs it, and prints one line for each failed check and then `failures = N`. It exits nonzero and prints no count if compilation or the run fails, if the bench does not reach its end, or if the log holds a line it can't read. `make logic_bench` runs it into `build/logic/bench`, and the command bench logic_bench gives the figure of the logic_bench row. It runs on one thread.
+
+Every REF edge, divider change and window is placed by the bench at a fixed time or after a fixed count of edges, with no random input. We take lock as a window of 8 comparison cycles in which the mean Fout between clkout rises is within 0.1 % of (Fref / I) x B / O, every ffb edge is within 1 ns of the nearest fref edge, and ffb gives 7 to 9 edges. Each lock check must find such a window within 160 comparison cycles and a second one over the 16 cycles after it.
+
+| Case | Setting | Checks |
+|---|---|---|
+| First reset | rst_n low for 25 REF cycles at 25 MHz | hold high 1 ns after rst_n falls and for the whole reset, no fref, ffb or clkout rise after the first 50 ns, the VCO running below 200 MHz, VCTRL and VBP moving less than 10 mV over the second half, hold low within 8 REF cycles of release, then lock |
+| DIV_O codes 0 to 15 | Fref 25 MHz, I 1, B 12 | three clkout periods of O vco_clk edges, each high for O / 2 |
+| DIV_I codes 0 to 7 | Fref 48 MHz, B = 6 I, so the VCO stays at 288 MHz | three fref periods of I REF edges |
+| DIV_B codes 0 to 63 | I 1, comparison at 270 MHz / B held within 10 to 50 MHz | three ffb periods of B vco_clk edges (4 for codes 0 to 3) |
+| Change points | Fref 40 MHz, I 2. B between 11 and 16, O between 6 and 10, I between 2 and 3, each changed in every cycle of the period in turn, both ways | every period around each change |
+| Lock | seven settings, each from an 8-cycle reset | lock as above |
+| Changes while locked | Fref 40 MHz, I 2, B 11, O 6, then B to 16, O to 10 and I to 3 | every period around each change, then lock |
+| Reset while locked | rst_n low for 25 REF cycles at the last setting | as for the first reset |
+| REF stop | REF held low for 2 us from a falling edge, no reset | hold stays low, then lock |
+| Unknown outputs | from the first lock to the end | no X or Z on clkout, fref, ffb, vco_clk or hold |
+
+The loop stays closed through the code sweeps. Their counts are taken in edges of the clock that the divider counts, so they are exact whether or not the loop has settled after a step, and we don't wait for it. The first two output periods after a step are skipped, because a code that changes after a reload takes effect one period later. Most steps land at a legal point, but DIV_B codes 35 to 63 run the VCO at 350 to 630 MHz, above the legal region (the model's peak is 732 MHz), and DIV_I codes 5 to 7 put the comparison at 8.0, 6.9 and 6.0 MHz.
+
+A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one, with no edge lost or added. The exception is a change that comes after the divider has reloaded for its next period, which takes effect one period later. div_fb reloads one VCO cycle before its ffb edge, and clkout follows its counter by one VCO cycle, so for B and O this is a change in the last VCO cycle of the period (of the half period for O). For O = 2 every change falls in that window. div_ref reloads at the fref edge itself, so I has no such window. The change-point case expects exactly this, and each change is made a quarter VCO period after a vco_clk edge (half a REF high phase after a REF edge for I) so that no flop samples the pins in the same time step. The changes while locked are made in the middle of a period.
+
+Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt4): 209 checks ran and none failed, so the row reads 0. The run took 33 s of CPU. The sweeps gave the exact ratio at every code. At the change points the new ratio came one period late exactly where expected, for B in cycle 10 (11 to 16) and cycle 15 (16 to 11) and for O in cycle 2 (6 to 10) and cycle 4 (10 to 6). Lock times and the windows after lock:
+
+| Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) |
+|---|---|---|---|
+| Fref 25 MHz, I 1, B 12, O 2, from the first reset | 40 | -2.6 | 4.1 |
+| Fref 10 MHz, I 1, B 34, O 2 | 24 | -0.1 | 4.1 |
+| Fref 50 MHz, I 2, B 12, O 2 | 32 | -18.0 | 7.0 |
+| Fref 50 MHz, I 1, B 4, O 2 | 48 | +51.7 | 31.7 |
+| Fref 50 MHz, I 1, B 6, O 30 | 48 | -81.4 | 16.5 |
+| Fref 40 MHz, I 4, B 20, O 4 | 24 | -0.2 | 4.1 |
+| Fref 30 MHz, I 1, B 11, O 6 | 40 | -12.5 | 4.0 |
+| Fref 40 MHz, I 2, B 11, O 6 | 32 | -15.8 | 5.9 |
+| After B 11 to 16 | 24 | -0.8 | 4.1 |
+| After O 6 to 10 | 8 | 0.0 | 4.1 |
+| After I 2 to 3 | 16 | -7.2 | 4.1 |
+| After reset while locked | 24 | -3.9 | 4.1 |
+| After REF stop, Fref 25 MHz, I 1, B 12, O 2 | 72 | -27.4 | 16.4 |
+
+In both resets hold fell 4 REF cycles after rst_n rose, and the preset held VCTRL at 1.200 V with the VCO at 134.6 and 135.4 MHz. While REF was stopped, DN stayed on and VCTRL rose past 1.2 V, where the model's ring stops, so only one ffb edge came. VCTRL was at 1.455 V when REF returned, and the loop relocked within 72 comparison cycles (2.9 us).
+
 ## Design failures
 
 - The first div_fb clocked its counter from vco_clk with a duplicate of tick as the enable. Yosys merged the duplicate into tick, and abc shared the AND of fb_en with the counter's next-state logic, which left two gates and a heavy load on the full-rate path into fb_en. We now clock the counter from fb_half_clk, a flop copy of tick, so the full-rate flops see only a NOR and two ANDs.
