@@ -11,7 +11,7 @@ GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
 .PHONY: all cosim gatelevel layout layout_png logic_test measure_test lock crossings core_ripple signoff test clean \
-	startup_slow_ramp ripple_split zeta_b34 spo_mismatch model_lock model_loop divider_sweep ripple_sweep
+	startup_slow_ramp ripple_split zeta_b34 spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -100,7 +100,17 @@ spo_mismatch: all
 PARAMS ?= tests/cases/model_params_tt.txt
 
 model_lock:
-	tclsh model/run.tcl --params $(PARAMS) --dir build/model/lock
+	tclsh model/run.tcl --params $(PARAMS) --dir build/model/lock $(MODEL_ARGS)
+
+# Lock from reset with the first REF edge at 16 points over one REF period.
+# MODEL_ARGS=+vbp_linear gives the linear VBP node.
+REF_STARTS := 5.1 7.6 10.1 12.6 15.1 17.6 20.1 22.6 25.1 27.6 30.1 32.6 35.1 37.6 40.1 42.6
+
+model_phases:
+	@for start in $(REF_STARTS); do \
+		echo "first REF edge at $$start ns: $$(tclsh model/run.tcl --params $(PARAMS) --dir build/model/phases \
+			+ref_start=$${start}e-9 $(MODEL_ARGS) 2>&1 | grep -E '^(settle_us|vco_min_mhz) |run.tcl' | tr '\n' ' ')"; \
+	done
 
 model_loop:
 	tclsh model/loop.tcl --params $(PARAMS)

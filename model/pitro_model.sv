@@ -1,7 +1,8 @@
 // Real-number model of the PITRO loop around the product divider logic.
 // pitro_model holds the analog loop as state equations: the phase detector with its reset
-// overlap, the integrating pump into C1, the proportional pump into the VBP node, and the
-// ring as a phase integrator whose edges are placed at the exact half-cycle crossing.
+// overlap, the integrating pump into C1, the proportional pump into the VBP node and its
+// replica buffer, and the ring as a phase integrator whose edges are placed at the exact
+// half-cycle crossing.
 // pitro_model_top has the macro's pins and wires the model to pll_logic unchanged.
 `timescale 1ps / 1fs
 

@@ -1,0 +1,135 @@
+# Loop model
+
+The loop model is a real-number SystemVerilog description of the analog loop, wrapped around the product divider logic. `pitro_model` in `model/pitro_model.sv` holds the phase detector, both charge pumps, C1, the VBP node and the ring. `pitro_model_top` in the same file has the macro's pins and instantiates `pll_logic` unchanged, with the kit's functional cell models, so the model runs the same dividers, synchronisers and edge cells as the product. Every analog quantity comes from a parameter file written from block runs at one corner. We use the model for what is too long for transistors: divider sweeps, ripple-frequency sweeps and repeated lock runs. A 4.6 us lock takes about 1.5 s in Icarus.
+
+## Interface
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| ref_clk | input | logic | REF after the receiver |
+| rst_n | input | logic | RST_N |
+| div_i[2:0], div_b[5:0], div_o[3:0] | input | logic | Divider pins, codes as in the pin table |
+| vdda_ripple | input | real | Volts added to the nominal VDDA |
+| clkout | output | logic | CLKOUT (clkout_q of pll_logic) |
+| vctrl, vbp | output | real | VCTRL and VBP in volts, ripple included |
+| fvco | output | real | Ring frequency in Hz |
+| fref, ffb, vco_clk, hold | output | logic | Phase detector inputs, VCO clock and HOLD |
+
+The model reads its plusargs once at time zero.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +params=PATH | required | Parameter file |
+| +ripple_hz=F | 0 | Frequency of the ripple that the bench puts on vdda_ripple, which selects the supply sensitivity S |
+| +vbp_linear | off | Linear VBP node (a plain rvbp) instead of the square-law replica buffer and its clamp |
+
+A missing or unreadable file, a missing name, a garbled line (a wrong field count or a token that is not a number), points out of order and a duplicated name all stop the run with `$fatal` and exit status 1. `model/params.tcl` reads the same format with the same rules for the Tcl scripts.
+
+## Parameter file
+
+One `name value` a line, plus `point VCTRL F VBP ID` and `ripple F S` lines and `#` comments. The model uses these:
+
+| Name | Use |
+|---|---|
+| vdd_v | Nominal VDDA, logic high in the records |
+| c1_f, c2_f | C1 on VCTRL and C2 on VBP, both returned to VDDA |
+| id_300_a, i_up_300_a, i_dn_300_a | Pump currents as multiples of the tail current, i_up / I_D and i_dn / I_D |
+| kvbp_hz_per_v | Ring frequency against VBP with VBN held |
+| rvbp_ohm | Small-signal output resistance of the VBP buffer |
+| reset_overlap_s | Phase detector reset overlap |
+| fmax_hz | Tail-current ceiling of the ring |
+| preset_vctrl_v | VCTRL under HOLD |
+| fref_hz | REF of the lock testbench |
+| point lines | F(VCTRL), the quiescent VBP_q(VCTRL) and I_D(VCTRL), linear between points |
+| ripple lines | S(f), linear between lines and held beyond the ends |
+
+kvco_hz_per_v and vctrl_300_v are read only by `model/loop.tcl`, because the model takes the slope of F from the points.
+
+## Equations
+
+The state is vc, vb and the ring phase. vc and vb are VCTRL and VBP less the ripple on VDDA. C1 and C2 are returned to VDDA, so that is the voltage they hold, and the tables, taken at the nominal supply, are looked up with it. The outputs vctrl and vbp add the ripple back.
+
+    I_pump    = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) x I_D(vc)
+    C1 dvc/dt = I_pump
+    C2 dvb/dt = I_buffer(vc, vb) + I_pump
+    dphase/dt = f
+    f         = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBP_q(vc)), bounded to [0, fmax]
+
+UP sinks current from both nodes, so VCTRL and VBP fall and the ring speeds up (kvco and kvbp are negative). The VBP buffer is the quarter-scale replica with diode loads, so its tail sinks Iq = I_D / 4 and its diodes source a square-law current:
+
+    I_buffer  = Iq ((Vov + VBP_q - vb) / Vov)^2 - Iq,  diodes off above VBP_q + Vov
+    Vov       = 2 Iq rvbp at 300 MHz (0.54 V at tt), scaled as sqrt(I_D)
+    clamp     vb >= VBP_q - (sqrt(2) - 1) Vov,  and vb <= VDDA
+
+The small-signal resistance at VBP_q is rvbp, as measured. The clamp is the bias generator's VBP clamp, which acts where a load carries twice its share, that is at sqrt(2) times the overdrive. With `+vbp_linear` the buffer is I_buffer = (VBP_q - vb) / rvbp and there is no clamp.
+
+A segment of the point table with a dead end point (F = 0) is dead as a whole, so the ring stops for any VCTRL above the last live point (1.2 V at tt), as the table gives no frequency below the lowest live one. A stalled ring does not restart on a VBP excursion.
+
+The phase detector sets UP on a rising fref and DN on a rising ffb, and clears both reset_overlap_s after the later one. An edge that finds its flop set is lost. HOLD clears both, holds vc at preset_vctrl_v and vb at VBP_q of it.
+
+## Integration
+
+Every change of UP, DN, HOLD or the ripple first integrates the state up to that instant with the old inputs, so every pump pulse delivers its exact charge. Between events the state advances by RK4 with steps of 100 ps while a pump is on and 1 ns otherwise. To place a ring edge, the model integrates a copy of the state ahead with the same step pattern, finds the half-cycle crossing by Newton steps inside the last step, rounds it to the 1 fs grid and waits until then. Any input change ends the wait and the edge is found again. The state at a planned edge is reused when nothing has changed. The testbench prints the largest edge placement error (at most 0.5 fs in the runs made, the rounding), and the edge times agreed within 2 fs with a version that used 100 ps steps throughout.
+
+## Loop figures
+
+`make model_loop` (model/loop.tcl) prints the loop relations at 300 MHz, with x = y (both pumps are the same cell), Icp the mean of i_up and i_dn, and R_eff = rvbp |kvbp| / |kvco|:
+
+    wn   = sqrt(Icp Kv / (2 pi B C1)),  Kv = 2 pi |kvco|
+    wref = 2 pi Fref / I
+    zeta = R_eff C1 wn / 2
+
+| Figure (tests/cases/model_params_tt.txt, Fref 25 MHz, I 1) | B = 4 | B = 12 | B = 34 |
+|---|---|---|---|
+| wn / wref | 0.1330 | 0.0768 | 0.0456 |
+| zeta | 1.44 | 0.83 | 0.49 |
+
+R_eff is 4.73 kohm.
+
+## Lock against the transistors
+
+The specification's row asks for the model's lock time within 20 % of the transistors' at typical. `make model_lock` runs the lock from reset as pll_lock does (REF from 5.1 ns, reset released at 0.8 us, 4.6 us) and reads the record with `measure/lock.tcl` unchanged. The model figures below are from that target (build/model/lock) and `make model_lock MODEL_ARGS=+vbp_linear`, with tests/cases/model_params_tt.txt (tt_1v80_27c). The transistor figures are from the README's CI run of pll_lock at tt_1v80_27c.
+
+| Figure | Transistors | Model, replica VBP buffer | Model, linear VBP node |
+|---|---|---|---|
+| settle_us | 1.89 | 1.285 (-32 %) | 0.885 (-53 %) |
+| spo_ps | 4.3 | 4.07 | 4.07 |
+| fout_error_ppm | -5.1 | -0.02 | -0.02 |
+| vctrl_release_v | 1.20 | 1.200 | 1.200 |
+| vco_min_mhz | 61 | 135.0 | 135.0 |
+
+The row is missed. The static offset agrees, and it is the pump mismatch over the reset overlap, (64.4 - 63.6) / 63.6 x 323.9 ps = 4.07 ps.
+
+Settling depends on the phase at which HOLD lets go. `make model_phases` moves the first REF edge over one REF period in 16 steps:
+
+| VBP node | settle_us where the ring ran on | Stalled after release (lock.tcl refuses) |
+|---|---|---|
+| Replica buffer and clamp | 1.01 to 1.29 (13 phases) | 3 of 16 (first REF edge at 32.6, 35.1, 37.6 ns) |
+| Linear | 0.87 to 0.95 (13 phases) | the same 3 |
+
+No phase brings the model near 1.89 us, so the start alone does not explain the gap. What we found and what is left:
+
+- The linear VBP node is too optimistic. The real buffer is a replica with diode loads, which pulls back hard when UP pulls VBP down and lets go when DN pushes it up, and the clamp stops the dip at about 0.22 V. Modelling both moved the settling time from 0.89 to 1.29 us with no fitted factor (Iq, Vov and the clamp level follow from rvbp and the bias generator's design). The transistor record of Fref 10 MHz and B = 34, in which VBP was held near VDDA for 0.5 us at a time, points the same way.
+- After release the transistor ring fell to 61 MHz over four cycles, so it slows down smoothly above 1.2 V. The model has no live point there, so it stops instead (60 to 90 ns in the three stalled phases) or never goes below 135 MHz. A point between 1.2 and 1.3 V in the model bench's table would settle this.
+- Still left out: kvbp away from 300 MHz and for large VBP steps, where the VBP load turns off, the bias amplifier's delay from VCTRL to VBN at low current, the pump buffers' recovery after long pulses, and the delays of the receiver, edge cells and buffers. The cosimulated dividers of pll_lock also start from Verilator's all-zero state, with fb_count at 0 instead of its reset value, which shifts the feedback phase at release.
+
+The next step is to put pll_lock's phase error at each reference edge, with VCTRL and VBP, beside the model's from the same start. Both records have the same format. That comparison was not run here.
+
+## Divider sweep
+
+`make divider_sweep` runs every B code once, with I and O codes stepping alongside, and four added cases (68 runs, 7.3 CPU minutes). Each run gets the REF that brings the VCO nearest 300 MHz inside the legal region, or, where none exists, the nearest with REF alone within 10 to 50 MHz. The results are recorded in the bench document, under the loop model records. All 20 legal runs locked to within 0.03 ppm. Two of them (I 1 B 24 at 12.5 MHz, I 2 B 25 at 24 MHz) stalled after release for 112 and 139 ns, as above, so lock.tcl refuses them and the target exits 1. The case of the B = 34 transistor record (Fref 10 MHz) locked in 1.91 us in the model, where the transistors went into a limit cycle.
+
+## Ripple sweep
+
+`make ripple_sweep` puts 20 mV peak on VDDA at 13 frequencies from 0.5 to 25 MHz and reads the CLKOUT period deviation with `measure/clock.tcl` over an even number of whole ripple periods from 3 us. It writes `build/model/ripple_sweep.txt` (Hz, ps). The model leaves out the delay between the VCO and CLKOUT and ripple on VDDD, so its figure covers the VCO frequency modulation and the loop's answer to it, including the proportional pump's reference-rate steps. Without ripple, `tclsh model/run.tcl --params tests/cases/model_params_tt.txt --dir build/model/noripple --stop 5.02e-6` read by clock.tcl from 3 to 5 us gives 0.02 ps.
+
+All figures here are from tests/cases/model_params_tt.txt (tt_1v80_27c). At 5 MHz the model gives 49.9 ps (the same with the linear VBP node), against 58.0 ps for the transistors with ripple on VDDA alone and 63.4 ps on both supplies. At 25 MHz, above the loop bandwidth, it gives 26.9 ps, close to the open-loop estimate 2 Tout S (20 mV / 1.8 V) sinc(pi f Tout) = 27.7 ps with S = 0.196. Above 5 MHz the file has no ripple line, so S is held at its 5 MHz value and those points are likely low.
+
+## Design failures
+
+- The first lock record was empty. The testbench waited for the logic outputs to be known with `$isunknown` on a concatenation, which Icarus 13 returns as 1 even for known bits. A reduction XOR compared with 1'bx works.
+- With rst_n initialised low in its declaration, no flop saw a falling reset edge, so the reference domain stayed unknown until its first REF edge and fref went X. The testbench now drives rst_n low at 1 ps.
+- At exactly 1.20 V the ring read as dead, because the table look-up took the segment above a point that equals VCTRL. The look-up now takes the segment below, so the preset point is live.
+- After the edge search started to hand its state over, the ring ran 8.8 % fast (146.9 MHz at the preset). The look-ahead added up its elapsed time in floating point, took an eleventh step in a ten-step horizon, and handed over the state 1.1 ns ahead. It now counts its steps.
+- Icarus functions take no output arguments and call no tasks, so the look-ups, the state equations and the number check are tasks.
+- With 100 ps steps throughout, a lock took 20 s and the outside cases of the divider sweep, where the ring stalls for long stretches, over a minute each. Steps of 1 ns while no pump is on and reuse of the planned state brought a lock to 1.5 s with edge times within 2 fs of the fine-step run.
