@@ -125,7 +125,7 @@ proc sweep::write {path params rows failures} {
     close $handle
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set options [dict create params "" dir build/model/divider_sweep]
         foreach {key value} $argv {

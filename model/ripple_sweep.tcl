@@ -83,7 +83,7 @@ proc ripple::write {dir table params millivolts rows failures} {
     close $handle
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set options [dict create params "" dir build/model/ripple_sweep table build/model/ripple_sweep.txt mv 20]
         foreach {key value} $argv {

@@ -160,6 +160,25 @@ refuse model_missing_name model/run.tcl [list --params $cases/model_params_missi
 refuse model_garbled_point model/run.tcl [list --params $cases/model_params_garbled.txt {*}$short] {garbled point line}
 refuse model_bad_number model/run.tcl [list --params $cases/model_params_bad_number.txt {*}$short] {garbled line}
 
+# Case choice of the model sweeps
+set sweeps [interp create]
+$sweeps eval [list source [file join $root model divider_sweep.tcl]]
+$sweeps eval [list source [file join $root model ripple_sweep.tcl]]
+foreach {name command expected} {
+    sweep_legal_target {sweep::comparison 1 12} {legal 25000000.0}
+    sweep_legal_clipped_low {sweep::comparison 1 4} {legal 50e6}
+    sweep_legal_clipped_high {sweep::comparison 5 34} {legal 10000000.0}
+    sweep_outside_divider {sweep::comparison 3 10} {outside 16666666.666666666}
+    sweep_outside_feedback {sweep::comparison 1 40} {outside 10000000.0}
+    sweep_illegal_codes {sweep::values 0 3 0} {1 4 2}
+    sweep_largest_codes {sweep::values 7 63 15} {8 63 30}
+    ripple_cases {ripple::cases} {300 210 147 103 72 51 36 30 25 17 12 9 6}
+} {
+    set got [$sweeps eval $command]
+    outcome $name [expr {$got eq $expected}] "$command gave '$got', expected '$expected'"
+}
+interp delete $sweeps
+
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
