@@ -11,7 +11,7 @@ GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	startup_slow_ramp ripple_split zeta_b34 spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
+	startup_slow_ramp ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -118,6 +118,9 @@ ripple_split: all
 
 zeta_b34: all
 	tclsh benches/zeta_b34.tcl
+
+ref_restart: all
+	tclsh benches/ref_restart.tcl
 
 spo_mismatch: all
 	tclsh benches/spo_mismatch.tcl 5
