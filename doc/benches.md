@@ -14,6 +14,10 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | bias_loop | Loop gain of the bias amplifier over the VCTRL window and at the 300 MHz point (the loop is opened between the drawn block's REP and SENSE pins), and of the pump buffer at the VCTRL of 340, 300 and 200 MHz | phase_margin_deg, ugb_300_mhz, pm_300_deg | deck |
 | bias_startup | Supply ramps of 100 ns and 10 us with HOLD released after, and a restart with VCTRL pulled toward VDDA | start_us, restart_us | deck |
 | delay_noise | .noise on one delay cell at 300 MHz, turned into a period jitter estimate | period_jitter_rms_ps | deck |
+| model | Command bench (benches/model.tcl): the block runs vco_range, cp_match, pfd_cp, bias_loop, vco_supply, the HOLD preset (benches/lib/preset.sp) and the loop capacitance (benches/lib/loop_cap_ac.sp) write the model's parameters, pll_lock runs on transistors alongside, then the model locks from reset with the same release, and both records go through measure/lock.tcl | lock_time_error_pct, model_settle_us, transistor_settle_us, wn_wref_b4/12/34, zeta_b4/12/34 | measure/lock.tcl |
+| logic_bench | Command bench, no corners: tests/logic/logic_bench.sv around pitro_model_top (the model with the product RTL) in Icarus | failures | tests/logic/logic_bench.tcl |
+| logic_reset | Command bench, no corners: tests/logic/pll_logic_reset_tb.sv, the product logic from an all-unknown start in Icarus | unknown_outputs | deck of the test itself |
+| logic_flow | Command bench, no corners: flow/logic_flow.tcl, the stock ORFS flow on sky130hd with slow and fast Liberty, 5 % derate, clocks at the measured VCO peaks and slews | route_violations, setup/hold slack at slow and fast | measure/flow.tcl |
 | pfd_cp | pfd and one cp on a stand-in bias, reset pulse, skew and charge against phase | (no row) | deck |
 | core_ripple | bias_gen, vco, d2s and clkbuf at 300 MHz with VCTRL held as an offset from VDDA and 20 mV at 5 MHz on VDDA, outside CI (`make core_ripple`) | core_period_pp_ps, core_dynamic_sens_pct_per_pct | deck |
 
