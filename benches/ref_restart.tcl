@@ -23,18 +23,10 @@ post = "tclsh measure/lock.tcl --fout 150e6 --release 4.515e-6 --vco vcoclk"
 minutes = 90
 }]
 
-set jobs {}
-foreach corner $corners {
-    lappend jobs [list ref_restart_$corner $config pll_restart $corner]
-}
-run_all $jobs 3
-
 # Relocked within 100 ppm, settle counted from the return of REF
-foreach corner $corners {
-    summarise build/records/summary.txt ref_restart_$corner \
-        {fout_error_ppm settle_us spo_ps vctrl_release_v vco_min_mhz} {apply {{values} {
-        if {abs([dict get $values fout_error_ppm]) > 100} { return "FAIL, not relocked" }
-        if {[dict get $values settle_us] > 5} { return "FAIL, relock over 5 us" }
-        return met
-    }}}
-}
+record_corners ref_restart $config pll_restart $corners 3 \
+    {fout_error_ppm settle_us spo_ps vctrl_release_v vco_min_mhz} {apply {{values} {
+    if {abs([dict get $values fout_error_ppm]) > 100} { return "FAIL, not relocked" }
+    if {[dict get $values settle_us] > 5} { return "FAIL, relock over 5 us" }
+    return met
+}}}

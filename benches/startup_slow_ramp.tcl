@@ -20,18 +20,10 @@ may_fail = ["t1", "t2", "t_low", "tclamp", "tedge", "tlive"]
 minutes = 60
 }]
 
-set jobs {}
-foreach corner $corners {
-    lappend jobs [list startup_slow_$corner $config bias_startup_slow $corner]
-}
-run_all $jobs 3
-
 # Limit of the bias_startup row, at most 1 us after reset release. The
 # restart case has no row, and its figure is only reported.
-foreach corner $corners {
-    summarise build/records/summary.txt startup_slow_$corner {start_slow_us start_us} {apply {{values} {
-        set restart [expr {[dict exists $values restart_us] ? "restart_us=[dict get $values restart_us]" : "no restart_us"}]
-        set slow [dict get $values start_slow_us]
-        return "[expr {$slow > 0 && $slow <= 1 ? "met" : "FAIL, over 1 us"}], $restart"
-    }}}
-}
+record_corners startup_slow $config bias_startup_slow $corners 3 {start_slow_us start_us} {apply {{values} {
+    set restart [expr {[dict exists $values restart_us] ? "restart_us=[dict get $values restart_us]" : "no restart_us"}]
+    set slow [dict get $values start_slow_us]
+    return "[expr {$slow > 0 && $slow <= 1 ? "met" : "FAIL, over 1 us"}], $restart"
+}}}

@@ -30,20 +30,12 @@ post = "tclsh measure/lock.tcl --fout 170e6 --release 0.8e-6 --vco vcoclk --wind
 minutes = 90
 }]
 
-set jobs {}
-foreach corner $corners {
-    lappend jobs [list zeta_b34_$corner $config pll_zeta $corner]
-}
-run_all $jobs 3
-
 # Locked within 100 ppm and at most three sign changes of the phase error
-foreach corner $corners {
-    summarise build/records/summary.txt zeta_b34_$corner \
-        {fout_error_ppm settle_us spo_ps peak_vco_mhz vco_min_mhz phase_swings first_entry_us overshoot_ps} {apply {{values} {
-        set error [dict get $values fout_error_ppm]
-        set swings [dict get $values phase_swings]
-        if {abs($error) > 100} { return "FAIL, not locked" }
-        if {$swings > 3} { return "FAIL, rings for $swings swings" }
-        return met
-    }}}
-}
+record_corners zeta_b34 $config pll_zeta $corners 3 \
+    {fout_error_ppm settle_us spo_ps peak_vco_mhz vco_min_mhz phase_swings first_entry_us overshoot_ps} {apply {{values} {
+    set error [dict get $values fout_error_ppm]
+    set swings [dict get $values phase_swings]
+    if {abs($error) > 100} { return "FAIL, not locked" }
+    if {$swings > 3} { return "FAIL, rings for $swings swings" }
+    return met
+}}}

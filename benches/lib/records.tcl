@@ -133,3 +133,15 @@ proc summarise {summary label wanted verdict} {
 }
 
 proc record_only {values} { return recorded }
+
+# One recorded bench at each corner, run and summarised under prefix_CORNER
+proc record_corners {prefix config bench corners parallel wanted verdict} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [list ${prefix}_$corner $config $bench $corner]
+    }
+    run_all $jobs $parallel
+    foreach corner $corners {
+        summarise build/records/summary.txt ${prefix}_$corner $wanted $verdict
+    }
+}
