@@ -75,11 +75,15 @@ proc run_figures {label} {
     set logs [glob -nocomplain build/signoff/$label/spec/*/*/run.log build/signoff/$label/spec/*/*/command.log]
     foreach log [lsort -dictionary $logs] {
         set figures {}
-        set handle [open $log r]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
+        # a deck's post script prints its figures into post.log beside run.log
+        foreach path [list $log [file join [file dirname $log] post.log]] {
+            if {![file exists $path]} continue
+            set handle [open $path r]
+            foreach line [split [read $handle] \n] {
+                if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
+            }
+            close $handle
         }
-        close $handle
         dict set result [file tail [file dirname $log]] $figures
     }
     return $result
