@@ -7,7 +7,9 @@ The first whole circuit was reviewed again after it landed, from its
 netlists, benches and the waveforms of its CI run. The table keeps each case,
 its severity, what was changed and the bench, test or make target that now
 covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
-from the second, and L1 to L7 from the review of the first whole circuit.
+from the second, L1 to L7 from the review of the first whole circuit, and
+M1 to M5 from the review of the landing that added the model, the logic
+benches and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +237,45 @@ from the second, and L1 to L7 from the review of the first whole circuit.
        short run on the loop's own clocks.
      - pll_ripple, pll_current (benches/near_lock.tcl); a run with HOLD
        forced high printed no figure
+   * - M1
+     - The HOLD preset is a bang-bang loop. Its comparator node swung in
+       about 25 ns against the Miller load of a 1 um inverter, so the drawn
+       bias generator hunted by 0.31 V peak-to-peak at tt (preset run of
+       the model bench, build/signoff/m_params), and at ss the ring fell
+       under 50 MHz just after release.
+     - serious
+     - Twice the comparator current (eight squares against a 0.84 um sink)
+       and an inverter of minimum length. The schematic hunt fell to about
+       20 mV, and pll_lock locks at every corner (runs w5_lock_tt, ss, ff).
+     - pll_lock (function, lock_time at every corner); the model bench's
+       preset run prints preset_drift_v
+   * - M2
+     - Once the loop locked at ss, pll_lock gave a static phase offset of
+       -62.6 ps (run w3_lock_ss). The 2 um down switch needed a Vsg of
+       1.3 V at 110 uA and left the pump's source mirror in triode, 6.9 %
+       weaker than the sink.
+     - serious
+     - Down switches at 6 um and the pfd's DN drivers doubled. The
+       mismatch at ss is -0.8 % (w4_cp_ss) and the offset 10.6 ps
+       (w5_lock_ss).
+     - pll_lock (static_phase_offset at every corner), cp_match
+   * - M3
+     - The output divider's count path misses the slow Liberty corner at
+       the VCO peak by 0.31 ns (0.87 ns clock-to-Q and three gates against
+       1.71 ns).
+     - moderate
+     - None in the RTL. div_out has to count right only in lock, where the
+       VCO runs at 340 MHz at most, and a miss during acquisition only
+       disturbs clkout_q until the count reaches zero, so its paths are held
+       to the lock period in the constraints. div_fb is timed at the full
+       peak.
+     - logic_flow (setup_slack_slow_ns); logic_bench (clkout ratio after
+       every relock)
+   * - M4
+     - Synthesis used set flops (dfstp_1, dfbbp_1) for counter bits that
+       reset to 1. Their clock-to-Q at the slow corner is 1.06 to 1.23 ns.
+     - minor
+     - Set flops are on the flow's don't-use list, so those bits are stored
+       inverted in dfrtp cells.
+     - logic_flow
+

@@ -100,9 +100,23 @@ The run must lock (lock.tcl with --fout 170e6 over the last 170 output cycles), 
 | Corner | Folder | Result | CPU |
 |---|---|---|---|
 | tt_1v80_27c | zeta_b34_tt_1v80_27c | not locked by 9.6 us, a limit cycle | 38.2 min |
+| tt_1v80_27c, faster preset and wide down switches | zeta_b34_tt_1v80_27c (run again) | not locked by 9.6 us, a limit cycle of about 2.4 us | 30.4 min |
 | ss_1v62_m40c | | not run, stopped for time | |
 
 The loop did not lock at tt. After HOLD the ring came up from 80 MHz and reached 470 MHz by 2.0 us, and from there it swept in a limit cycle of about 1.2 us for the rest of the run. In each cycle VCTRL falls from 1.22 to about 0.8 V while the rate rises from 150 to about 500 MHz, then VBP is thrown up to 1.76 V (40 mV under VDDA) and held there for about 0.5 us while the rate falls back to 130 to 200 MHz, and VCTRL rises again. The feedback divider slipped five cycles against the reference (80 feedback edges against 85 reference edges after release), so lock.tcl stopped on missing feedback edges near the end and ringing.tcl was not reached. The proportional pump drives VBP to the rail each time the feedback leads, and the integrating path overshoots in turn. This resembles the limit cycle at a low reference in the review of the first whole circuit (finding L2), here without a stall, since the ring never fell below 80 MHz. The proportional path must be resized before this case can lock, and the zeta figure then read.
+
+With the faster HOLD preset and the wide down switches the case was run again. The cycle is now about 2.4 us long. VCTRL swings between 0.86 and 1.23 V and VBP is still thrown to 1.76 V in each cycle, and lock.tcl stopped on missing feedback edges near the end. The model (divider sweep, run 65) locks this case in 1.91 us, so it does not yet capture the large-signal kick of the proportional path at B = 34.
+
+### REF stopped and returned without reset
+
+`make ref_restart` runs pll_lock's start with REF held low from 2.515 to 4.515 us (both inside a low phase of REF, so no edge is cut) and 3 us more, with no reset. lock.tcl reads the record from the return of REF, so settle_us is the relock time and the ring check covers the relock.
+
+| Corner | Folder | VCTRL when REF returns | Lowest ring rate | Relock (settle_us) | fout_error_ppm | spo_ps | CPU | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | ref_restart_tt_1v80_27c | 1.372 V | 66.9 MHz | 1.61 us | -1.16 | 7.05 | 20.5 min | met |
+| ss_1v62_m40c | ref_restart_ss_1v62_m40c | 1.045 V | 48.1 MHz | 1.77 us (read again with the stall floor at 40 MHz) | 3.97 | 12.19 | 17.2 min | FAIL, the ring ran under 50 MHz for four cycles just after REF returned, then relocked |
+
+While REF is stopped the phase detector sees only feedback edges, so DN stays on and VCTRL rises until the current floor holds it, and VBP sits near VDDA. The ring keeps running there, and the loop relocks from below as it does after reset. At ss the floor holds VCTRL at about 1.05 V, where the ring runs at 48 MHz, just under the 50 MHz that lock.tcl asks for after a release, so the run is listed as a miss although the loop relocked in 1.77 us. The floor sits lower than the HOLD preset in frequency at ss, so a restart without reset starts from a slower ring than a reset does.
 
 ### Ripple on one supply at a time
 
