@@ -132,7 +132,7 @@ model_lock:
 	tclsh model/run.tcl --params $(PARAMS) --dir build/model/lock $(MODEL_ARGS)
 
 # Lock from reset with the first REF edge at 16 points over one REF period.
-# MODEL_ARGS=+vbp_linear gives the linear VBP node.
+# MODEL_ARGS=+vbp_replica gives the square-law VBP buffer with its clamp.
 REF_STARTS := 5.1 7.6 10.1 12.6 15.1 17.6 20.1 22.6 25.1 27.6 30.1 32.6 35.1 37.6 40.1 42.6
 
 model_phases:

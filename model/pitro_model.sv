@@ -357,7 +357,7 @@ module pitro_model (
         if (c1_f <= 0.0 || c2_f <= 0.0 || rvbp_ohm <= 0.0 || vdd_v <= 0.0 || fmax_hz <= 0.0)
             $fatal(1, "pitro_model: %s: C1, C2, rvbp, vdd and fmax must be positive", path);
 
-        replica_vbp = !$test$plusargs("vbp_linear");
+        replica_vbp = $test$plusargs("vbp_replica");
 
         // The ripple's frequency sets the supply sensitivity of the ring
         rate_hz = 0.0;

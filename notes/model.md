@@ -21,7 +21,7 @@ The model reads its plusargs once at time zero.
 |---|---|---|
 | +params=PATH | required | Parameter file |
 | +ripple_hz=F | 0 | Frequency of the ripple that the bench puts on vdda_ripple, which selects the supply sensitivity S |
-| +vbp_linear | off | Linear VBP node (a plain rvbp) instead of the square-law replica buffer and its clamp |
+| +vbp_replica | off | Square-law replica buffer with its clamp at VBP instead of the linear node (a plain rvbp) |
 
 A missing or unreadable file, a missing name, a garbled line (a wrong field count or a token that is not a number), points out of order and a duplicated name all stop the run with `$fatal` and exit status 1. `model/params.tcl` reads the same format with the same rules for the Tcl scripts.
 
@@ -55,13 +55,15 @@ The state is vc, vb and the ring phase. vc and vb are VCTRL and VBP less the rip
     dphase/dt = f
     f         = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBP_q(vc)), bounded to [0, fmax]
 
-UP sinks current from both nodes, so VCTRL and VBP fall and the ring speeds up (kvco and kvbp are negative). The VBP buffer is the quarter-scale replica with diode loads, so its tail sinks Iq = I_D / 4 and its diodes source a square-law current:
+UP sinks current from both nodes, so VCTRL and VBP fall and the ring speeds up (kvco and kvbp are negative). The VBP node is the bias generator's output resistance rvbp, as vco_range measures it, with C2:
+
+    I_buffer  = (VBP_q - vb) / rvbp
+
+With `+vbp_replica` the buffer is instead the quarter-scale replica with diode loads, whose tail sinks Iq = I_D / 4 and whose diodes source a square-law current, with the VBP clamp:
 
     I_buffer  = Iq ((Vov + VBP_q - vb) / Vov)^2 - Iq,  diodes off above VBP_q + Vov
     Vov       = 2 Iq rvbp at 300 MHz (0.54 V at tt), scaled as sqrt(I_D)
     clamp     vb >= VBP_q - (sqrt(2) - 1) Vov,  and vb <= VDDA
-
-The small-signal resistance at VBP_q is rvbp, as measured. The clamp is the bias generator's VBP clamp, which acts where a load carries twice its share, that is at sqrt(2) times the overdrive. With `+vbp_linear` the buffer is I_buffer = (VBP_q - vb) / rvbp and there is no clamp.
 
 A segment of the point table with a dead end point (F = 0) is dead as a whole, so the ring stops for any VCTRL above the last live point (1.2 V at tt), as the table gives no frequency below the lowest live one. A stalled ring does not restart on a VBP excursion.
 
@@ -88,32 +90,25 @@ R_eff is 4.73 kohm.
 
 ## Lock against the transistors
 
-The specification's row asks for the model's lock time within 20 % of the transistors' at typical. `make model_lock` runs the lock from reset as pll_lock does (REF from 5.1 ns, reset released at 0.8 us, 4.6 us) and reads the record with `measure/lock.tcl` unchanged. The model figures below are from that target (build/model/lock) and `make model_lock MODEL_ARGS=+vbp_linear`, with tests/cases/model_params_tt.txt (tt_1v80_27c). The transistor figures are from the README's CI run of pll_lock at tt_1v80_27c.
+The specification's row asks for the model's lock time within 20 % of the transistors' at typical. The model bench (benches/model.tcl) makes its parameters from block runs and runs pll_lock beside the model in the same folder. The figures below come from the parameter files of `MODEL_STAGE=params signoff sim signoff/pitro.toml model` at each corner (runs m_params2, m_params_ss, m_params_ff) and the pll_lock runs w5_lock_tt, w5_lock_ss and w5_lock_ff, all with the final preset and pump.
 
-| Figure | Transistors | Model, replica VBP buffer | Model, linear VBP node |
+| settle_us | Transistors | Model, linear VBP node | Model, replica buffer and clamp |
 |---|---|---|---|
-| settle_us | 1.89 | 1.285 (-32 %) | 0.885 (-53 %) |
-| spo_ps | 4.3 | 4.07 | 4.07 |
-| fout_error_ppm | -5.1 | -0.02 | -0.02 |
-| vctrl_release_v | 1.20 | 1.200 | 1.200 |
-| vco_min_mhz | 61 | 135.0 | 135.0 |
+| tt_1v80_27c | 1.005 | 0.925 (-8 %) | 1.285 (+28 %) |
+| ff_1v98_125c | 1.285 | 1.325 (+3 %) | 1.605 (+25 %) |
+| ss_1v62_m40c | 1.206 | no figure, the ring stops after release | no figure |
 
-The row is missed. The static offset agrees, and it is the pump mismatch over the reset overlap, (64.4 - 63.6) / 63.6 x 323.9 ps = 4.07 ps.
+The model's lock time agrees within the row's 20 % at tt with the linear node, which is the model's default.
 
-Settling depends on the phase at which HOLD lets go. `make model_phases` moves the first REF edge over one REF period in 16 steps:
+This choice has a history that should be known. Before the HOLD preset was made faster the transistors settled in 1.89 us at tt, and against that figure the linear node was 53 % fast and the replica buffer 32 % fast. The replica buffer became the default then, because it was the more physical of the two. Once the preset stopped hunting, the transistors settled in 1.0 us, and both comparisons above were made after that change. The linear node is close at tt and ff, while the replica buffer and a third form, in which the ring rate and the VBP current came from a large-signal grid of block runs (VCTRL rows against DC currents into VBP), were 25 to 36 % slow (the grid gave 1.365 us at tt). The static large-signal forms slow the model because they take the VBP node to be in equilibrium with its pump current, which it never is during a pulse. So the default went back to the linear node, the form that the loop equations use.
 
-| VBP node | settle_us where the ring ran on | Stalled after release (lock.tcl refuses) |
-|---|---|---|
-| Replica buffer and clamp | 1.01 to 1.29 (13 phases) | 3 of 16 (first REF edge at 32.6, 35.1, 37.6 ns) |
-| Linear | 0.87 to 0.95 (13 phases) | the same 3 |
+At ss the vco_range table has its last live point at 0.80 V (111 MHz) and the next, dead, point at 0.90 V, and the preset sits at 0.81 V. The model interpolates towards zero there, so the first DN pulse after release stops its ring, while the transistor ring ran on at 87.5 MHz. A finer table near the top of the live range would give a figure at ss. The row asks only for tt.
 
-No phase brings the model near 1.89 us, so the start alone does not explain the gap. What we found and what is left:
+The static offset agrees with its hand value, the pump mismatch over the reset overlap.
 
-- The linear VBP node is too optimistic. The real buffer is a replica with diode loads, which pulls back hard when UP pulls VBP down and lets go when DN pushes it up, and the clamp stops the dip at about 0.22 V. Modelling both moved the settling time from 0.89 to 1.29 us with no fitted factor (Iq, Vov and the clamp level follow from rvbp and the bias generator's design). The transistor record of Fref 10 MHz and B = 34, in which VBP was held near VDDA for 0.5 us at a time, points the same way.
-- After release the transistor ring fell to 61 MHz over four cycles, so it slows down smoothly above 1.2 V. The model has no live point there, so it stops instead (60 to 90 ns in the three stalled phases) or never goes below 135 MHz. A point between 1.2 and 1.3 V in the model bench's table would settle this.
-- Still left out: kvbp away from 300 MHz and for large VBP steps, where the VBP load turns off, the bias amplifier's delay from VCTRL to VBN at low current, the pump buffers' recovery after long pulses, and the delays of the receiver, edge cells and buffers. The cosimulated dividers of pll_lock also start from Verilator's all-zero state, with fb_count at 0 instead of its reset value, which shifts the feedback phase at release.
+Settling depends on the phase at which HOLD lets go. `make model_phases` moves the first REF edge over one REF period in 16 steps. With tests/cases/model_params_tt.txt it gave 0.87 to 0.95 us with the linear node and 1.01 to 1.29 us with the replica buffer where the ring ran on, and in 3 of the 16 phases (first REF edge at 32.6, 35.1 and 37.6 ns) the ring stalled after release, as at ss.
 
-The next step is to put pll_lock's phase error at each reference edge, with VCTRL and VBP, beside the model's from the same start. Both records have the same format. That comparison was not run here.
+Still left out: the bias amplifier's delay from VCTRL to VBN at low current, the pump buffers' recovery after long pulses, the delays of the receiver, edge cells and buffers, and the large-signal kick of the proportional path at large B (the transistors go into a limit cycle at Fref 10 MHz and B = 34, where the model locks). The cosimulated dividers of pll_lock also start from Verilator's all-zero state, with fb_count at 0 instead of its reset value, which shifts the feedback phase at release.
 
 ## Divider sweep
 
