@@ -8,7 +8,7 @@ netlists, benches and the waveforms of its CI run. The table keeps each case,
 its severity, what was changed and the bench, test or make target that now
 covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
-M1 to M5 from the review of the landing that added the model, the logic
+M1 to M6 from the review of the landing that added the model, the logic
 benches and the flow.
 
 .. list-table::
@@ -278,4 +278,24 @@ benches and the flow.
      - Set flops are on the flow's don't-use list, so those bits are stored
        inverted in dfrtp cells.
      - logic_flow
+   * - M5
+     - The model's VBP node was chosen against a transistor lock time
+       (1.89 us at tt) that the hunting preset had stretched. Once the
+       preset was fixed the transistors settled in 1.0 us, and the
+       replica-buffer form of the model was 28 % slow at tt and 25 % at ff.
+     - serious
+     - The model's default is the linear VBP node of the loop equations,
+       -8 % at tt and +3 % at ff (runs m_params2, m_params_ff, w5_lock_*).
+       The other forms and their figures are kept in the model notes.
+     - model (lock_time_error_pct)
+   * - M6
+     - At ss the vco_range table has no live point between 0.80 V
+       (111 MHz) and 0.90 V (dead), and the preset sits at 0.81 V, so the
+       model's ring stops after release where the transistor ring runs at
+       87 MHz. The same happens in 3 of 16 release phases at tt and in two
+       divider sweep runs.
+     - moderate
+     - None yet. The row asks only for tt. A finer table near the top of
+       the live range is the fix.
+     - make model_phases, make divider_sweep (listed misses)
 

@@ -139,99 +139,99 @@ These records come from the real-number loop model (`model/`, described in the m
 
 ### Divider sweep (model)
 
-`make divider_sweep` ran 68 cases on 2026-12-23 (record build/model/divider_sweep/divider_sweep.md, 7.3 CPU minutes on one core): every B code once, from 0 to 63, with the I code at B mod 8 and the O code at B mod 16, so that every I, B and O code appears, the illegal ones (B codes 0 to 3, O code 0) included. The last four runs add the specification's case, the Fref 10 MHz B = 34 case of the transistor record, and the ends of the region. Each run gets the REF that brings the VCO nearest 300 MHz with REF and Fref / I from 10 to 50 MHz and the VCO from 200 to 340 MHz (legal). Where no such REF exists, the run is marked outside and gets the REF nearest 300 MHz with REF alone from 10 to 50 MHz, so codes with I of 6 to 8 and B above 34 are outside by construction. Reset is released at 0.8 us, and the run lasts 150 comparison cycles more plus a window of 20 to 100 output cycles. `measure/lock.tcl` reads each record. Locked means lock.tcl printed its figures with the output within 100 ppm. A run that lock.tcl refused for a ring stall was read again without the stall floor, and "after a stall" means it locked then.
+`make divider_sweep PARAMS=...` ran 68 cases on 2026-12-23 with the model bench's parameter file at tt (run m_params2) and the linear VBP node (record build/model/divider_sweep/divider_sweep.md, on one core): every B code once, from 0 to 63, with the I code at B mod 8 and the O code at B mod 16, so that every I, B and O code appears, the illegal ones (B codes 0 to 3, O code 0) included. The last four runs add the specification's case, the Fref 10 MHz B = 34 case of the transistor record, and the ends of the region. Each run gets the REF that brings the VCO nearest 300 MHz with REF and Fref / I from 10 to 50 MHz and the VCO from 200 to 340 MHz (legal). Where no such REF exists, the run is marked outside and gets the REF nearest 300 MHz with REF alone from 10 to 50 MHz, so codes with I of 6 to 8 and B above 34 are outside by construction. Reset is released at 0.8 us, and the run lasts 150 comparison cycles more plus a window of 20 to 100 output cycles. `measure/lock.tcl` reads each record. Locked means lock.tcl printed its figures with the output within 100 ppm. A run that lock.tcl refused for a ring stall was read again without the stall floor, and "after a stall" means it locked then.
 
 | Run | Codes I B O | I | B | O | REF (MHz) | VCO (MHz) | Region | Locked (model) | Fout error (ppm, model) | Settle (us, model) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 0 0 | 1 | 4 | 2 | 50.000 | 200.0 | legal, B code 0, O code 0 | yes | -0.00 | 0.8051 |  |
-| 1 | 1 1 1 | 2 | 4 | 2 | 50.000 | 100.0 | outside, B code 1 | no |  |  | stall, four cycles took 83.1 ns from 0.914 us, then no lock, feedback edges missing |
-| 2 | 2 2 2 | 3 | 4 | 4 | 50.000 | 66.7 | outside, B code 2 | no |  |  | stall, four cycles took 124.4 ns from 0.885 us, then no lock, feedback edges missing |
-| 3 | 3 3 3 | 4 | 4 | 6 | 50.000 | 50.0 | outside, B code 3 | no |  |  | stall, four cycles took 184.6 ns from 0.885 us, then no lock, phase still moving |
-| 4 | 4 4 4 | 5 | 4 | 8 | 50.000 | 40.0 | outside | no |  |  | stall, four cycles took 244.8 ns from 0.885 us, then no lock, phase still moving |
-| 5 | 5 5 5 | 6 | 5 | 10 | 50.000 | 41.7 | outside | no |  |  | stall, four cycles took 275.3 ns from 0.900 us, then no lock, phase still moving |
-| 6 | 6 6 6 | 7 | 6 | 12 | 50.000 | 42.9 | outside | no |  |  | stall, four cycles took 395.1 ns from 0.870 us, then no lock, phase still moving |
-| 7 | 7 7 7 | 8 | 7 | 14 | 50.000 | 43.8 | outside | no |  |  | stall, four cycles took 440.5 ns from 0.878 us, then no lock, phase still moving |
-| 8 | 0 8 8 | 1 | 8 | 16 | 37.500 | 300.0 | legal | yes | -0.00 | 0.9651 |  |
-| 9 | 1 9 9 | 2 | 9 | 18 | 50.000 | 225.0 | legal | yes | -0.00 | 1.2651 |  |
-| 10 | 2 10 10 | 3 | 10 | 20 | 50.000 | 166.7 | outside | after a stall | -0.00 | 1.7451 | stall, four cycles took 95.2 ns from 0.900 us, then locked |
-| 11 | 3 11 11 | 4 | 11 | 22 | 50.000 | 137.5 | outside | after a stall | -0.00 | 2.2251 | stall, four cycles took 139.9 ns from 0.907 us, then locked |
-| 12 | 4 12 12 | 5 | 12 | 24 | 50.000 | 120.0 | outside | no |  |  | stall, four cycles took 185.2 ns from 0.915 us, then no lock, feedback edges missing |
-| 13 | 5 13 13 | 6 | 13 | 26 | 50.000 | 108.3 | outside | no |  |  | stall, four cycles took 230.6 ns from 0.922 us, then no lock, feedback edges missing |
-| 14 | 6 14 14 | 7 | 14 | 28 | 50.000 | 100.0 | outside | no |  |  | stall, four cycles took 275.9 ns from 0.929 us, then no lock, feedback edges missing |
-| 15 | 7 15 15 | 8 | 15 | 30 | 50.000 | 93.8 | outside | no |  |  | stall, four cycles took 321.3 ns from 0.937 us, then no lock, feedback edges missing |
-| 16 | 0 16 0 | 1 | 16 | 2 | 18.750 | 300.0 | legal, O code 0 | yes | 0.01 | 1.2318 |  |
-| 17 | 1 17 1 | 2 | 17 | 2 | 35.294 | 300.0 | legal | yes | 0.01 | 1.1884 |  |
-| 18 | 2 18 2 | 3 | 18 | 4 | 50.000 | 300.0 | legal | yes | -0.01 | 1.1451 |  |
-| 19 | 3 19 3 | 4 | 19 | 6 | 50.000 | 237.5 | legal | yes | -0.00 | 1.5051 |  |
-| 20 | 4 20 4 | 5 | 20 | 8 | 50.000 | 200.0 | legal | yes | -0.00 | 1.5651 |  |
-| 21 | 5 21 5 | 6 | 21 | 10 | 50.000 | 175.0 | outside | yes | 0.01 | 1.6251 |  |
-| 22 | 6 22 6 | 7 | 22 | 12 | 50.000 | 157.1 | outside | yes | 0.00 | 1.3251 |  |
-| 23 | 7 23 7 | 8 | 23 | 14 | 50.000 | 143.8 | outside | after a stall | -0.00 | 2.6251 | stall, four cycles took 202.3 ns from 0.996 us, then locked |
-| 24 | 0 24 8 | 1 | 24 | 16 | 12.500 | 300.0 | legal | after a stall | -0.00 | 1.5251 | stall, four cycles took 112.4 ns from 1.181 us, then locked |
-| 25 | 1 25 9 | 2 | 25 | 18 | 24.000 | 300.0 | legal | after a stall | 0.01 | 1.4134 | stall, four cycles took 139.3 ns from 1.011 us, then locked |
-| 26 | 2 26 10 | 3 | 26 | 20 | 34.615 | 300.0 | legal | yes | 0.01 | 1.3140 |  |
-| 27 | 3 27 11 | 4 | 27 | 22 | 44.444 | 300.0 | legal | yes | 0.01 | 1.2526 |  |
-| 28 | 4 28 12 | 5 | 28 | 24 | 50.000 | 280.0 | legal | yes | -0.00 | 1.4651 |  |
-| 29 | 5 29 13 | 6 | 29 | 26 | 50.000 | 241.7 | outside | yes | 0.00 | 1.5051 |  |
-| 30 | 6 30 14 | 7 | 30 | 28 | 50.000 | 214.3 | outside | yes | 0.00 | 1.6051 |  |
-| 31 | 7 31 15 | 8 | 31 | 30 | 50.000 | 193.8 | outside | yes | 0.00 | 1.6651 |  |
-| 32 | 0 32 0 | 1 | 32 | 2 | 10.000 | 320.0 | legal, O code 0 | yes | -0.01 | 1.9051 |  |
-| 33 | 1 33 1 | 2 | 33 | 2 | 20.000 | 330.0 | legal | yes | -0.00 | 1.6551 |  |
+| 0 | 0 0 0 | 1 | 4 | 2 | 50.000 | 200.0 | legal, B code 0, O code 0 | yes | 0.00 | 0.8051 |  |
+| 1 | 1 1 1 | 2 | 4 | 2 | 50.000 | 100.0 | outside, B code 1 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 81.2 ns from 0.912 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 2 | 2 2 2 | 3 | 4 | 4 | 50.000 | 66.7 | outside, B code 2 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 119.0 ns from 0.883 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 3 | 3 3 3 | 4 | 4 | 6 | 50.000 | 50.0 | outside, B code 3 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 178.8 ns from 0.883 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
+| 4 | 4 4 4 | 5 | 4 | 8 | 50.000 | 40.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 238.6 ns from 0.883 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 5 | 5 5 5 | 6 | 5 | 10 | 50.000 | 41.7 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 269.5 ns from 0.898 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
+| 6 | 6 6 6 | 7 | 6 | 12 | 50.000 | 42.9 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 387.4 ns from 0.869 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
+| 7 | 7 7 7 | 8 | 7 | 14 | 50.000 | 43.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 432.9 ns from 0.876 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
+| 8 | 0 8 8 | 1 | 8 | 16 | 37.500 | 300.0 | legal | yes | 0.00 | 0.8584 |  |
+| 9 | 1 9 9 | 2 | 9 | 18 | 50.000 | 225.0 | legal | yes | 0.00 | 0.7451 |  |
+| 10 | 2 10 10 | 3 | 10 | 20 | 50.000 | 166.7 | outside | after a stall | -0.00 | 0.9051 | lock.tcl: the ring stalls after release: four cycles take 90.3 ns from 0.898 us; locked when read without the floor |
+| 11 | 3 11 11 | 4 | 11 | 22 | 50.000 | 137.5 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 135.4 ns from 0.905 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 12 | 4 12 12 | 5 | 12 | 24 | 50.000 | 120.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 180.6 ns from 0.912 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 13 | 5 13 13 | 6 | 13 | 26 | 50.000 | 108.3 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 226.0 ns from 0.920 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 14 | 6 14 14 | 7 | 14 | 28 | 50.000 | 100.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 271.4 ns from 0.927 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 15 | 7 15 15 | 8 | 15 | 30 | 50.000 | 93.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 316.8 ns from 0.934 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 16 | 0 16 0 | 1 | 16 | 2 | 18.750 | 300.0 | legal, O code 0 | yes | -0.00 | 1.1251 |  |
+| 17 | 1 17 1 | 2 | 17 | 2 | 35.294 | 300.0 | legal | yes | -0.00 | 1.0184 |  |
+| 18 | 2 18 2 | 3 | 18 | 4 | 50.000 | 300.0 | legal | yes | 0.00 | 0.9651 |  |
+| 19 | 3 19 3 | 4 | 19 | 6 | 50.000 | 237.5 | legal | yes | 0.00 | 1.1851 |  |
+| 20 | 4 20 4 | 5 | 20 | 8 | 50.000 | 200.0 | legal | yes | -0.00 | 1.4651 |  |
+| 21 | 5 21 5 | 6 | 21 | 10 | 50.000 | 175.0 | outside | yes | -0.00 | 1.9851 |  |
+| 22 | 6 22 6 | 7 | 22 | 12 | 50.000 | 157.1 | outside | yes | 0.00 | 2.1651 |  |
+| 23 | 7 23 7 | 8 | 23 | 14 | 50.000 | 143.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 201.1 ns from 0.992 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
+| 24 | 0 24 8 | 1 | 24 | 16 | 12.500 | 300.0 | legal | after a stall | 0.00 | 1.4451 | lock.tcl: the ring stalls after release: four cycles take 117.7 ns from 1.174 us; locked when read without the floor |
+| 25 | 1 25 9 | 2 | 25 | 18 | 24.000 | 300.0 | legal | after a stall | -0.00 | 1.3301 | lock.tcl: the ring stalls after release: four cycles take 138.5 ns from 1.007 us; locked when read without the floor |
+| 26 | 2 26 10 | 3 | 26 | 20 | 34.615 | 300.0 | legal | yes | -0.00 | 1.3140 |  |
+| 27 | 3 27 11 | 4 | 27 | 22 | 44.444 | 300.0 | legal | yes | -0.00 | 1.3426 |  |
+| 28 | 4 28 12 | 5 | 28 | 24 | 50.000 | 280.0 | legal | yes | 0.00 | 1.4651 |  |
+| 29 | 5 29 13 | 6 | 29 | 26 | 50.000 | 241.7 | outside | yes | -0.00 | 1.7451 |  |
+| 30 | 6 30 14 | 7 | 30 | 28 | 50.000 | 214.3 | outside | yes | 0.00 | 2.3051 |  |
+| 31 | 7 31 15 | 8 | 31 | 30 | 50.000 | 193.8 | outside | yes | -0.00 | 2.6251 |  |
+| 32 | 0 32 0 | 1 | 32 | 2 | 10.000 | 320.0 | legal, O code 0 | yes | 0.00 | 1.8051 |  |
+| 33 | 1 33 1 | 2 | 33 | 2 | 20.000 | 330.0 | legal | yes | 0.00 | 1.5551 |  |
 | 34 | 2 34 2 | 3 | 34 | 4 | 30.000 | 340.0 | legal | yes | -0.00 | 1.4051 |  |
-| 35 | 3 35 3 | 4 | 35 | 6 | 34.286 | 300.0 | outside | yes | 0.01 | 1.7426 |  |
-| 36 | 4 36 4 | 5 | 36 | 8 | 41.667 | 300.0 | outside | yes | -0.00 | 1.6531 |  |
-| 37 | 5 37 5 | 6 | 37 | 10 | 48.649 | 300.0 | outside | yes | -0.00 | 1.7951 |  |
-| 38 | 6 38 6 | 7 | 38 | 12 | 50.000 | 271.4 | outside | yes | 0.00 | 1.8851 |  |
-| 39 | 7 39 7 | 8 | 39 | 14 | 50.000 | 243.8 | outside | yes | -0.00 | 1.9851 |  |
-| 40 | 0 40 8 | 1 | 40 | 16 | 10.000 | 400.0 | outside | yes | 0.00 | 1.6051 |  |
-| 41 | 1 41 9 | 2 | 41 | 18 | 14.634 | 300.0 | outside | after a stall | -0.01 | 2.0068 | stall, four cycles took 195.5 ns from 1.129 us, then locked |
-| 42 | 2 42 10 | 3 | 42 | 20 | 21.429 | 300.0 | outside | yes | -0.00 | 1.8651 |  |
-| 43 | 3 43 11 | 4 | 43 | 22 | 27.907 | 300.0 | outside | yes | 0.01 | 2.1434 |  |
-| 44 | 4 44 12 | 5 | 44 | 24 | 34.091 | 300.0 | outside | yes | 0.00 | 2.4611 |  |
-| 45 | 5 45 13 | 6 | 45 | 26 | 40.000 | 300.0 | outside | yes | 0.01 | 2.3301 |  |
-| 46 | 6 46 14 | 7 | 46 | 28 | 45.652 | 300.0 | outside | yes | -0.00 | 2.2280 |  |
-| 47 | 7 47 15 | 8 | 47 | 30 | 50.000 | 293.8 | outside | yes | 0.00 | 2.1451 |  |
-| 48 | 0 48 0 | 1 | 48 | 2 | 10.000 | 480.0 | outside, O code 0 | yes | 0.03 | 2.5051 |  |
-| 49 | 1 49 1 | 2 | 49 | 2 | 12.245 | 300.0 | outside | after a stall | -0.00 | 2.5534 | stall, four cycles took 230.4 ns from 1.189 us, then locked |
-| 50 | 2 50 2 | 3 | 50 | 4 | 18.000 | 300.0 | outside | yes | -0.00 | 2.8718 |  |
-| 51 | 3 51 3 | 4 | 51 | 6 | 23.529 | 300.0 | outside | yes | 0.01 | 2.6901 |  |
-| 52 | 4 52 4 | 5 | 52 | 8 | 28.846 | 300.0 | outside | yes | 0.01 | 2.3598 |  |
-| 53 | 5 53 5 | 6 | 53 | 10 | 33.962 | 300.0 | outside | yes | 0.01 | 2.5618 |  |
-| 54 | 6 54 6 | 7 | 54 | 12 | 38.889 | 300.0 | outside | yes | 0.01 | 2.5994 |  |
-| 55 | 7 55 7 | 8 | 55 | 14 | 43.636 | 300.0 | outside | yes | 0.02 | 2.6426 |  |
-| 56 | 0 56 8 | 1 | 56 | 16 | 10.000 | 560.0 | outside | after a stall | 0.00 | 2.7051 | stall, four cycles took 213.7 ns from 1.240 us, then locked |
-| 57 | 1 57 9 | 2 | 57 | 18 | 10.526 | 300.0 | outside | after a stall | -0.00 | 3.0051 | stall, four cycles took 349.2 ns from 1.248 us, then locked |
-| 58 | 2 58 10 | 3 | 58 | 20 | 15.517 | 300.0 | outside | yes | 0.00 | 3.3295 |  |
-| 59 | 3 59 11 | 4 | 59 | 22 | 20.339 | 300.0 | outside | yes | 0.00 | 3.1384 |  |
-| 60 | 4 60 12 | 5 | 60 | 24 | 25.000 | 300.0 | outside | yes | 0.00 | 3.3251 |  |
-| 61 | 5 61 13 | 6 | 61 | 26 | 29.508 | 300.0 | outside | yes | 0.00 | 3.1701 |  |
-| 62 | 6 62 14 | 7 | 62 | 28 | 33.871 | 300.0 | outside | yes | -0.00 | 3.1908 |  |
-| 63 | 7 63 15 | 8 | 63 | 30 | 38.095 | 300.0 | outside | yes | 0.00 | 3.0376 |  |
-| 64 | 0 12 1 | 1 | 12 | 2 | 25.000 | 300.0 | legal | yes | 0.01 | 1.2851 |  |
-| 65 | 0 34 1 | 1 | 34 | 2 | 10.000 | 340.0 | legal | yes | -0.03 | 1.9051 |  |
-| 66 | 4 34 1 | 5 | 34 | 2 | 50.000 | 340.0 | legal | yes | 0.01 | 1.1651 |  |
-| 67 | 0 4 15 | 1 | 4 | 30 | 50.000 | 200.0 | legal | yes | -0.00 | 0.8051 |  |
+| 35 | 3 35 3 | 4 | 35 | 6 | 34.286 | 300.0 | outside | yes | -0.00 | 1.7426 |  |
+| 36 | 4 36 4 | 5 | 36 | 8 | 41.667 | 300.0 | outside | yes | 0.00 | 1.6531 |  |
+| 37 | 5 37 5 | 6 | 37 | 10 | 48.649 | 300.0 | outside | yes | 0.00 | 1.6718 |  |
+| 38 | 6 38 6 | 7 | 38 | 12 | 50.000 | 271.4 | outside | yes | -0.00 | 2.1651 |  |
+| 39 | 7 39 7 | 8 | 39 | 14 | 50.000 | 243.8 | outside | yes | 0.00 | 2.4651 |  |
+| 40 | 0 40 8 | 1 | 40 | 16 | 10.000 | 400.0 | outside | yes | -0.00 | 1.6051 |  |
+| 41 | 1 41 9 | 2 | 41 | 18 | 14.634 | 300.0 | outside | after a stall | 0.00 | 2.1434 | lock.tcl: the ring stalls after release: four cycles take 199.2 ns from 1.123 us; locked when read without the floor |
+| 42 | 2 42 10 | 3 | 42 | 20 | 21.429 | 300.0 | outside | yes | 0.00 | 2.2851 |  |
+| 43 | 3 43 11 | 4 | 43 | 22 | 27.907 | 300.0 | outside | yes | -0.00 | 2.1434 |  |
+| 44 | 4 44 12 | 5 | 44 | 24 | 34.091 | 300.0 | outside | yes | 0.00 | 2.1678 |  |
+| 45 | 5 45 13 | 6 | 45 | 26 | 40.000 | 300.0 | outside | yes | -0.00 | 2.1801 |  |
+| 46 | 6 46 14 | 7 | 46 | 28 | 45.652 | 300.0 | outside | yes | 0.00 | 2.2280 |  |
+| 47 | 7 47 15 | 8 | 47 | 30 | 50.000 | 293.8 | outside | yes | -0.00 | 2.3051 |  |
+| 48 | 0 48 0 | 1 | 48 | 2 | 10.000 | 480.0 | outside, O code 0 | yes | -0.01 | 1.6051 |  |
+| 49 | 1 49 1 | 2 | 49 | 2 | 12.245 | 300.0 | outside | after a stall | 0.00 | 2.2268 | lock.tcl: the ring stalls after release: four cycles take 236.1 ns from 1.181 us; locked when read without the floor |
+| 50 | 2 50 2 | 3 | 50 | 4 | 18.000 | 300.0 | outside | yes | -0.00 | 2.5384 |  |
+| 51 | 3 51 3 | 4 | 51 | 6 | 23.529 | 300.0 | outside | yes | -0.00 | 2.5201 |  |
+| 52 | 4 52 4 | 5 | 52 | 8 | 28.846 | 300.0 | outside | yes | -0.00 | 2.3598 |  |
+| 53 | 5 53 5 | 6 | 53 | 10 | 33.962 | 300.0 | outside | yes | -0.00 | 2.3851 |  |
+| 54 | 6 54 6 | 7 | 54 | 12 | 38.889 | 300.0 | outside | yes | -0.00 | 2.4194 |  |
+| 55 | 7 55 7 | 8 | 55 | 14 | 43.636 | 300.0 | outside | yes | -0.00 | 2.4593 |  |
+| 56 | 0 56 8 | 1 | 56 | 16 | 10.000 | 560.0 | outside | after a stall | -0.00 | 1.9051 | lock.tcl: the ring stalls after release: four cycles take 220.8 ns from 1.232 us; locked when read without the floor |
+| 57 | 1 57 9 | 2 | 57 | 18 | 10.526 | 300.0 | outside | after a stall | 0.00 | 3.0051 | lock.tcl: the ring stalls after release: four cycles take 356.2 ns from 1.239 us; locked when read without the floor |
+| 58 | 2 58 10 | 3 | 58 | 20 | 15.517 | 300.0 | outside | yes | 0.00 | 3.1362 |  |
+| 59 | 3 59 11 | 4 | 59 | 22 | 20.339 | 300.0 | outside | yes | -0.00 | 2.9418 |  |
+| 60 | 4 60 12 | 5 | 60 | 24 | 25.000 | 300.0 | outside | yes | -0.00 | 2.9251 |  |
+| 61 | 5 61 13 | 6 | 61 | 26 | 29.508 | 300.0 | outside | yes | -0.00 | 2.9668 |  |
+| 62 | 6 62 14 | 7 | 62 | 28 | 33.871 | 300.0 | outside | yes | 0.00 | 2.9841 |  |
+| 63 | 7 63 15 | 8 | 63 | 30 | 38.095 | 300.0 | outside | yes | -0.00 | 3.0376 |  |
+| 64 | 0 12 1 | 1 | 12 | 2 | 25.000 | 300.0 | legal | yes | -0.00 | 0.9251 |  |
+| 65 | 0 34 1 | 1 | 34 | 2 | 10.000 | 340.0 | legal | yes | 0.01 | 1.7051 |  |
+| 66 | 4 34 1 | 5 | 34 | 2 | 50.000 | 340.0 | legal | yes | -0.00 | 1.3651 |  |
+| 67 | 0 4 15 | 1 | 4 | 30 | 50.000 | 200.0 | legal | yes | 0.00 | 0.8051 |  |
 
-All 20 legal runs locked, to within 0.03 ppm. Two of them, runs 24 and 25, are misses: the ring stalled for 112 and 139 ns after release, so lock.tcl refuses them as it would refuse pll_lock, although the loop locked afterwards. The stall comes from the table, whose last live point (1.2 V, 135 MHz) is also the preset, so the first DN pulse after release stops the model's ring. The illegal B codes 0 to 3 divided by 4, and O code 0 gave O = 2. Outside the legal region every run whose VCO target lay inside the ring's range (137.5 to 560 MHz) locked, seven of them only after a stall (runs 10, 11, 23, 41, 49, 56 and 57), and every run whose target lay below the ring's lowest frequency of 135 MHz failed (runs 1 to 7 and 12 to 15). Run 65, Fref 10 MHz with B = 34, locked in 1.91 us in the model, where the transistors went into a limit cycle (see above).
+All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 24 and 25, are misses: the ring stalled for 118 and 139 ns after release, so lock.tcl refuses them as it would refuse pll_lock, although the loop locked afterwards. The stall comes from the table, whose last live point (1.2 V, 135 MHz) lies just above the preset, so the first DN pulse after release stops the model's ring (finding M6 in the design review). The illegal B codes 0 to 3 divided by 4, and O code 0 gave O = 2. Outside the legal region every run whose VCO target lay below the ring's lowest frequency of 135 MHz failed (runs 1 to 7, 11 to 15 and 23), and five more locked only after a stall (runs 10, 41, 49, 56 and 57). Run 65, Fref 10 MHz with B = 34, locked in 1.71 us in the model, where the transistors go into a limit cycle (see above).
 
 ### Ripple sweep (model)
 
-`make ripple_sweep` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-23 (13 runs, 1.5 CPU minutes). Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 3 us over an even number of whole ripple periods, at least 1 us, with `--cycles n`. The table below is build/model/ripple_sweep/ripple_sweep.md, and build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path. S comes from the parameter file's ripple lines (0.090 %/% static, 0.196 %/% at 5 MHz) and is held at 0.196 above 5 MHz.
+`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-23 (13 runs). The parameter file is that of the model bench's parameter stage at tt_1v80_27c with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run m_params2). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.18 %/% from 0.5 to 2 MHz, 0.196 at 5 MHz, 0.223 at 10 MHz and 0.382 at 25 MHz, against 0.090 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 3 us over an even number of whole ripple periods, at least 1 us. The table below is build/model/ripple_sweep/ripple_sweep.md, and build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path.
 
 | Ripple (MHz) | Window (ripple periods) | Period deviation (ps p-p, model) | Fout error (ppm, model) |
 |---|---|---|---|
-| 0.5000 | 2 | 3.98 | -0.03 |
-| 0.7143 | 2 | 5.80 | -0.04 |
-| 1.0204 | 2 | 8.48 | -6.18 |
-| 1.4563 | 2 | 12.66 | -0.65 |
-| 2.0833 | 4 | 19.70 | -0.04 |
-| 2.9412 | 4 | 34.17 | 15.42 |
-| 4.1667 | 6 | 50.50 | -0.05 |
-| 5.0000 | 6 | 49.94 | -0.06 |
-| 6.0000 | 6 | 47.36 | 9.32 |
-| 8.8235 | 10 | 38.86 | -10.75 |
-| 12.5000 | 14 | 34.75 | -0.06 |
-| 16.6667 | 18 | 33.24 | 14.97 |
-| 25.0000 | 26 | 26.85 | -0.06 |
+| 0.5000 | 2 | 6.97 | 0.00 |
+| 0.7143 | 2 | 9.64 | 0.00 |
+| 1.0204 | 2 | 13.13 | -9.49 |
+| 1.4563 | 2 | 18.39 | -0.81 |
+| 2.0833 | 4 | 26.32 | 0.00 |
+| 2.9412 | 4 | 41.81 | 18.74 |
+| 4.1667 | 6 | 54.75 | 0.00 |
+| 5.0000 | 6 | 50.02 | 0.00 |
+| 6.0000 | 6 | 48.48 | 9.54 |
+| 8.8235 | 10 | 42.69 | -11.37 |
+| 12.5000 | 14 | 44.02 | 0.00 |
+| 16.6667 | 18 | 49.57 | 22.00 |
+| 25.0000 | 26 | 52.28 | 0.01 |
 
-Every point gave a figure. The deviation rises with the ripple frequency up to the loop's bandwidth, peaks at 50.5 ps near 4 MHz, where the loop's answer adds to the ring's own modulation, and falls to 26.9 ps at 25 MHz, close to the open-loop estimate of 27.7 ps. At 5 MHz the model gives 49.9 ps, against 58.0 ps on transistors with the ripple on VDDA alone (ripple split record above) and the specification's 40 ps.
+Every point gave a figure. The deviation rises with the ripple frequency up to the loop's bandwidth, peaks at 54.8 ps near 4 MHz, where the loop's answer adds to the ring's own modulation, dips to 42.7 ps near 9 MHz, and rises again to 52.3 ps at 25 MHz as the ring's own sensitivity grows above the bias loop's crossover. At 5 MHz the model gives 50.0 ps, against 58.0 ps on transistors with the ripple on VDDA alone (ripple split record above), 63.2 ps with both supplies (run w5_rip_tt) and the specification's 40 ps. An earlier sweep with the replica-buffer VBP node and the sensitivity held at its 5 MHz value above 5 MHz gave 49.9 ps at 5 MHz and 26.9 ps at 25 MHz.

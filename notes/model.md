@@ -118,7 +118,7 @@ Still left out: the bias amplifier's delay from VCTRL to VBN at low current, the
 
 `make ripple_sweep` puts 20 mV peak on VDDA at 13 frequencies from 0.5 to 25 MHz and reads the CLKOUT period deviation with `measure/clock.tcl` over an even number of whole ripple periods from 3 us. It writes `build/model/ripple_sweep.txt` (Hz, ps). The model leaves out the delay between the VCO and CLKOUT and ripple on VDDD, so its figure covers the VCO frequency modulation and the loop's answer to it, including the proportional pump's reference-rate steps. Without ripple, `tclsh model/run.tcl --params tests/cases/model_params_tt.txt --dir build/model/noripple --stop 5.02e-6` read by clock.tcl from 3 to 5 us gives 0.02 ps.
 
-All figures here are from tests/cases/model_params_tt.txt (tt_1v80_27c). At 5 MHz the model gives 49.9 ps (the same with the linear VBP node), against 58.0 ps for the transistors with ripple on VDDA alone and 63.4 ps on both supplies. At 25 MHz, above the loop bandwidth, it gives 26.9 ps, close to the open-loop estimate 2 Tout S (20 mV / 1.8 V) sinc(pi f Tout) = 27.7 ps with S = 0.196. Above 5 MHz the file has no ripple line, so S is held at its 5 MHz value and those points are likely low.
+The sweep recorded in the bench document used the model bench's parameter stage at tt with the ring's measured ripple response at six frequencies (run m_params2) and the linear VBP node. At 5 MHz the model gives 50.0 ps, against 58.0 ps for the transistors with ripple on VDDA alone and 63.2 ps on both supplies. The deviation peaks at 54.8 ps near 4 MHz and rises again to 52.3 ps at 25 MHz, where the ring's own sensitivity with the control held is 0.38 %/%, four times its static figure.
 
 ## Design failures
 
