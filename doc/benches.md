@@ -105,7 +105,7 @@ The run must lock (lock.tcl with --fout 170e6 over the last 170 output cycles), 
 
 The loop did not lock at tt. After HOLD the ring came up from 80 MHz and reached 470 MHz by 2.0 us, and from there it swept in a limit cycle of about 1.2 us for the rest of the run. In each cycle VCTRL falls from 1.22 to about 0.8 V while the rate rises from 150 to about 500 MHz, then VBP is thrown up to 1.76 V (40 mV under VDDA) and held there for about 0.5 us while the rate falls back to 130 to 200 MHz, and VCTRL rises again. The feedback divider slipped five cycles against the reference (80 feedback edges against 85 reference edges after release), so lock.tcl stopped on missing feedback edges near the end and ringing.tcl was not reached. The proportional pump drives VBP to the rail each time the feedback leads, and the integrating path overshoots in turn. This resembles the limit cycle at a low reference in the review of the first whole circuit (finding L2), here without a stall, since the ring never fell below 80 MHz. The proportional path must be resized before this case can lock, and the zeta figure then read.
 
-With the faster HOLD preset and the wide down switches the case was run again. The cycle is now about 2.4 us long. VCTRL swings between 0.86 and 1.23 V and VBP is still thrown to 1.76 V in each cycle, and lock.tcl stopped on missing feedback edges near the end. The model (divider sweep, run 65) locks this case in 1.91 us, so it does not yet capture the large-signal kick of the proportional path at B = 34.
+With the faster HOLD preset and the wide down switches the case was run again. The cycle is now about 2.4 us long. VCTRL swings between 0.86 and 1.23 V and VBP is still thrown to 1.76 V in each cycle, and lock.tcl stopped on missing feedback edges near the end. The model (divider sweep, run 65) locks this case in 1.71 us, so it does not yet capture the large-signal kick of the proportional path at B = 34.
 
 ### REF stopped and returned without reset
 

@@ -112,7 +112,7 @@ Still left out: the bias amplifier's delay from VCTRL to VBN at low current, the
 
 ## Divider sweep
 
-`make divider_sweep` runs every B code once, with I and O codes stepping alongside, and four added cases (68 runs, 7.3 CPU minutes). Each run gets the REF that brings the VCO nearest 300 MHz inside the legal region, or, where none exists, the nearest with REF alone within 10 to 50 MHz. The results are recorded in the bench document, under the loop model records. All 20 legal runs locked to within 0.03 ppm. Two of them (I 1 B 24 at 12.5 MHz, I 2 B 25 at 24 MHz) stalled after release for 112 and 139 ns, as above, so lock.tcl refuses them and the target exits 1. The case of the B = 34 transistor record (Fref 10 MHz) locked in 1.91 us in the model, where the transistors went into a limit cycle.
+`make divider_sweep` runs every B code once, with I and O codes stepping alongside, and four added cases (68 runs). Each run gets the REF that brings the VCO nearest 300 MHz inside the legal region, or, where none exists, the nearest with REF alone within 10 to 50 MHz. The results are recorded in the bench document, under the loop model records. With the model bench's parameters at tt and the linear VBP node, 18 of the 20 legal runs locked directly, to within 0.01 ppm. Two (I 1 B 24 at 12.5 MHz, I 2 B 25 at 24 MHz) stalled after release for 118 and 139 ns, as above, so lock.tcl refuses them and the target exits 1. The case of the B = 34 transistor record (Fref 10 MHz) locked in 1.71 us in the model, where the transistors go into a limit cycle.
 
 ## Ripple sweep
 
