@@ -246,7 +246,9 @@ benches and the flow.
      - serious
      - Twice the comparator current (eight squares against a 0.84 um sink)
        and an inverter of minimum length. The schematic hunt fell to about
-       20 mV, and pll_lock locks at every corner (runs w5_lock_tt, ss, ff).
+       20 mV and the drawn block's to about 0.1 V, and pll_lock locks at
+       every corner (runs w5_lock_tt, ss, ff). The remaining cycle is
+       open.
      - pll_lock (function, lock_time at every corner); the model bench's
        preset run prints preset_drift_v
    * - M2

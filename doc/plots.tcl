@@ -32,9 +32,9 @@ wave::main plots.tcl {
     set out [file join $root [dict get $options out]]
     set work [file join $root build plots]
     file mkdir $work $out
-    set style "set terminal pngcairo size 640,400 font ',10'\nset grid\nset key top right"
+    set style "set terminal pngcairo size 640,400 font ',10' noenhanced\nset grid\nset key top right"
     if {[catch {exec gnuplot -e "set terminal pngcairo" -e "quit"}]} {
-        set style "set terminal png size 640,400\nset grid\nset key top right"
+        set style "set terminal png size 640,400 noenhanced\nset grid\nset key top right"
     }
 
     # Lock transient, VCTRL from reset at each corner

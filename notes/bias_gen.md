@@ -23,7 +23,7 @@ The floor also does the start-up. At power-up VCTRL follows VDDA through C1, eve
 
 No current floor can serve as the preset. The ring needs about 20 uA a tail to run at ss -40 C, while at ff 125 C 20 uA already gives about 200 MHz, and every simple reference on the chip moves the wrong way or too far over the corners. The preset is therefore a swing. Under HOLD a comparator (an lvt pfet of eight squares with its gate on VCTRL, against a long nfet with its gate at VDDA) drives a current-limited push-pull on VCTRL through a short inverter, so VCTRL settles where that pfet carries about 0.5 uA a square. This sits above the swing where the ring stops at ss and below the 300 MHz point at ff. Both halves of the push-pull sit behind switches that are open outside HOLD.
 
-The push-pull is bang-bang, so the point rides in a small limit cycle whose size is the comparator's delay times the slew of C1 (about 3 to 9 V/us). The comparator's output node first carried 1.4 to 2.6 uA against the Miller load of a 1 um long inverter, took about 25 ns to swing, and the drawn bias generator hunted by 0.31 V peak-to-peak at tt (preset run of the model bench, build/signoff/m_params). Twice the comparator current and an inverter of minimum length brought the schematic's hunt from 113 to 20 mV at tt, 85 to 23 mV at ss and to under 1 mV at ff (benches/lib/preset.sp on the schematic bias generator).
+The push-pull is bang-bang, so the point rides in a small limit cycle whose size is the comparator's delay times the slew of C1 (about 3 to 9 V/us). The comparator's output node first carried 1.4 to 2.6 uA against the Miller load of a 1 um long inverter, took about 25 ns to swing, and the drawn bias generator hunted by 0.31 V peak-to-peak at tt (preset run of the model bench, build/signoff/m_params). Twice the comparator current and an inverter of minimum length brought the schematic's hunt from 113 to 20 mV at tt, 85 to 23 mV at ss and to under 1 mV at ff (benches/lib/preset.sp on the schematic bias generator). The drawn block still hunts, by 0.11 V at tt in the same preset run on its extraction (run m_params2, down from 0.31 V), and by 0.11, 0.09 and 0.10 V at tt, ss and ff in the whole circuit of the CI run, with a period of about 40 ns. The extracted wiring on the comparator node and the push-pull gates adds the delay that is left, and a preset with some proportional range would remove the cycle.
 
 Whole-circuit runs from discharged loop capacitors (VCTRL at VDDA), with the drawn bias generator, gave these points at reset release (0.8 us):
 
@@ -83,7 +83,7 @@ The drawn wiring added about 100 fF on VBN and 170 fF on the amplifier output, a
 
 - The first preset was the floor point, reached by a 5 uA pull-up on 29 pF. A 10 x pull-up made it fast, but the ring was stopped at the floor at tt and ss (the floor current, set from the pfet reference, was four times weaker at ss), so HOLD could have waited for VCO edges for ever. A floor from a long nfet with its gate at VDDA spread less but still could not serve both ss and ff, which led to the swing comparator.
 - An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
-- The preset comparator of four squares against 1.4 to 2.6 uA, with a 1 um inverter, hunted by 0.31 V at tt in the drawn block and let the ring fall under 50 MHz after release at ss. Three comparator sizes (six, five and four squares) had moved the ss figure only between 42.9 and 48.6 MHz. The cause was the comparator's delay, not its threshold: twice its current and a short inverter cut the hunt to about 20 mV, and pll_lock locks at every corner (runs w5_lock_*).
+- The preset comparator of four squares against 1.4 to 2.6 uA, with a 1 um inverter, hunted by 0.31 V at tt in the drawn block and let the ring fall under 50 MHz after release at ss. Three comparator sizes (six, five and four squares) had moved the ss figure only between 42.9 and 48.6 MHz. The cause was the comparator's delay, not its threshold. Twice its current and a short inverter cut the hunt to about 20 mV on the schematic and to about 0.1 V on the drawn block, and pll_lock locks at every corner (runs w5_lock_*).
 - The first push-pull had long narrow switches, and its pull-up ran out of headroom 0.5 V below VDDA, so the preset took over 1 us from below. Wider 0.5 um switches fixed it.
 - The clamp at 1.5 times the load's share cut the proportional pump's up kicks so much that pll_lock at tt fell into a limit cycle (VBP thrown to 1.7 V, 180 to 415 MHz). At twice the share tt locked in 1.2 us after release.
 - With the amplifier's self-biased tails at half a ring tail each, bias_loop gave 38.8 degrees at tt (schematic). A 2.5 pF capacitor restored 50 degrees, the drawn wiring took it back to 44.7, and the nfet half's tail went to a quarter (46.2) and then an eighth (47.9). At the ff 1.98 V -40 C crossing the low-current end still had 36 degrees, because the fixed start-up tails kept the crossover up while the VBN pole fell. Halving the fixed tails gave 46 degrees there and 58 to 65 degrees at the locked corners, but then the bias did not start within 0.4 us of a 100 ns supply ramp at ss (bias_startup printed no start_us), so the fixed tails are back at the reference and the crossing stays on the pending list.

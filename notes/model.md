@@ -102,6 +102,14 @@ The model's lock time agrees within the row's 20 % at tt with the linear node, w
 
 This choice has a history that should be known. Before the HOLD preset was made faster the transistors settled in 1.89 us at tt, and against that figure the linear node was 53 % fast and the replica buffer 32 % fast. The replica buffer became the default then, because it was the more physical of the two. Once the preset stopped hunting, the transistors settled in 1.0 us, and both comparisons above were made after that change. The linear node is close at tt and ff, while the replica buffer and a third form, in which the ring rate and the VBP current came from a large-signal grid of block runs (VCTRL rows against DC currents into VBP), were 25 to 36 % slow (the grid gave 1.365 us at tt). The static large-signal forms slow the model because they take the VBP node to be in equilibrium with its pump current, which it never is during a pulse. So the default went back to the linear node, the form that the loop equations use.
 
+The grid form was taken further and is not in this landing, because it misses the row. A block deck ran bias_gen, the ring and d2s at five VCTRL rows with ten DC currents into VBP each, scaled to the row's tail current (3.8 CPU minutes at tt), and the model took I_bias(VCTRL, VBP) and the ring rate from that grid. The model bench with it gave 1.365 us against 1.005 us (+35.8 %). Three things came out of it that matter for the design:
+
+- Along the transistors' own VCTRL and VBP the grid's ring rate is 0.89 to 1.08 times the transistor rate during acquisition, so the ring is described well. Pulling VBP down speeds the ring at about -640 MHz/V, three times the small-signal kvbp, and the clamp stops VBP about 0.25 V below its quiescent value.
+- Rebuilt from the transistor record's UP and DN edges, each long UP pulse steps VCTRL 4 to 9 % more in the model than on transistors, so the in-circuit pump current or C1 is a few percent off. That was not traced.
+- The transistor lock time itself depends on the release phase. pll_lock with the first REF edge at 35.1 ns instead of 5.1 ns settled in 1.435 us instead of 1.005 us, and the grid model spread from 0.98 to 2.08 us over 16 phases. One run on each side cannot settle a 20 % comparison reliably.
+
+The grid model also falls into the limit cycle that the transistors show at Fref 10 MHz and B = 34 (period about 1 us, VCTRL 0.75 to 1.22 V, VBP 0.56 to 1.80 V, against 1.0 to 1.3 us, 0.78 to 1.23 V and 0.48 to 1.78 V on transistors), and in its divider sweep 10 of the 20 legal cases (B of 19 and above at low reference rates) did the same. The linear model locks all of them. This points at the proportional path at large B as a design fault, listed in the pending list, and it means the linear model's agreement at B = 12 says nothing about large B.
+
 At ss the vco_range table has its last live point at 0.80 V (111 MHz) and the next, dead, point at 0.90 V, and the preset sits at 0.81 V. The model interpolates towards zero there, so the first DN pulse after release stops its ring, while the transistor ring ran on at 87.5 MHz. A finer table near the top of the live range would give a figure at ss. The row asks only for tt.
 
 The static offset agrees with its hand value, the pump mismatch over the reset overlap.

@@ -1,0 +1,114 @@
+# PITRO datasheet
+
+PITRO is a clock-multiplying PLL hard macro in SKY130 for an industrial motor-control chip. It takes a 10 to 50 MHz reference and gives a CMOS clock at Fout = (Fref / I) x B / O with a 50 % duty cycle. The loop is a self-biased PLL after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE Journal of Solid-State Circuits, 1996). The delay cells, both charge pumps and the bias generator share one bias current, so the damping factor and the ratio of loop bandwidth to reference frequency are set by capacitor ratios and B, and they hold over process, supply and temperature. Its headline figure is the output period deviation while the chip's logic puts 20 mV of ripple on the supply.
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| REF | input | VDDD | Reference clock, 10 to 50 MHz |
+| RST_N | input | VDDD | Asynchronous reset, active low; hold it low for at least 0.8 us after the supplies are up |
+| DIV_I[2:0] | input | VDDD | I - 1, so I is 1 to 8 |
+| DIV_B[5:0] | input | VDDD | B, 4 to 63; codes 0 to 3 divide by 4 |
+| DIV_O[3:0] | input | VDDD | O / 2, so O is 2 to 30 and even; code 0 gives O = 2 |
+| CLKOUT | output | VDDD | Fout, 50 % duty cycle |
+| VDDA, VDDD, VSS | supply | | 1.62 to 1.98 V, one common ground |
+
+The divider pins are static. A change takes effect at the next terminal count of that divider, and the loop then relocks (the logic bench checks the exact edge counts around each change). The legal operating region is Fref / I from 10 to 50 MHz and Fref x B / I from 200 to 340 MHz.
+
+| Example | REF | I | B | O | VCO | CLKOUT |
+|---|---|---|---|---|---|---|
+| Specification rows | 25 MHz | 1 | 12 | 2 | 300 MHz | 150 MHz |
+| Low reference | 10 MHz | 1 | 34 | 2 | 340 MHz | 170 MHz |
+| Divided reference | 50 MHz | 2 | 12 | 6 | 300 MHz | 50 MHz |
+
+## Operating conditions
+
+| Parameter | Min | Max |
+|---|---|---|
+| VDDA, VDDD | 1.62 V | 1.98 V |
+| Junction temperature | -40 C | 125 C |
+| REF frequency | 10 MHz | 50 MHz |
+| REF source | 50 ohm, 200 ps edges | |
+| CLKOUT load | sky130_fd_sc_hd__clkbuf_16 input and 50 fF | |
+| Supply ripple for the period deviation row | 20 mV peak at 5 MHz on VDDA and VDDD | |
+
+Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N low until both clock domains of the dividers run) the phase detector is cleared and the bias generator presets VCTRL to a swing at which the ring runs slowly. The loop then approaches its target from below.
+
+## Results
+
+The figures come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (signoff 1.6c), unless a row names another run. The ring (vco) and bias_gen are simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. "Model" marks figures of the real-number loop model, "estimate" the .noise estimate.
+
+| Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Source | Status |
+|---|---|---|---|---|---|---|
+| Output frequency error after lock (pll_lock) | within 100 ppm | -0.42 ppm | -11.13 ppm | -3.35 ppm | whole circuit, extracted core | met |
+| Output duty cycle (pll_lock) | 48 to 52 % | 50.08 % | 50.44 % | 50.36 % | whole circuit, extracted core | met |
+| Lock time from reset release (pll_lock) | at most 5 us | 1.01 us | 1.21 us | 1.29 us | whole circuit, extracted core | met |
+| Static phase offset (pll_lock) | within 50 ps | 6.6 ps | 10.6 ps | 16.1 ps | whole circuit, extracted core | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 63.2 ps | 123.9 ps | 43.2 ps | whole circuit, extracted core | not met |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.34 mA | | | whole circuit and gate-level dividers | met |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 899 MHz | 0 at 585 MHz | 0 at 1208 MHz | pll_core, gate-level div_fb | met |
+| Lowest VCO frequency (vco_range) | at most 200 MHz | 135.0 MHz | 111.3 MHz | 102.2 MHz | extracted core | met |
+| Highest VCO frequency (vco_range) | at least 340 MHz | 731.9 MHz | 403.2 MHz | 1026.5 MHz | extracted core | met |
+| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.090 | -0.108 | 0.081 | extracted core | met |
+| Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | MISMATCH | | | schematic | met |
+| Bias loop phase margin (bias_loop) | at least 45 deg | 47.9 | 53.8 | 55.0 | extracted core | met |
+| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.015 us | 0.300 us | 0.062 us | extracted core | met |
+| Model lock time against the transistors (model) | within 20 % | MODEL | | | model and whole circuit | MODELSTATUS |
+| Logic bench failures (logic_bench) | 0 | 0 of 209 checks | | | model and RTL | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus | met |
+| Route violations (logic_flow) | 0 | 0 | | | stock flow, sky130hd | met |
+| Setup and hold slack, slow Liberty (logic_flow) | at least 0 | 0.219 and 0.075 ns | | | ss_100C_1v60, 5 % derate, 585 MHz | met |
+| Setup and hold slack, fast Liberty (logic_flow) | at least 0 | 0.383 and 0.063 ns | | | ff_n40C_1v95, 5 % derate, 1208 MHz | met |
+| Period jitter, stretch (delay_noise) | at most 5 ps rms | 3.2 ps | 2.2 ps | 5.4 ps | estimate from .noise on the delay cell | stretch, missed at ff |
+| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.090 | -0.108 | 0.081 | extracted core | stretch, missed at ss |
+
+The ripple row is not met. Its analysis and the three attempts on it are in the pending list and the bench notes. The bias loop crosses over at 17 to 31 MHz at the 300 MHz point, so the core's rejection at 5 MHz is about twice as bad as its static figure, and the proportional pump turns the phase error at the detector into reference-rate period steps. The model's ripple sweep below shows where in frequency the deviation comes from.
+
+Loop figures from the same block runs at tt (model bench): wn / wref is WN4, WN12 and WN34 and zeta ZT4, ZT12 and ZT34 at B = 4, 12 and 34.
+
+The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched and the ring's highest frequency at every corner on the extraction (core_range). The drawn blocks measure 149.8 x 138.8 um (bias_gen), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
+
+## Curves
+
+Made by `make plots` from the CI run's records and the model's ripple sweep.
+
+![Lock transient](lock_transient.png)
+
+VCTRL from power-up at the three corners. Reset is released at 0.8 us, after the HOLD preset has brought VCTRL down from VDDA.
+
+![VCO frequency against VCTRL](vco_curve.png)
+
+The ring's frequency against VCTRL (vco_range, extracted core), with the legal band of 200 to 340 MHz.
+
+![Period deviation against ripple frequency](ripple_sweep.png)
+
+Output period deviation against the frequency of 20 mV of ripple on VDDA, from the model (`make ripple_sweep`, parameters from the model bench's block runs at tt). The model leaves out the delay modulation between the VCO and CLKOUT and ripple on VDDD, so it reads below the transistors (50.0 ps at 5 MHz against 63.2 ps).
+
+![Drawn bias generator](bias_gen_layout.png) ![Drawn ring](vco_layout.png)
+
+The drawn core: the bias generator and the ring of four delay cells.
+
+## Changes from the published self-biased form
+
+| Change | Reason |
+|---|---|
+| Loads and replicas are pfet_01v8_lvt | With pfet_01v8 loads the swing would exceed 1.3 V at ss -40 C |
+| The bias amplifier has a complementary input (nfet and lvt pfet pairs into one output) | VCTRL spans about 0.45 V (ss) to 1.6 V (ff), which neither pair covers alone |
+| The replica pair's gate sits on a tap three eighths of the way from VDDA to VBP, not on VDDA | The ring's tails work near the crossing point at a lower Vds. With the replica tail at a similar Vds the loop also corrects the tails' drain dependence, which was most of the supply sensitivity at ss |
+| A tail-current ceiling and a clamp on how far VBP can fall bound the VCO peak | The proportional pump pulls VBP below VCTRL during acquisition, and no fixed VCTRL floor bounds the peak over the corners. The feedback divider is proven at the measured peak |
+| A current floor and a HOLD preset by swing comparator | At power-up C1 holds VCTRL at VDDA, where every self-biased current is zero. No fixed current can serve as the preset at both ss -40 C and ff 125 C |
+| Both pumps are cascoded, with a replica node held at the output by a buffer | Keeps the systematic mismatch small over the VCTRL window and stops charge sharing on switching |
+| C1 and C2 are returned to VDDA | VCTRL then follows supply ripple above the loop bandwidth, and the symmetric loads keep their swing |
+| The feedback divider has a full-rate 2/3 prescaler ahead of a half-rate counter | It must count at the VCO's acquisition peak, up to 1.2 GHz at ff |
+
+## Tool limits
+
+- ngspice transients are noiseless. Random jitter is a .noise estimate on the delay cell, turned into period jitter (delay_noise), and is labelled as one.
+- Extraction gives capacitance only. Substrate coupling from neighbouring logic is not covered by any figure here.
+- The stock OpenROAD flow assumes an ideal clock. The logic flow's constraints replace it with the measured edge at the clock pin (the 20 to 80 % slew of clkbuf_4 after the converter, measured by the overshoot bench at the VCO peak).
+- The model's ripple sweep leaves out the delay modulation between the VCO and CLKOUT, so it reads low against the transistors.
+
+## Figure of merit
+
+FOM
