@@ -2,11 +2,7 @@
 
 PITRO is a clock-multiplying PLL hard macro in SKY130 for an industrial motor-control chip. It takes a 10 to 50 MHz reference and gives a CMOS clock at Fout = (Fref / I) x B / O, with O at least 2 so that the duty cycle is 50 %. The loop is a self-biased PLL after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE Journal of Solid-State Circuits, 1996). The delay cells, both charge pumps and the bias generator share one bias current, so the pump currents and the effective loop resistor follow the ring's own operating point, and the loop bandwidth tracks the reference. The proportional charge pump drives the bias generator's VBP output, whose 1/gm replaces the loop resistor, and the loop capacitor is returned to VDDA so that the control voltage follows supply ripple.
 
-The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, in a short separate run of pll_current on the loop's own clocks.
-
-The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
-
-At power-up C1 is discharged, so VCTRL starts at VDDA. While RST_N is low, HOLD clears the phase detector and drives VCTRL to a preset swing at which the ring runs slowly (about 60 to 220 MHz over the corners). RST_N must be held low for at least 0.8 us after the supplies are up, which is what pll_lock does.
+The [datasheet](doc/datasheet.md) describes the macro for its users.
 
 ## Block diagram
 
@@ -24,32 +20,40 @@ Square brackets mark logic. The clock gates (ICG, sky130_fd_sc_hd__dlclkp_1) and
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (signoff 1.6c), which ended SIGNOFF OPEN for `signoff/pitro.toml` and SIGNOFF PASS for `signoff/pitro_core.toml` and took 27.6 minutes of wall time and 191 CPU minutes on 8 cores. The ring (vco) and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads (signoff's table calls every figure of this configuration "schematic"). The loop model was not part of that run. Its lock time at tt is 1.29 us against 1.89 us on transistors, so the agreement row is not met (see the loop model notes). Rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (signoff 1.6c). It ended SIGNOFF OPEN for `signoff/pitro.toml`, with 21 of its 22 row groups met and the ripple row open, and SIGNOFF PASS for `signoff/pitro_core.toml`. The three planted faults of `pitro.toml` and the layout fault of `pitro_core.toml` were caught, and the 91 measurement tests passed. The run took 45.5 minutes of wall time on 8 cores, over the 30 minutes that CI aims at (see `signoff/pending`). The ring and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads (signoff's table calls every figure of this configuration "schematic").
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Status |
 |---|---|---|---|---|---|
-| Output frequency error after lock (pll_lock) | within 100 ppm | -5.1 ppm | refused: ring at 48.5 MHz just after release | -0.2 ppm | met at tt and ff, open at ss |
-| Output duty cycle (pll_lock) | 48 to 52 % | 50.08 % | refused | 50.36 % | open at ss |
-| Lock time from reset release (pll_lock) | at most 5 us | 1.89 us | refused | 1.29 us | open at ss |
-| Static phase offset (pll_lock) | within 50 ps | 4.3 ps | refused | -25.8 ps | open at ss |
-| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 63.4 ps | 123.6 ps | 39.4 ps | open at tt and ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.33 mA | | | met |
+| Output frequency error after lock (pll_lock) | within 100 ppm | -0.42 ppm | -11.13 ppm | -3.35 ppm | met |
+| Output duty cycle (pll_lock) | 48 to 52 % | 50.08 % | 50.44 % | 50.36 % | met |
+| Lock time from reset release (pll_lock) | at most 5 us | 1.01 us | 1.21 us | 1.29 us | met |
+| Static phase offset (pll_lock) | within 50 ps | 6.6 ps | 10.6 ps | 16.1 ps | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 63.2 ps | 123.9 ps | 43.2 ps | open |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.34 mA | | | met |
 | Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 899 MHz | 0 at 585 MHz | 0 at 1208 MHz | met |
-| Lowest VCO frequency (vco_range, extracted core) | at most 200 MHz | 135.0 MHz | 111.3 MHz | 102.2 MHz | met |
-| Highest VCO frequency (vco_range, extracted core) | at least 340 MHz | 731.9 MHz | 403.1 MHz | 1026.5 MHz | met |
-| Highest ring frequency, pitro_core (core_range) | at least 340 MHz | | 403.2 MHz (worst) | | met, DRC clean, LVS match |
-| Supply sensitivity at 300 MHz (vco_supply, extracted core) | within 0.2 %/% | 0.090 | -0.108 | 0.081 | met |
-| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.80 to 3.83 % | | | met |
-| Phase margin of the bias loop and pump buffer (bias_loop) | at least 45 deg | 47.8 | 53.8 | 54.9 | met; crossover at 300 MHz 30.5, 17.6, 23.8 MHz |
-| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.017 us | 0.299 us | 0.055 us | met |
-| Period jitter estimate from .noise, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
-| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.090 | -0.108 | 0.081 | stretch, missed at ss |
+| VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 732 MHz | 111 to 403 MHz | 102 to 1027 MHz | met |
+| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.090 | -0.108 | 0.081 | met |
+| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -4.15 to 3.54 % | | | met |
+| Bias loop phase margin (bias_loop) | at least 45 deg | 47.9 | 53.8 | 55.0 | met |
+| Start-up after reset release (bias_startup) | at most 1 us | 0.015 us | 0.300 us | 0.062 us | met |
+| Model lock time against the transistors (model) | within 20 % | -8.0 % | | | met |
+| Logic bench, reset test (logic_bench, logic_reset) | 0 | 0 failures of 209, 0 unknown | | | met |
+| Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.219 and 0.383 ns, hold 0.075 and 0.063 ns at slow and fast | | | met |
+| Period jitter estimate, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
 
-pll_lock prints VCTRL at reset release (1.20 V at tt, 1.63 V at ff) and the lowest VCO rate over four cycles after release (61 and 86 MHz). The two planted faults (the replica pair's gate on VDDA, and a missing via in the half cell) were caught in the same run. Runs outside CI (crossings, core ripple, 100 us ramp, ripple split, B = 34, mismatch offset) are recorded in `doc/benches.md` and the block notes.
+The [datasheet](doc/datasheet.md) has the full table with the source of each figure, the curves, the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, 100 us ramp, ripple split, B = 34, REF stop and restart, mismatch offset, the model's sweeps) are recorded in `doc/benches.md` and the block notes, failures included.
+
+## Design
+
+The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, in a short separate run of pll_current on the loop's own clocks.
+
+The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
+
+At power-up C1 is discharged, so VCTRL starts at VDDA. While RST_N is low, HOLD clears the phase detector and drives VCTRL to a preset swing at which the ring runs slowly (about 90 to 180 MHz over the corners). RST_N must be held low for at least 0.8 us after the supplies are up, which is what pll_lock does.
 
 ## Using it
 
-The project needs the machine's EDA tools: ngspice 45 with Verilator support (`ngspice vlnggen`), Yosys, Icarus Verilog, Magic, Tcl, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The project needs the machine's EDA tools: ngspice 45 with Verilator support (`ngspice vlnggen`), Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Tcl, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `make plots` installs Debian's gnuplot-nox if it is missing. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
@@ -59,6 +63,9 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `bash .ci/run` | What CI runs: installs what is missing, builds everything, runs `signoff run` on every configuration in `signoff/`, prints the open items, then the logic and measurement tests |
 | `make all` | Builds the cosimulation library, the gate-level netlist and the layout of the drawn core |
 | `make layout_png` | Draws the pictures of the drawn blocks in `doc/` |
+| `make plots PLOT_RUN=build/signoff/pitro` | Draws the datasheet's curves from a whole sign-off run and the model's ripple sweep |
+| `make logic_bench`, `make logic_reset`, `make flow` | The bench around the model, the Icarus reset test and the stock OpenROAD flow on the logic |
+| `make ref_restart`, `make zeta_b34` | Whole-circuit records outside CI: REF stopped and returned without reset, and Fref 10 MHz with B = 34 |
 | `make crossings` | Runs the block benches at the corner crossings, outside CI |
 | `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held, outside CI |
 | `signoff sim signoff/pitro.toml BENCH --corner tt_1v80_27c` | One bench at one corner while designing |
@@ -73,7 +80,8 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `model/` | Real-number loop model around the divider logic, its lock testbench, and the scripts that run it and its sweeps |
 | `benches/` | One ngspice deck a bench, with shared fragments in `benches/lib/` |
 | `measure/` | Tcl measurement scripts that turn the benches' waveforms into figures |
-| `tests/` | Measurement tests on synthetic waveforms (`tests/cases/`, generated by `tests/make_cases.tcl`) and the logic testbench |
+| `tests/` | Measurement tests on synthetic waveforms (`tests/cases/`, generated by `tests/make_cases.tcl`), the logic testbenches and the planted faults (`tests/faults/`) |
+| `flow/` | The stock OpenROAD flow script for the logic, its constraints and clock figures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review and pictures of the drawn blocks |
 | `notes/` | Design notes a block, with the failures met on the way |

@@ -51,10 +51,10 @@ The figures come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (si
 | Lowest VCO frequency (vco_range) | at most 200 MHz | 135.0 MHz | 111.3 MHz | 102.2 MHz | extracted core | met |
 | Highest VCO frequency (vco_range) | at least 340 MHz | 731.9 MHz | 403.2 MHz | 1026.5 MHz | extracted core | met |
 | Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.090 | -0.108 | 0.081 | extracted core | met |
-| Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | MISMATCH | | | schematic | met |
+| Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | -4.15 to 3.54 % | | | schematic | met |
 | Bias loop phase margin (bias_loop) | at least 45 deg | 47.9 | 53.8 | 55.0 | extracted core | met |
 | Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.015 us | 0.300 us | 0.062 us | extracted core | met |
-| Model lock time against the transistors (model) | within 20 % | MODEL | | | model and whole circuit | MODELSTATUS |
+| Model lock time against the transistors (model) | within 20 % | -8.0 % (0.925 against 1.005 us) | | | model and whole circuit, same block runs | met |
 | Logic bench failures (logic_bench) | 0 | 0 of 209 checks | | | model and RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus | met |
 | Route violations (logic_flow) | 0 | 0 | | | stock flow, sky130hd | met |
@@ -65,7 +65,7 @@ The figures come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (si
 
 The ripple row is not met. Its analysis and the three attempts on it are in the pending list and the bench notes. The bias loop crosses over at 17 to 31 MHz at the 300 MHz point, so the core's rejection at 5 MHz is about twice as bad as its static figure, and the proportional pump turns the phase error at the detector into reference-rate period steps. The model's ripple sweep below shows where in frequency the deviation comes from.
 
-Loop figures from the same block runs at tt (model bench): wn / wref is WN4, WN12 and WN34 and zeta ZT4, ZT12 and ZT34 at B = 4, 12 and 34.
+Loop figures from the same block runs at tt (model bench): wn / wref is 0.133, 0.077 and 0.046 and zeta 1.44, 0.83 and 0.49 at B = 4, 12 and 34, with Fref 25 MHz and I = 1. The model's agreement holds at B = 12. At large B the transistors fall into a limit cycle (Fref 10 MHz, B = 34, recorded run `make zeta_b34`) that this linear model does not show. The rows here hold at the specification's B = 12, and large B is an open item in the pending list.
 
 The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched and the ring's highest frequency at every corner on the extraction (core_range). The drawn blocks measure 149.8 x 138.8 um (bias_gen), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
 
@@ -111,4 +111,4 @@ The drawn core: the bias generator and the ring of four delay cells.
 
 ## Figure of merit
 
-FOM
+The figure of merit is 10 log10((sigma_t / 1 s)^2 x P / 1 mW). With the period jitter estimate of 3.21 ps rms at tt (delay_noise, a .noise estimate on one delay cell turned into period jitter) and the supply current of 1.34 mA at 1.8 V (pll_current, 2.41 mW), it is -226.1 dB. It is an estimate, because the jitter figure is.
