@@ -8,7 +8,7 @@ netlists, benches and the waveforms of its CI run. The table keeps each case,
 its severity, what was changed and the bench, test or make target that now
 covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
-M1 to M6 from the review of the landing that added the model, the logic
+M1 to M8 from the review of the landing that added the model, the logic
 benches and the flow.
 
 .. list-table::
@@ -300,4 +300,23 @@ benches and the flow.
      - None yet. The row asks only for tt. A finer table near the top of
        the live range is the fix.
      - make model_phases, make divider_sweep (listed misses)
+   * - M7
+     - At large B the loop falls into a limit cycle on transistors (Fref
+       10 MHz, B = 34, run zeta_b34_tt_1v80_27c, VBP thrown to 1.76 V every
+       2.4 us). A model with the ring rate and the VBP current from a
+       large-signal grid of block runs shows the same cycle and puts 10 of
+       20 legal divider settings (B of 19 and above at low reference rates)
+       into it. The linear model locks them all.
+     - serious
+     - None yet. The proportional path has to follow B, and the logic bench
+       needs a lock case at B = 34 once it does.
+     - make zeta_b34 (listed in the pending list)
+   * - M8
+     - The CI run took 45.5 minutes on 8 cores. The model bench, with its
+       own whole-circuit lock at tt, started only as the three pll_lock
+       runs ended, and the spec group took 40.3 minutes.
+     - moderate
+     - None yet. One lock record a corner for both the lock rows and the
+       model comparison would remove about 15 minutes.
+     - the CI run's own wall time (listed in the pending list)
 
