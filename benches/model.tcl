@@ -118,8 +118,14 @@ wave::main model.tcl {
             set handle2 [open $name.sp r]
             set text [read $handle2]
             close $handle2
-            set text [string map [list ".param ripple_hz=5meg" ".param ripple_hz=$rate" "tran 10p 500n 90n" "tran 10p [format %.4e [expr {$window + 100e-9}]] 90n" \
-                "vector(110)" "vector($count)" "j < 112" "j < [expr {$count + 2}]" "n > 100" "n > [expr {int(0.9 * $window * 300e6)}]"] $text]
+            set edits [list ".param ripple_hz=5meg" ".param ripple_hz=$rate" "tran 10p 500n 90n" "tran 10p [format %.4e [expr {$window + 100e-9}]] 90n" \
+                "vector(110)" "vector($count)" "j < 112" "j < [expr {$count + 2}]" "n > 100" "n > [expr {int(0.9 * $window * 300e6)}]"]
+            # each line the window changes must be there once, or the run would keep 5 MHz's window
+            foreach {old new} $edits {
+                set at [string first $old $text]
+                if {$at < 0 || $at != [string last $old $text]} { error "core_ripple.sp: '$old' is not there exactly once" }
+            }
+            set text [string map $edits $text]
             set handle2 [open $name.sp w]
             puts -nonewline $handle2 $text
             close $handle2

@@ -21,7 +21,7 @@ Xc1_14 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_15 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_16 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
-* C2, one 15.5 x 15.5 um unit, about 0.5 pF
+* C2, one 31 x 31 um unit, about 1.9 pF
 Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1  $ about 1.9 pF, with the 19 kohm at VBP a pole near 4 MHz; spreads each proportional kick over most of a reference period
 
 * wire load

@@ -4,6 +4,7 @@
 #   tclsh model/divider_sweep.tcl --params FILE --dir DIR
 
 source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure waveform.tcl]
 
 namespace eval sweep {}
 
@@ -127,12 +128,7 @@ proc sweep::write {path params rows failures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set options [dict create params "" dir build/model/divider_sweep]
-        foreach {key value} $argv {
-            set name [string trimleft $key -]
-            if {![dict exists $options $name]} { error "unknown option $key" }
-            dict set options $name $value
-        }
+        set options [wave::options $argv {params "" dir build/model/divider_sweep}]
         if {[dict get $options params] eq ""} { error "--params is required" }
         set dir [dict get $options dir]
         lassign [sweep::run [dict get $options params] $dir] rows failures

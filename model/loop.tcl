@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
+source [file join [file dirname $here] measure waveform.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh model/loop.tcl --params FILE ?--fref HZ? ?--ref-divide I?"
@@ -10,13 +11,7 @@ proc usage {} {
 }
 
 if {[catch {
-    set options [dict create params "" fref 25e6 ref-divide 1]
-    if {[llength $argv] % 2} usage
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name]} usage
-        dict set options $name $value
-    }
+    if {[catch {wave::options $argv {params "" fref 25e6 ref-divide 1}} options]} usage
     if {[dict get $options params] eq ""} usage
     set parameters [params::read [dict get $options params]]
 

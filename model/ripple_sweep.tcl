@@ -4,6 +4,7 @@
 #   tclsh model/ripple_sweep.tcl --params FILE --dir DIR ?--mv 20?
 
 source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure waveform.tcl]
 
 namespace eval ripple {}
 
@@ -85,12 +86,7 @@ proc ripple::write {dir table params millivolts rows failures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set options [dict create params "" dir build/model/ripple_sweep table build/model/ripple_sweep.txt mv 20]
-        foreach {key value} $argv {
-            set name [string trimleft $key -]
-            if {![dict exists $options $name]} { error "unknown option $key" }
-            dict set options $name $value
-        }
+        set options [wave::options $argv {params "" dir build/model/ripple_sweep table build/model/ripple_sweep.txt mv 20}]
         if {[dict get $options params] eq ""} { error "--params is required" }
         set dir [dict get $options dir]
         lassign [ripple::run [dict get $options params] $dir [dict get $options mv]] rows failures

@@ -50,3 +50,7 @@ With pll_core itself, one proportional pump and UP held through its own pfd, VBP
 
 ## Stall check in pll_lock
 `measure/lock.tcl` now refuses a record in which the ring runs slower than 50 MHz over any four cycles after reset release, counting the release and the end of the record as edges. The tt run of the present circuit (lock_tt_1v80_27c) is refused: four cycles take 81 ns from 0.27 us, and the lowest rate over four cycles is 5.6 MHz. Read without the floor, the same record gives 24.8 ppm, 50.1 %, 2.97 us, -11.7 ps, VCTRL of 1.387 V at release and a peak of 916 MHz, so only the stall fails it.
+## Recorded runs
+
+The recorded runs (benches/lib/records.tcl) first read their figures from run.log only, and a deck bench's post script writes them to post.log, so ref_restart and zeta_b34 first summarised as "no figures" although lock.tcl had printed them (ref_restart) or refused the record (zeta_b34). The summary reads post.log too now, and both runs were summarised again from their folders.
+

@@ -194,7 +194,7 @@ The loop stays closed through the code sweeps. Their counts are taken in edges o
 
 A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one, with no edge lost or added. The exception is a change that comes after the divider has reloaded for its next period, which takes effect one period later. div_fb reloads one VCO cycle before its ffb edge, and clkout follows its counter by one VCO cycle, so for B and O this is a change in the last VCO cycle of the period (of the half period for O). For O = 2 every change falls in that window. div_ref reloads at the fref edge itself, so I has no such window. The change-point case expects exactly this, and each change is made a quarter VCO period after a vco_clk edge (half a REF high phase after a REF edge for I) so that no flop samples the pins in the same time step. The changes while locked are made in the middle of a period.
 
-Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt4): 209 checks ran and none failed, so the row reads 0. The run took 33 s of CPU. The sweeps gave the exact ratio at every code. At the change points the new ratio came one period late exactly where expected, for B in cycle 10 (11 to 16) and cycle 15 (16 to 11) and for O in cycle 2 (6 to 10) and cycle 4 (10 to 6). Lock times and the windows after lock:
+Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt4), with the model's replica-buffer VBP node that was then its default: 209 checks ran and none failed, so the row reads 0. With the linear VBP node, the model's default since, the CI run of 2026-12-23 also gave 0 failures of 209; the lock times below are from lb_tt4. The run took 33 s of CPU. The sweeps gave the exact ratio at every code. At the change points the new ratio came one period late exactly where expected, for B in cycle 10 (11 to 16) and cycle 15 (16 to 11) and for O in cycle 2 (6 to 10) and cycle 4 (10 to 6). Lock times and the windows after lock:
 
 | Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) |
 |---|---|---|---|

@@ -136,3 +136,6 @@ The sweep recorded in the bench document used the model bench's parameter stage 
 - After the edge search started to hand its state over, the ring ran 8.8 % fast (146.9 MHz at the preset). The look-ahead added up its elapsed time in floating point, took an eleventh step in a ten-step horizon, and handed over the state 1.1 ns ahead. It now counts its steps.
 - Icarus functions take no output arguments and call no tasks, so the look-ups, the state equations and the number check are tasks.
 - With 100 ps steps throughout, a lock took 20 s and the outside cases of the divider sweep, where the ring stalls for long stretches, over a minute each. Steps of 1 ns while no pump is on and reuse of the planned state brought a lock to 1.5 s with edge times within 2 fs of the fine-step run.
+- The model bench's loop capacitance deck first read C1 as `abs(i(vc1)[0])`, which ngspice refuses on a one-point AC vector ("indexing a scalar"), so the parameter stage stopped. It takes `mag(i(vc1))` now. The same first run showed the preset hunting by 0.31 V, which led to the faster preset comparator (bias generator notes).
+- The ripple stage edits core_ripple's window by text. A line that had moved would have left the 5 MHz window in place without a word, so each edited line must now occur exactly once or the bench stops.
+

@@ -39,6 +39,8 @@ pfd_cp drives FREF and FFB from pulse sources with 200 ps edges, through 50 ohm 
 
 ## Results
 
+These pfd_cp figures (schematic) predate the pump's wide down switches. The figures after that change are in the last design failure below.
+
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
 | hold_clear | 1 | 1 | 1 |
@@ -63,3 +65,4 @@ The slope near zero is about 5 % higher than the wide slope at every corner, so 
 - At the default tolerances the charge per cycle scattered by about 0.3 fC (8 ps of phase), so the slope near zero read 20 % high at ff and the trim of the complement timing followed noise. The bench runs with reltol = 1e-4, which doubles its CPU time.
 - A first version with a 2 ps time step stopped with "timestep too small" at the first feedback edge. With a 20 ps step, which also limits the largest step, it runs.
 - In ngspice control code, `<` and `>` in a `let` are taken as file redirection. The bench uses `lt` and `gt`.
+- The pump's down switches went from 2 to 6 um for its headroom at ss -40 C (see the pump notes). With the DN drivers unchanged, pfd_cp's zero-charge phase rose to 15.1, 27.9 and 30.3 ps at tt, ss and ff (runs w4_pfd_tt, ss, ff). Doubling Xdn2 and Xdnb (wn 2, wp 4) brought it to 3.9, 13.0 and 21.0 ps (runs w5_pfd_tt, ss, ff), and pll_lock's offset to 6.6, 10.6 and 16.1 ps in the CI run of 2026-12-23. UP now rises about 40 ps before DN at zero phase (up_dn_skew_ps -39.4, -36.2 and -44.7), which the charge balance absorbs. The results table above predates this change and the pumps' equal gate areas no longer hold.
