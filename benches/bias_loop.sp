@@ -14,14 +14,11 @@ Lbreak REP SENSE 1G
 Cinject SENSE INJECT 1
 Vinject INJECT 0 dc 0 ac 1
 
-* full VBN load: the ring, the converter, and two tails standing in for the pump mirrors
+* full VBN load: the ring, the converter, and one tail standing in for the pumps' copy devices
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xpump_a VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpump_b VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpump_c VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpump_d VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump under test on the same VBN, OUT driven over the window; its replica
 * buffer follows OUT, so the loop gain is T/(1-T) of the gain T from OUT to

@@ -1,5 +1,6 @@
 core_ripple: ring period under 20 mV peak 5 MHz ripple on VDDA, control held from VDDA
 .include $ROOT/circuits/vco.sp
+.include $ROOT/circuits/d2s.sp
 
 * VCTRL rides VDDA through Vset, as C1 holds it inside a reference cycle
 .param ripple=0

@@ -32,8 +32,12 @@ Xap_in2 A SENSE APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2
 Xap_ld1 APM APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 Xap_ld2 A APM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xap_ld1
 
-* dominant pole
-Xcomp A VDDA sky130_fd_pr__cap_mim_m3_1 W=35 L=35  $ about 2.5 pF, keeps the self-biased crossover below the VBN pole with both pumps loading VBN
+* dominant pole with a nulling resistor
+* The zero at about 50 MHz lets the loop cross over near 130 MHz at the 300 MHz
+* point with 50 degrees or more over the window, so VBN follows 5 MHz ripple.
+* The capacitor returns to VDDA, so the driver's Vsg holds above the crossover.
+Xrz A CZ VSS sky130_fd_pr__res_high_po_0p35 l=3.4  $ about 5 kohm, zero at 1.5 times the low-current end's crossover
+Xcomp CZ VDDA sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5  $ about 0.6 pF; 2.5 pF held the crossover at 17 to 31 MHz
 
 * VBN driver with current ceiling
 Xlim DRV PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=200 L=2 nf=1 ad=58.0 as=58.0 pd=400.58 ps=400.58  $ ceiling at 50 times the reference, twice the ss 300 MHz need, so the loop keeps its gain there
@@ -46,22 +50,24 @@ Xrep_tail_a RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.1
 Xrep_tail_b RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
 Xrep_in REP MID RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same pair device as the delay cell
 
-* replica pair gate three eighths down the swing
+* replica pair gate two fifths down the swing
 * The ring's tails spend their switching time near the crossing point, where
 * their Vds is lower than with the gate at VDDA. The replica tail is put at a
 * Vds between the two, so that the loop also corrects the tails' drain-voltage
-* dependence, which set most of the supply sensitivity at ss. The tap is steep
-* at ss: halfway down gave -0.87 %/%, two fifths 0.006, three eighths 0.071
-* and a third 0.142. Eight equal long diodes split VDDA to VBP, each well on
-* its own source, and draw nanoamperes from VBP.
+* dependence, which set most of the supply sensitivity at ss. Five equal long
+* diodes split VDDA to VBP, each well on its own source, and draw nanoamperes
+* from VBP. Capacitors in the same ratio hold the tap at high frequency, where
+* the diodes' own capacitance and the pair's gate would otherwise set it.
 Xmid_1 MD1 MD1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, subthreshold current only
-Xmid_2 MD2 MD2 MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_3 MID MID MD2 MD2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_4 MD4 MD4 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_5 MD5 MD5 MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_6 MD6 MD6 MD5 MD5 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_7 MD7 MD7 MD6 MD6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_8 VBP VBP MD7 MD7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_2 MID MID MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_3 MD3 MD3 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_4 MD4 MD4 MD3 MD3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_5 VBP VBP MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xtap_top1 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ three units above MID for the two-fifths point, about 60 fF each, far above MID's few femtofarads
+Xtap_top2 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
+Xtap_top3 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
+Xtap_bot1 MID VBP sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ two units below MID
+Xtap_bot2 MID VBP sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
 Xrep_dio REP REP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 Xrep_bias REP VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 
