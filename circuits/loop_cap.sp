@@ -2,8 +2,9 @@
 
 .subckt loop_cap VDDA VCTRL VBP
 
-* C1, 16 units of 30 x 30 um, about 1.82 pF each and 29 pF in all at tt
-* The count sets wn/wref near 1/14 at B = 12 with the measured Kvco of about 900 MHz/V.
+* C1, 28 units of 30 x 30 um, about 1.82 pF each and 51 pF in all at tt
+* With the pumps at 0.19 and 0.40 of the tail current this puts the crossover
+* near a twentieth of a 25 MHz comparison frequency at B = 12, zeta near 1.
 Xc1_1 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ largest square unit kept in one instance
 Xc1_2 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_3 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
@@ -20,9 +21,21 @@ Xc1_13 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_14 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_15 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_16 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_17 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_18 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_19 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_20 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_21 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_22 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_23 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_24 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_25 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_26 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_27 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
+Xc1_28 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
-* C2, one 31 x 31 um unit, about 1.9 pF
-Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1  $ about 1.9 pF, with the 19 kohm at VBP a pole near 4 MHz; spreads each proportional kick over most of a reference period
+* C2, one 22.5 x 22.5 um unit, about 1.0 pF
+Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 mf=1  $ with the 17 kohm at VBP a pole near 9 MHz, seven times the crossover at B = 12, so B = 4 keeps its phase margin
 
 * wire load
 Cw_vctrl VCTRL VDDA 10f
