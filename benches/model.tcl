@@ -91,6 +91,11 @@ wave::main model.tcl {
     puts $handle "vctrl_300_v [value $ranges vctrl_300_v]"
     puts $handle "i_up_300_a [expr {[value $pumps i_up_ua] * 1e-6}]"
     puts $handle "i_dn_300_a [expr {[value $pumps i_dn_ua] * 1e-6}]"
+    puts $handle "iprop_up_300_a [expr {[value $pumps i_prop_up_ua] * 1e-6}]"
+    puts $handle "iprop_dn_300_a [expr {[value $pumps i_prop_dn_ua] * 1e-6}]"
+    # i_boost_* is the integrating pump's whole current with BOOST high
+    puts $handle "boost_gain [expr {([value $pumps i_boost_up_ua] + [value $pumps i_boost_dn_ua])
+        / ([value $pumps i_up_ua] + [value $pumps i_dn_ua])}]"
     puts $handle "kvco_hz_per_v [expr {[value $ranges kvco_mhz_per_v] * 1e6}]"
     puts $handle "kvbp_hz_per_v [expr {[value $ranges kvbp_mhz_per_v] * 1e6}]"
     puts $handle "rvbp_ohm [expr {[value $ranges rvbp_kohm] * 1e3}]"

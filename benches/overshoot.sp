@@ -12,10 +12,12 @@ Vlow tie_low 0 0
 
 * The core as built, with REF idle. One edge on FREF_G sets the pfd's UP flop
 * and FFB_G stays low, so UP stays on and both pumps pull as in acquisition.
+* BOOST is high, as the logic holds it while the detector slips.
 Vfref fref_source 0 pwl(0 0 2n 0 2.2n {vddd})
 Rfref fref_source fref_g 50
 Xhold_buf tie_low 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold outq clkout pll_core
+Xboost_buf tie_high 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
+Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold boost outq clkout pll_core
 Xload clkout 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_16
 Cload clkout 0 50f
 
@@ -24,7 +26,7 @@ Cload clkout 0 50f
 Vrst rst_n 0 pwl(0 0 2n 0 2.2n {vddd})
 Xlogic vddd 0 refclk vcoclk rst_n tie_low tie_low tie_low
 + tie_low tie_low tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_high
-+ fref_logic ffb outq hold_logic pll_logic
++ fref_logic ffb outq hold_logic boost_logic pll_logic
 Xffb_load ffb 0 0 vddd vddd ffb_load sky130_fd_sc_hd__buf_2
 Cw_ffb ffb 0 5f
 

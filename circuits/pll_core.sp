@@ -1,6 +1,6 @@
 * PITRO analog core with its kit-cell interface to the divider logic
 
-.subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD OUTQ CLKOUT
+.subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD BOOST OUTQ CLKOUT
 
 * reference receiver
 Xrefrx REF VSS VSS VDDD VDDD REFCLK sky130_fd_sc_hd__clkbuf_4  $ clock buffer for balanced edges, drive 4 for the divider's clock tree input

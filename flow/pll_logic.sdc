@@ -50,13 +50,22 @@ set_max_delay $lock_period_ns -from $out_registers -to [concat $out_registers [g
 set_max_delay $vco_period_ns -ignore_clock_latency -from [get_clocks vco_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks vco_clk] -to [get_clocks ref_clk]
 
+# Feedback count crossing
+# fb_gray enters the ref_clk domain through the two falling-edge flops of gray_meta and
+# gray_sync. It is a Gray count, so its two bits only need to arrive within one VCO
+# period of each other.
+set_max_delay $vco_period_ns -ignore_clock_latency -from [get_clocks fb_half_clk] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks fb_half_clk] -to [get_clocks ref_clk]
+
 # Ports
 # The divider pins are static and rst_n is asynchronous, with a synchroniser in each
 # domain, so they have no input delay. The outputs drive the buf_2, clkbuf_8 and
-# analog inputs of pll_core with their wiring.
+# analog inputs of pll_core with their wiring. boost switches the integrating pump's
+# boost leg, a static level that changes at most once a comparison period, so like
+# hold it has a load and no output delay.
 set_load 0.007 [get_ports {fref ffb}]
 set_load 0.009 [get_ports clkout_q]
-set_load 0.020 [get_ports hold]
+set_load 0.020 [get_ports {hold boost}]
 
 # Derate
 set_timing_derate -early 0.95

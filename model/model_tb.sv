@@ -17,6 +17,7 @@ module model_tb;
     logic       ffb;
     logic       vco_clk;
     logic       hold;
+    logic       boost;
 
     pitro_model_top dut (.*);
 
@@ -114,6 +115,13 @@ module model_tb;
             end
     end
 
+    // Boost after release: how often it rose and when it fell for the last time
+    int  boost_starts = 0;
+    real boost_off_s = -1.0;
+
+    always @(posedge boost) boost_starts++;
+    always @(negedge boost) if (rst_n === 1'b1) boost_off_s = $realtime * 1e-12;
+
     // Table
     // Each logic edge is written twice, before and 1 fs after, so that an interpolated
     // crossing falls on the edge. Rows start once every logic column is known.
@@ -146,6 +154,9 @@ module model_tb;
         $display("model_edge_error_fs = %.3f", dut.loop.worst_edge_error_s * 1e15);
         $display("model_vctrl_end_v = %.4f", vctrl);
         $display("model_fvco_end_mhz = %.4f", fvco * 1e-6);
+        $display("model_boost_starts = %0d", boost_starts);
+        if (boost === 1'b0 && boost_off_s >= 0.0)
+            $display("model_boost_off_us = %.4f", (boost_off_s - release_s) * 1e6);
         $finish;
     end
 

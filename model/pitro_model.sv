@@ -1,8 +1,8 @@
 // Real-number model of the PITRO loop around the product divider logic.
 // pitro_model holds the analog loop as state equations: the phase detector with its reset
-// overlap, the integrating pump into C1, the proportional pump into the VBP node and its
-// replica buffer, and the ring as a phase integrator whose edges are placed at the exact
-// half-cycle crossing.
+// overlap, the integrating pump into C1 with its acquisition boost, the proportional pump
+// into the VBP node and its replica buffer, and the ring as a phase integrator whose edges
+// are placed at the exact half-cycle crossing.
 // pitro_model_top has the macro's pins and wires the model to pll_logic unchanged.
 `timescale 1ps / 1fs
 
@@ -10,6 +10,7 @@ module pitro_model (
     input  logic fref,
     input  logic ffb,
     input  logic hold,
+    input  logic boost,
     input  real  vdda_ripple,
     output logic vco_clk,
     output real  vctrl,
@@ -42,7 +43,8 @@ module pitro_model (
     int  ripples = 0;
 
     real vdd_v, c1_f, c2_f, rvbp_ohm, kvbp_hz_per_v;
-    real up_per_id, dn_per_id, reset_overlap_s, fmax_hz, preset_vctrl_v;
+    real up_per_id, dn_per_id, prop_up_per_id, prop_dn_per_id, boost_gain;
+    real reset_overlap_s, fmax_hz, preset_vctrl_v;
     real supply_sens;
     real id_300_a, overdrive_300_v;
     bit  replica_vbp;
@@ -55,6 +57,7 @@ module pitro_model (
     real vc, vb, phase;
     real ripple_v = 0.0;
     bit  held = 1'b1;
+    bit  boosted = 1'b0;
     bit  up = 1'b0;
     bit  dn = 1'b0;
     real worst_edge_error_s = 0.0;
@@ -210,22 +213,25 @@ module pitro_model (
     endtask
 
     // State equations, with UP sinking from both nodes and DN sourcing into them
-    //   I_pump    = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) * I_D(vc)
-    //   C1 dvc/dt = I_pump
-    //   C2 dvb/dt = I_buffer(vc, vb) + I_pump
+    //   I_int     = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) * I_D(vc) * (BOOST ? boost_gain : 1)
+    //   I_prop    = ((DN ? iprop_dn : 0) - (UP ? iprop_up : 0)) / I_D(300 MHz) * I_D(vc)
+    //   C1 dvc/dt = I_int
+    //   C2 dvb/dt = I_buffer(vc, vb) + I_prop
     //   dphase/dt = f(vc, vb)
     task automatic slopes(input real v_ctrl, input real v_bp,
                           output real d_ctrl, output real d_bp, output real rate);
-        real table_rate, vbp_q, id, pump;
+        real table_rate, vbp_q, id, integrating, proportional;
         look_up(v_ctrl, table_rate, vbp_q, id);
         rate = ring_rate(table_rate, vbp_q, v_bp);
         if (held) begin
             d_ctrl = 0.0;
             d_bp = 0.0;
         end else begin
-            pump = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * id;
-            d_ctrl = pump / c1_f;
-            d_bp = (buffer_current(vbp_q, id, v_bp) + pump) / c2_f;
+            integrating = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * id;
+            if (boosted) integrating = integrating * boost_gain;
+            proportional = ((dn ? prop_dn_per_id : 0.0) - (up ? prop_up_per_id : 0.0)) * id;
+            d_ctrl = integrating / c1_f;
+            d_bp = (buffer_current(vbp_q, id, v_bp) + proportional) / c2_f;
         end
     endtask
 
@@ -351,11 +357,15 @@ module pitro_model (
         kvbp_hz_per_v   = named("kvbp_hz_per_v");
         up_per_id       = named("i_up_300_a") / named("id_300_a");
         dn_per_id       = named("i_dn_300_a") / named("id_300_a");
+        prop_up_per_id  = named("iprop_up_300_a") / named("id_300_a");
+        prop_dn_per_id  = named("iprop_dn_300_a") / named("id_300_a");
+        boost_gain      = named("boost_gain");
         reset_overlap_s = named("reset_overlap_s");
         fmax_hz         = named("fmax_hz");
         preset_vctrl_v  = named("preset_vctrl_v");
         if (c1_f <= 0.0 || c2_f <= 0.0 || rvbp_ohm <= 0.0 || vdd_v <= 0.0 || fmax_hz <= 0.0)
             $fatal(1, "pitro_model: %s: C1, C2, rvbp, vdd and fmax must be positive", path);
+        if (boost_gain < 1.0) $fatal(1, "pitro_model: %s: boost_gain must be at least 1", path);
 
         replica_vbp = $test$plusargs("vbp_replica");
 
@@ -368,6 +378,7 @@ module pitro_model (
         preset();
         phase = 0.0;
         held = hold !== 1'b0;
+        boosted = boost === 1'b1;
         publish();
         loaded = 1'b1;
     end
@@ -406,6 +417,13 @@ module pitro_model (
             preset();
             publish();
         end
+        -> replan;
+    end
+
+    // An unknown BOOST counts as off
+    always @(boost) if (loaded) begin
+        advance_to(now_s());
+        boosted = boost === 1'b1;
         -> replan;
     end
 
@@ -456,7 +474,8 @@ module pitro_model_top (
     output logic       fref,
     output logic       ffb,
     output logic       vco_clk,
-    output logic       hold
+    output logic       hold,
+    output logic       boost
 );
 
     pll_logic divider_logic (
@@ -469,13 +488,15 @@ module pitro_model_top (
         .fref     (fref),
         .ffb      (ffb),
         .clkout_q (clkout),
-        .hold     (hold)
+        .hold     (hold),
+        .boost    (boost)
     );
 
     pitro_model loop (
         .fref        (fref),
         .ffb         (ffb),
         .hold        (hold),
+        .boost       (boost),
         .vdda_ripple (vdda_ripple),
         .vco_clk     (vco_clk),
         .vctrl       (vctrl),

@@ -1,9 +1,13 @@
-// Reference, feedback and output dividers of the PLL, with the reset synchronisers and hold.
-// Each counter runs in its own clock domain (ref_clk or vco_clk) and every flop is reset
-// asynchronously by the two-flop synchroniser of that domain. The feedback divider puts a
-// full-rate 2/3 prescaler ahead of a counter clocked once per prescaler cycle (B = 2P + S),
-// so that only single-gate paths run at the full VCO rate.
-module pll_dividers (
+// Reference, feedback and output dividers of the PLL, with the reset synchronisers, hold and
+// the acquisition boost. Each counter runs in its own clock domain (ref_clk or vco_clk) and
+// every flop is reset asynchronously by the two-flop synchroniser of that domain. The
+// feedback divider puts a full-rate 2/3 prescaler ahead of a counter clocked once per
+// prescaler cycle (B = 2P + S), so that only single-gate paths run at the full VCO rate.
+// boost is high from the release of hold until BOOST_CLEAN comparison periods in a row have
+// each held exactly one feedback terminal count, and again after any period that does not.
+module pll_dividers #(
+    parameter int BOOST_CLEAN = 7
+) (
     input  logic       ref_clk,
     input  logic       vco_clk,
     input  logic       rst_n,
@@ -13,7 +17,8 @@ module pll_dividers (
     output logic       ref_en,
     output logic       fb_en,
     output logic       out_d,
-    output logic       hold
+    output logic       hold,
+    output logic       boost
 );
 
     // Reset synchronisers
@@ -117,6 +122,71 @@ module pll_dividers (
             fb_last  <= fb_count == 5'd1;
             swallow  <= fb_count == 5'd0 && fb_half_odd;
         end
+
+    // Feedback count for the slip detector
+    // A 2-bit Gray (Johnson) count steps once per feedback period, on the half-rate clock
+    // at the reload. It changes about one VCO cycle before the ffb edge, so only a load
+    // on fb_half_clk and the fb_count decode is added, and nothing on the full-rate flops.
+    logic [1:0] fb_gray;
+
+    always_ff @(posedge fb_half_clk or negedge vco_rst_n)
+        if (!vco_rst_n)          fb_gray <= 2'b00;
+        else if (fb_count == '0) fb_gray <= {fb_gray[0], ~fb_gray[1]};
+
+    // Slip detector
+    // fb_gray is sampled on falling edges of ref_clk. In lock the count changes within
+    // one VCO cycle and a few gate delays of the fref edge, which is a rising edge of
+    // ref_clk, so a falling edge never meets it while it moves and a locked loop can't
+    // read a false slip. Sampling at the fref edge itself would. The comparison is made
+    // on the falling edges where ref_en is high, one in I, so each window holds exactly
+    // one fref edge.
+    logic [1:0] gray_meta;
+    logic [1:0] gray_sync;
+    logic [1:0] gray_last;
+    logic [1:0] gray_step;
+    logic [2:0] clean_count;
+    logic       clean;
+    logic       settled;
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_meta <= 2'b00;
+            gray_sync <= 2'b00;
+        end else begin
+            gray_meta <= fb_gray;
+            gray_sync <= gray_meta;
+        end
+
+    // Periods counted in binary, {g1, g1 ^ g0}, modulo 4
+    assign gray_step = {gray_sync[1], gray_sync[1] ^ gray_sync[0]}
+                     - {gray_last[1], gray_last[1] ^ gray_last[0]};
+    assign clean = gray_step == 2'd1;
+
+    // clean_count and settled restart while hold is high, so the boost starts with the
+    // release. boost is hold and settled both low, and the two never change on the same
+    // edge, so it can't glitch.
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_last   <= 2'b00;
+            clean_count <= 3'd0;
+            settled     <= 1'b0;
+        end else if (!running) begin
+            gray_last   <= gray_sync;
+            clean_count <= 3'd0;
+            settled     <= 1'b0;
+        end else if (ref_en) begin
+            gray_last <= gray_sync;
+            if (!clean) begin
+                clean_count <= 3'd0;
+                settled     <= 1'b0;
+            end else if (clean_count != 3'(BOOST_CLEAN - 1)) begin
+                clean_count <= clean_count + 3'd1;
+            end else begin
+                settled <= 1'b1;
+            end
+        end
+
+    assign boost = running & ~settled;
 
     // Output divider
     // out_d toggles once every O / 2 cycles, so the output duty cycle is 50 %.

@@ -1,9 +1,9 @@
 // Single-vector wrapper of pll_dividers for d_cosim, because vlnggen reorders ports.
 // din  = {div_o[3:0], div_b[5:0], div_i[2:0], rst_n, ref_clk, vco_clk}
-// dout = {hold, out_d, fb_en, ref_en}
+// dout = {boost, hold, out_d, fb_en, ref_en}
 module pll_dividers_cosim (
     input  wire [15:0] din,
-    output wire [3:0]  dout
+    output wire [4:0]  dout
 );
 
     pll_dividers dividers (
@@ -16,7 +16,8 @@ module pll_dividers_cosim (
         .ref_en  (dout[0]),
         .fb_en   (dout[1]),
         .out_d   (dout[2]),
-        .hold    (dout[3])
+        .hold    (dout[3]),
+        .boost   (dout[4])
     );
 
 endmodule

@@ -9,7 +9,8 @@ module pll_logic (
     output logic       fref,
     output logic       ffb,
     output logic       clkout_q,
-    output logic       hold
+    output logic       hold,
+    output logic       boost
 );
 
     logic ref_en;
@@ -26,7 +27,8 @@ module pll_logic (
         .ref_en  (ref_en),
         .fb_en   (fb_en),
         .out_d   (out_d),
-        .hold    (hold)
+        .hold    (hold),
+        .boost   (boost)
     );
 
     // Edge cells

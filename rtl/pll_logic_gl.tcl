@@ -14,7 +14,7 @@ set port_order {
     div_i_2 div_i_1 div_i_0
     div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0
     div_o_3 div_o_2 div_o_1 div_o_0
-    fref ffb clkout_q hold
+    fref ffb clkout_q hold boost
 }
 
 # Synthesis

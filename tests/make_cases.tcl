@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Synthetic waveforms with known answers for the measurement tests.
 # Every file in tests/cases/ is generated here, except model_params_tt.txt, which holds
-# figures copied from block runs; run this script to rebuild them.
+# figures copied from block runs and the planned loop; run this script to rebuild them.
 
 set folder [file join [file dirname [info script]] cases]
 file mkdir $folder
@@ -345,7 +345,8 @@ write_text $folder/logic_bench_error.txt [list {*}$opening \
     "VVP ERROR: %cmp/u operand width mismatch: lval=0'b, rval=32'b01100110" "END checks 12 failures 0" $finish]
 
 # Loop model parameter files derived from the tt copy: a garbled point line, a missing
-# name, and the two pump currents swapped
+# name, the loop as built before the boost (one pump cell for both paths), no boost
+# gain, and the two integrating pump currents swapped
 proc params_case {path edit} {
     set handle [open [file join [file dirname $path] model_params_tt.txt] r]
     set lines [split [string trimright [read $handle] \n] \n]
@@ -362,15 +363,28 @@ params_case $folder/model_params_garbled.txt {
     expr {[string match "point 0.9 *" $line] ? "point 0.9 357.488e6 0.898598" : $line}
 }
 params_case $folder/model_params_bad_number.txt {
-    expr {[string match "c2_f *" $line] ? "c2_f 1.9e-12x" : $line}
+    expr {[string match "c2_f *" $line] ? "c2_f 1.84e-12x" : $line}
 }
 params_case $folder/model_params_missing.txt {
     expr {[string match "c1_f *" $line] ? "drop" : $line}
 }
+params_case $folder/model_params_built.txt {
+    switch -glob -- $line {
+        "c1_f *" { return "c1_f 29.1e-12" }
+        "c2_f *" { return "c2_f 1.9e-12" }
+        "i_up_300_a *" - "iprop_up_300_a *" { return "[lindex $line 0] 63.6e-6" }
+        "i_dn_300_a *" - "iprop_dn_300_a *" { return "[lindex $line 0] 64.4e-6" }
+        "boost_gain *" { return "boost_gain 1" }
+        default { return $line }
+    }
+}
+params_case $folder/model_params_no_boost.txt {
+    expr {[string match "boost_gain *" $line] ? "drop" : $line}
+}
 params_case $folder/model_params_swapped.txt {
     switch -glob -- $line {
-        "i_up_300_a *" { return "i_up_300_a 64.4e-6" }
-        "i_dn_300_a *" { return "i_dn_300_a 63.6e-6" }
+        "i_up_300_a *" { return "i_up_300_a 1.1915e-05" }
+        "i_dn_300_a *" { return "i_dn_300_a 1.1767e-05" }
         default { return $line }
     }
 }

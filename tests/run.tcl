@@ -175,14 +175,21 @@ refuse bench_garbled_model $bench [list --model $cases/garbled.txt --out build/t
 refuse bench_model_stops $bench [list --params $cases/model_params_garbled.txt --out build/tests/logic_bench] {simulation failed}
 
 # model/loop.tcl
+# Known answers from the open-loop gain in complex arithmetic, outside loop.tcl. The
+# planned tt loop at Fref 25 MHz, B 12: R_eff 9962.9 ohm, crossover 1.243 MHz, 52.59
+# degrees, error transfer 1.2114 at 5 MHz. The built loop (C1 29.1 pF, C2 1.9 pF, both
+# pumps 64 uA): crossover 2.927 MHz, 16.07 degrees, error transfer 1.8194.
 set tt $cases/model_params_tt.txt
 expect loop_known_answer model/loop.tcl [list --params $tt] \
-    {r_eff_ohm 4732.5 1 wn_wref_b4 0.13296 0.0001 zeta_b4 1.4381 0.001 wn_wref_b12 0.07676 0.0001 zeta_b12 0.8303 0.001 \
-     wn_wref_b34 0.04560 0.0001 zeta_b34 0.4933 0.001}
-expect loop_ref_divide model/loop.tcl [list --params $tt --fref 50e6 --ref-divide 2] {wn_wref_b12 0.07676 0.0001}
-expect loop_pumps_swapped model/loop.tcl [list --params $cases/model_params_swapped.txt] {wn_wref_b12 0.07676 0.0001}
+    {r_eff_ohm 9962.9 1 wc_wref_b12 0.04973 0.0001 pm_deg_b12 52.59 0.05 zeta_b12 0.9855 0.001 wn_wref_b12 0.02519 0.0001 \
+     error_5mhz_b12 1.2114 0.001 wp_wc_b12 3.997 0.005 c2_pole4_f 1.8387e-12 0.002e-12}
+expect loop_built model/loop.tcl [list --params $cases/model_params_built.txt] \
+    {r_eff_ohm 4732.5 1 wc_wref_b12 0.11709 0.0002 pm_deg_b12 16.07 0.05 zeta_b12 0.8303 0.001 wn_wref_b12 0.07676 0.0001 \
+     error_5mhz_b12 1.8194 0.002}
+expect loop_pumps_swapped model/loop.tcl [list --params $cases/model_params_swapped.txt] {wn_wref_b12 0.02519 0.0001}
 refuse loop_missing_file model/loop.tcl [list --params $cases/none.txt] {no parameter file}
 refuse loop_missing_name model/loop.tcl [list --params $cases/model_params_missing.txt] {c1_f.*missing}
+refuse loop_no_boost model/loop.tcl [list --params $cases/model_params_no_boost.txt] {boost_gain.*missing}
 refuse loop_garbled_point model/loop.tcl [list --params $cases/model_params_garbled.txt] {point line}
 refuse loop_bad_number model/loop.tcl [list --params $cases/model_params_bad_number.txt] {not a number}
 
@@ -191,7 +198,7 @@ refuse loop_bad_number model/loop.tcl [list --params $cases/model_params_bad_num
 # current, (64.4 - 63.6) / 63.6 x 323.9 ps = 4.07 ps, with FREF leading while DN is
 # the stronger pump, and lagging by as much when the currents are swapped.
 set modelDir [file join $root build model tests]
-set short [list --dir $modelDir --stop 4e-6]
+set short [list --dir $modelDir --stop 7e-6]
 expect model_offset_dn_stronger model/run.tcl [list --params $tt {*}$short] \
     {spo_ps 4.074 0.05 fout_error_ppm 0 1 vctrl_release_v 1.2 0.0001 model_fout_hz 150e6 1}
 expect model_offset_up_stronger model/run.tcl [list --params $cases/model_params_swapped.txt {*}$short] \
@@ -200,6 +207,7 @@ expect model_output_divider model/run.tcl [list --params $tt {*}$short +div_o=3 
     {model_fout_hz 50e6 1 fout_error_ppm 0 1 duty_pct 50 0.01}
 refuse model_missing_file model/run.tcl [list --params $cases/none.txt {*}$short] {cannot open parameter file}
 refuse model_missing_name model/run.tcl [list --params $cases/model_params_missing.txt {*}$short] {c1_f.*missing}
+refuse model_no_boost model/run.tcl [list --params $cases/model_params_no_boost.txt {*}$short] {boost_gain.*missing}
 refuse model_garbled_point model/run.tcl [list --params $cases/model_params_garbled.txt {*}$short] {garbled point line}
 refuse model_bad_number model/run.tcl [list --params $cases/model_params_bad_number.txt {*}$short] {garbled line}
 

@@ -14,9 +14,11 @@ Vtrain ref_train 0 pulse(0 {vddd} {ref_delay} 200p 200p 19.8n 40n)
 Rref ref_source ref 50
 Vrst rst_n 0 pwl(0 0 {release-100e-12} 0 {release+100e-12} {vddd})
 
-* The loop runs from the first edges, so hold stays low. The logic's own hold
-* would hold the phase detector for five reference edges and preset VCTRL.
+* The loop runs from the first edges, so hold and boost stay low. The logic's own
+* hold would hold the phase detector for five reference edges and preset VCTRL,
+* and its boost would then raise the integrating pump until seven clean periods.
 Xhold_buf tie_low 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
+Xboost_buf tie_low 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
 
 * control voltage from the search, the ring kicked as in the search, pfd clear
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.vcop)={vdd} v(xcore.vcon)={vdd-0.6}

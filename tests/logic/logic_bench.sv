@@ -24,6 +24,7 @@ module logic_bench;
     wire        ffb;
     wire        vco_clk;
     wire        hold;
+    wire        boost;
     wire real   vctrl;
     wire real   vbp;
     wire real   fvco;
@@ -42,7 +43,8 @@ module logic_bench;
         .fref        (fref),
         .ffb         (ffb),
         .vco_clk     (vco_clk),
-        .hold        (hold)
+        .hold        (hold),
+        .boost       (boost)
     );
 
     // Reference clock
@@ -244,6 +246,7 @@ module logic_bench;
         check(in_lock(fout, phase, feedback, 2 * WINDOW), {name, " stays locked"},
               $sformatf("Fout %0.4f MHz, expected %0.4f MHz, phase error up to %0.3f ns, %0d ffb edges in %0d cycles",
                         fout * 1e-6, fout_target() * 1e-6, phase, feedback, 2 * WINDOW));
+        expect_quiet_boost(name);
         $display("note %s: locked within %0d cycles, then Fout %0.4f MHz (%+0.1f ppm), phase error up to %0.1f ps, VCO at %0.2f MHz, vctrl %0.3f V",
                  name, lock_cycles, fout * 1e-6, (fout / fout_target() - 1.0) * 1e6, phase * 1e3, vco_rate * 1e-6, vctrl);
     endtask
@@ -258,6 +261,105 @@ module logic_bench;
     always @(posedge fref) fref_rises++;
     always @(hold) if (in_reset && hold !== 1'b1) hold_dropped = 1'b1;
 
+    // Boost
+    // The logic samples its feedback count on every falling REF edge when I = 1, and the
+    // count steps on the VCO edge before each ffb edge. The bench rebuilds those windows
+    // from the edges it sees and judges boost only while I = 1. A window is known one REF
+    // period after it ends, once any late ffb edge has come, and the logic acts on it two
+    // falling edges after it ends, through its synchroniser. A REF cycle without an fref
+    // pulse (I still above 1) restarts the windows. The count has two bits, so a window
+    // of 5 or 9 edges reads as clean, which only a stopped REF can give.
+    int boost_clean;
+
+    initial boost_clean = model.divider_logic.dividers.BOOST_CLEAN;
+
+    bit      boost_in_reset = 1'b0;
+    int      boost_rises = 0;
+    int      boost_falls_judged = 0;
+    string   boost_late = "";
+    string   boost_early = "";
+    realtime vco_edge_last = 0;
+    realtime vco_edge_before = 0;
+    realtime count_steps[$];
+    realtime window_ends[$];
+    bit      window_clean[$];
+    int      slip_wait = -1;
+    bit      fref_this_cycle = 1'b0;
+
+    always @(posedge fref) fref_this_cycle = 1'b1;
+
+    always @(posedge boost) begin
+        boost_rises++;
+        if (in_reset) boost_in_reset = 1'b1;
+    end
+
+    always @(posedge vco_clk) begin
+        vco_edge_before = vco_edge_last;
+        vco_edge_last = $realtime;
+    end
+
+    always @(posedge ffb) count_steps.push_back(vco_edge_last == $realtime ? vco_edge_before : vco_edge_last);
+
+    always @(negedge ref_clk) begin
+        int steps;
+
+        if (ratio_i != 1 || !fref_this_cycle || hold !== 1'b0 || in_reset) begin
+            window_ends.delete();
+            window_clean.delete();
+            slip_wait = -1;
+        end
+        fref_this_cycle = 1'b0;
+        window_ends.push_back($realtime);
+        if (window_ends.size() >= 3) begin
+            steps = 0;
+            foreach (count_steps[index])
+                if (count_steps[index] >= window_ends[window_ends.size() - 3]
+                    && count_steps[index] < window_ends[window_ends.size() - 2]) steps++;
+            window_clean.push_back(steps % 4 == 1);
+            if (steps % 4 != 1 && slip_wait < 0) slip_wait = 0;
+        end
+        while (count_steps.size() > 0 && window_ends.size() >= 2 && count_steps[0] < window_ends[window_ends.size() - 2])
+            void'(count_steps.pop_front());
+        if (slip_wait >= 0) begin
+            if (boost === 1'b1) begin
+                slip_wait = -1;
+            end else if (++slip_wait > 2 && boost_late == "") begin
+                boost_late = $sformatf("boost stayed low two windows after a slip, at %0.3f ns (Fref %0.1f MHz, I %0d, B %0d)", $realtime, 500.0 / ref_half, ratio_i, ratio_b);
+                slip_wait = -1;
+            end
+        end
+    end
+
+    // The last window is one the logic has not acted on yet
+    always @(negedge boost) if (rst_n === 1'b1 && hold === 1'b0 && window_clean.size() > boost_clean) begin
+        int clean_windows = 0;
+
+        boost_falls_judged++;
+        for (int index = window_clean.size() - 2; index >= 0 && window_clean[index]; index--) clean_windows++;
+        if (clean_windows < boost_clean && boost_early == "")
+            boost_early = $sformatf("boost fell at %0.3f ns after %0d clean windows, expected at least %0d",
+                                    $realtime, clean_windows, boost_clean);
+    end
+
+    // In lock boost is low and stays low
+    task automatic expect_quiet_boost(string name);
+        int rises_start = boost_rises;
+        bit toggled = 1'b0;
+        bit low_at_start = boost === 1'b0;
+
+        fork
+            begin
+                @(boost);
+                toggled = 1'b1;
+            end
+            ref_cycles(2 * WINDOW * ratio_i);
+        join_any
+        disable fork;
+        check(low_at_start && !toggled, {name, " boost quiet in lock"},
+              $sformatf("boost was %b 16 comparison cycles after lock and %0s over the next %0d", low_at_start ? 1'b0 : boost,
+                        toggled ? "toggled" : "held", 2 * WINDOW));
+    endtask
+
     task automatic reset_loop(string name, int cycles_low, bit judge);
         int      fref_start;
         int      ffb_start;
@@ -271,9 +373,11 @@ module logic_bench;
 
         rst_n = 1'b0;
         #1;
-        if (judge) check(hold === 1'b1, {name, " hold asserts"}, $sformatf("hold is %b 1 ns into reset", hold));
+        if (judge) check(hold === 1'b1 && boost === 1'b0, {name, " hold asserts"},
+                         $sformatf("hold is %b and boost %b 1 ns into reset", hold, boost));
         in_reset = 1'b1;
         hold_dropped = 1'b0;
+        boost_in_reset = 1'b0;
         #49;
         fref_start = fref_rises;
         ffb_start = ffb_rises;
@@ -291,6 +395,8 @@ module logic_bench;
         if (judge) begin
             check(hold === 1'b1 && !hold_dropped, {name, " hold stays high"},
                   $sformatf("hold is %b at the end of reset and %0s during it", hold, hold_dropped ? "fell" : "stayed high"));
+            check(boost === 1'b0 && !boost_in_reset, {name, " boost stays low"},
+                  $sformatf("boost is %b at the end of reset and %0s during it", boost, boost_in_reset ? "rose" : "stayed low"));
             check(fref_rises == fref_start, {name, " fref stops"},
                   $sformatf("%0d fref rises after 50 ns of reset", fref_rises - fref_start));
             check(ffb_rises == ffb_start, {name, " ffb stops"},
@@ -316,6 +422,7 @@ module logic_bench;
             end
         end
         check(release_cycles > 0, {name, " hold releases"}, $sformatf("hold is %b 8 REF cycles after reset", hold));
+        if (judge) check(boost === 1'b1, {name, " boost at release"}, $sformatf("boost is %b as hold falls", boost));
         if (judge) $display("note %s: hold low %0d REF cycles after rst_n rose", name, release_cycles);
     endtask
 
@@ -604,18 +711,24 @@ module logic_bench;
         expect_lock(name);
     endtask
 
+    realtime first_release = 0;
+    realtime boost_fall_time = 0;
+
+    always @(negedge boost) boost_fall_time = $realtime;
+
     // Unknown outputs after the first lock
     bit    watch_unknown = 1'b0;
     string first_unknown = "";
 
-    always @(clkout or fref or ffb or vco_clk or hold)
-        if (watch_unknown && first_unknown == "" && ^{clkout, fref, ffb, vco_clk, hold} === 1'bx)
-            first_unknown = $sformatf("clkout %b fref %b ffb %b vco_clk %b hold %b at %0.3f ns",
-                                      clkout, fref, ffb, vco_clk, hold, $realtime);
+    always @(clkout or fref or ffb or vco_clk or hold or boost)
+        if (watch_unknown && first_unknown == "" && ^{clkout, fref, ffb, vco_clk, hold, boost} === 1'bx)
+            first_unknown = $sformatf("clkout %b fref %b ffb %b vco_clk %b hold %b boost %b at %0.3f ns",
+                                      clkout, fref, ffb, vco_clk, hold, boost, $realtime);
 
     initial begin
         string params;
         int    ffb_start;
+        int    boost_start;
 
         if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE given for the model");
 
@@ -625,7 +738,10 @@ module logic_bench;
         set_point(25.0, 1, 12, 2);
         #1;
         reset_loop("first reset", 25, 1'b1);
+        first_release = $realtime;
         expect_lock("first lock");
+        $display("note first lock: boost rose %0d times and fell last at %0.3f us after hold fell", boost_rises,
+                 (boost_fall_time - first_release) * 1e-3);
         watch_unknown = 1'b1;
 
         sweep_codes();
@@ -653,8 +769,10 @@ module logic_bench;
         reset_loop("reset while locked", 25, 1'b1);
         expect_lock("relock after reset");
 
-        // REF stops low for 2 us without reset
+        // REF stops low for 2 us without reset. The windows on its return slip, so boost
+        // must rise and fall again before the relock.
         lock_case(25.0, 1, 12, 2);
+        boost_start = boost_rises;
         @(negedge ref_clk);
         ref_run = 1'b0;
         ffb_start = ffb_rises;
@@ -664,6 +782,13 @@ module logic_bench;
         check(hold === 1'b0, "REF stop hold", $sformatf("hold is %b with REF stopped", hold));
         ref_run = 1'b1;
         expect_lock("relock after REF stop");
+        check(boost_rises > boost_start, "REF stop boost", "boost did not rise after REF returned");
+        $display("note REF stop: boost rose %0d times from the stop to the relock", boost_rises - boost_start);
+
+        check(boost_late == "", "boost on slips", boost_late);
+        if (boost_falls_judged == 0) boost_early = "boost never fell";
+        check(boost_early == "", "boost release", boost_early);
+        $display("note boost: %0d rises, %0d falls judged, %0d clean windows needed", boost_rises, boost_falls_judged, boost_clean);
 
         check(first_unknown == "", "unknown output", first_unknown);
         $display("END checks %0d failures %0d", checks, failures);

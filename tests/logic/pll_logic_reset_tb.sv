@@ -37,6 +37,7 @@ module pll_logic_reset_case #(
     logic       ffb;
     logic       clkout_q;
     logic       hold;
+    logic       boost;
 
     pll_logic dut (.*);
 
@@ -76,17 +77,20 @@ module pll_logic_reset_case #(
     endfunction
 
     // Checks
-    bit found[4];
-    logic found_value[4];
-    realtime found_at[4];
-    string found_where[4];
+    localparam int OUTPUTS = 5;
+
+    bit found[OUTPUTS];
+    logic found_value[OUTPUTS];
+    realtime found_at[OUTPUTS];
+    string found_where[OUTPUTS];
 
     function automatic string output_name(int output_index);
         case (output_index)
             0: return "fref";
             1: return "ffb";
             2: return "clkout_q";
-            default: return "hold";
+            3: return "hold";
+            default: return "boost";
         endcase
     endfunction
 
@@ -95,7 +99,8 @@ module pll_logic_reset_case #(
             0: return fref;
             1: return ffb;
             2: return clkout_q;
-            default: return hold;
+            3: return hold;
+            default: return boost;
         endcase
     endfunction
 
@@ -103,7 +108,7 @@ module pll_logic_reset_case #(
     // goes through a variable first.
     task automatic check(string where, bit final_check = 1'b0);
         logic value;
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < OUTPUTS; index++) begin
             value = output_value(index);
             if ($isunknown(value) && !allowed(index, final_check) && !found[index]) begin
                 found[index] = 1'b1;
@@ -141,6 +146,10 @@ module pll_logic_reset_case #(
         check(where);
         if (hold !== 1'b1 && !found[3]) begin
             $display("FAIL %s: hold is %b %s", NAME, hold, where);
+            failures++;
+        end
+        if (boost !== 1'b0 && !found[4]) begin
+            $display("FAIL %s: boost is %b %s", NAME, boost, where);
             failures++;
         end
     endtask
@@ -198,7 +207,7 @@ module pll_logic_reset_case #(
     end
 
     function automatic void list_unknown();
-        for (int index = 0; index < 4; index++)
+        for (int index = 0; index < OUTPUTS; index++)
             if (found[index])
                 $display("unknown output: case %s, %s is %b at %0.3f ns (%s)", NAME,
                          output_name(index), found_value[index], found_at[index], found_where[index]);

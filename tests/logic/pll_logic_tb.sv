@@ -16,6 +16,7 @@ module pll_logic_tb;
     logic       ffb;
     logic       clkout_q;
     logic       hold;
+    logic       boost;
 
     int failures = 0;
     bit verbose = 1'b1;
@@ -125,8 +126,8 @@ module pll_logic_tb;
         fref_last = -1;
         out_last = -1;
         #(7 * REF_HALF + 3.1);
-        if (hold !== 1'b1) begin
-            $display("FAIL %s: hold is %b in reset", label, hold);
+        if (hold !== 1'b1 || boost !== 1'b0) begin
+            $display("FAIL %s: hold is %b and boost %b in reset", label, hold, boost);
             failures++;
         end
         rst_n = 1'b1;
@@ -135,6 +136,44 @@ module pll_logic_tb;
             $display("FAIL %s: hold is %b after reset", label, hold);
             failures++;
         end
+    endtask
+
+    // Boost
+    // With the VCO at 12 times REF every comparison period holds one ffb edge, so boost
+    // falls within a few periods of the release. B = 13 slips one edge in 13.
+    task automatic wait_boost(string label, logic level, int limit);
+        int periods = 0;
+
+        while (boost !== level && periods < limit) begin
+            @(posedge ref_clk);
+            periods++;
+        end
+        if (boost !== level) begin
+            $display("FAIL %s: boost is %b %0d REF cycles on", label, boost, limit);
+            failures++;
+        end else if (verbose) begin
+            $display("%-14s boost %b after %0d REF cycles", label, level, periods);
+        end
+    endtask
+
+    task automatic boost_sequence;
+        rst_n = 1'b0;
+        div_i = 3'd0;
+        div_b = 6'd12;
+        div_o = 4'd1;
+        #(7 * REF_HALF + 3.1);
+        rst_n = 1'b1;
+        wait (hold === 1'b0);
+        #0.1;
+        if (boost !== 1'b1) begin
+            $display("FAIL boost is %b at the release of hold", boost);
+            failures++;
+        end
+        wait_boost("boost release", 1'b0, 12);
+        div_b = 6'd13;
+        wait_boost("boost on slip", 1'b1, 20);
+        div_b = 6'd12;
+        wait_boost("boost again", 1'b0, 20);
     endtask
 
     initial begin
@@ -184,13 +223,15 @@ module pll_logic_tb;
         end
         check_periods("change", 5, 33, 10);
 
+        boost_sequence();
+
         // Hold asserts with reset, without a clock edge
         @(posedge vco_clk);
         #0.3;
         rst_n = 1'b0;
         #0.1;
-        if (hold !== 1'b1) begin
-            $display("FAIL hold did not assert with reset");
+        if (hold !== 1'b1 || boost !== 1'b0) begin
+            $display("FAIL hold (%b) or boost (%b) did not follow reset", hold, boost);
             failures++;
         end
         #(4 * REF_HALF);

@@ -8,6 +8,7 @@ The logic is `pll_logic` in `rtl/pll_logic.sv`. It holds the core `pll_dividers`
 | ffb | sky130_fd_sc_hd__dlclkp_1 (fb_gate) | vco_clk | fb_en |
 | clkout_q | sky130_fd_sc_hd__dfxtp_4 (out_flop) | vco_clk | out_d |
 | hold | none, an inverter in the core | | |
+| boost | none, a NOR in the core | | |
 
 ## Ports
 
@@ -23,6 +24,7 @@ The logic is `pll_logic` in `rtl/pll_logic.sv`. It holds the core `pll_dividers`
 | ffb | output | One vco_clk high phase every B vco_clk cycles |
 | clkout_q | output | vco_clk / O, 50 % duty cycle |
 | hold | output | High from reset until both clock domains run |
+| boost | output | Acquisition boost of the integrating pump, high from the release of hold while the detector slips cycles |
 
 ## Operation
 
@@ -43,6 +45,26 @@ div_fb must count at the VCO's acquisition peak (about 600 MHz at the slow corne
 
 Only one gate sits between full-rate flops, and tick drives four inputs. The counter (fb_count, fb_last, swallow) is clocked by fb_half_clk, at most every second VCO cycle. It counts P prescaler cycles from each reload. fb_last marks the last of them and swallow stretches the first prescaler cycle after the reload when B is odd, so P and S always come from the same reload. For B = 5 (P = 2, S = 1) a period is one prescaler cycle of three VCO cycles and one of two.
 
+## Acquisition boost
+
+boost raises the integrating pump four times while the loop acquires. It goes high with the release of hold, stays high while the detector slips cycles, and falls after N = 7 comparison periods in a row that each hold exactly one feedback terminal count (BOOST_CLEAN in pll_dividers). Any later period with none or more than one sets it again. Under reset and hold it is low.
+
+A 2-bit Gray count (fb_gray, 00, 01, 11, 10) steps at every reload of the half-rate counter, on fb_half_clk when fb_count is zero. That edge comes one VCO cycle before the ffb edge, so the only additions near div_fb are a load on fb_half_clk and a decode of fb_count, and none of the full-rate flops. The count crosses into the reference domain through two flops clocked on the falling edge of ref_clk (gray_meta, gray_sync). At each falling edge with ref_en high (every one for I = 1, one in I otherwise) the sample is compared with the one before. A step of exactly one is a clean period, and anything else is a slip.
+
+| Register | Clock | Reset | Function |
+|---|---|---|---|
+| fb_gray[1:0] | fb_half_clk, enabled at fb_count = 0 | vco_rst_n, 00 | Feedback periods, Gray coded |
+| gray_meta[1:0], gray_sync[1:0] | falling ref_clk | ref_rst_n, 00 | Synchroniser |
+| gray_last[1:0] | falling ref_clk with ref_en | ref_rst_n, 00 | Sample of the previous comparison |
+| clean_count[2:0] | falling ref_clk with ref_en | ref_rst_n, 0 | Clean periods in a row, up to N - 1 |
+| settled | falling ref_clk with ref_en | ref_rst_n, 0 | N clean periods seen |
+
+boost is running AND NOT settled. running changes on rising edges of ref_clk and settled on falling ones, so the gate never sees both inputs move at once and can't glitch. While hold is high, clean_count and settled are cleared and gray_last follows the samples, so the first comparison after the release covers one whole period.
+
+We sample on the falling edge because in lock the ffb edge sits within tens of picoseconds of the fref edge, which is a rising edge of ref_clk. A sample taken there would catch the count as it moves and read a false slip now and then. On a falling edge the count has moved about one VCO cycle plus a few gate delays before the nearest fref edge, which leaves at least T_ref / 2 - T_vco - 1 ns of margin in lock. Inside the legal region that is 10 - 5 - 1 = 4 ns in the worst case (REF 50 MHz, VCO 200 MHz, B 4).
+
+A window of 5 or 9 edges reads as clean, because the count has two bits. That needs the VCO at five times its target, which only a stopped REF gives.
+
 A change on the divider pins takes effect at the next terminal count of that divider. The period in progress ends with the old value and every later period has the new one (checked for B = 63 to 33).
 
 ## Timing for the flow
@@ -57,6 +79,8 @@ A change on the divider pins takes effect at the next terminal count of that div
 | vco_rst_n to the fb_half_clk flops | Recovery single cycle, no removal check. fb_half_clk is held low by the same reset and first rises two VCO cycles after the release |
 | vco_rst_n into vco_ready_sync (ref_clk) | Max delay of one VCO period without clock latency, no hold check |
 | div_* pins, rst_n | No input delay. The pins are static and rst_n passes a synchroniser in each domain |
+| fb_gray into gray_meta (fb_half_clk to falling ref_clk) | Max delay of one VCO period without clock latency, no hold check. It is a Gray count, so only the skew between its two bits matters |
+| boost | Load of 20 fF like hold, no output delay. It is a level that changes at most once a comparison period |
 
 The synthesised netlist is mapped against the tt Liberty without timing-driven sizing. It is a simulation netlist, and the flow builds its own.
 
@@ -66,7 +90,8 @@ The synthesised netlist is mapped against the tt Liberty without timing-driven s
 
 | Bit | din | Bit | dout |
 |---|---|---|---|
-| 15:12 | div_o[3:0] | 3 | hold |
+| 15:12 | div_o[3:0] | 4 | boost |
+| | | 3 | hold |
 | 11:6 | div_b[5:0] | 2 | out_d |
 | 5:3 | div_i[2:0] | 1 | fb_en |
 | 2 | rst_n | 0 | ref_en |
@@ -75,18 +100,20 @@ The synthesised netlist is mapped against the tt Liberty without timing-driven s
 
 In the bracketed node lists of the d_cosim instance the first node is the top bit, so the order is
 
-    acosim [o3 o2 o1 o0 b5 b4 b3 b2 b1 b0 i2 i1 i0 rst ref vco] [hold out_d fb_en ref_en] dividers
+    acosim [o3 o2 o1 o0 b5 b4 b3 b2 b1 b0 i2 i1 i0 rst ref vco] [boost hold out_d fb_en ref_en] dividers
     .model dividers d_cosim simulation="build/cosim/pll_dividers.so" delay=200p
+
+benches/lib/pll_cosim.sp takes boost through the same dac_out bridge (50 ps edges, 200 ps d_cosim delay) to boost_a, and the deck buffers it into the core's BOOST with a buf_2, as it does hold. pll_lock does so. The near-lock decks (pll_ripple, pll_current) tie hold and boost low through their buf_2, because their loop starts near lock and the logic's own hold and boost would disturb it. The overshoot bench ties BOOST high, as in acquisition with the detector slipping, and leaves the gate-level logic's own boost output open. Inside pll_core the BOOST port is not wired yet.
 
 The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns and 0.6 ns. Below that, an enable can reach the clock gate before its latch has closed, and above it the enable can miss the next rising edge at 600 MHz (half period 0.83 ns). ref_en, fb_en and out_d must then pass the kit cells of the table above, as in pll_logic. Verilator starts every flop at zero and sees no reset edge when rst_n is already low at time zero. The counters are reset at the first clock edge of their domain, and hold is stored inverted so that it reads high from the start.
 
 ## Gate-level netlist
 
-`make gatelevel` synthesises pll_logic with Yosys to sky130_fd_sc_hd (tt_025C_1v80 Liberty) and writes `build/logic/pll_logic_gl.sp` through `rtl/pll_logic_gl.tcl`, which connects every kit cell by pin name from the kit's own `.subckt` lines. The file carries a copy of each kit cell it uses after the subcircuit, because sign-off adds only the cells that a deck places by name. The distinct cells are listed in `build/logic/pll_logic_cells.txt` (31 types, 95 instances, 28 resettable flops). The port order is
+`make gatelevel` synthesises pll_logic with Yosys to sky130_fd_sc_hd (tt_025C_1v80 Liberty) and writes `build/logic/pll_logic_gl.sp` through `rtl/pll_logic_gl.tcl`, which connects every kit cell by pin name from the kit's own `.subckt` lines. The file carries a copy of each kit cell it uses after the subcircuit, because sign-off adds only the cells that a deck places by name. The distinct cells are listed in `build/logic/pll_logic_cells.txt` (30 types, 132 instances with the boost logic at N = 7; it was 95 before). The port order is
 
     .subckt pll_logic VDDD VSS ref_clk vco_clk rst_n div_i_2 div_i_1 div_i_0
     + div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0 div_o_3 div_o_2 div_o_1 div_o_0
-    + fref ffb clkout_q hold
+    + fref ffb clkout_q hold boost
 
 VPWR and VPB connect to VDDD, VGND and VNB to VSS. Register outputs keep their RTL names with the hierarchy flattened (for example `dividers_fb_count_3`, `dividers_tick`, `dividers_out_d`), so a bench can set them with `.ic`. The other nets are numbered.
 
@@ -130,7 +157,7 @@ The routed block has 105 cells after synthesis and 1944 um2 of cells after repai
 
 ## Verification
 
-`make logic_test` runs the testbench `tests/logic/pll_logic_tb.sv` with Icarus on the RTL and on the synthesised Verilog netlist, both with the kit's functional cell models. It counts input clock cycles between output edges and exits nonzero on any error. It covers I = 1 B = 12 O = 2, I = 3 B = 5 O = 6, B codes below 4, the largest and smallest codes, all 64 B codes with I and O codes stepping alongside, a change of B, I and O on the fly, hold in and out of reset, and the width of every ffb pulse.
+`make logic_test` runs the testbench `tests/logic/pll_logic_tb.sv` with Icarus on the RTL and on the synthesised Verilog netlist, both with the kit's functional cell models. It counts input clock cycles between output edges and exits nonzero on any error. It covers I = 1 B = 12 O = 2, I = 3 B = 5 O = 6, B codes below 4, the largest and smallest codes, all 64 B codes with I and O codes stepping alongside, a change of B, I and O on the fly, hold and boost in and out of reset, the width of every ffb pulse, and a boost sequence. With REF at 25 MHz and the VCO at 12 times it, boost is high as hold falls and low 7 REF cycles later. B = 13 raises it within 9 REF cycles and B = 12 drops it again after 7 (RTL and netlist alike in the run of this change).
 
 `make logic_reset` and the logic_reset bench run the reset test `tests/logic/pll_logic_reset_tb.sv` in Icarus on the RTL, with the kit's functional cell models. Five copies of pll_logic start from power-up with every flop unknown, and rst_n goes from unknown to low, because in RTL an asynchronous reset acts only on an edge. REF runs at 50 MHz and the VCO at 600 MHz, reset is held for 120 ns, and the logic then runs for 800 ns.
 
@@ -150,10 +177,11 @@ From the first assertion on, all four outputs are checked 50 ps after every edge
 | ffb | the first falling edge of vco_clk after reset asserts | the same, in fb_gate |
 | clkout_q | the first rising edge of vco_clk after reset asserts | out_flop has no reset and then loads the reset out_d |
 | hold | never | it is set asynchronously |
+| boost | never | it is hold's running gated by settled, both reset |
 
 So while the ring has not started, clkout_q stays unknown, and so does ffb if vco_clk waits high. hold keeps the PFD cleared meanwhile, and it can't fall before vco_clk has run. The test prints no figure and exits nonzero if compilation or simulation fails, if a case does not finish, if hold is not high in reset and low at the end, or if an output does not pulse after the release.
 
-`signoff sim signoff/pitro.toml logic_reset --corner tt_1v80_27c --out build/signoff/logic_reset` gave unknown_outputs = 0. The planted fault `tests/faults/out_last_no_reset.patch` leaves out_last out of its reset. Applied to a scratch copy of the project and rebuilt with `make cosim gatelevel`, it gave unknown_outputs = 5 (clkout_q in every case), while the clean copy gave 0. Leaving out the reset of any one of out_d, out_count, fb_en, fb_count, tick, ref_en or running was also counted in all five cases, in a trial outside the repository.
+The test also fails a case in which boost is not low in reset. `make logic_reset` with the boost logic gave unknown_outputs = 0 over the five cases, boost included. Before the boost, `signoff sim signoff/pitro.toml logic_reset --corner tt_1v80_27c --out build/signoff/logic_reset` gave unknown_outputs = 0. The planted fault `tests/faults/out_last_no_reset.patch` leaves out_last out of its reset. Applied to a scratch copy of the project and rebuilt with `make cosim gatelevel`, it gave unknown_outputs = 5 (clkout_q in every case), while the clean copy gave 0. Leaving out the reset of any one of out_d, out_count, fb_en, fb_count, tick, ref_en or running was also counted in all five cases, in a trial outside the repository.
 
 The gate-level subcircuit was also simulated in ngspice from reset with the kit's cells and models, driven by an ideal VCO clock with 60 ps edges, and with 5 fF on ffb and 10 fF on clkout_q. Periods are taken between interpolated crossings at 0.9 V.
 
@@ -194,6 +222,18 @@ The loop stays closed through the code sweeps. Their counts are taken in edges o
 
 A change of a divider pin must end the period in progress with the old ratio, and every later period must have the new one, with no edge lost or added. The exception is a change that comes after the divider has reloaded for its next period, which takes effect one period later. div_fb reloads one VCO cycle before its ffb edge, and clkout follows its counter by one VCO cycle, so for B and O this is a change in the last VCO cycle of the period (of the half period for O). For O = 2 every change falls in that window. div_ref reloads at the fref edge itself, so I has no such window. The change-point case expects exactly this, and each change is made a quarter VCO period after a vco_clk edge (half a REF high phase after a REF edge for I) so that no flop samples the pins in the same time step. The changes while locked are made in the middle of a period.
 
+The bench also checks the boost. It rebuilds the logic's windows from what it sees (the falling edges of ref_clk, and the VCO edge before each ffb edge, where the count steps) while I = 1, and judges boost only there.
+
+| Check | Rule |
+|---|---|
+| Reset | boost low 1 ns into reset and through it, high as hold falls |
+| Release | every fall of boost follows at least N clean windows, the last window excepted because the logic has not seen it yet |
+| Slips | a window with other than one count step (modulo 4) is followed by boost high within two windows |
+| Lock | boost low from 16 comparison cycles after lock and no edge over the next 16, in every lock check |
+| REF stop | boost rises again after REF returns, and falls before the relock |
+
+`make logic_bench` with N = 7 and the planned loop of `tests/cases/model_params_tt.txt` (model notes) ran 230 checks with none failed. boost rose 30 times in the run and 10 falls were judged. In the first lock it fell 0.78 us after hold (the loop locked within 56 comparison cycles), and after the REF stop it rose once and fell before the relock. The lock table below is from the earlier run with the built loop.
+
 Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (folder build/signoff/lb_tt4), with the model's replica-buffer VBP node that was then its default: 209 checks ran and none failed, so the row reads 0. With the linear VBP node, the model's default since, the CI run of 2026-12-23 also gave 0 failures of 209; the lock times below are from lb_tt4. The run took 33 s of CPU. The sweeps gave the exact ratio at every code. At the change points the new ratio came one period late exactly where expected, for B in cycle 10 (11 to 16) and cycle 15 (16 to 11) and for O in cycle 2 (6 to 10) and cycle 4 (10 to 6). Lock times and the windows after lock:
 
 | Setting | Lock within (cycles) | Fout error (ppm) | Worst phase error (ps) |
@@ -215,6 +255,10 @@ Results of `signoff sim signoff/pitro.toml logic_bench --corner tt_1v80_27c` (fo
 In both resets hold fell 4 REF cycles after rst_n rose, and the preset held VCTRL at 1.200 V with the VCO at 134.6 and 135.4 MHz. While REF was stopped, DN stayed on and VCTRL rose past 1.2 V, where the model's ring stops, so only one ffb edge came. VCTRL was at 1.455 V when REF returned, and the loop relocked within 72 comparison cycles (2.9 us).
 
 ## Design failures
+
+- The first boost checks of the bench counted ffb edges between fref falling edges and failed the release rule once ("boost fell after 0 clean windows"). During acquisition ffb edges come anywhere, and the count steps one VCO cycle before its ffb edge, so an edge near a window boundary lands in another window for the logic than for the bench. The bench now places each count step on the VCO edge before its ffb edge and lags one window, as the logic's synchroniser does.
+- The slip check then failed where I went from 8 to 1 in the code sweep, because the reference divider finished its long period first and the logic compared nothing meanwhile. The bench restarts its windows after a REF cycle without an fref pulse.
+- After the REF stop the first window held 21 edges, which the 2-bit count reads as one, so boost rose one window later than the bench expected. The bench now takes a slip modulo 4, as the logic can.
 
 - The first div_fb clocked its counter from vco_clk with a duplicate of tick as the enable. Yosys merged the duplicate into tick, and abc shared the AND of fb_en with the counter's next-state logic, which left two gates and a heavy load on the full-rate path into fb_en. We now clock the counter from fb_half_clk, a flop copy of tick, so the full-rate flops see only a NOR and two ANDs.
 - In the next version swallow stretched the prescaler cycle that ends the period. That cycle belongs to the following period, so after a change of B one period came out as 2 P(new) + S(old). The change check of the testbench showed 4, 32, 33 for a change from 4 to 33. swallow now stretches the first prescaler cycle after the reload.

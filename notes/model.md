@@ -13,7 +13,7 @@ The loop model is a real-number SystemVerilog description of the analog loop, wr
 | clkout | output | logic | CLKOUT (clkout_q of pll_logic) |
 | vctrl, vbp | output | real | VCTRL and VBP in volts, ripple included |
 | fvco | output | real | Ring frequency in Hz |
-| fref, ffb, vco_clk, hold | output | logic | Phase detector inputs, VCO clock and HOLD |
+| fref, ffb, vco_clk, hold, boost | output | logic | Phase detector inputs, VCO clock, HOLD and BOOST |
 
 The model reads its plusargs once at time zero.
 
@@ -33,7 +33,9 @@ One `name value` a line, plus `point VCTRL F VBP ID` and `ripple F S` lines and 
 |---|---|
 | vdd_v | Nominal VDDA, logic high in the records |
 | c1_f, c2_f | C1 on VCTRL and C2 on VBP, both returned to VDDA |
-| id_300_a, i_up_300_a, i_dn_300_a | Pump currents as multiples of the tail current, i_up / I_D and i_dn / I_D |
+| id_300_a, i_up_300_a, i_dn_300_a | Integrating pump currents as multiples of the tail current, i_up / I_D and i_dn / I_D |
+| iprop_up_300_a, iprop_dn_300_a | Proportional pump currents, taken the same way |
+| boost_gain | Integrating pump current with BOOST high over that with BOOST low |
 | kvbp_hz_per_v | Ring frequency against VBP with VBN held |
 | rvbp_ohm | Small-signal output resistance of the VBP buffer |
 | reset_overlap_s | Phase detector reset overlap |
@@ -49,9 +51,10 @@ kvco_hz_per_v and vctrl_300_v are read only by `model/loop.tcl`, because the mod
 
 The state is vc, vb and the ring phase. vc and vb are VCTRL and VBP less the ripple on VDDA. C1 and C2 are returned to VDDA, so that is the voltage they hold, and the tables, taken at the nominal supply, are looked up with it. The outputs vctrl and vbp add the ripple back.
 
-    I_pump    = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) x I_D(vc)
-    C1 dvc/dt = I_pump
-    C2 dvb/dt = I_buffer(vc, vb) + I_pump
+    I_int     = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) x I_D(vc) x (BOOST ? boost_gain : 1)
+    I_prop    = ((DN ? iprop_dn : 0) - (UP ? iprop_up : 0)) / I_D(300 MHz) x I_D(vc)
+    C1 dvc/dt = I_int
+    C2 dvb/dt = I_buffer(vc, vb) + I_prop
     dphase/dt = f
     f         = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBP_q(vc)), bounded to [0, fmax]
 
@@ -71,22 +74,48 @@ The phase detector sets UP on a rising fref and DN on a rising ffb, and clears b
 
 ## Integration
 
-Every change of UP, DN, HOLD or the ripple first integrates the state up to that instant with the old inputs, so every pump pulse delivers its exact charge. Between events the state advances by RK4 with steps of 100 ps while a pump is on and 1 ns otherwise. To place a ring edge, the model integrates a copy of the state ahead with the same step pattern, finds the half-cycle crossing by Newton steps inside the last step, rounds it to the 1 fs grid and waits until then. Any input change ends the wait and the edge is found again. The state at a planned edge is reused when nothing has changed. The testbench prints the largest edge placement error (at most 0.5 fs in the runs made, the rounding), and the edge times agreed within 2 fs with a version that used 100 ps steps throughout.
+BOOST comes from the product logic (pll_logic's boost), and an unknown BOOST counts as low. Every change of UP, DN, HOLD, BOOST or the ripple first integrates the state up to that instant with the old inputs, so every pump pulse delivers its exact charge. Between events the state advances by RK4 with steps of 100 ps while a pump is on and 1 ns otherwise. To place a ring edge, the model integrates a copy of the state ahead with the same step pattern, finds the half-cycle crossing by Newton steps inside the last step, rounds it to the 1 fs grid and waits until then. Any input change ends the wait and the edge is found again. The state at a planned edge is reused when nothing has changed. The testbench prints the largest edge placement error (at most 0.5 fs in the runs made, the rounding), and the edge times agreed within 2 fs with a version that used 100 ps steps throughout.
 
 ## Loop figures
 
-`make model_loop` (model/loop.tcl) prints the loop relations at 300 MHz, with x = y (both pumps are the same cell), Icp the mean of i_up and i_dn, and R_eff = rvbp |kvbp| / |kvco|:
+`make model_loop` (model/loop.tcl) prints the loop from one corner's parameter file, with the open-loop gain
 
-    wn   = sqrt(Icp Kv / (2 pi B C1)),  Kv = 2 pi |kvco|
-    wref = 2 pi Fref / I
-    zeta = R_eff C1 wn / 2
+    G(s) = (Icp Kvco / (B C1 s^2)) (1 + s / wz) / (1 + s / wp) e^(-s T / 2)
+    wz = 1 / (R_eff C1),  R_eff = (Iprop / Icp) rvbp |kvbp| / |kvco|,  wp = 1 / (rvbp C2)
 
-| Figure (tests/cases/model_params_tt.txt, Fref 25 MHz, I 1) | B = 4 | B = 12 | B = 34 |
-|---|---|---|---|
-| wn / wref | 0.1330 | 0.0768 | 0.0456 |
-| zeta | 1.44 | 0.83 | 0.49 |
+where Icp and Iprop are the means of the up and down currents, Kvco is in Hz/V (the 2 pi of the detector and of the ring cancel) and T is the comparison period. For each setting it prints the crossover over the comparison frequency (wc_wref), the phase margin there with the C2 pole and the delay of half a comparison period (pm_deg), the pole over the crossover (wp_wc), zeta = R_eff C1 wn / 2 and wn / wref with wn^2 = Icp Kvco / (B C1), and the error transfer |1 / (1 + G)| at 5 MHz (error_5mhz). The names end in the setting's B. It also prints the nominal point with the integrating pump times boost_gain, and c2_pole4_f, the C2 that puts the pole at four times the crossover at Fref 25 MHz, B 12.
 
-R_eff is 4.73 kohm.
+At 300 MHz the figures use kvco_hz_per_v and id_300_a. At other VCO rates Kvco and I_D come from the point table at the VCTRL of that rate. The slope at each point is the centred difference over its neighbours, and both are interpolated linearly between points. The pumps are scaled with I_D. rvbp is scaled as 1 / sqrt(I_D), because it is the 1/gm of a square-law load, as the replica form of the model already takes it. kvbp keeps its ratio to Kvco. The model itself keeps rvbp and kvbp constant.
+
+The planned tt loop of `tests/cases/model_params_tt.txt` (integrating pump 0.19 x I_D, proportional 0.40 x I_D, C1 50 pF, C2 1.84 pF, boost_gain 4, the rest from the block runs of 2026-12-23) gives:
+
+| Setting | Fref / I | B | VCO | wc / wref | Phase margin | wp / wc | zeta | wn / wref | Error at 5 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| Nominal | 25 MHz | 12 | 300 MHz | 0.0497 | 52.6 deg | 4.00 | 0.99 | 0.0252 | 1.21 |
+| Legal corner | 50 MHz | 4 | 200 MHz | 0.0436 | 45.6 deg | 1.72 | 1.62 | 0.0155 | 1.40 |
+| Legal corner | 50 MHz | 6 | 300 MHz | 0.0456 | 49.2 deg | 2.18 | 1.39 | 0.0178 | 1.45 |
+| Legal corner | 10 MHz | 20 | 200 MHz | 0.0543 | 48.1 deg | 6.89 | 0.72 | 0.0347 | 1.03 |
+| Legal corner | 10 MHz | 34 | 340 MHz | 0.0572 | 42.2 deg | 9.55 | 0.59 | 0.0415 | 1.05 |
+| Nominal, boost on | 25 MHz | 12 | 300 MHz | 0.0616 | 22.0 deg | | 0.49 | | |
+
+R_eff is 9963 ohm at 300 MHz, and c2_pole4_f is 1.839 pF. With fixed gains zeta still falls as B grows, and B 34 misses 45 degrees by 3 (the proportional legs from the B pins are not in this model). B 4 holds 45.6 degrees with the pole at only 1.7 times its crossover. The boosted loop has only 22 degrees, so the boost must be off before the phase settles.
+
+The known-answer tests of loop.tcl in `tests/run.tcl` take their values from the open-loop gain evaluated in complex arithmetic outside the script. For the loop as built before this change (C1 29.1 pF, C2 1.9 pF, both pumps 64 uA) it gives a crossover of 2.93 MHz, 16.1 degrees and an error transfer of 1.82 at 5 MHz. The review's estimate of the same loop was 3.4 MHz, about 15 degrees and 2.25, so the crossovers differ by 15 % and were not reconciled.
+
+## Acquisition boost
+
+pll_logic raises BOOST from the release of hold until N comparison periods in a row have held one feedback edge each (logic notes). The model multiplies the integrating pump by boost_gain while it is high. N was chosen from lock runs from reset, `tclsh model/run.tcl --stop 8e-6` over the 16 first-REF-edge phases of `make model_phases`, with the planned tt file and pll_dividers' BOOST_CLEAN set in a scratch copy (build/nsweep). Settle times are from the release at 0.8 us.
+
+| N | settle_us over 13 phases | boost off after release |
+|---|---|---|
+| no boost (boost_gain 1) | 4.03 to 4.22 | |
+| 4 | 2.59 to 3.01 | 0.82 to 1.19 us, rising twice in 15 of 16 phases |
+| 5 | 2.31 to 2.93 | 0.86 to 1.19 us, rising twice in 5 of 16 |
+| 6 | 1.47 to 2.77 | 0.90 to 1.22 us, rising twice in 2 of 16 |
+| 7 | 1.83 to 2.64 | 0.94 to 1.26 us, one rise in every phase |
+| 8 | 1.73 to 2.80 | 0.98 to 1.30 us |
+
+N = 7 has the lowest worst case and asserts the boost once in every phase, so the design uses it. Without the boost the loop settles in 4.0 to 4.2 us, over the 4 us that the lock row's 1 us reserve leaves. With it the worst phase settles in 2.64 us, 1.36 us inside. `make model_lock MODEL_ARGS="--stop 8e-6"` gives settle_us = 2.485 with the boost off 1.225 us after release, an spo of 4.07 ps and an Fout error of -0.01 ppm. In the three phases with the first REF edge at 32.6, 35.1 and 37.6 ns the model's ring stalls after release, with or without the boost, as before (below), and lock.tcl gives no figure.
 
 ## Lock against the transistors
 
