@@ -103,7 +103,7 @@ In the bracketed node lists of the d_cosim instance the first node is the top bi
     acosim [o3 o2 o1 o0 b5 b4 b3 b2 b1 b0 i2 i1 i0 rst ref vco] [boost hold out_d fb_en ref_en] dividers
     .model dividers d_cosim simulation="build/cosim/pll_dividers.so" delay=200p
 
-benches/lib/pll_cosim.sp takes boost through the same dac_out bridge (50 ps edges, 200 ps d_cosim delay) to boost_a, and the deck buffers it into the core's BOOST with a buf_2, as it does hold. pll_lock does so. The near-lock decks (pll_ripple, pll_current) tie hold and boost low through their buf_2, because their loop starts near lock and the logic's own hold and boost would disturb it. The overshoot bench ties BOOST high, as in acquisition with the detector slipping, and leaves the gate-level logic's own boost output open. Inside pll_core the BOOST port is not wired yet.
+benches/lib/pll_cosim.sp takes boost through the same dac_out bridge (50 ps edges, 200 ps d_cosim delay) to boost_a, and the deck buffers it into the core's BOOST with a buf_2, as it does hold. pll_lock does so. The near-lock decks (pll_ripple, pll_current) tie hold and boost low through their buf_2, because their loop starts near lock and the logic's own hold and boost would disturb it. The overshoot bench ties BOOST high, as in acquisition with the detector slipping, and leaves the gate-level logic's own boost output open. Inside pll_core the BOOST port is not wired yet. As a parse check, the pll_lock deck that `signoff sim signoff/pitro.toml pll_lock --corner tt_1v80_27c --out build/signoff/parse_check` assembled was stopped after its operating point, and a copy with `tran 50p 20n` (build/parse) ran in ngspice with no error (schematic, tt). Under reset hold read 1.80 V and BOOST 0 V at the core.
 
 The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns and 0.6 ns. Below that, an enable can reach the clock gate before its latch has closed, and above it the enable can miss the next rising edge at 600 MHz (half period 0.83 ns). ref_en, fb_en and out_d must then pass the kit cells of the table above, as in pll_logic. Verilator starts every flop at zero and sees no reset edge when rst_n is already low at time zero. The counters are reset at the first clock edge of their domain, and hold is stored inverted so that it reads high from the start.
 
@@ -153,7 +153,9 @@ Results of `signoff sim signoff/pitro.toml logic_flow --corner tt_1v80_27c --out
 | setup_slack_fast_ns | 0.383 |
 | hold_slack_fast_ns | 0.063 |
 
-The routed block has 105 cells after synthesis and 1944 um2 of cells after repair (41 % of the core). The flow took 75 to 88 s of wall time on 2 cores, and the whole bench 71 to 84 s. At the slow corner the output divider has 0.71 ns of slack against its 2.94 ns, and the half-rate counter 0.44 ns against 3.42 ns.
+With the boost logic, `make flow` gave 0 route violations, setup slack of 0.246 ns (slow) and 0.391 ns (fast), and hold slack of 0.313 ns and 0.150 ns. The Gray count crossing and the falling-edge flops appear in the timing reports under the constraints above, and the 5 outputs without an output delay are the level and clock outputs that had none before, boost among them.
+
+Before the boost, the routed block had 105 cells after synthesis and 1944 um2 of cells after repair (41 % of the core). The flow took 75 to 88 s of wall time on 2 cores, and the whole bench 71 to 84 s. At the slow corner the output divider has 0.71 ns of slack against its 2.94 ns, and the half-rate counter 0.44 ns against 3.42 ns.
 
 ## Verification
 
