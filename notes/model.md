@@ -115,6 +115,8 @@ pll_logic raises BOOST from the release of hold until N comparison periods in a 
 | 7 | 1.83 to 2.64 | 0.94 to 1.26 us, one rise in every phase |
 | 8 | 1.73 to 2.80 | 0.98 to 1.30 us |
 
+The default stop of run.tcl, 4.6 us, is too short for the slower loop. `make model_lock` with it gives settle_us = 2.445 and an spo of -0.80 ps, because the phase is still within 100 ps but moving over the last cycles, so the lock figures here use 8 us.
+
 N = 7 has the lowest worst case and asserts the boost once in every phase, so the design uses it. Without the boost the loop settles in 4.0 to 4.2 us, over the 4 us that the lock row's 1 us reserve leaves. With it the worst phase settles in 2.64 us, 1.36 us inside. `make model_lock MODEL_ARGS="--stop 8e-6"` gives settle_us = 2.485 with the boost off 1.225 us after release, an spo of 4.07 ps and an Fout error of -0.01 ppm. In the three phases with the first REF edge at 32.6, 35.1 and 37.6 ns the model's ring stalls after release, with or without the boost, as before (below), and lock.tcl gives no figure.
 
 ## Lock against the transistors
