@@ -30,7 +30,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xcp VDDA 0 up upb dn dnb VBN out cp
+Xcp VDDA 0 up upb dn dnb VBN 0 out cp ratio=0.19
 Vout out 0 dc 0.9 ac 0
 
 .control

@@ -8,7 +8,8 @@ Vdda vdda 0 {vdd}
 Vctrl vctrl 0 1.0
 Vhold hold 0 0
 Xbias vdda 0 vctrl vbn vbp hold rep rep bias_gen
-Xring vdda 0 vbn vbp outp outn vco
+Vring vring 0 {vdd}
+Xring vring 0 vbn vbp outp outn vco
 
 * switch drive, set from the control section
 Vup up 0 0
@@ -16,9 +17,16 @@ Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 0
 
-* pump, output held at the control voltage
-Xcp vdda 0 up upb dn dnb vbn out cp
+* integrating pump on its own supply, output held at the control voltage
+Vboost boost 0 0
+Vpump vpump 0 {vdd}
+Xcp vpump 0 up upb dn dnb vbn boost out cp ratio=0.19
 Vout out 0 1.0
+
+* proportional pump on the same VBN, also on its own supply
+Vpump_prop vpump_prop 0 {vdd}
+Xcp_prop vpump_prop 0 up upb dn dnb vbn 0 out_prop cp ratio=0.40
+Vout_prop out_prop 0 1.0
 
 * kick the ring out of its balanced point
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
@@ -44,7 +52,8 @@ set f0 = 0
 set step = 0
 set found = 0
 set error = 1e12
-save outp outn i(vout)
+save outp outn i(vout) i(vout_prop) i(vring) i(vpump) i(vpump_prop)
+set id = 0
 repeat 4
   alter vctrl dc=$v1
   tran 20p 40n
@@ -59,10 +68,13 @@ repeat 4
   end
   set f1 = "$&frequency"
   echo "search: vctrl $v1 V gives $f1 Hz"
+  meas tran ring_current avg i(vring) from=20n to=40n
   let miss = abs(frequency - 300e6)
   if miss lt $error
     set error = "$&miss"
     set found = $v1
+    let tail = -ring_current/4*1e6
+    set id = "$&tail"
   end
   let next = $v1 - 0.05
   if $step gt 0
@@ -90,9 +102,12 @@ end
 * pump currents at the 300 MHz point and at the window ends
 set ups = ( )
 set dns = ( )
+set prop_ups = ( )
+set prop_dns = ( )
 alter vctrl dc=$found
 foreach vo $found 0.45 1.6
   alter vout dc=$vo
+  alter vout_prop dc=$vo
 
 * UP asserted, sink into OUT
   alter vup dc=$supply
@@ -102,6 +117,8 @@ foreach vo $found 0.45 1.6
   op
   let current = -i(vout)*1e6
   set ups = ( $ups "$&current" )
+  let current = -i(vout_prop)*1e6
+  set prop_ups = ( $prop_ups "$&current" )
 
 * DN asserted, source out of OUT
   alter vup dc=0
@@ -111,7 +128,44 @@ foreach vo $found 0.45 1.6
   op
   let current = i(vout)*1e6
   set dns = ( $dns "$&current" )
+  let current = i(vout_prop)*1e6
+  set prop_dns = ( $prop_dns "$&current" )
 end
+
+* boosted integrating pump at the 300 MHz point
+alter vout dc=$found
+alter vout_prop dc=$found
+alter vboost dc=$supply
+alter vup dc=$supply
+alter vupb dc=0
+alter vdn dc=0
+alter vdnb dc=$supply
+op
+let current = -i(vout)*1e6
+set boost_up = "$&current"
+alter vup dc=0
+alter vupb dc=$supply
+alter vdn dc=$supply
+alter vdnb dc=0
+op
+let current = i(vout)*1e6
+set boost_dn = "$&current"
+alter vboost dc=0
+
+* idle, both switches on the replica: supply current and leakage into OUT
+alter vdn dc=0
+alter vdnb dc=$supply
+op
+let current = -i(vpump)*1e6
+set idle = "$&current"
+let current = -i(vpump_prop)*1e6
+set idle_prop = "$&current"
+let current = i(vout)*1e9
+set leak = "$&current"
+alter vout dc=1.6
+op
+let current = i(vout)*1e9
+set leak_top = "$&current"
 
 let i_up = vector(3)
 let i_dn = vector(3)
@@ -127,16 +181,43 @@ let i_dn_ua = i_dn[0]
 let mismatch_pct = mismatch[0]
 let mismatch_low_pct = mismatch[1]
 let mismatch_high_pct = mismatch[2]
+let i_prop_up_ua = $prop_ups[1]
+let i_prop_dn_ua = $prop_dns[1]
+let prop_mismatch_pct = 200*(i_prop_up_ua - i_prop_dn_ua)/(i_prop_up_ua + i_prop_dn_ua)
+let i_boost_up_ua = $boost_up
+let i_boost_dn_ua = $boost_dn
+let boost_gain = (i_boost_up_ua + i_boost_dn_ua)/(i_up_ua + i_dn_ua)
+let id_ua = $id
+let ratio_int = (i_up_ua + i_dn_ua)/(2*id_ua)
+let ratio_prop = (i_prop_up_ua + i_prop_dn_ua)/(2*id_ua)
+let idle_ua = $idle
+let idle_prop_ua = $idle_prop
+let leak_out_na = $leak
+let leak_top_na = $leak_top
 let miss_mhz = $error/1e6
+let alive = 0.05*id_ua
 
-* print nothing unless the search got within 3 MHz of 300 MHz and the pump is alive
-if miss_mhz lt 3 & i_up_ua gt 5 & i_dn_ua gt 5
+* print nothing unless the search got within 3 MHz of 300 MHz and both pumps carry current
+if miss_mhz lt 3 & i_up_ua gt alive & i_dn_ua gt alive & i_prop_up_ua gt alive & i_prop_dn_ua gt alive
   echo "vctrl_v = $found"
+  echo "id_ua = $&id_ua"
   echo "i_up_ua = $&i_up_ua"
   echo "i_dn_ua = $&i_dn_ua"
   echo "mismatch_pct = $&mismatch_pct"
   echo "mismatch_low_pct = $&mismatch_low_pct"
   echo "mismatch_high_pct = $&mismatch_high_pct"
+  echo "i_prop_up_ua = $&i_prop_up_ua"
+  echo "i_prop_dn_ua = $&i_prop_dn_ua"
+  echo "prop_mismatch_pct = $&prop_mismatch_pct"
+  echo "i_boost_up_ua = $&i_boost_up_ua"
+  echo "i_boost_dn_ua = $&i_boost_dn_ua"
+  echo "boost_gain = $&boost_gain"
+  echo "ratio_int = $&ratio_int"
+  echo "ratio_prop = $&ratio_prop"
+  echo "idle_ua = $&idle_ua"
+  echo "idle_prop_ua = $&idle_prop_ua"
+  echo "leak_out_na = $&leak_out_na"
+  echo "leak_top_na = $&leak_top_na"
 end
 .endc
 .end

@@ -21,22 +21,29 @@ Vhold_src hold_src 0 PWL(0 {vddd} 21n {vddd} 21.2n 0)
 Rhold hold_src hold_in 50
 Xhold_buf hold_in 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 
-* detector and the measured pump, output held at mid-supply
+* detector and the measured integrating pump, output held at mid-supply
 Xpfd vdda 0 fref ffb hold up upb dn dnb pfd
-Xcp vdda 0 up upb dn dnb vbn out cp
+Xcp vdda 0 up upb dn dnb vbn 0 out cp ratio=0.19
 Vout out 0 {vdd/2}
 
-* two more pumps load the detector as the proportional pair does in the loop
-Xcp_load1 vdda 0 up upb dn dnb vbn load_out cp
-Xcp_load2 vdda 0 up upb dn dnb vbn load_out cp
+* the proportional pump loads the detector as in the loop
+Xcp_load vdda 0 up upb dn dnb vbn 0 load_out cp ratio=0.40
 Vload load_out 0 {vdd/2}
+
+* boost step on two more integrating pumps, one with UP held and one with DN held
+Vhigh held_high 0 {vdd}
+Vboost boost 0 PWL(0 0 240n 0 240.2n {vdd} 400n {vdd} 400.2n 0)
+Xcp_sink vdda 0 held_high 0 0 held_high vbn boost sink_out cp ratio=0.19
+Vsink sink_out 0 {vdd/2}
+Xcp_source vdda 0 0 held_high held_high 0 vbn boost source_out cp ratio=0.19
+Vsource source_out 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(fref) v(ffb) v(up) v(upb) v(dn) v(dnb) i(vout) v(vdda)
+save v(fref) v(ffb) v(up) v(upb) v(dn) v(dnb) i(vout) v(vdda) i(vsink) i(vsource)
 * At the default tolerances the charge per cycle scatters by about 0.3 fC, which hides the slope near zero.
 option reltol=1e-4 abstol=1e-13 chgtol=1e-17
-tran 20p 235n
+tran 20p 502n
 let half = v(vdda)[0]/2
 set half = "$&half"
 
@@ -94,6 +101,27 @@ let slope_near_ua = -slope_near*1000
 let dead_zone_ratio = slope_near/slope_wide
 let q_lead = charge[ncyc-3]
 let q_lag = charge[2]
+
+* boost step: error 100 ns after each BOOST edge against the settled current
+meas tran sink_normal avg i(vsink) from=200n to=240n
+meas tran sink_boosted avg i(vsink) from=380n to=400n
+meas tran sink_on find i(vsink) at=340n
+meas tran sink_off find i(vsink) at=500n
+meas tran source_normal avg i(vsource) from=200n to=240n
+meas tran source_boosted avg i(vsource) from=380n to=400n
+meas tran source_on find i(vsource) at=340n
+meas tran source_off find i(vsource) at=500n
+let boost_gain_up = sink_boosted/sink_normal
+let boost_gain_dn = source_boosted/source_normal
+let settle_errors = vector(4)
+let settle_errors[0] = abs(sink_on/sink_boosted - 1)
+let settle_errors[1] = abs(sink_off/sink_normal - 1)
+let settle_errors[2] = abs(source_on/source_boosted - 1)
+let settle_errors[3] = abs(source_off/source_normal - 1)
+let boost_settle_pct = 100*vecmax(settle_errors)
+echo "boost_gain_up = $&boost_gain_up"
+echo "boost_gain_dn = $&boost_gain_dn"
+echo "boost_settle_pct = $&boost_settle_pct"
 
 if hold_up_max lt 0.1 & hold_dn_max lt 0.1
   echo "hold_clear = 1"

@@ -2,15 +2,26 @@
 
 ## Design
 
-cp is a current-steering pump whose sink and source are both set by VBN, the delay-cell tail bias, so the pump current is a fixed multiple of the tail current I_D. Each instance gives 1 x I_D: 47.3 uA at the tt 300 MHz point, where vco_range reports a tail current of 46.9 uA. The loop uses one instance into VCTRL and repeated instances into VBP, because m= on a subcircuit is not allowed.
+cp is a current-steering pump that makes its own bias from a small copy of the delay-cell tail. VBN drives only two nfet_01v8 devices at the tail's length (L = 0.5) and current density: the copy (1.5/0.5) and the boost leg (4.25/0.5), 2.9 um2 of gate in all. Everything else in the pump runs from the copied current, so the bias loop in bias_gen no longer sees the pump mirrors on VBN. The two pumps used to put 301 um2 on VBN, and now they put 5.75 um2 there.
 
-UP asserted sinks current from OUT, so VCTRL falls and the VCO speeds up. DN asserted sources current into OUT. Connect the pfd outputs to the ports of the same name.
+The copy current flows out of a pfet_01v8_lvt diode, which sets the local pfet bias VPB. From VPB, a reference pfet feeds an nfet diode that sets VNB, and the source mirror copies the same pfet. So the source is Xsrc against Xpref and the sink is Xsink against Xnref. The diode that takes the copy current cancels out of the up/down ratio, which is why it can be short (L = 1.5) and light on VPB. The mirrors are sized for matching. The pfet pair is 27/3 lvt per unit of gain and the nfet pair is 12/8, long enough to give the nfets enough overdrive for good matching at the low current.
 
-The sink is a four-high stack of 36/0.5 nfet_01v8 at VBN, with an nfet cascode. We stack tail-length devices rather than draw one long device so that the pump tracks the tail's short-channel behaviour. A copy of the same stack feeds a pfet_01v8_lvt mirror (60/2), and its output, with an lvt cascode, is the source. The mirror uses the low-voltage cascode connection: its gate is tied to the reference cascode's drain. Each cascode gate has its own small bias leg.
+The pump current is set by the instance parameter `ratio`, the pump current over the tail current I_D. The copy gives kcopy x I_D (0.156, measured at tt on the real ring), and the mirrors scale it by ratio / kcopy through their widths. Any value works, so the loop can move it by 30 % either way without a new schematic. The copy's narrow width costs it about a tenth of its geometric share (1.5 / 8 = 0.19), and the short diode moves the mirror ratio by a few percent more, so kcopy is a measured number. Across the corners the ratio stays within -2 % and +6 % of its tt value at both 0.19 and 0.40 (table below), because the copy tracks the tail's length and density.
 
-Both currents are steered, never switched off. Between pulses the sink and the source both run into a replica node (REP), which a unity-gain buffer holds at OUT. When UP or DN is asserted, only the steering pair changes state, and the cascode drain moves by the few millivolts between REP and OUT, so almost no charge is shared with OUT. The nfet steering pair is nfet_01v8 2/0.35 and the pfet pair is pfet_01v8_lvt 2/0.35, so UP and DN present the same gate load to the pfd.
+BOOST switches in the boost leg, in parallel with the copy, so the copied current and both pump currents go up by about four. The switch sits in the leg's drain, away from VBN. The proportional pump has its BOOST tied to VSS, but its boost leg is still drawn so that both instances stay one subcircuit. When BOOST changes, both pump currents are within 5 % of their final values after 100 ns. The slowest node is VPB, whose gate load is mostly the two matched pfets, and the slowest case is the sink at ff after BOOST falls.
 
-The buffer is a single stage with a complementary input: an nfet pair with an lvt mirror for the top of the window and an lvt pair with an nfet mirror for the bottom, with both outputs tied to REP. Its tails are each half the pump current. A 0.8 pF MIM on REP is the dominant pole.
+The cascode gates come from two small legs that hang from VPB alone. One feeds VCN through a long nfet diode, and the other mirrors that current into an lvt pair that sets VCP. Neither leg needs the pump's own reference to start, so the local bias has no zero-current state besides VBN's own. The pfet cascodes are wide (gain x 48 / 1) so that they stay saturated with OUT at 1.57 V at ff, where the source has only 0.41 V of room.
+
+UP asserted sinks current from OUT, so VCTRL falls and the VCO speeds up. DN asserted sources current into OUT. Both currents are steered, never switched off. Between pulses the sink and the source both run into the replica node REP, which a unity-gain buffer holds at OUT, so switching shares almost no charge with OUT. The steering switches are unchanged from the first pump (nfet_01v8 2/0.35 on UP and UPB, pfet_01v8_lvt 6/0.35 on DN and DNB), so UP equals UPB and DN equals DNB in gate load and the pfd keeps its timing. The buffer has a complementary input as before. Its tails now come from VNB and VPB at half the pump current each, and a 0.8 pF MIM on REP is the dominant pole.
+
+The two instances in pll_core are:
+
+```
+Xcpi VDDA VSS up upb dn dnb vbn boost vctrl cp ratio=0.19
+Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.40
+```
+
+The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
 
 ## Ports
 
@@ -19,40 +30,49 @@ The buffer is a single stage with a complementary input: an nfet pair with an lv
 | VDDA, VSS | supply | |
 | UP, UPB | input | Sink steering, UPB the complement of UP |
 | DN, DNB | input | Source steering, DNB the complement of DN |
-| VBN | input | Delay-cell tail bias |
+| VBN | input | Delay-cell tail bias, drives the copy and the boost leg only |
+| BOOST | input | High (VDDA) for about four times the pump current; tie to VSS when unused |
 | OUT | inout | VCTRL for the integrating pump, VBP for the proportional pump |
 
-## Loading and current
-
-| Item | Value per instance |
-|---|---|
-| Gate capacitance on VBN | 0.83 pF at tt |
-| Current from VDDA, idle | 3.6 x the pump current (134 uA with a 40 uA tail at tt) |
-| Replica node capacitance | 0.8 pF MIM |
-
-Three instances put about 2.5 pF on VBN and draw about 0.5 mA at the tt 300 MHz point, against 100 uA in the plan's budget. Most of it is the reference leg and the buffer, and the reference leg can't be removed without losing the matched mirror.
+| Parameter | Default | Function |
+|---|---|---|
+| ratio | 0.19 | Pump current over I_D, continuous; 0.19 for the integrating pump, 0.40 for the proportional pump |
 
 ## Results
 
-These are the block's first-cut figures from `signoff sim` runs made before the loop was closed. The pump buffer's stability now runs inside bias_loop on the real bias, over the control voltages of 340, 300 and 200 MHz that it finds at each corner. The README gives the current figures and the run that made them.
+All figures are schematic. cp_match puts bias_gen and the vco on a forced control voltage, finds the 300 MHz point with a secant search on short transients of the ring, and takes I_D as a quarter of the ring's supply current there. The pump currents then come from operating points at that voltage: the integrating pump (ratio 0.19) with UP or DN asserted, the same at OUT = 0.45 V and 1.6 V for the low and high figures, the proportional pump (ratio 0.40) on the same VBN, and the integrating pump again with BOOST high. The idle supply current is taken with both switches on the replica, each pump on its own supply, and the leakage into OUT is taken in the same state at the 300 MHz point and at 1.6 V. pfd_cp runs two more integrating pumps on its stand-in bias (40 uA into an 8/0.5 tail), one with UP held and one with DN held, steps their BOOST up at 240 ns and down at 400 ns, and prints the largest error of either current 100 ns after either edge (boost_settle_pct). bias_loop prints the worst phase margin of the bias amplifier and the pump buffer together.
 
-cp_match places bias_gen and the vco on a forced control voltage and finds the 300 MHz point with a secant search on short transients of the ring, four steps from a per-corner first guess. Each sample searches again with its own mismatch draw. The pump currents then come from operating points at that voltage with UP or DN asserted, and at OUT = 0.45 V and 1.6 V for the low and high figures. cp_buffer_loop derives the loop gain as T/(1 - T) from the closed-loop gain T from OUT to REP, at OUT = 0.45 V, 1.0 V and the lower of 1.6 V and VDDA - 0.4 V, with both switches on the replica. It runs on a stand-in bias, a diode-connected tail fed with 40 uA.
+Runs cp6_match_tt, cp6_match_ss, cp6_match_ff, cp6_pfd_tt, cp6_pfd_ss, cp6_pfd_ff, cp6_bias_tt, cp6_bias_ss and cp6_bias_ff under build/signoff/, nominal:
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
-| vctrl_v (300 MHz), nominal | 1.040 | 0.588 | 1.566 |
-| i_up_ua, nominal | 47.3 | 88.8 | 21.2 |
-| mismatch_pct, nominal | 0.15 | 2.63 | 0.48 |
-| mismatch_low_pct, nominal | -0.36 | 1.52 | -1.36 |
-| mismatch_high_pct, nominal | 44.6 | 180 | 1.43 |
-| mismatch_pct sigma, 30 samples | 0.96 | 0.73 | 1.05 |
-| cp_mismatch, mean +/- 3 sigma of 30 samples | -2.65 to 3.12 | 0.47 to 4.83 | -2.57 to 3.75 |
-| phase_margin_deg (worst) | 81.7 | 84.4 | 80.6 |
-| ugb_mhz (lowest) | 15.6 | 17.0 | 12.0 |
+| vctrl_v (300 MHz) | 0.975 | 0.543 | 1.472 |
+| id_ua (I_D at 300 MHz) | 61.3 | 94.3 | 35.6 |
+| i_up_ua / i_dn_ua (integrating) | 11.62 / 11.61 | 17.47 / 17.47 | 7.14 / 7.13 |
+| ratio_int | 0.189 | 0.185 | 0.201 |
+| i_prop_up_ua / i_prop_dn_ua | 24.50 / 24.49 | 36.89 / 36.90 | 15.02 / 15.00 |
+| ratio_prop | 0.399 | 0.391 | 0.422 |
+| i_boost_up_ua / i_boost_dn_ua | 46.97 / 46.98 | 69.82 / 71.75 | 27.70 / 27.21 |
+| boost_gain (cp_match) | 4.04 | 4.05 | 3.85 |
+| mismatch_pct | 0.04 | -0.01 | 0.23 |
+| mismatch_low_pct (0.45 V) | -0.06 | -0.05 | -0.06 |
+| mismatch_high_pct (1.6 V) | 10.4 | 146 | 0.56 |
+| prop_mismatch_pct | 0.04 | -0.01 | 0.13 |
+| idle_ua, integrating | 52.9 | 69.0 | 33.0 |
+| idle_prop_ua | 90.4 | 117.0 | 55.7 |
+| leak_out_na (300 MHz point) | -0.0002 | 0.0005 | -0.016 |
+| leak_top_na (1.6 V) | -0.002 | -0.002 | -0.022 |
+| boost_settle_pct (pfd_cp) | 1.7 | 1.0 | 3.5 |
+| boost_gain_up / dn (pfd_cp) | 4.07 / 4.07 | 4.30 / 4.30 | 3.88 / 3.88 |
+| zero_charge_phase_ps (pfd_cp) | -2.0 | -0.4 | 28.6 |
+| phase_margin_deg (bias_loop) | 64.2 | 69.0 | 70.7 |
+| pump buffer margin, worst (bias_loop) | 83.7 | 87.7 | 83.4 |
 
-The high figures at tt and ss are not real operating points. There the source has 0.2 V or less of headroom, and the control voltage never gets near 1.6 V at those corners.
+The 30-sample run at tt (run cp7_match30_tt) gave a mismatch_pct mean of -0.09 % and a sigma of 1.10 %, so mean +/- 3 sigma spans -3.39 to 3.21 % against the limit of 8 %. The proportional pump's sigma was 0.72 %. The same samples show the random spread of the pump current itself, which the mismatch figure does not: ratio_int had a sigma of 0.011 (about 6 % of 0.19) and the boost gain a sigma of 0.18 (3.60 to 4.43 over the 30 samples), both set by the small copy devices on VBN.
 
-A cp_match sample takes 7 to 10 s of CPU, most of it in the frequency search. cp_buffer_loop takes 2 to 3 s.
+The high figures at tt and ss are not real operating points. There the source has 0.2 V or less of room, and the control voltage never gets near 1.6 V at those corners.
+
+With the switches on the replica, one pump draws its reference leg, the steered pump current, the buffer tails and the copy, about 4.5 times its pump current in all. The two pumps together draw 143 uA at tt, over the 100 uA that the supply budget gives them, though far below the 0.5 mA of the first pump pair.
 
 ## Loop capacitor
 
@@ -60,13 +80,20 @@ loop_cap holds C1 from VCTRL to VDDA as 16 cap_mim_m3_1 units of 30 x 30 um, abo
 
 ## Held pulses
 
-The buffer can sink or source only about half the pump current when one input pair is off, so a long UP or DN pulse drives REP toward a rail (about 0.4 to 0.5 V off in a 40 ns pulse). REP comes back within 10 mV of OUT in 15 to 40 ns after the pulse. The only cost is a small charge-sharing step at the next switching during acquisition. cp_buffer_loop prints the DC loop gain with UP or DN held for reference, and it is below 0 dB at most points.
+The buffer can sink or source only about half the pump current when one input pair is off, so a long UP or DN pulse drives REP toward a rail. With the first pump (1 x I_D) REP moved 0.4 to 0.5 V in a 40 ns pulse and came back within 10 mV of OUT in 15 to 40 ns. The drift and the recovery both scale with the pump current, which is now about a fifth of that, and they have not been measured again. The only cost is a small charge-sharing step at the next switching during acquisition. bias_loop prints the DC loop gain with UP or DN held for reference.
 
 ## Open items
 
-At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch then needs about 1.26 V of Vsg. The source cascode drain sits well above OUT and the cascode enters triode, which is the 2.6 % at ss. Switches of 6/0.35 bring it to 0.15 % (0.01 % at tt, -0.27 % at ff), but with the pumps on the outputs the pfd's zero-charge phase then spreads from -30 to +32 ps over the corners for any one UPB size. The narrow switches stay until the pfd output stage is reworked for the larger load.
+- Both currents are within 3.5 % of their final values 100 ns after BOOST changes, on pfd_cp's 40 uA stand-in bias. The sink after BOOST falls at ff is the slowest case. A smaller matched pfet pair would be faster but would widen the random mismatch.
+- The two pumps draw 143 uA at tt against a budget of 100 uA. Halving the buffer tails would save about 18 uA. The reference leg and the steered current can't be removed without losing the matched mirror.
+- With BOOST high at ss the boosted sink is about 3 % below the boosted source at the 300 MHz point, because the sink stack runs short of room at 0.54 V with four times the current. At ff the boost is 3.85 times.
+- pfd_cp's zero-charge phase at ff is 28.6 ps (run cp6_pfd_ff), against 21.0 ps with the first pumps (w5_pfd_ff in the detector notes). The detector now drives two pumps in pfd_cp, as in the loop, where the first bench had three, and the pump current is a fifth of what it was. The detector's output timing has not been looked at again.
+- The proportional pump carries a boost leg it never uses (2.1 um2 on VBN).
+- The pump current over I_D has a random sigma of about 6 % and the boost gain one of about 4.5 % (run cp7_match30_tt), because the copy and the boost leg hold only 0.75 and 2.1 um2. Larger copies would cut this at the cost of gate on VBN.
 
 ## Design failures
+
+The first eight entries concern the first pump, which mirrored VBN directly.
 
 - The first mirror used pfet_01v8, whose Vsg is 1.25 V at tt and 1.35 V at ss. That left VPB at 0.27 V at ss, too low for the nfet reference stack and its cascode (seen in a DC sweep of the pump at each corner). The mirror moved to pfet_01v8_lvt at 60/2.
 - With two-high 18/0.5 stacks, cp_match at ss gave a sigma of 2.19 % and a mean of 1.75 %, so mean + 3 sigma was 8.3 % and the row missed. The nfet stacks carry most of the random error because they sit at only about 0.1 V of overdrive. Four-high 36/0.5 stacks brought the sigma to 1.47 %.
@@ -74,5 +101,15 @@ At ss the real bias runs the pump at 89 uA, and the 2/0.35 lvt steering switch t
 - The first replica buffer (pairs at L = 0.5, mirrors at L = 1) had 30 dB of loop gain mid-window and 12 to 24 dB at the ends. Doubling the lengths raised the middle to 35 dB. The ends stayed at 12 to 31 dB, because there the pump's own output conductance loads REP as its cascodes leave saturation.
 - The first cp_buffer_loop showed no loop gain after the first point, because `alter` of a source's DC value also cleared its AC magnitude. The deck now sets `ac=1` again after each change.
 - ngspice keeps `let` vectors in the plot of the last analysis, so a loop that runs `op` loses its counters. cp_match keeps its results in `set` variables instead.
-- The first whole-circuit run from discharged loop capacitors stopped at ss with UP held and VCTRL still: the integrating pump carried no current. The sink cascode's gate VCN came from a pfet mirrored off VPB, and VPB in turn needs the reference leg, whose cascode is biased by VCN. That loop has a stable zero-current state, and it stayed there when VBN rose from zero (VCN at 0.27 V, VPB at 1.40 V of 1.62 V at ss). The VCN source now mirrors VCP, which the Xcp_snk sink sets straight from VBN. cp_match at tt after the change gave a 3 sigma spread of -3.1 to 2.9 % (30 samples), as before.
+- The first whole-circuit run from discharged loop capacitors stopped at ss with UP held and VCTRL still: the integrating pump carried no current. The sink cascode's gate VCN came from a pfet mirrored off VPB, and VPB in turn needs the reference leg, whose cascode is biased by VCN. That loop has a stable zero-current state, and it stayed there when VBN rose from zero. The VCN source was moved to a leg set straight from VBN.
 - The down switches were 2 um wide, like the up switches. At ss -40 C and 110 uA such a switch needed a Vsg of 1.3 V, which held its source (src_drn) at 1.31 V with OUT at 0.54 V and left the source mirror with 0.24 V across it, in triode, while the reference device had 0.36 V. The pump was 6.9 % strong on UP at the 300 MHz point, and once the loop locked at ss its static phase offset was -62.6 ps (run w3_lock_ss). At 6 um the mismatch at ss is -0.8 % (run w4_cp_ss), at the window's 0.45 V end it went from 28 % to -3.4 %, and pll_lock gave 10.6 ps at ss (w5_lock_ss). The pfd's DN drivers were doubled for the wider gates.
+
+The entries below concern the pump with its own bias. Where no run is named, they were seen in DC and transient runs of the pump alone on a stand-in tail at each corner, outside signoff.
+
+- The first local bias took the VCP cascode gate from a pfet_01v8 device in triode above an lvt diode, as the first pump did with two lvt devices. With a pfet_01v8 top device the diode's Vsg is too small to push the top into triode, so VCP sat about 0.3 V too low and the source cascode left saturation. Both devices of that leg are now lvt.
+- The first copy scaled its own width with ratio (4 x ratio um). At ratio 0.19 that is 0.76 um, and the narrow-width effect cut its current well below its share, while the wider boost leg was hardly affected, so the boost came out well above four. The copy is now fixed at 1.5 um, ratio scales the mirrors instead, and kcopy holds the measured share.
+- With a dense lvt mirror (12/8 per unit of gain) the copy diode needed so much Vsg with the boost on at ss that VPB fell to about 0.1 V and put the copy into triode, so the boost fell well short of four there. The mirror moved to low density (27/3, and the diode at the same density), which keeps VPB near 0.5 V in that case.
+- With narrow pfet cascodes (gain x 12) the source cascode was in triode with OUT at 1.57 V at ff, and the sink mirror also ran in triode because VCN sat only a few mV above VNB. The mismatch there was several percent. Cascodes of gain x 48 and a VCN diode at L = 8 brought it to 0.23 % (run cp6_match_ff).
+- With an nfet pair of 6/8 per unit of gain the sink's Vdsat reached 0.53 V with the boost on at ss, and cp_match gave a boosted sink of 60.9 uA against a boosted source of 75.9 uA at 0.54 V (run cp1_match_ss). At 12/8 the two came to 69.8 and 72.4 uA (run cp3_match_ss).
+- A 36/4 lvt pair gave the best matching tried, but VPB then carried far more gate and the sink needed nearly twice the 100 ns to settle after BOOST fell at ff. The pair is 27/3, and the copy diode, the buffer's pfet tail and the VCN leg source are short, because only the matched pair needs area. pfd_cp then gives 3.5 % or less 100 ns after either edge (runs cp6_pfd_tt, ss, ff).
+- The first pfd_cp boost check compared the current 100 ns after BOOST fell with the current 120 ns after it, which had not settled yet. It read 5.6 % at ff (run cp5_pfd_ff), while against the current before the boost the same waveform was 8.3 % off. The check now compares against the current before the boost.
