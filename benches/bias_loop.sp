@@ -14,7 +14,7 @@ Lbreak REP SENSE 1G
 Cinject SENSE INJECT 1
 Vinject INJECT 0 dc 0 ac 1
 
-* full VBN load: the ring, the converter, and one tail standing in for the pumps' copy devices
+* full VBN load: the ring, the converter, the pump under test and a half tail standing in for the other pump's copy devices
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 Xconv VDDA 0 OUTP OUTN VBN CK d2s

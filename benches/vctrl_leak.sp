@@ -32,23 +32,28 @@ alter vset dc=$found
 op
 let supply = v(vdda)
 set supply = "$&supply"
-let vctrl_leak_na = -i(vset)*1e9
-let leak = vctrl_leak_na
+let leak = -i(vset)*1e9
 set leak = "$&leak"
 
 * integrating pump current at the same point, UP on
 alter vup dc=$supply
 alter vupb dc=0
 op
-let pump_ua = abs(-i(vset)*1e9 - $leak)/1e3
+let pump = abs(-i(vset)*1e9 - $leak)/1e3
+set pump = "$&pump"
+
+* The op plots keep no vectors across runs, so the figures come from set values.
+setplot const
 let vctrl_300_v = $found
+let vctrl_leak_na = $leak
+let pump_ua = $pump
 print vctrl_300_v
 print vctrl_leak_na
 print pump_ua
 
 * offset that the leakage alone gives, at comparison frequencies of 25 and 10 MHz
-let spo_leak_25mhz_ps = vctrl_leak_na*1e-9/(pump_ua*1e-6)*40e-9*1e12
-let spo_leak_10mhz_ps = vctrl_leak_na*1e-9/(pump_ua*1e-6)*100e-9*1e12
+let spo_leak_25mhz_ps = vctrl_leak_na/pump_ua*40
+let spo_leak_10mhz_ps = vctrl_leak_na/pump_ua*100
 print spo_leak_25mhz_ps
 print spo_leak_10mhz_ps
 .endc

@@ -10,9 +10,9 @@ Xfrefbuf FREF_G VSS VSS VDDD VDDD fref sky130_fd_sc_hd__buf_2  $ drive 2 is ampl
 Xffbbuf FFB_G VSS VSS VDDD VDDD ffb sky130_fd_sc_hd__buf_2  $ the same cell as Xfrefbuf, so both paths match
 Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
-* integrating and proportional pumps, both mirrored from the delay-cell tails
-Xcpi VDDA VSS up upb dn dnb vbn vctrl cp
-Xcpp VDDA VSS up upb dn dnb vbn vbp cp
+* integrating and proportional pumps, each on its own copy of the tail current
+Xcpi VDDA VSS up upb dn dnb vbn BOOST vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
+Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.40  $ zeta near 1 at B = 12 with the 17 kohm VBP node
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen
