@@ -4,81 +4,95 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Device table
 # One line a device: name, generator, W of a finger, L, fingers, then its
-# drain, gate and source nets. Rows are filled from left to right in this
-# order, and a row's bodies are VSS (nfet rows), VDDA (pfet row) or the
-# device's own source (the divider row, each device in its own well).
+# drain, gate and source nets. A line whose drains and gates are pairs is a
+# matched pair, drawn interleaved (ABBA for two fingers a side, each finger a
+# device of its own). Kind r is the nulling resistor, W and L of its body,
+# with its top end in the drain column and its bottom end in the source one.
+# Rows are listed from the bottom and filled from left to right. A row's
+# bodies are VSS (nfet rows), VDDA (pfet rows) or the device's own source
+# (the wells row, each device in a well of its own).
 set generator(n) sky130_fd_pr__nfet_01v8
 set generator(nl) sky130_fd_pr__nfet_01v8_lvt
 set generator(nn) sky130_fd_pr__nfet_03v3_nvt
 set generator(p) sky130_fd_pr__pfet_01v8
 set generator(pl) sky130_fd_pr__pfet_01v8_lvt
+set generator(r) sky130_fd_pr__res_high_po_0p35
 
 set rows {
+    wells {
+        mid_1       pl  0.42 8    1  MD1   MD1   VDDA
+        mid_2       pl  0.42 8    1  MID   MID   MD1
+        mid_3       pl  0.42 8    1  MD3   MD3   MID
+        mid_4       pl  0.42 8    1  MD4   MD4   MD3
+        mid_5       pl  0.42 8    1  VBP   VBP   MD4
+    }
     nfet {
         ref_dio     n   2    2    1  NREF  NREF  VSS
         ref_pmir    n   2    2    1  PREF  NREF  VSS
-        an_tail     n   2    2    1  ANT   NREF  VSS
         flr_lim     n   10   2    1  FLS   NREF  VSS
         hold_snk    n   10   2    4  HSNK  NREF  VSS
-        ap_ld1      n   2    1    1  APM   APM   VSS
-        ap_ld2      n   2    1    1  A     APM   VSS
-        an_in1      n   4    0.5  1  ANM   VCTRL ANT
-        an_in2      n   4    0.5  1  A     SENSE ANT
-        an_tail_vbn n   1    0.5  1  ANT   VBN   VSS
+        pre_ref     n   0.84 10   1  PSN   VDDA  VSS
+        pre_inv_n   n   0.5  0.15 1  PDRV  PSN   VSS
+        hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
+        hold_dsw    n   8    0.5  1  HDN   HOLD  HSNK
+        pre_dn      n   8    0.5  1  VCTRL PDRV  HDN
+        flr_pull    n   2    0.5  1  VCTRL FLR   FLS
+        cl_pull     nn  4    0.6  1  VDDA  CLS   VBP
     }
     nfet {
-        vbn_a       n   4    0.5  1  VBN   VBN   VSS
-        vbn_b       n   4    0.5  1  VBN   VBN   VSS
-        ap_copy     n   4    0.5  1  APB   VBN   VSS
-        buf_tail    n   2    0.5  1  BT    VBN   VSS
         buf_in      nl  0.42 0.15 1  VBP   VDDA  BT
+        buf_tail    n   2    0.5  1  BT    VBN   VSS
         cl_ref_a    n   4    0.5  1  CLS   VBN   VSS
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
-        flr_pull    n   2    0.5  1  VCTRL FLR   FLS
-        hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
-        pre_ref     n   0.84 10   1  PSN   VDDA  VSS
-        pre_inv_n   n   0.5  0.15 1  PDRV  PSN   VSS
-        pre_dn      n   8    0.5  1  VCTRL PDRV  HDN
-        hold_dsw    n   8    0.5  1  HDN   HOLD  HSNK
-        cl_pull     nn  4    0.6  1  VDDA  CLS   VBP
+        ap_copy     n   4    0.5  1  APB   VBN   VSS
+        an_tail     n   2    2    1  ANT   NREF  VSS
+        an_tail_vbn n   1    0.5  1  ANT   VBN   VSS
+        an_in       n   2    0.5  2  {ANM A} {VCTRL SENSE} ANT
+        ap_ld1      n   2    1    1  APM   APM   VSS
+        ap_ld2      n   2    1    1  A     APM   VSS
+        rz          r   0.35 3.4  1  A     -     CZ
+        vbn_a       n   4    0.5  1  VBN   VBN   VSS
+        vbn_b       n   4    0.5  1  VBN   VBN   VSS
     }
     pfet {
-        ref_src     p   2    4    1  NREF  VSS   VDDA
-        ref_pdio    p   4    2    1  PREF  PREF  VDDA
-        ap_tail     p   4    2    1  APT   PREF  VDDA
-        flr_ref     p   0.42 8    1  FLR   PREF  VDDA
         hold_src    p   10   2    8  HSRC  PREF  VDDA
-        lim         p   10   2    20 DRV   PREF  VDDA
-        drv         pl  8    0.5  1  VBN   A     DRV
-        an_ld1      pl  2    1    1  ANM   ANM   VDDA
-        an_ld2      pl  2    1    1  A     ANM   VDDA
-        ap_mdio     p   8    0.5  1  APB   APB   VDDA
-        ap_tail_vbn p   8    0.5  1  APT   APB   VDDA
-        ap_in1      pl  8    0.5  1  APM   VCTRL APT
-        ap_in2      pl  8    0.5  1  A     SENSE APT
-        buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
-        buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
-        cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
-        hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
         hold_sw     p   8    0.5  2  HUP   HOLDB HSRC
         pre_up      p   8    0.5  2  VCTRL PDRV  HUP
+        hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
         pre_inv_p   p   1    0.15 1  PDRV  PSN   VDDA
-        pre_sense   pl  4    0.5  1  PSN   VCTRL VDDA
+        cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
+        buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
+        buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
+        ap_mdio     p   8    0.5  1  APB   APB   VDDA
+        ap_tail_vbn p   8    0.5  1  APT   APB   VDDA
+        ap_tail     p   4    2    1  APT   PREF  VDDA
+        ap_in       pl  4    0.5  2  {APM A} {VCTRL SENSE} APT
+        an_ld1      pl  2    1    1  ANM   ANM   VDDA
+        an_ld2      pl  2    1    1  A     ANM   VDDA
+        drv         pl  8    0.5  1  VBN   A     DRV
     }
-    wells {
-        mid_1       pl  0.42 8    1  MD1   MD1   VDDA
-        mid_2       pl  0.42 8    1  MD2   MD2   MD1
-        mid_3       pl  0.42 8    1  MID   MID   MD2
-        mid_4       pl  0.42 8    1  MD4   MD4   MID
-        mid_5       pl  0.42 8    1  MD5   MD5   MD4
-        mid_6       pl  0.42 8    1  MD6   MD6   MD5
-        mid_7       pl  0.42 8    1  MD7   MD7   MD6
-        mid_8       pl  0.42 8    1  VBP   VBP   MD7
+    pfet {
+        pre_sense   pl  4    0.5  1  PSN   VCTRL VDDA
+        flr_ref     p   0.42 8    1  FLR   PREF  VDDA
+        ref_src     p   2    4    1  NREF  VSS   VDDA
+        ref_pdio    p   4    2    1  PREF  PREF  VDDA
+        lim         p   12.5 2    16 DRV   PREF  VDDA
     }
 }
 
-# the replica sits at the left end of the first row
+# Capacitors under the bottom channel, from the left: name, side, top plate
+# net, bottom plate net. The compensation cap sits under the amplifier end.
+set caps {
+    tap_top1  5    MID VDDA
+    tap_top2  5    MID VDDA
+    tap_top3  5    MID VDDA
+    tap_bot1  5    MID VBP
+    tap_bot2  5    MID VBP
+    comp      17.5 CZ  VDDA
+}
+
+set replica_row 1
 set replica_width 12.0
 set gap 1.0
 set pitch 0.7
@@ -111,52 +125,86 @@ set replica_terminals {
     VSS   10.3  0.24  down
 }
 
+# Pairs into single devices
+# A pair line becomes its fingers in the order A B B A, repeated.
+set expanded {}
+foreach {style devices} $rows {
+    set list {}
+    foreach {name kind w l nf drain gate source} $devices {
+        if {[llength $drain] == 1} {
+            lappend list $name $kind $w $l $nf $drain $gate $source
+            continue
+        }
+        for {set k 0} {$k < 2 * $nf} {incr k} {
+            set side [expr {($k % 4 == 0 || $k % 4 == 3) ? 0 : 1}]
+            lappend list ${name}[expr {$side + 1}]_$k $kind $w $l 1 \
+                [lindex $drain $side] [lindex $gate $side] $source
+        }
+    }
+    lappend expanded $style $list
+}
+set rows $expanded
+
 # Row geometry
 # Devices of a row share the bottom edge of their diffusion (row y = 0). Gates
 # leave downward to the channel below, drains and sources upward to the channel
 # above. Every second strip has its via 0.55 um higher, so narrow devices can
 # take a via on both strips.
 proc finger_pitch {l} { return [expr {$l + 0.29}] }
-proc half_width {l nf} { return [expr {$nf * [finger_pitch $l] / 2.0 + 0.145}] }
+proc half_width {kind l nf} {
+    if {$kind eq "r"} { return 1.0 }
+    return [expr {$nf * [finger_pitch $l] / 2.0 + 0.145}]
+}
 proc diff_centre {kind} { return [expr {[string index $kind 0] eq "n" ? 0.155 : 0.18}] }
 proc pad_centre {kind} { return [expr {[string index $kind 0] eq "n" ? -0.275 : -0.32}] }
 
+# the resistor's centre above the row edge, and its contact vias
+set resistor_centre 4.3
+set resistor_top 7.8
+set resistor_bottom 0.8
+set resistor_height 8.5
+
 set terminals {}
-set row_height {}
-set row_extent {}
 set index 0
 foreach {style devices} $rows {
-    set x [expr {$index < 2 ? $replica_width + $gap : 0.0}]
-    if {$index == 1} { set x [expr {$x + 0.6}] }
+    set start [expr {$index == $replica_row ? $replica_width + 0.2 : 0.0}]
+    set x [expr {$style eq "wells" ? $start : $start + 1.0}]
     set tallest 0
     set placed {}
     foreach {name kind w l nf drain gate source} $devices {
-        set half [half_width $l $nf]
+        set half [half_width $kind $l $nf]
         if {$style eq "wells"} { set x [expr {$x + 0.9}] }
         if {$kind eq "nn"} { set x [expr {$x + 1.0}] }
         set centre [expr {$x + $half}]
         lappend placed [list $name $kind $w $l $nf $centre]
-        set step [finger_pitch $l]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set sx [expr {$centre - $nf * $step / 2.0 + $k * $step}]
-            set net [expr {$k % 2 ? $drain : $source}]
-            set rise [expr {$k % 2 ? 0.75 : 0.2}]
-            lappend terminals [list $index $net $sx [expr {$w + $rise}] up strip $rise]
+        if {$kind eq "r"} {
+            lappend terminals [list $index $drain $centre $resistor_top up pad]
+            lappend terminals [list $index $source $centre $resistor_bottom down pad]
+            set tallest [expr {max($tallest, $resistor_height)}]
+        } else {
+            set step [finger_pitch $l]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$centre - $nf * $step / 2.0 + $k * $step}]
+                set net [expr {$k % 2 ? $drain : $source}]
+                set rise [expr {$k % 2 ? 0.75 : 0.2}]
+                lappend terminals [list $index $net $sx [expr {$w + $rise}] up strip $rise]
+            }
+            for {set k 0} {$k < $nf} {incr k} {
+                set gx [expr {$centre - ($nf - 1) * $step / 2.0 + $k * $step}]
+                lappend terminals [list $index $gate $gx [pad_centre $kind] down pad]
+            }
+            set tallest [expr {max($tallest, $w)}]
         }
-        for {set k 0} {$k < $nf} {incr k} {
-            set gx [expr {$centre - ($nf - 1) * $step / 2.0 + $k * $step}]
-            lappend terminals [list $index $gate $gx [pad_centre $kind] down pad]
-        }
-        set tallest [expr {max($tallest, $w)}]
         set x [expr {$centre + $half + $gap}]
         if {$kind eq "nn"} { set x [expr {$x + 1.0}] }
         if {$style eq "wells"} { set x [expr {$x + 0.9}] }
     }
     if {$style ne "wells"} {
         lappend terminals [list $index [expr {$style eq "nfet" ? "VSS" : "VDDA"}] \
-            [expr {$index < 2 ? $replica_width + 0.6 : 0.6}] -0.8 down tie]
+            [expr {$start + 0.35}] -0.8 down tie]
     }
-    dict set layout $index [dict create style $style devices $placed tallest $tallest right $x]
+    dict set layout $index [dict create style $style devices $placed tallest $tallest \
+        start $start right $x]
     incr index
 }
 set row_count $index
@@ -164,65 +212,175 @@ set row_count $index
 # Replica terminals, in row coordinates
 set replica_y -1.755
 foreach {net rx ry direction} $replica_terminals {
-    lappend terminals [list 0 $net $rx [expr {$ry + $replica_y}] $direction replica]
+    lappend terminals [list $replica_row $net $rx [expr {$ry + $replica_y}] $direction replica]
 }
 
-# Channels and tracks
-# Channel k lies under row k. Each net in a channel has a metal3 track of its
-# own, the compensation cap's two nets first in the bottom channel.
+# Block width and the capacitors' places
+set width 0
+for {set index 0} {$index < $row_count} {incr index} {
+    set width [expr {max($width, [dict get $layout $index right])}]
+}
+set caps_top -0.8
+set x 0.0
+set risers {}
+foreach {name side top_net bottom_net} $caps {
+    set half [expr {$side / 2.0 + 0.93}]
+    if {$name eq "comp"} { set x [expr {max($x, $width - 2 * $half)}] }
+    set centre_x [expr {$x + $half}]
+    set centre_y [expr {$caps_top - $side / 2.0 - 0.2}]
+    lappend placed_caps [list $name $side $centre_x $centre_y]
+    lappend risers [list $top_net [expr {$centre_x - 1.0}] [expr {$centre_y + $side / 2.0 - 0.45}]]
+    lappend risers [list $bottom_net [expr {$centre_x + $half - 0.27}] [expr {$centre_y + $side / 2.0 + 0.11}]]
+    set x [expr {$centre_x + $half + 1.2}]
+}
+set width [expr {max($width, $x - 1.2)}]
+
+# Channels
+# Channel k lies under row k. Each net in a channel has a metal3 track, and
+# nets whose spans don't overlap share one. A rising line must meet its track
+# below any falling line at the same place, which orders the tracks.
 proc row_bottom {index} {
-    global layout
-    set style [dict get $layout $index style]
-    if {$index == 0} { return -1.9 }
-    return [dict get {nfet -1.1 pfet -1.3 wells -0.7} $style]
+    global layout replica_row
+    if {$index == $replica_row} { return -1.9 }
+    return [dict get {nfet -1.1 pfet -1.3 wells -0.7} [dict get $layout $index style]]
 }
 proc row_top {index} {
-    global layout
+    global layout replica_row
     set top [expr {[dict get $layout $index tallest] + 1.0}]
-    if {$index == 0} { set top [expr {max($top, 10.9)}] }
+    if {$index == $replica_row} { set top [expr {max($top, 10.9)}] }
     return $top
 }
 
-# Nets that only rise from the row below take the low tracks and nets that only
-# fall from the row above the high ones, so their lines cannot cross.
-for {set k 0} {$k <= $row_count} {incr k} {
-    set rising($k) {}
-    set falling($k) {}
+foreach terminal $terminals {
+    lassign $terminal index net x y direction
+    set channel [expr {$direction eq "up" ? $index + 1 : $index}]
+    lappend reach($channel,$net) $x
+    lappend channels_of($net) $channel
+}
+foreach riser $risers {
+    lassign $riser net x
+    lappend reach(0,$net) $x
+    lappend channels_of($net) 0
+}
+foreach net [array names channels_of] {
+    set channels_of($net) [lsort -integer -unique $channels_of($net)]
+}
+
+# Spines
+# A net in more than one channel gets a metal4 spine near its own devices,
+# VBN at the right edge, where the ring and the pumps are.
+set pins {VDDA VSS VCTRL VBP HOLD REP SENSE VBN}
+set taken {}
+foreach riser $risers {
+    lassign $riser net x
+    lappend taken [list $x -1 0]
+}
+proc free {x low high} {
+    global taken width
+    if {$x < 0.5 || $x > $width - 0.3} { return 0 }
+    foreach entry $taken {
+        lassign $entry tx tlow thigh
+        if {abs($x - $tx) < 0.8 && $low <= $thigh && $tlow <= $high} { return 0 }
+    }
+    return 1
+}
+set spine_nets {}
+foreach net [array names channels_of] {
+    if {[llength $channels_of($net)] > 1} { lappend spine_nets $net }
+}
+set spine_nets [concat {VBN A CZ} [lsearch -all -inline -not -regexp [lsort $spine_nets] {^(VBN|A|CZ)$}]]
+foreach net $spine_nets {
+    set low [lindex $channels_of($net) 0]
+    set high [lindex $channels_of($net) end]
+    set xs {}
+    foreach channel $channels_of($net) { lappend xs {*}$reach($channel,$net) }
+    set xs [lsort -real $xs]
+    if {$net eq "VBN"} {
+        set want [expr {$width - 0.4}]
+    } else {
+        set want [lindex $xs [expr {[llength $xs] / 2}]]
+    }
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$want + (($step % 2) ? 1 : -1) * ($step + 1) / 2 * 0.4}]
+        if {[free $x $low $high]} { break }
+    }
+    set spine($net) $x
+    lappend taken [list $x $low $high]
+    foreach channel $channels_of($net) { lappend reach($channel,$net) $x }
+}
+
+# the VBN pin on the right edge, in the channel of the diode drains
+set vbn_channel [lindex $channels_of(VBN) 1]
+lappend reach($vbn_channel,VBN) $width
+
+# Tracks
+for {set k 0} {$k <= $row_count} {incr k} { set nets($k) {} }
+foreach key [array names reach] {
+    lassign [split $key ,] channel net
+    lappend nets($channel) $net
 }
 foreach terminal $terminals {
     lassign $terminal index net x y direction
-    if {$direction eq "up"} {
-        lappend rising([expr {$index + 1}]) $net
-    } else {
-        lappend falling($index) $net
-    }
+    set channel [expr {$direction eq "up" ? $index + 1 : $index}]
+    lappend ends($channel,$direction) [list $net $x]
 }
 for {set k 0} {$k <= $row_count} {incr k} {
-    set up [lsort -unique $rising($k)]
-    set down [lsort -unique $falling($k)]
-    set both {}
-    foreach net $up { if {$net in $down} { lappend both $net } }
-    set order($k) {}
-    foreach net [concat $up $down] {
-        if {$net ni $both && $net in $up} { lappend order($k) $net }
+    foreach net $nets($k) { set below($k,$net) {} }
+    if {[info exists ends($k,up)] && [info exists ends($k,down)]} {
+        foreach rising $ends($k,up) {
+            foreach falling $ends($k,down) {
+                lassign $rising a xa
+                lassign $falling b xb
+                if {$a ne $b && abs($xa - $xb) < 0.45 && [lsearch $below($k,$b) $a] < 0} {
+                    lappend below($k,$b) $a
+                }
+            }
+        }
     }
-    set ranked {}
-    foreach net $both {
-        lappend ranked [list [expr {[llength [lsearch -all $falling($k) $net]] - [llength [lsearch -all $rising($k) $net]]}] $net]
+    set left {}
+    foreach net $nets($k) {
+        set xs $reach($k,$net)
+        set low [tcl::mathfunc::min {*}$xs]
+        set span($k,$net) [list $low [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.6)}]]
+        lappend left [list [lindex $span($k,$net) 0] $net]
     }
-    foreach entry [lsort -integer -index 0 $ranked] { lappend order($k) [lindex $entry 1] }
-    foreach net $down { if {$net ni $both} { lappend order($k) $net } }
+    set waiting {}
+    foreach entry [lsort -real -index 0 $left] { lappend waiting [lindex $entry 1] }
+    set level 0
+    while {[llength $waiting]} {
+        set end -1e9
+        set done {}
+        foreach net $waiting {
+            lassign $span($k,$net) low high
+            if {$low < $end + 1.0} { continue }
+            set ready 1
+            foreach lower $below($k,$net) {
+                if {![info exists level_of($k,$lower)] || $level_of($k,$lower) >= $level} { set ready 0 }
+            }
+            if {!$ready} { continue }
+            set level_of($k,$net) $level
+            lappend done $net
+            set end $high
+        }
+        if {![llength $done]} {
+            set net [lindex $waiting 0]
+            puts "CLASH cycle at $net in channel $k"
+            set level_of($k,$net) $level
+            lappend done $net
+        }
+        set waiting [lmap net $waiting { if {$net in $done} continue; set net }]
+        incr level
+    }
+    set levels($k) $level
 }
-set order(0) [concat {A} [lsearch -all -inline -not -exact $order(0) VDDA] {VDDA}]
 
 set y 0.0
 for {set k 0} {$k <= $row_count} {incr k} {
-    set count [llength $order($k)]
     set channel_bottom($k) $y
-    foreach net $order($k) {
-        set track($k,$net) [expr {$y + 0.6 + [lsearch -exact $order($k) $net] * $pitch}]
+    foreach net $nets($k) {
+        set track($k,$net) [expr {$y + 0.6 + $level_of($k,$net) * $pitch}]
     }
-    set y [expr {$y + max(1.6, 1.2 + $count * $pitch)}]
+    set y [expr {$y + max(1.6, 1.2 + $levels($k) * $pitch)}]
     if {$k < $row_count} {
         set row_y($k) [expr {$y - [row_bottom $k]}]
         set y [expr {$row_y($k) + [row_top $k]}]
@@ -232,38 +390,34 @@ for {set k 0} {$k <= $row_count} {incr k} {
 # Bias generator
 fresh bias_gen
 
-# compensation cap under the bottom channel
-# The kit's array joins its top plates only in columns and its bottom plates
-# only in pairs, so a metal4 strap joins the top plates above it and a metal3
-# fill between the columns joins the bottom plates.
-set cap_x 20.0
-set cap_y [expr {$track(0,A) - 20.6}]
-device comp sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 17.5 l 17.5 nx 2 ny 2
-foreach column {-11.27 9.29} {
-    rect metal4 [expr {$cap_x + $column}] [expr {$cap_y + 19.0}] [expr {$cap_x + $column + 0.52}] [expr {$cap_y + 20.0}]
+# capacitors
+foreach entry $placed_caps {
+    lassign $entry name side x y
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
 }
-rect metal4 [expr {$cap_x - 11.27}] [expr {$cap_y + 19.5}] [expr {$cap_x + 9.81}] [expr {$cap_y + 20.0}]
-rect metal3 [expr {$cap_x - 0.6}] [expr {$cap_y - 18.5}] [expr {$cap_x + 0.6}] [expr {$cap_y + 18.5}]
-rect metal4 [expr {$cap_x + 4.775}] [expr {$cap_y + 19.5}] [expr {$cap_x + 5.225}] $track(0,A)
-via3 [expr {$cap_x + 5.0}] $track(0,A)
-rect metal4 [expr {$cap_x + 19.44}] [expr {$cap_y + 19.0}] [expr {$cap_x + 19.96}] $track(0,VDDA)
-via3 [expr {$cap_x + 19.7}] $track(0,VDDA)
-set reach(0,A) [expr {$cap_x + 5.0}]
-set reach(0,VDDA) [expr {$cap_x + 19.7}]
+foreach riser $risers {
+    lassign $riser net x y
+    set target $track(0,$net)
+    rect metal4 [expr {$x - 0.225}] $y [expr {$x + 0.225}] [expr {$target + 0.225}]
+    via3 $x $target
+}
 
 # replica
-box 0um [expr {$row_y(0) + $replica_y}]um 0um [expr {$row_y(0) + $replica_y}]um
+box 0um [expr {$row_y($replica_row) + $replica_y}]um 0um [expr {$row_y($replica_row) + $replica_y}]um
 getcell replica
 identify replica
 
 # devices and their wells and ties
-set right 0
 for {set index 0} {$index < $row_count} {incr index} {
     set style [dict get $layout $index style]
     set base $row_y($index)
     foreach entry [dict get $layout $index devices] {
         lassign $entry name kind w l nf centre
-        set half [half_width $l $nf]
+        set half [half_width $kind $l $nf]
+        if {$kind eq "r"} {
+            device $name $generator($kind) $centre [expr {$base + $resistor_centre}] w $w l $l
+            continue
+        }
         device $name $generator($kind) $centre [expr {$base + $w / 2.0 - [diff_centre $kind]}] \
             w $w l $l nf $nf guard 0 topc 0 botc 1
         if {$style eq "wells"} {
@@ -275,9 +429,8 @@ for {set index 0} {$index < $row_count} {incr index} {
             rect viali [expr {$left - 0.65}] [expr {$base + $w / 2.0 - 0.085}] [expr {$left - 0.48}] [expr {$base + $w / 2.0 + 0.085}]
             rect metal1 [expr {$left - 0.73}] $base [expr {$left + 0.26}] [expr {$base + $w + 0.2}]
         }
-        set right [expr {max($right, $centre + $half)}]
     }
-    set start [expr {$index < 2 ? $replica_width + 0.2 : 0.0}]
+    set start [dict get $layout $index start]
     set end [dict get $layout $index right]
     if {$style eq "nfet"} {
         rect metal1 $start [expr {$base - 0.95}] $end [expr {$base - 0.65}]
@@ -292,9 +445,7 @@ for {set index 0} {$index < $row_count} {incr index} {
 }
 
 # Terminals
-# Each terminal drops a metal2 line straight to its net's track. Lines of
-# different nets in one channel must not meet; a clash stops the script, and
-# the row order above is changed by hand.
+# Each terminal drops a metal2 line straight to its net's track.
 set lines {}
 foreach terminal $terminals {
     lassign $terminal index net x y direction what
@@ -312,7 +463,6 @@ foreach terminal $terminals {
     rect metal2 [expr {$x - 0.13}] [expr {min($y, $target)}] [expr {$x + 0.13}] [expr {max($y, $target)}]
     via2 $x $target
     lappend lines [list $channel $net $x [expr {min($y, $target)}] [expr {max($y, $target)}]]
-    lappend reach($channel,$net) $x
 }
 foreach a $lines {
     foreach b $lines {
@@ -324,28 +474,12 @@ foreach a $lines {
     }
 }
 
-# Tracks, and metal4 spines at the right joining a net's tracks
-set pins {VDDA VSS VCTRL VBP HOLD REP SENSE VBN}
-set spine_nets {}
+# tracks and spines
 foreach key [array names track] {
     lassign [split $key ,] channel net
-    lappend channels_of($net) $channel
-}
-foreach net [lsort [array names channels_of]] {
-    if {[llength $channels_of($net)] > 1 && [lsearch $pins $net] < 0} { lappend spine_nets $net }
-}
-lappend spine_nets {*}$pins
-set spine_x [expr {$right + 1.5}]
-foreach net $spine_nets {
-    set spine($net) $spine_x
-    set spine_x [expr {$spine_x + 1.0}]
-}
-foreach key [array names track] {
-    lassign [split $key ,] channel net
-    set xs $reach($key)
-    if {[info exists spine($net)]} { lappend xs $spine($net) }
+    lassign $span($key) low high
     set y $track($key)
-    rect metal3 [expr {min([tcl::mathfunc::min {*}$xs], 1e9) - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
 }
 foreach net $spine_nets {
     set ys {}
@@ -355,17 +489,25 @@ foreach net $spine_nets {
     }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    set high [expr {max($high, $low + 1.0)}]
-    if {[lsearch $pins $net] >= 0} { set pin_y($net) $high }
     rect metal4 [expr {$spine($net) - 0.225}] [expr {$low - 0.225}] [expr {$spine($net) + 0.225}] [expr {$high + 0.225}]
 }
+
+# Pins on metal3, at the right end of each net's longest-reaching track
 foreach net $pins {
-    pin $net metal4 $spine($net) $pin_y($net)
+    set best {}
+    foreach channel $channels_of($net) {
+        set end [lindex $span($channel,$net) 1]
+        if {![llength $best] || $end > [lindex $best 0]} { set best [list $end $channel] }
+    }
+    lassign $best end channel
+    pin $net metal3 [expr {$end - 0.1}] $track($channel,$net)
 }
 save bias_gen
 
 drc_report replica
 drc_report bias_gen
 load bias_gen
+select top cell
+puts "BBOX bias_gen [box values]"
 gds write bias_gen.gds
 quit -noprompt
