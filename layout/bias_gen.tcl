@@ -167,7 +167,7 @@ set resistor_height 8.5
 set terminals {}
 set index 0
 foreach {style devices} $rows {
-    set start [expr {$index == $replica_row ? $replica_width + 0.2 : 0.0}]
+    set start 0.0
     set x [expr {$style eq "wells" ? $start : $start + 1.0}]
     set tallest 0
     set placed {}
@@ -199,12 +199,18 @@ foreach {style devices} $rows {
         if {$kind eq "nn"} { set x [expr {$x + 1.0}] }
         if {$style eq "wells"} { set x [expr {$x + 0.9}] }
     }
+    set end $x
+    if {$index == $replica_row} {
+        set replica_x [expr {$x - $gap + 0.6}]
+        set end [expr {$replica_x - 0.2}]
+        set x [expr {$replica_x + $replica_width}]
+    }
     if {$style ne "wells"} {
         lappend terminals [list $index [expr {$style eq "nfet" ? "VSS" : "VDDA"}] \
             [expr {$start + 0.35}] -0.8 down tie]
     }
     dict set layout $index [dict create style $style devices $placed tallest $tallest \
-        start $start right $x]
+        start $start end $end right $x]
     incr index
 }
 set row_count $index
@@ -212,7 +218,7 @@ set row_count $index
 # Replica terminals, in row coordinates
 set replica_y -1.755
 foreach {net rx ry direction} $replica_terminals {
-    lappend terminals [list $replica_row $net $rx [expr {$ry + $replica_y}] $direction replica]
+    lappend terminals [list $replica_row $net [expr {$replica_x + $rx}] [expr {$ry + $replica_y}] $direction replica]
 }
 
 # Block width and the capacitors' places
@@ -403,7 +409,7 @@ foreach riser $risers {
 }
 
 # replica
-box 0um [expr {$row_y($replica_row) + $replica_y}]um 0um [expr {$row_y($replica_row) + $replica_y}]um
+box ${replica_x}um [expr {$row_y($replica_row) + $replica_y}]um ${replica_x}um [expr {$row_y($replica_row) + $replica_y}]um
 getcell replica
 identify replica
 
@@ -431,7 +437,7 @@ for {set index 0} {$index < $row_count} {incr index} {
         }
     }
     set start [dict get $layout $index start]
-    set end [dict get $layout $index right]
+    set end [dict get $layout $index end]
     if {$style eq "nfet"} {
         rect metal1 $start [expr {$base - 0.95}] $end [expr {$base - 0.65}]
         ties p [expr {$start + 0.1}] [expr {$end - 0.1}] [expr {$base - 0.8}]

@@ -32,17 +32,47 @@ The two outputs of a cell sit in opposite halves, and each feeds the next cell's
 
 ## Bias generator
 
-bias_gen is drawn from a device table in the script: each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets. Changing a size or adding a device is a one-line edit, and the rows, channels and tracks follow. The devices fill four rows (two nfet rows, one pfet row in a shared n-well and one row of the VCTRL-to-VBP divider devices, each in its own n-well tied to its source). Each row's diffusions share a bottom edge. Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. In a channel the nets that only rise from the row below take the lowest tracks and nets that only come down from the row above take the highest, so their lines cannot cross. The script reports any two lines of different nets that would still meet, and the row order is then changed by hand. Nets that appear in more than one channel are joined by metal4 spines at the right edge, where the ports are labelled as well. VBN is the rightmost spine, on the edge that faces the pumps.
+bias_gen is drawn from a device table in the script. Each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets, so a size change is a one-line edit and the rows, channels and tracks follow. A line whose drain and gate are pairs is a matched pair. The script splits it into single-finger devices and places them A B B A, which LVS merges back into the schematic's two devices. Both input pairs of the amplifier are drawn this way (an_in as 4 x 2 um nfet_01v8 and ap_in as 4 x 4 um pfet_01v8_lvt, two fingers a side). The nulling resistor (kind r) sits in a row like a device, its top contact rising to the channel above and its bottom contact falling to the one below.
 
-Wide devices are split into fingers of at most 10 um (the ceiling device is 20 fingers of 10 um, the floor limit and the HOLD source 4 fingers). The 2.5 pF compensation cap is a 2 x 2 array of 17.5 um caps under the lowest channel; a metal4 strap joins the four top plates and a metal3 fill joins the bottom plates, because the kit's array joins them only in columns.
+The rows, from the bottom, are:
+
+| Row | Holds |
+|---|---|
+| wells | the five tap diodes Xmid_1 to Xmid_5, each in its own n-well tied to its source |
+| nfet | the reference mirror, the floor sink, the HOLD sink and switches, the native clamp follower, and the replica at the right end |
+| nfet | the VBP buffer, the VBN-gated copies (clamp, floor, pfet-half copy, nfet-half tail), the nfet input pair, the pfet half's loads, Xrz, the two VBN diodes |
+| pfet | the HOLD source and switches, the clamp sense device, the VBP buffer loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
+| pfet | the preset sense device, the floor reference, the reference source and mirror, the current ceiling (16 fingers of 12.5 um) |
+
+The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
+
+Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. Nets whose spans in a channel don't overlap share a track. A line rising from the row below must meet its track under any line falling from the row above at the same place, and the script orders the tracks to keep that. A cycle, or two lines of different nets that still meet, is printed as CLASH, and the row order is then changed by hand. A net in more than one channel is joined by a metal4 spine placed near the middle of its own terminals, not at the block edge, which keeps every track short. VBN's spine is at the right edge, where its track in the amplifier channel ends as the VBN pin, facing the ring and the pumps.
+
+The five 5 um tap caps and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
 
 The replica half cell is drawn by the same code as a half of the delay cell, with the second tail device in the place of the other half's tail. Its input device, loads and tail therefore match the ring's in orientation and surroundings. In the replica the VBP bus carries VCTRL and the input column carries MID.
 
 | Pin | Layer | Place |
 |---|---|---|
-| VDDA, VSS, VCTRL, VBP, HOLD, VBN | metal4 | spines at the right edge, VBN outermost |
+| VBN | metal3 | right edge, in the amplifier channel |
+| VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
+| REP | metal3 | above the replica, near the right edge |
 
-The extracted wiring adds about 100 fF to VBN, 60 fF to VBP and 65 fF to REP, against the 20 fF and 10 fF that the schematic assumed for VBN and VBP. Most of it is in the long tracks to the spines. The block is 16,700 um2, mostly empty space right of the short rows.
+The block is 60.35 x 109.05 um (6,580 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. Most of the remaining empty space is left of the compensation cap, under the tap caps.
+
+Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
+
+| Net | Previous drawing (fF) | This drawing (fF) |
+|---|---|---|
+| VBN | 116.0 | 29.8 |
+| A | 178.5 | 27.4 |
+| CZ | | 36.8 |
+| REP | 34.5 | 2.7 |
+| SENSE | 40.7 | 12.3 |
+| VBP | 71.2 | 51.7 |
+| MID | 78.6 (eight-diode string) | 40.3 |
+
+Of CZ's 36.8 fF, 28.3 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring has 12.7 fF to VDDA, 9.6 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps.
 
 ## Checks
 
