@@ -226,6 +226,28 @@ set width 0
 for {set index 0} {$index < $row_count} {incr index} {
     set width [expr {max($width, [dict get $layout $index right])}]
 }
+
+# Short rows to the right edge, where the amplifier and VBN are
+for {set index 0} {$index < $row_count} {incr index} {
+    set row [dict get $layout $index]
+    set shift [expr {$width - [dict get $row right]}]
+    if {[dict get $row style] eq "wells" || $shift < 0.01} { continue }
+    set placed {}
+    foreach entry [dict get $row devices] {
+        lset entry end [expr {[lindex $entry end] + $shift}]
+        lappend placed $entry
+    }
+    foreach key {start end right} { dict set row $key [expr {[dict get $row $key] + $shift}] }
+    dict set row devices $placed
+    dict set layout $index $row
+    if {$index == $replica_row} { set replica_x [expr {$replica_x + $shift}] }
+    set moved {}
+    foreach terminal $terminals {
+        if {[lindex $terminal 0] == $index} { lset terminal 2 [expr {[lindex $terminal 2] + $shift}] }
+        lappend moved $terminal
+    }
+    set terminals $moved
+}
 set caps_top -0.8
 set x 0.0
 set risers {}

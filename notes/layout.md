@@ -8,8 +8,8 @@ Routing uses the metals the same way in both blocks:
 |---|---|
 | li, metal1 | device strips, gate pads, rails and short local joins |
 | metal2 | vertical lines from a device to its net, the VBN bus in the delay cell |
-| metal3 | horizontal tracks, MIM bottom plates (VDDA) |
-| metal4 | MIM top plates, vertical spines that join a net's tracks in bias_gen |
+| metal3 | horizontal tracks, MIM bottom plates |
+| metal4 | MIM top plates and their risers, vertical spines that join a net's tracks in bias_gen |
 
 ## Delay cell
 
@@ -44,7 +44,7 @@ The rows, from the bottom, are:
 | pfet | the HOLD source and switches, the clamp sense device, the VBP buffer loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
 | pfet | the preset sense device, the floor reference, the reference source and mirror, the current ceiling (16 fingers of 12.5 um) |
 
-The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
+Rows start at the left edge, and a row shorter than the block is pushed to the right edge, where the amplifier and VBN are. The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
 
 Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. Nets whose spans in a channel don't overlap share a track. A line rising from the row below must meet its track under any line falling from the row above at the same place, and the script orders the tracks to keep that. A cycle, or two lines of different nets that still meet, is printed as CLASH, and the row order is then changed by hand. A net in more than one channel is joined by a metal4 spine placed near the middle of its own terminals, not at the block edge, which keeps every track short. VBN's spine is at the right edge, where its track in the amplifier channel ends as the VBN pin, facing the ring and the pumps.
 
@@ -58,35 +58,41 @@ The replica half cell is drawn by the same code as a half of the delay cell, wit
 | VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
 | REP | metal3 | above the replica, near the right edge |
 
-The block is 60.35 x 109.05 um (6,580 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. Most of the remaining empty space is left of the compensation cap, under the tap caps.
+The block is 60.35 x 105.55 um (6,370 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
 
 Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
 
 | Net | Previous drawing (fF) | This drawing (fF) |
 |---|---|---|
-| VBN | 116.0 | 29.8 |
-| A | 178.5 | 27.4 |
-| CZ | | 36.8 |
+| VBN | 116.0 | 25.0 |
+| A | 178.5 | 22.3 |
+| CZ | | 34.4 |
 | REP | 34.5 | 2.7 |
-| SENSE | 40.7 | 12.3 |
-| VBP | 71.2 | 51.7 |
-| MID | 78.6 (eight-diode string) | 40.3 |
+| SENSE | 40.7 | 9.0 |
+| VBP | 71.2 | 42.5 |
+| MID | 78.6 (eight-diode string) | 40.2 |
 
-Of CZ's 36.8 fF, 28.3 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring has 12.7 fF to VDDA, 9.6 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps.
+Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring has 15.5 fF to VDDA, 9.8 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps.
 
 ## Checks
 
-Every check of the drawn core passes in `signoff run signoff/pitro_core.toml` (SIGNOFF PASS): DRC in Magic's full rules and the kit's KLayout deck, LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (52, with the fingers merged), and the planted fault (`tests/faults/pair_drain_via.patch`, the drain via of the shared half cell left out, caught by LVS).
+`signoff run signoff/pitro_core.toml --only drc,lvs` passes for the three drawn cells: DRC in Magic's full rules and the kit's KLayout deck, and LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (63, with the fingers merged). Its area figure for bias_gen is 6,369.6 um2. `--only faults` passes too: the planted fault `tests/faults/pair_drain_via.patch` (the drain via of the shared half cell left out) is caught by LVS. The bias generator's planted fault, `tests/faults/replica_gate_vdda.patch`, builds clean and matches its patched schematic, so only the supply-sensitivity row of `signoff/pitro.toml` can catch it.
 
-core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up, on the extracted ring and bias generator. A point counts only when the ring and the buffered clock run at the same rate with full swing. The figures below are from that sign-off run:
+The benches below ran one corner at a time with `signoff sim` on the extracted ring and bias generator, with the converter and pumps from their schematics where the bench has them. Each run folder was copied to `build/signoff/CONFIG.sim.BENCH.CORNER` after the run, because the next corner empties the folder.
 
-| Corner | fmax_mhz | fmin_mhz |
-|---|---|---|
-| tt_1v80_27c | 732.0 | 134.8 |
-| ss_1v62_m40c | 403.2 | 111.5 |
-| ff_1v98_125c | 1033.0 | 102.5 |
+| Figure (extracted) | Row limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|---|
+| core_ripple core_dynamic_sens_pct_per_pct | at most 0.12 | 0.108 | 0.399 | 0.113 |
+| core_range fmax_mhz | at least 340 | 736.8 | 426.6 | 1030.3 |
+| core_range fmin_mhz | | 135.0 | 111.5 | 102.3 |
+| bias_loop phase_margin_deg | at least 45 | 56.4 | 52.5 | 64.2 |
+| bias_loop ugb_300_mhz | | 143.4 | 103.2 | 74.6 |
 
-The row core_vco_fmax needs at least 340 MHz. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
+The run folders are `pitro_core.sim.core_ripple.CORNER`, `pitro_core.sim.core_range.CORNER` and `pitro.sim.bias_loop.CORNER`. On the schematic the core's 5 MHz sensitivity is 0.097, 0.063 and 0.101 %/% at tt, ss and ff.
+
+core_ripple misses at ss, and the drawn ring is the cause, not the bias generator's wiring. Two diagnostic runs at ss took layouts away in a scratch copy of the configuration: with every block from its schematic the figure is 0.063 %/% (`scratch_schem.sim.core_ripple.all_schematic.ss_1v62_m40c`), and with the schematic bias generator but the extracted ring it is 0.456 %/% (`scratch_schem.sim.core_ripple.bias_schematic.ss_1v62_m40c`), against 0.399 with both extracted. The extracted ring needs VCTRL 0.080 V lower for 300 MHz at ss (0.544 V against 0.624 V, from the bench's own search), where the tap's ratio, set on the schematic ring, is steep (bias generator notes, known limits). The tap or the ring's output wiring will have to be set again on the extracted ring.
+
+core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up. A point counts only when the ring and the buffered clock run at the same rate with full swing. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
 
 ## Problems met
 
@@ -103,3 +109,9 @@ The row core_vco_fmax needs at least 340 MHz. Each point is a 70 ns transient re
 **Magic reusing saved cells.** `load` reads a cell saved by an earlier run, so a second run placed the replica on top of its old copy, and after `getcell` the selected cell became the target of the next device. Each script now deletes a cell's old .mag before it starts the cell, and the device helper clears the selection first.
 
 **Extracted ring slower than the schematic.** With the bias generator of the previous commit (ceiling at 25 times the reference), the extracted ring reached only 308 MHz at ss against 360 MHz on the schematic, because each output node carries about 5.5 fF of wiring against the 3 fF assumed. The current bias generator (ceiling at 50 times the reference) gives 403.2 MHz at ss on the extracted core. The longer OUTP links cost about 2% of the frequency (411.5 MHz at ss before them).
+
+**Tie lines against the first gate.** In the redrawn bias generator the tie via of a row first sat 0.6 um from the row start, on the same spot as the first device's gate pad, and the two falling lines met (CLASH). Devices now start 1 um into the row and the tie sits at 0.35 um.
+
+**Single-terminal tracks.** A net with one terminal in a channel got a 0.4 um square of metal3, under the minimum area (met3.6). Every track is now at least 1 um long.
+
+**Compensation cap inside the amplifier row.** Drawing Xcomp as a device at the right end of the amplifier's nfet row, with its plates taken down to the channel below, took the cap strip down to 5.4 um. The row grew by 8 um and the spines had to go round the cap. Against the same drawing with the cap under the bottom channel (before short rows were pushed right), the block only fell from 6,580 to 6,510 um2, while VBN rose from 29.8 to 40.9 fF, A from 27.4 to 31.6 fF and VBP from 51.7 to 61.7 fF, with a metal4 minimum-area error left. The cap stayed under the bottom channel.
