@@ -221,7 +221,7 @@ foreach {net rx ry direction} $replica_terminals {
     lappend terminals [list $replica_row $net [expr {$replica_x + $rx}] [expr {$ry + $replica_y}] $direction replica]
 }
 
-# Block width and the capacitors' places
+# Block width
 set width 0
 for {set index 0} {$index < $row_count} {incr index} {
     set width [expr {max($width, [dict get $layout $index right])}]
@@ -248,6 +248,8 @@ for {set index 0} {$index < $row_count} {incr index} {
     }
     set terminals $moved
 }
+
+# Tap and compensation caps under the bottom channel
 set caps_top -0.8
 set x 0.0
 set risers {}
