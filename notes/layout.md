@@ -82,15 +82,17 @@ The benches below ran one corner at a time with `signoff sim` on the extracted r
 
 | Figure (extracted) | Row limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|---|
-| core_ripple core_dynamic_sens_pct_per_pct | at most 0.12 | 0.108 | 0.399 | 0.113 |
+| core_ripple core_dynamic_sens_pct_per_pct | at most 0.12 | 0.107 | 0.394 | 0.109 |
 | core_range fmax_mhz | at least 340 | 736.8 | 426.6 | 1030.3 |
 | core_range fmin_mhz | | 135.0 | 111.5 | 102.3 |
-| bias_loop phase_margin_deg | at least 45 | 56.4 | 52.5 | 64.2 |
-| bias_loop ugb_300_mhz | | 143.4 | 103.2 | 74.6 |
+| bias_loop phase_margin_deg | at least 45 | 56.9 | 51.9 | 65.2 |
+| bias_loop ugb_300_mhz | | 151.9 | 106.8 | 77.0 |
 
 The run folders are `pitro_core.sim.core_ripple.CORNER`, `pitro_core.sim.core_range.CORNER` and `pitro.sim.bias_loop.CORNER`. On the schematic the core's 5 MHz sensitivity is 0.097, 0.063 and 0.101 %/% at tt, ss and ff.
 
-core_ripple misses at ss, and the drawn ring is the cause, not the bias generator's wiring. Two diagnostic runs at ss took layouts away in a scratch copy of the configuration: with every block from its schematic the figure is 0.063 %/% (`scratch_schem.sim.core_ripple.all_schematic.ss_1v62_m40c`), and with the schematic bias generator but the extracted ring it is 0.456 %/% (`scratch_schem.sim.core_ripple.bias_schematic.ss_1v62_m40c`), against 0.399 with both extracted. The extracted ring needs VCTRL 0.080 V lower for 300 MHz at ss (0.544 V against 0.624 V, from the bench's own search), where the tap's ratio, set on the schematic ring, is steep (bias generator notes, known limits). The tap or the ring's output wiring will have to be set again on the extracted ring.
+core_ripple misses at ss, and the drawn ring is the cause, not the bias generator's wiring. Two diagnostic runs at ss took layouts away in a scratch copy of the configuration: with every block from its schematic the figure is 0.063 %/% (`scratch_schem.sim.core_ripple.all_schematic.ss_1v62_m40c`), and with the schematic bias generator but the extracted ring it is 0.456 %/% (`scratch_schem.sim.core_ripple.bias_schematic.ss_1v62_m40c`), against 0.394 with both extracted. The extracted ring needs VCTRL 0.080 V lower for 300 MHz at ss (0.544 V against 0.624 V, from the bench's own search), where the tap's ratio, set on the schematic ring, is steep (bias generator notes, known limits). The tap or the ring's output wiring will have to be set again on the extracted ring.
+
+The static row misses at ss too, and again not because of the bias generator's wiring. vco_supply gives -0.336 %/% on the extracted core (`pitro.sim.vco_supply.ss_1v62_m40c`, limit -0.2 to 0.2) and -0.337 %/% with the schematic bias generator and the extracted ring (`scratch_bias_schem.sim.vco_supply.ss_1v62_m40c`). With `tests/faults/replica_gate_vdda.patch` applied in a scratch copy of the project, the extracted core gives +0.359 %/% at ss. The fault moves the figure by 0.7 %/%, but the row also fails without it at ss, so the fault check can't count as a catch until the clean core passes there.
 
 core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up. A point counts only when the ring and the buffered clock run at the same rate with full swing. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
 
