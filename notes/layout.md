@@ -8,8 +8,8 @@ Routing uses the metals the same way in both blocks:
 |---|---|
 | li, metal1 | device strips, gate pads, rails and short local joins |
 | metal2 | vertical lines from a device to its net, the VBN bus in the delay cell |
-| metal3 | horizontal tracks, MIM bottom plates (VDDA) |
-| metal4 | MIM top plates, vertical spines that join a net's tracks in bias_gen |
+| metal3 | horizontal tracks, MIM bottom plates |
+| metal4 | MIM top plates and their risers, vertical spines that join a net's tracks in bias_gen |
 
 ## Delay cell
 
@@ -32,31 +32,69 @@ The two outputs of a cell sit in opposite halves, and each feeds the next cell's
 
 ## Bias generator
 
-bias_gen is drawn from a device table in the script: each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets. Changing a size or adding a device is a one-line edit, and the rows, channels and tracks follow. The devices fill four rows (two nfet rows, one pfet row in a shared n-well and one row of the VCTRL-to-VBP divider devices, each in its own n-well tied to its source). Each row's diffusions share a bottom edge. Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. In a channel the nets that only rise from the row below take the lowest tracks and nets that only come down from the row above take the highest, so their lines cannot cross. The script reports any two lines of different nets that would still meet, and the row order is then changed by hand. Nets that appear in more than one channel are joined by metal4 spines at the right edge, where the ports are labelled as well. VBN is the rightmost spine, on the edge that faces the pumps.
+bias_gen is drawn from a device table in the script. Each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets, so a size change is a one-line edit and the rows, channels and tracks follow. A line whose drain and gate are pairs is a matched pair. The script splits it into single-finger devices and places them A B B A, which LVS merges back into the schematic's two devices. Both input pairs of the amplifier are drawn this way (an_in as 4 x 2 um nfet_01v8 and ap_in as 4 x 4 um pfet_01v8_lvt, two fingers a side). The nulling resistor (kind r) sits in a row like a device, its top contact rising to the channel above and its bottom contact falling to the one below.
 
-Wide devices are split into fingers of at most 10 um (the ceiling device is 20 fingers of 10 um, the floor limit and the HOLD source 4 fingers). The 2.5 pF compensation cap is a 2 x 2 array of 17.5 um caps under the lowest channel; a metal4 strap joins the four top plates and a metal3 fill joins the bottom plates, because the kit's array joins them only in columns.
+The rows, from the bottom, are:
+
+| Row | Holds |
+|---|---|
+| wells | the five tap diodes Xmid_1 to Xmid_5, each in its own n-well tied to its source |
+| nfet | the reference mirror, the floor sink, the HOLD sink and switches, the native clamp follower, and the replica at the right end |
+| nfet | the VBP buffer, the VBN-gated copies (clamp, floor, pfet-half copy, nfet-half tail), the nfet input pair, the pfet half's loads, Xrz, the two VBN diodes |
+| pfet | the HOLD source and switches, the clamp sense device, the VBP buffer loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
+| pfet | the preset sense device, the floor reference, the reference source and mirror, the current ceiling (16 fingers of 12.5 um) |
+
+Rows start at the left edge, and a row shorter than the block is pushed to the right edge, where the amplifier and VBN are. The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
+
+Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. Nets whose spans in a channel don't overlap share a track. A line rising from the row below must meet its track under any line falling from the row above at the same place, and the script orders the tracks to keep that. A cycle, or two lines of different nets that still meet, is printed as CLASH, and the row order is then changed by hand. A net in more than one channel is joined by a metal4 spine placed near the middle of its own terminals, not at the block edge, which keeps every track short. VBN's spine is at the right edge, where its track in the amplifier channel ends as the VBN pin, facing the ring and the pumps.
+
+The five 5 um tap caps and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
 
 The replica half cell is drawn by the same code as a half of the delay cell, with the second tail device in the place of the other half's tail. Its input device, loads and tail therefore match the ring's in orientation and surroundings. In the replica the VBP bus carries VCTRL and the input column carries MID.
 
 | Pin | Layer | Place |
 |---|---|---|
-| VDDA, VSS, VCTRL, VBP, HOLD, VBN | metal4 | spines at the right edge, VBN outermost |
+| VBN | metal3 | right edge, in the amplifier channel |
+| VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
+| REP | metal3 | above the replica, near the right edge |
 
-The extracted wiring adds about 100 fF to VBN, 60 fF to VBP and 65 fF to REP, against the 20 fF and 10 fF that the schematic assumed for VBN and VBP. Most of it is in the long tracks to the spines. The block is 16,700 um2, mostly empty space right of the short rows.
+The block is 60.35 x 105.55 um (6,370 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
+
+Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
+
+| Net | Previous drawing (fF) | This drawing (fF) |
+|---|---|---|
+| VBN | 116.0 | 25.0 |
+| A | 178.5 | 22.3 |
+| CZ | | 34.4 |
+| REP | 34.5 | 2.7 |
+| SENSE | 40.7 | 9.0 |
+| VBP | 71.2 | 42.5 |
+| MID | 78.6 (eight-diode string) | 40.2 |
+
+Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring has 15.5 fF to VDDA, 9.8 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps.
 
 ## Checks
 
-Every check of the drawn core passes in `signoff run signoff/pitro_core.toml` (SIGNOFF PASS): DRC in Magic's full rules and the kit's KLayout deck, LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (52, with the fingers merged), and the planted fault (`tests/faults/pair_drain_via.patch`, the drain via of the shared half cell left out, caught by LVS).
+`signoff run signoff/pitro_core.toml --only drc,lvs` passes for the three drawn cells: DRC in Magic's full rules and the kit's KLayout deck, and LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (63, with the fingers merged). Its area figure for bias_gen is 6,369.6 um2. `--only faults` passes too: the planted fault `tests/faults/pair_drain_via.patch` (the drain via of the shared half cell left out) is caught by LVS. The bias generator's planted fault, `tests/faults/replica_gate_vdda.patch`, builds clean and matches its patched schematic, so only the supply-sensitivity row of `signoff/pitro.toml` can catch it.
 
-core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up, on the extracted ring and bias generator. A point counts only when the ring and the buffered clock run at the same rate with full swing. The figures below are from that sign-off run:
+The benches below ran one corner at a time with `signoff sim` on the extracted ring and bias generator, with the converter and pumps from their schematics where the bench has them. Each run folder was copied to `build/signoff/CONFIG.sim.BENCH.CORNER` after the run, because the next corner empties the folder.
 
-| Corner | fmax_mhz | fmin_mhz |
-|---|---|---|
-| tt_1v80_27c | 732.0 | 134.8 |
-| ss_1v62_m40c | 403.2 | 111.5 |
-| ff_1v98_125c | 1033.0 | 102.5 |
+| Figure (extracted) | Row limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|---|
+| core_ripple core_dynamic_sens_pct_per_pct | at most 0.12 | 0.107 | 0.394 | 0.109 |
+| core_range fmax_mhz | at least 340 | 736.8 | 426.6 | 1030.3 |
+| core_range fmin_mhz | | 135.0 | 111.5 | 102.3 |
+| bias_loop phase_margin_deg | at least 45 | 56.9 | 51.9 | 65.2 |
+| bias_loop ugb_300_mhz | | 151.9 | 106.8 | 77.0 |
 
-The row core_vco_fmax needs at least 340 MHz. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
+The run folders are `pitro_core.sim.core_ripple.CORNER`, `pitro_core.sim.core_range.CORNER` and `pitro.sim.bias_loop.CORNER`. On the schematic the core's 5 MHz sensitivity is 0.097, 0.063 and 0.101 %/% at tt, ss and ff.
+
+core_ripple misses at ss, and the drawn ring is the cause, not the bias generator's wiring. Two diagnostic runs at ss took layouts away in a scratch copy of the configuration: with every block from its schematic the figure is 0.063 %/% (`scratch_schem.sim.core_ripple.all_schematic.ss_1v62_m40c`), and with the schematic bias generator but the extracted ring it is 0.456 %/% (`scratch_schem.sim.core_ripple.bias_schematic.ss_1v62_m40c`), against 0.394 with both extracted. The extracted ring needs VCTRL 0.080 V lower for 300 MHz at ss (0.544 V against 0.624 V, from the bench's own search), where the tap's ratio, set on the schematic ring, is steep (bias generator notes, known limits). The tap or the ring's output wiring will have to be set again on the extracted ring.
+
+The static row misses at ss too, and again not because of the bias generator's wiring. vco_supply gives -0.336 %/% on the extracted core (`pitro.sim.vco_supply.ss_1v62_m40c`, limit -0.2 to 0.2) and -0.337 %/% with the schematic bias generator and the extracted ring (`scratch_bias_schem.sim.vco_supply.ss_1v62_m40c`). With `tests/faults/replica_gate_vdda.patch` applied in a scratch copy of the project, the extracted core gives +0.359 %/% at ss. The fault moves the figure by 0.7 %/%, but the row also fails without it at ss, so the fault check can't count as a catch until the clean core passes there.
+
+core_range runs bias_gen, vco, d2s, a sky130_fd_sc_hd__clkbuf_4 and 20 fF over VCTRL from 0.45 V up. A point counts only when the ring and the buffered clock run at the same rate with full swing. Each point is a 70 ns transient read from 32 ns on. With 60 ns the slowest points had too few edges in the window and were dropped, which put fmin near 200 MHz at tt.
 
 ## Problems met
 
@@ -73,3 +111,9 @@ The row core_vco_fmax needs at least 340 MHz. Each point is a 70 ns transient re
 **Magic reusing saved cells.** `load` reads a cell saved by an earlier run, so a second run placed the replica on top of its old copy, and after `getcell` the selected cell became the target of the next device. Each script now deletes a cell's old .mag before it starts the cell, and the device helper clears the selection first.
 
 **Extracted ring slower than the schematic.** With the bias generator of the previous commit (ceiling at 25 times the reference), the extracted ring reached only 308 MHz at ss against 360 MHz on the schematic, because each output node carries about 5.5 fF of wiring against the 3 fF assumed. The current bias generator (ceiling at 50 times the reference) gives 403.2 MHz at ss on the extracted core. The longer OUTP links cost about 2% of the frequency (411.5 MHz at ss before them).
+
+**Tie lines against the first gate.** In the redrawn bias generator the tie via of a row first sat 0.6 um from the row start, on the same spot as the first device's gate pad, and the two falling lines met (CLASH). Devices now start 1 um into the row and the tie sits at 0.35 um.
+
+**Single-terminal tracks.** A net with one terminal in a channel got a 0.4 um square of metal3, under the minimum area (met3.6). Every track is now at least 1 um long.
+
+**Compensation cap inside the amplifier row.** Drawing Xcomp as a device at the right end of the amplifier's nfet row, with its plates taken down to the channel below, took the cap strip down to 5.4 um. The row grew by 8 um and the spines had to go round the cap. Against the same drawing with the cap under the bottom channel (before short rows were pushed right), the block only fell from 6,580 to 6,510 um2, while VBN rose from 29.8 to 40.9 fF, A from 27.4 to 31.6 fF and VBP from 51.7 to 61.7 fF, with a metal4 minimum-area error left. The cap stayed under the bottom channel.
