@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xcore.fref xcore.ffb clkout vcoclk xcore.vctrl xcore.vbp
-tran 50p 4.6u
+tran 50p 5u
 let fref = v(xcore.fref)
 let ffb = v(xcore.ffb)
 

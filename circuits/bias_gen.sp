@@ -50,24 +50,33 @@ Xrep_tail_a RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.1
 Xrep_tail_b RT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
 Xrep_in REP MID RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same pair device as the delay cell
 
-* replica pair gate two fifths down the swing
+* replica pair gate five fourteenths down the swing
 * The ring's tails spend their switching time near the crossing point, where
 * their Vds is lower than with the gate at VDDA. The replica tail is put at a
 * Vds between the two, so that the loop also corrects the tails' drain-voltage
-* dependence, which set most of the supply sensitivity at ss. Five equal long
-* diodes split VDDA to VBP, each well on its own source, and draw nanoamperes
-* from VBP. Capacitors in the same ratio hold the tap at high frequency, where
-* the diodes' own capacitance and the pair's gate would otherwise set it.
-Xmid_1 MD1 MD1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, subthreshold current only
-Xmid_2 MID MID MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_3 MD3 MD3 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_4 MD4 MD4 MD3 MD3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_5 VBP VBP MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xtap_top1 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ three units above MID for the two-fifths point, about 60 fF each, far above MID's few femtofarads
-Xtap_top2 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
-Xtap_top3 MID VDDA sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
-Xtap_bot1 MID VBP sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ two units below MID
-Xtap_bot2 MID VBP sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ tap unit
+* dependence, which sets most of the supply sensitivity at ss. The tap is steep
+* there: on the drawn ring ss gave 0.26 %/% at a quarter, 0.093 at a third,
+* -0.005 at five fourteenths, -0.113 at three eighths and -0.34 at two fifths,
+* while tt and ff stayed near 0.09. Fourteen equal long diodes split VDDA to
+* VBP, each well on its own source, and draw nanoamperes from VBP. Capacitors
+* in the same ratio hold the tap at high frequency, where the diodes' own
+* capacitance and the pair's gate would otherwise set it.
+Xmid_1 MD1 MD1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long enough for subthreshold current only, short enough that fourteen fit one row
+Xmid_2 MD2 MD2 MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_3 MD3 MD3 MD2 MD2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_4 MD4 MD4 MD3 MD3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_5 MID MID MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_6 MD6 MD6 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_7 MD7 MD7 MD6 MD6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_8 MD8 MD8 MD7 MD7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_9 MD9 MD9 MD8 MD8 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_10 MD10 MD10 MD9 MD9 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_11 MD11 MD11 MD10 MD10 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_12 MD12 MD12 MD11 MD11 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_13 MD13 MD13 MD12 MD12 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xmid_14 VBP VBP MD13 MD13 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
+Xtap_top MID VDDA sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1  $ 9/5 of Xtap_bot with the plate edges counted, about 0.14 pF, far above the pair gate on MID
+Xtap_bot MID VBP sky130_fd_pr__cap_mim_m3_1 W=6 L=6  $ the five-fourteenths point with Xtap_top
 Xrep_dio REP REP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 Xrep_bias REP VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 

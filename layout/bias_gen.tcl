@@ -20,11 +20,20 @@ set generator(r) sky130_fd_pr__res_high_po_0p35
 
 set rows {
     wells {
-        mid_1       pl  0.42 8    1  MD1   MD1   VDDA
-        mid_2       pl  0.42 8    1  MID   MID   MD1
-        mid_3       pl  0.42 8    1  MD3   MD3   MID
-        mid_4       pl  0.42 8    1  MD4   MD4   MD3
-        mid_5       pl  0.42 8    1  VBP   VBP   MD4
+        mid_1       pl  0.42 2    1  MD1   MD1   VDDA
+        mid_2       pl  0.42 2    1  MD2   MD2   MD1
+        mid_3       pl  0.42 2    1  MD3   MD3   MD2
+        mid_4       pl  0.42 2    1  MD4   MD4   MD3
+        mid_5       pl  0.42 2    1  MID   MID   MD4
+        mid_6       pl  0.42 2    1  MD6   MD6   MID
+        mid_7       pl  0.42 2    1  MD7   MD7   MD6
+        mid_8       pl  0.42 2    1  MD8   MD8   MD7
+        mid_9       pl  0.42 2    1  MD9   MD9   MD8
+        mid_10      pl  0.42 2    1  MD10  MD10  MD9
+        mid_11      pl  0.42 2    1  MD11  MD11  MD10
+        mid_12      pl  0.42 2    1  MD12  MD12  MD11
+        mid_13      pl  0.42 2    1  MD13  MD13  MD12
+        mid_14      pl  0.42 2    1  VBP   VBP   MD13
     }
     nfet {
         ref_dio     n   2    2    1  NREF  NREF  VSS
@@ -84,11 +93,8 @@ set rows {
 # Capacitors under the bottom channel, from the left: name, side, top plate
 # net, bottom plate net. The compensation cap sits under the amplifier end.
 set caps {
-    tap_top1  5    MID VDDA
-    tap_top2  5    MID VDDA
-    tap_top3  5    MID VDDA
-    tap_bot1  5    MID VBP
-    tap_bot2  5    MID VBP
+    tap_top  8.1  MID VDDA
+    tap_bot  6    MID VBP
     comp      17.5 CZ  VDDA
 }
 
