@@ -12,7 +12,7 @@ derived_deck benches/pll_lock.sp build/records/pll_restart.sp {
     "Fref 25 MHz I 1 B 12 O 2" "Fref 25 MHz I 1 B 12 O 2, REF stopped from 2.515 to 4.515 us"
     "Vref ref_source 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)"
     "Vref ref_running 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)\nBref ref_source 0 v = (time < 2.515u || time > 4.515u) ? v(ref_running) : 0"
-    "tran 50p 4.6u" "tran 50p 7.5u"
+    "tran 50p 5u" "tran 50p 7.5u"
 }
 
 set config [scratch_config build/records/ref_restart.toml {

@@ -17,7 +17,7 @@ derived_deck benches/pll_lock.sp build/records/pll_zeta.sp {
     "Fref 25 MHz I 1 B 12 O 2" "Fref 10 MHz I 1 B 34 O 2"
     "\$ROOT/benches/lib/pll_cosim.sp" "\$ROOT/build/records/pll_cosim_b34.sp"
     "pulse(0 {vddd} 5n 200p 200p 19.8n 40n)" "pulse(0 {vddd} 5n 200p 200p 49.8n 100n)"
-    "tran 50p 4.6u" "tran 50p 9.6u"
+    "tran 50p 5u" "tran 50p 9.6u"
 }
 
 # Lock over the last 170 output cycles (1 us), and the ringing of the phase

@@ -24,7 +24,7 @@ module model_tb;
     // Run settings
     string out_path = "model_lock.txt";
     real   release_s = 0.8e-6;
-    real   stop_s = 4.6e-6;
+    real   stop_s = 5e-6;
     real   sample_s = 10e-9;
     real   ripple_mv = 0.0;
     real   ripple_hz = 0.0;

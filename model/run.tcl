@@ -85,7 +85,7 @@ proc model::vdd {dir table} {
 }
 
 proc model::main {arguments} {
-    set options [dict create params "" dir "" release 0.8e-6 stop 4.6e-6 window 100 table model_lock.txt]
+    set options [dict create params "" dir "" release 0.8e-6 stop 5e-6 window 100 table model_lock.txt]
     set plusargs {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments key]
