@@ -33,8 +33,8 @@ Xsrc src_src VPB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W={gain*27} L=3 ad={gain*
 Xsrc_cas src_drn VCP src_src VDDA sky130_fd_pr__pfet_01v8_lvt W={gain*48} L=1 ad={gain*13.92} as={gain*13.92} pd={gain*96+0.58} ps={gain*96+0.58} nf=1  $ wide, stays saturated with OUT at 1.57 V at ff
 
 * source steering
-Xdn_out OUT DNB src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1  $ gate load the pfd is timed for
-Xdn_rep REP DN src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1  $ matches Xdn_out
+Xdn_out OUT DNB src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ narrow: at 6 um its channel charge at the top of the window put 150 ps of offset on the 7 uA pump at ff
+Xdn_rep REP DN src_drn VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ matches Xdn_out
 
 * cascode bias
 * Both legs hang from VPB alone, so they have no zero-current state of their own.

@@ -12,7 +12,7 @@ Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, each on its own copy of the tail current
 Xcpi VDDA VSS up upb dn dnb vbn BOOST vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
-Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.30  $ zeta 0.7 to 1.1 over the corners at B = 12; at 0.40 the ss loop crossed over at 0.074 of the reference and lifted 5 MHz by 1.41
+Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.27  $ zeta 0.66 at tt and 1.0 at ss at B = 12; at 0.40 the ss loop crossed over at 0.074 of the reference and lifted 5 MHz by 1.41
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen
