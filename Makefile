@@ -11,7 +11,7 @@ GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	startup_slow_ramp ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
+	tap_ac startup_slow_ramp ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -108,6 +108,10 @@ crossings: all
 # Ring period under 5 MHz ripple on VDDA alone with the control held, outside CI
 core_ripple: all
 	tclsh benches/crossings.tcl --locked core_ripple
+
+# Replica tap error under supply ripple at 10 Hz, 100 kHz and 5 MHz, outside CI
+tap_ac: all
+	tclsh benches/crossings.tcl --locked tap_ac
 
 # Recorded runs, outside CI; each appends its lines to build/records/summary.txt
 startup_slow_ramp: all

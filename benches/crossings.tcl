@@ -15,7 +15,7 @@ set crossings {
     ff_1v98_125c_rchi {process ff vdd 1.98 temp 125 res high cap high}
 }
 set benches {vco_range vco_supply bias_loop bias_startup delay_noise pfd_cp}
-set extra {core_ripple {may_fail = ["t1", "t2", "t_prev", "t_now"]}}
+set extra {core_ripple {may_fail = ["t1", "t2", "t_prev", "t_now"]} tap_ac {}}
 set locked 0
 if {[lindex $argv 0] eq "--locked"} {
     set locked 1

@@ -20,7 +20,7 @@ op
 ac dec 20 1 10meg
 
 * error of MID against its intended point, in % of the ripple
-let fraction = 0.4
+let fraction = 5/14
 let intended = v(vdda) - fraction*(v(vdda) - v(vbp))
 let tap_error = 100*mag(v(xbias.mid) - intended)/mag(v(vdda))
 meas ac tap_error_10hz_pct find tap_error at=10
