@@ -9,7 +9,10 @@ its severity, what was changed and the bench, test or make target that now
 covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
 M1 to M8 from the review of the landing that added the model, the logic
-benches and the flow.
+benches and the flow, W1 to W7 from the review of the built specification,
+V1 to V5 from the review of the revised loop plan, and N1 to N3 from the
+review of the landing that redesigned the loop and the bias generator.
+Cases marked open belong to the work on lock over the whole divider range.
 
 .. list-table::
    :header-rows: 1
@@ -319,4 +322,121 @@ benches and the flow.
      - None yet. One lock record a corner for both the lock rows and the
        model comparison would remove about 15 minutes.
      - the CI run's own wall time (listed in the pending list)
-
+   * - W1
+     - The built loop crossed over at 0.13 of the reference with the C2 pole
+       at 1.4 times the crossover, about 15 degrees of margin with the
+       sampling delay, and amplified the ring's 5 MHz modulation 1.6 to 2.1
+       times.
+     - serious
+     - C1 of 51 pF, the integrating pump at 0.19 of the tail current, the
+       proportional pump at 0.27, C2 of 1.5 pF. make model_loop gives an
+       error transfer of ERRTT, ERRSS and ERRFF at 5 MHz and PMTT, PMSS and
+       PMFF degrees at tt, ss and ff (Fref 25 MHz, B 12).
+     - make model_loop on the model bench's parameter files; the bench notes
+       tabulate it
+   * - W2
+     - The replica tap was a string of long diodes with nothing to hold its
+       ratio above a few kilohertz, so MID was off its intended point by 6.7
+       % of the ripple from 100 kHz to 5 MHz.
+     - moderate
+     - Capacitors in the tap's ratio from MID to VDDA and to VBP. tap_ac
+       gives 0.14 % at 5 MHz at every corner, against 5.5 to 7.1 % before.
+     - benches/tap_ac.sp (record), core_ripple row, planted fault
+       tap_caps_left_out
+   * - W3
+     - Both pumps mirrored VBN with 301 um2 of gate, 89 % of its load, which
+       held the bias loop's crossover at 17 to 31 MHz.
+     - serious
+     - Each pump copies the tail current with a 1.5/0.5 device and a switched
+       boost leg (5.75 um2 for both pumps) and runs from its own local bias.
+       With a nulling resistor the bias loop crosses over near 130 MHz at the
+       300 MHz point.
+     - bias_loop (ugb_300_mhz and the worst margin over the window)
+   * - W4
+     - The proportional pump can throw VBP to the rail at large B, which
+       stops the ring.
+     - serious
+     - Open. The proportional pump is smaller now (0.27 of the tail current
+       against the quarter-scale buffer's 0.25), which narrows the gap but
+       does not give the 1.5 times sink that the fix asks for.
+     - pending: zeta_at_b34
+   * - W5
+     - The drawn bias generator was 149.8 x 138.8 um, mostly wiring, with
+       about 116 fF on VBN and 179 fF on the amplifier output.
+     - moderate
+     - Redrawn with local spines, interleaved input pairs and the replica
+       beside the VBN diodes: 75.7 x 106.9 um (8,093 um2), about 25 fF on VBN
+       and 22 fF on A.
+     - pitro_core DRC and LVS, notes on the layout
+   * - W6
+     - CI took 45.5 minutes because the model bench's own whole-circuit lock
+       started after the three pll_lock runs.
+     - moderate
+     - The model bench is listed first, so its lock runs beside the three
+       pll_lock runs, and the records end at 5 us. CIWALL
+     - the CI run's wall time, in the bench notes
+   * - W7
+     - The HOLD preset is bang-bang and hunts, so the state at release
+       depends on its phase.
+     - moderate
+     - Open.
+     - pending: preset_hunt
+   * - V1
+     - A loop at a twentieth of the reference leaves a pump near 10 uA, so 10
+       nA of leakage into VCTRL alone would give 40 ps of offset at ff.
+     - serious
+     - C1 at 51 pF. vctrl_leak, a DC run of the core at the 300 MHz point
+       with HOLD off, gives 0.17 nA at ff 1.98 V 125 C on the drawn block,
+       which is 0.9 ps of offset at 25 MHz and 2.3 ps at 10 MHz.
+     - vctrl_leak (bench without a row), pll_lock spo_ps
+   * - V2
+     - No fixed choice of gains holds zeta between 0.7 and 2 from B 4 to 34.
+     - serious
+     - Open. make model_loop prints the ends of the legal region.
+     - pending: zeta_at_b34
+   * - V3
+     - The slower loop would take 3.9 to 4.9 us to lock, leaving the 5 us row
+       no reserve.
+     - serious
+     - An acquisition boost: the logic multiplies the integrating pump four
+       times from HOLD release until seven clean comparison periods. pll_lock
+       settles in SETTLE us at tt, ss and ff.
+     - pll_lock settle_us, logic_bench boost checks, the model's boost
+   * - V4
+     - The VBP sink can't come from scaling the buffer.
+     - serious
+     - Open.
+     - pending: zeta_at_b34
+   * - V5
+     - CI at 30 minutes has no room for longer lock records and a second lock
+       bench.
+     - moderate
+     - Lock at the ends of the legal region stays a recorded target outside
+       CI, the records end at 5 us, and the model bench runs beside pll_lock.
+     - the CI run's wall time
+   * - N1
+     - At ff the first whole-circuit lock of the new loop had a static phase
+       offset of 133 ps (run lk_ff_1v98_125c). The 6 um down switches,
+       widened for a 110 uA pump at ss, carry so much channel charge at the
+       top of the window that it is worth 150 ps on the 7 uA pump (pfd_cp
+       with OUT at 1.47 V and 35.6 uA of bias).
+     - serious
+     - Down switches back to 2 um, the same as the up switches. pfd_cp's
+       zero-charge phase is -3.6 ps at ff with OUT at 1.47 V.
+     - pll_lock spo_ps at ff, pfd_cp zero_charge_phase_ps
+   * - N2
+     - The replica tap at two fifths was set on the schematic ring. On the
+       drawn ring, which needs VCTRL 80 mV lower at ss, the core's
+       sensitivity at ss was -0.34 %/% static and 0.39 %/% at 5 MHz.
+     - serious
+     - Tap at five fourteenths, chosen on the drawn ring.
+     - vco_supply and core_ripple at ss
+   * - N3
+     - At ss the whole circuit's ring rejects 5 MHz ripple worse than the
+       core bench shows (about 0.12 against 0.078 %/%), because the idle
+       pumps' capacitance on VBP and C2 to VDDA move VBP away from the
+       buffer's own response to VDDA.
+     - moderate
+     - None yet; see the ripple row's pending reason.
+     - core_ripple with the pumps and loop_cap (build/dev/rip2), pll_ripple
+       at ss

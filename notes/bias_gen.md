@@ -4,9 +4,9 @@
 
 bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. It is drawn at a quarter of a half cell at the same current density, so VBP is a buffered copy of VCTRL with an output impedance near 19.5 kohm at tt. That impedance is the effective loop resistor that the proportional pump drives.
 
-The replica's pair device does not sit with its gate at VDDA. Its gate is a tap three eighths of the way from VDDA down to VBP, on a string of eight long lvt diodes that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss.
+The replica's pair device does not sit with its gate at VDDA. Its gate is a tap five fourteenths of the way from VDDA down to VBP, on a string of fourteen lvt diodes (0.42/2 um) that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss. A pair of MIM capacitors in the same ratio (8.1 um from MID to VDDA, 6 um from MID to VBP, about 0.14 and 0.08 pF) holds the tap's ratio at high frequency. Without them MID follows its own wiring and the pair's gate above a few kilohertz, and the tap is wrong by about 7 % of the ripple at 5 MHz.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node, which a 2.5 pF MIM capacitor makes the dominant pole. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a half for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail.
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a half for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
 
 A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, 5 uA at ss and 16 uA at ff. These parts are set from it:
 
@@ -55,31 +55,39 @@ REP and SENSE are separate pins of the drawn block, so that bias_loop can open t
 
 ## Results
 
-From `signoff sim` runs on 2026-12-23 of the extracted bias generator and ring with the schematic converter and pumps (folders sim_BENCH_CORNER under build/signoff/), with the amplifier's tails as they are now. The CI run's figures are in the README.
+The bias loop and the core's ripple rejection of the present circuit, from `signoff sim` runs on 2026-12-24 with the drawn ring and bias generator extracted. The CI run's figures are in the README.
 
-| Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
-|---|---|---|---|
-| phase_margin_deg (worst of both loops) | 47.9 | 53.8 | 54.9 |
-| ugb_300_mhz (bias loop at the 300 MHz point) | 30.5 | 17.6 | 23.8 |
-| sens_pct_per_pct | 0.084 | -0.108 | 0.081 |
+| Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Run (build/signoff/ or build/dev/) |
+|---|---|---|---|---|
+| bias_loop phase_margin_deg, drawn block | BLTT | BLSS | BLFF | bl_CORNER |
+| core_ripple, 5 MHz sensitivity (%/%) | 0.112 | 0.078 | 0.110 | cr_CORNER |
+| core_ripple with both pumps idle and loop_cap on VCTRL and VBP (%/%) | 0.119 | 0.122 | | rip2_CORNER |
+| Replica tap error at 5 MHz, % of the ripple (tap_ac, schematic) | 0.14 | 0.14 | 0.15 | tap_after_CORNER |
+| The same with the previous eight-diode tap and no capacitors | 6.8 | 7.1 | 5.5 | tap_before_CORNER |
 
-The ripple rejection of the core alone was recorded with `make core_ripple` (benches/core_ripple.sp): 20 mV at 5 MHz on VDDA with VCTRL held as an offset from VDDA, as C1 holds it, ring period peak-to-peak over two ripple periods.
+The same tap error at 10 Hz and 100 kHz was 0.04 and 0.14 % at tt after the change, against 0.036 and 6.7 % before. The capacitor pair's ratio is set by its areas and edges within a few percent, which is the 0.14 % left.
+
+The history of the core's 5 MHz rejection (`make core_ripple`, 20 mV at 5 MHz on VDDA with VCTRL held as an offset from VDDA, as C1 holds it):
 
 | Circuit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|
-| Bias generator of the first whole circuit, schematic | 11.5 ps (0.155 %/%) | 101.1 ps (1.23 %/%) | 7.5 ps (0.111 %/%) |
-| Self-biased amplifier and replica tap, schematic, before the drawn wiring | 7.7 ps (0.104 %/%) | 17.7 ps (0.216 %/%) | 8.3 ps (0.123 %/%) |
-| Drawn core extracted, nfet half at a quarter tail, 2.5 pF | 14.5 ps (0.196 %/%) | 31.1 ps (0.378 %/%) | 11.2 ps (0.167 %/%) |
+| Bias generator of the first whole circuit, schematic | 0.155 %/% | 1.23 %/% | 0.111 %/% |
+| Self-biased amplifier and replica tap, schematic, before the drawn wiring | 0.104 %/% | 0.216 %/% | 0.123 %/% |
+| Drawn core extracted, 2.5 pF, pumps mirrored from VBN (run base_ripple_ss) | 0.196 %/% | 0.379 %/% | 0.167 %/% |
+| Nulling resistor, 0.6 pF, tap capacitors, schematic bias generator with the extracted ring (runs v_f514r) | 0.095 %/% | 0.064 %/% | 0.082 %/% |
+| The same drawn and extracted (runs cr_CORNER) | 0.112 %/% | 0.078 %/% | 0.110 %/% |
 
-The drawn wiring added about 100 fF on VBN and 170 fF on the amplifier output, and the self-biased tails had to come down to keep 45 degrees with it, so the crossover fell and the 5 MHz rejection with it. At ss the dynamic sensitivity is still about three times the static one.
+At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fifths and three eighths gave the same figure within 0.001), and it is the same static and at 5 MHz, so it is not the bias loop's speed. At ss the whole circuit adds about 0.04 %/% to the core's figure: both the idle pumps' capacitance on VBP and C2 move VBP away from the buffer's own response to VDDA (0.979 of the ripple at 5 MHz at ss), see rip2 to rip4 under build/dev.
 
 ## Known limits
 
 - The ceiling follows the pfet reference, which is low at ss and high at ff. With enough ceiling for 340 MHz at ss it does not bound the peak at tt or ff, where the 0.45 V end of VCTRL sets it.
-- The bias loop's crossover at the 300 MHz point (17 to 27 MHz) is limited by the VBN pole with both pumps and the drawn wiring on VBN. A wider compensation capacitor in the layout, or a buffer between VBN and the pump mirrors, would let the self-biased tails rise again.
-- The replica tap is steep at ss (two fifths of the swing gave 0.006 %/% on the schematic and one half -0.87 %/%), so its position must be checked again after any change of the tails or the ring.
+- The replica tap is steep at ss. On the drawn ring the static sensitivity at ss was 0.256 %/% at a quarter, 0.207 at two sevenths, 0.093 at a third, -0.005 at five fourteenths, -0.038 at four elevenths, -0.113 at three eighths and -0.339 at two fifths (runs v_f*, schematic bias generator), while tt and ff stayed near 0.09. Its position must be checked again after any change of the tails or the ring.
 
 ## Design failures
+
+- With the pumps off VBN, a 0.6 pF compensation capacitor alone gave a crossover of 80 MHz and 77 MHz at the 300 MHz point, but only 28 to 35 degrees at the low-current end of the window (runs r_bl_t25), where the VBN pole falls while the fixed start-up tails keep the amplifier's gm. A 1.25 pF capacitor gave 41 to 45 degrees. A 5 kohm nulling resistor in series with 0.6 pF gave 53 to 67 degrees with the crossover near 130 MHz (runs v_rz5).
+- The tap at two fifths was chosen on the schematic ring (0.061 %/% at ss), but the extracted ring needs VCTRL about 80 mV lower for 300 MHz at ss, where the tap is steep, and the drawn core gave -0.34 %/% static and 0.39 %/% at 5 MHz there. The tap went to five fourteenths. Fourteen diodes of 8 um length made the block 160 um wide, so they are 2 um long now, and one capacitor pair of unequal size replaced the row of equal units.
 
 - The first preset was the floor point, reached by a 5 uA pull-up on 29 pF. A 10 x pull-up made it fast, but the ring was stopped at the floor at tt and ss (the floor current, set from the pfet reference, was four times weaker at ss), so HOLD could have waited for VCO edges for ever. A floor from a long nfet with its gate at VDDA spread less but still could not serve both ss and ff, which led to the swing comparator.
 - An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
