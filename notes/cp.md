@@ -68,7 +68,7 @@ Runs cp6_match_tt, cp6_match_ss, cp6_match_ff, cp6_pfd_tt, cp6_pfd_ss, cp6_pfd_f
 | phase_margin_deg (bias_loop) | 64.2 | 69.0 | 70.7 |
 | pump buffer margin, worst (bias_loop) | 83.7 | 87.7 | 83.4 |
 
-This table predates two later changes, the down switches back at 2 um and the proportional pump at 0.27. With both, pfd_cp's zero-charge phase is -11.7, -2.9 and -5.6 ps at tt, ss and ff (runs pfdcp2_CORNER under build/dev), and 30 samples of cp_match give -2.19 to 2.03 % at tt and -2.35 to 2.06 % at ss (runs cpm_CORNER). The README has the CI run's figures.
+This table predates two later changes, the down switches back at 2 um and the proportional pump at 0.27. With both, pfd_cp's zero-charge phase is -11.7, -2.9 and -5.6 ps at tt, ss and ff (runs pfdcp2_CORNER under build/dev), and 30 samples of cp_match give a mean +/- 3 sigma of -3.38 to 4.08 % at tt (runs cpm_CORNER). The README has the CI run's figures.
 
 The 30-sample run at tt (run cp7_match30_tt) gave a mismatch_pct mean of -0.09 % and a sigma of 1.10 %, so mean +/- 3 sigma spans -3.39 to 3.21 % against the limit of 8 %. The proportional pump's sigma was 0.72 %. The same samples show the random spread of the pump current itself, which the mismatch figure does not: ratio_int had a sigma of 0.011 (about 6 % of 0.19) and the boost gain a sigma of 0.18 (3.60 to 4.43 over the 30 samples), both set by the small copy devices on VBN.
 
@@ -115,4 +115,4 @@ The entries below concern the pump with its own bias. Where no run is named, the
 - With an nfet pair of 6/8 per unit of gain the sink's Vdsat reached 0.53 V with the boost on at ss, and cp_match gave a boosted sink of 60.9 uA against a boosted source of 75.9 uA at 0.54 V (run cp1_match_ss). At 12/8 the two came to 69.8 and 72.4 uA (run cp3_match_ss).
 - A 36/4 lvt pair gave the best matching tried, but VPB then carried far more gate and the sink needed nearly twice the 100 ns to settle after BOOST fell at ff. The pair is 27/3, and the copy diode, the buffer's pfet tail and the VCN leg source are short, because only the matched pair needs area. pfd_cp then gives 3.5 % or less 100 ns after either edge (runs cp6_pfd_tt, ss, ff).
 - The first pfd_cp boost check compared the current 100 ns after BOOST fell with the current 120 ns after it, which had not settled yet. It read 5.6 % at ff (run cp5_pfd_ff), while against the current before the boost the same waveform was 8.3 % off. The check now compares against the current before the boost.
-- The down switches stayed at 6 um, the width they had for a 110 uA pump at ss, after the pump shrank to 0.19 of the tail current. At ff, with VCTRL at 1.47 V, their channel charge moved the pump's zero-charge phase to 150 ps (pfd_cp with 35.6 uA of bias and OUT at 1.47 V, run pfdsi_ff; 30 ps with 40 uA and OUT at 1.55 V, which is why the block bench missed it), and pll_lock at ff gave a static phase offset of 133 ps (run lk_ff_1v98_125c). Stronger replica-buffer tails (run pfdsx_ff, 156 ps) and lvt up switches (148 ps) changed nothing. Back at 2 um the zero-charge phase is -3.6 ps there, and pll_lock gives -11.8 ps at ff (run lk2_ff_1v98_125c). At ss the pump now carries 17.5 uA (70 uA boosted), so the narrow switch keeps its headroom: cp_match at ss gives a mismatch of -1.96 to 2.68 % over 30 samples (run cpm_ss_1v62_m40c).
+- The down switches stayed at 6 um, the width they had for a 110 uA pump at ss, after the pump shrank to 0.19 of the tail current. At ff, with VCTRL at 1.47 V, their channel charge moved the pump's zero-charge phase to 150 ps (pfd_cp with 35.6 uA of bias and OUT at 1.47 V, run pfdsi_ff; 30 ps with 40 uA and OUT at 1.55 V, which is why the block bench missed it), and pll_lock at ff gave a static phase offset of 133 ps (run lk_ff_1v98_125c). Stronger replica-buffer tails (run pfdsx_ff, 156 ps) and lvt up switches (148 ps) changed nothing. Back at 2 um the zero-charge phase is -3.6 ps there, and pll_lock gives -11.8 ps at ff (run lk2_ff_1v98_125c). At ss the pump now carries 17.5 uA (70 uA boosted), so the narrow switch keeps its headroom: 30 samples of cp_match at ss give a mean +/- 3 sigma of -3.59 to 4.26 % (run cpm_ss_1v62_m40c).
