@@ -155,11 +155,18 @@ ripple_sweep:
 	tclsh model/ripple_sweep.tcl --params $(PARAMS) --dir build/model/ripple_sweep --table build/model/ripple_sweep.txt
 
 # Sign-off of every configuration, then the open items
+# The configurations run side by side, because the whole circuit's longest
+# lock leaves cores idle; each one's output is printed whole when it ends.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/ci; status=0; pids=""; configs=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || status=1; \
-	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+		name=$$(basename $$config .toml); configs="$$configs $$name"; \
+		signoff run $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$configs; do cat build/ci/$$name.log; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # What CI runs; the measurement tests close the output with their count
 test: signoff logic_test measure_test

@@ -4,7 +4,7 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 
 | Bench | Circuit and condition | Figures | Script |
 |---|---|---|---|
-| pll_lock | Whole circuit from the power-up state (C1 and C2 discharged, so VCTRL and VBP start at VDDA), reset held for 0.8 us while the HOLD preset brings VCTRL to its start point, dividers cosimulated behind their kit edge cells, 4.6 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
+| pll_lock | Whole circuit from the power-up state (C1 and C2 discharged, so VCTRL and VBP start at VDDA), reset held for 0.8 us while the HOLD preset brings VCTRL to its start point, dividers cosimulated behind their kit edge cells, 5 us. A ring that runs slower than 50 MHz over any four cycles after release fails the bench | fout_error_ppm, duty_pct, settle_us, spo_ps, vctrl_release_v, peak_vco_mhz, vco_min_mhz | measure/lock.tcl |
 | pll_ripple | Whole circuit started near lock with 20 mV peak at 5 MHz on VDDA and VDDD, dividers cosimulated, lock checked and period read from 0.2 to 1.0 us | period_pp_ps, fout_error_ppm | measure/clock.tcl |
 | pll_current | Whole circuit started near lock, lock checked and current read from 0.2 to 0.6 us, plus the synthesised dividers on transistors over one reference period on the loop's own clocks | idd_ma (idd_core_ma plus idd_logic_ma) | measure/clock.tcl |
 | overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 190 ns | lost_edges, peak_mhz | measure/count.tcl |
@@ -19,7 +19,9 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | logic_reset | Command bench, no corners: tests/logic/pll_logic_reset_tb.sv, the product logic from an all-unknown start in Icarus | unknown_outputs | deck of the test itself |
 | logic_flow | Command bench, no corners: flow/logic_flow.tcl, the stock ORFS flow on sky130hd with slow and fast Liberty, 5 % derate, clocks at the measured VCO peaks and slews | route_violations, setup/hold slack at slow and fast | measure/flow.tcl |
 | pfd_cp | pfd and one cp on a stand-in bias, reset pulse, skew and charge against phase | (no row) | deck |
-| core_ripple | bias_gen, vco, d2s and clkbuf at 300 MHz with VCTRL held as an offset from VDDA and 20 mV at 5 MHz on VDDA, outside CI (`make core_ripple`) | core_period_pp_ps, core_dynamic_sens_pct_per_pct | deck |
+| core_ripple | bias_gen, vco, d2s and clkbuf at 300 MHz with VCTRL held as an offset from VDDA and 20 mV at 5 MHz on VDDA, in `signoff/pitro_core.toml` with the project's own row core_ripple_sensitivity (at most 0.12 %/%) | core_period_pp_ps, core_dynamic_sens_pct_per_pct | deck |
+| vctrl_leak | bias_gen, vco, d2s, loop_cap and both pumps idle, DC at the VCTRL of 300 MHz with HOLD off; no row | vctrl_leak_na, pump_ua, spo_leak_25mhz_ps, spo_leak_10mhz_ps | deck |
+| tap_ac | bias_gen, vco and d2s with an AC source in series with VDDA and VCTRL held from VDDA, outside CI (`make tap_ac`) | tap_error_10hz_pct, tap_error_100khz_pct, tap_error_5mhz_pct | deck |
 
 ## Benches that start near lock
 
@@ -57,6 +59,20 @@ Measured with `signoff sim` on this machine (8 cores, several runs at once), one
 | cp_match, 30 samples | 74 s wall | | |
 
 The whole circuit with cosimulated counters costs about 4 CPU minutes a simulated microsecond (3.6 with 20 ps steps in pll_ripple). The block search of the near-lock benches takes about one minute. The synthesised dividers cost far more: on their own, clocked from a replayed VCO, about 3.7 s of CPU a nanosecond, and beside the whole circuit more still, even unpowered, because ngspice evaluates every device at every step. That is why they run for one reference period in pll_current and count in overshoot only. The overshoot bench at 20 ps steps costs 1.8 to 2.5 s a nanosecond. With 40 ps steps it was a quarter cheaper, but its peak read 0.5 % low with cycle-to-cycle scatter, so it keeps 20 ps.
+
+## Loop figures at the three corners
+
+`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`, runs px2_CORNER under build/dev, 2026-12-24), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the tail current, and C2 of 1.5 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees.
+
+| Corner | wc / wref | Phase margin | wp / wc | zeta | wn / wref | Error at 5 MHz |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0.0364 | 47.7 deg | 6.5 | 0.66 | 0.0247 | 1.14 |
+| ss_1v62_m40c | 0.0591 | 54.1 deg | 5.0 | 1.00 | 0.0292 | 1.30 |
+| ff_1v98_125c | 0.0366 | 55.0 deg | 4.6 | 0.92 | 0.0196 | 1.13 |
+
+At the ends of the legal region (printed by the same runs) the phase margin is 52 to 53 degrees at Fref 50 MHz with B 4 and 6 at tt, 49 to 52 at ss and 51 to 53 at ff, but 30 to 43 degrees at Fref 10 MHz with B 34, where zeta is 0.40 (tt) to 0.63 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on the nominal loop has 13 to 25 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
+
+The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio. An earlier proportional pump at 0.40 of the tail current put the ss loop at 0.074 of the reference with an error transfer of 1.41, and 0.30 left it at 1.34 (runs px_CORNER).
 
 ## Recorded runs
 
