@@ -54,14 +54,16 @@ The converter gives full-swing edges after the clkbuf_4 at every live sweep poin
 
 ## Crossings
 
-`make crossings` (benches/crossings.tcl) runs the block benches at the corner crossings that the operating ranges allow, outside CI, on the extracted ring and bias generator, and writes build/crossings/summary.txt. The runs below are from 2026-12-23. The bias_loop column is from a rerun with the final bias generator. The others, except that one jitter figure, ran while the bias generator still had its earlier floor-based preset and 10 uA start-up tails, which do not enter these figures except bias_startup.
+`make crossings` (benches/crossings.tcl) runs the block benches at the corner crossings that the operating ranges allow, outside CI, on the extracted ring and bias generator, and writes build/crossings/summary.txt. The runs below are from 2026-12-24, with the redesigned bias generator (nulling resistor, tap at five fourteenths with its capacitors) and the pumps on their own bias.
 
 | Crossing | fmin / fmax (MHz) | sens (%/%) | worst phase margin (deg) | start_us | jitter estimate (ps) |
 |---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 101 / 448 | 0.026 | 47.6 | 0.110 | 3.12 |
-| ff, 1.98 V, -40 C | 82 / 1222 | 0.081 | 36.4 | 0.071 | 3.26 |
-| ff, 1.62 V, 125 C | 111 / 768 | 0.076 | 60.1 | 0.106 | 5.35 |
-| ss, 1.62 V, -40 C, passives low | 139 / 496 | 0.112 | 48.2 | 0.216 | 2.88 |
-| ff, 1.98 V, 125 C, passives high | 84 / 846 | 0.071 | 60.6 | 0.123 | 4.08 |
+| ss, 1.62 V, 125 C | 101 / 444 | 0.059 | 69.6 | 0.105 | 3.12 |
+| ff, 1.98 V, -40 C | 82 / 1212 | 0.081 | 40.1 | 0.035 | 3.27 |
+| ff, 1.62 V, 125 C | 111 / 759 | 0.076 | 80.5 | 0.061 | 5.35 |
+| ss, 1.62 V, -40 C, passives low | 138 / 473 | 0.135 | 68.9 | 0.172 | 2.89 |
+| ff, 1.98 V, 125 C, passives high | 84 / 840 | 0.070 | 54.4 | 0.061 | 4.09 |
 
-The dead band of the first circuit at ff, 1.98 V, -40 C (dead from 1.53 to 1.57 V of VCTRL) is gone: the ring runs without a gap from 82 MHz to 1.2 GHz there. The same crossing shows 36 degrees at the low-current end of the bias loop (VCTRL 1.5 V). Halving the amplifier's start-up tails gave 46 degrees but broke the start-up at ss, so the miss is on the pending list (bias generator notes). The jitter estimate misses the 5 ps stretch goal at ff, 1.62 V, 125 C, as at the ff corner. pfd_cp ran at every crossing with hold_clear and polarity_ok at 1 and zero-charge phases from -7 to 30 ps. The delay_noise run at ss, 1.62 V, 125 C left no log in the first pass and was run again alone with the final circuit.
+Every block still works at every crossing. Two figures miss. The bias loop at ff, 1.98 V, -40 C has 40.1 degrees at its low-current end, up from 36.4 with the previous amplifier but still under 45 (pending: crossing_bias_loop_ff_1v98_m40c). The jitter estimate misses the 5 ps stretch goal at ff, 1.62 V, 125 C, as at the ff corner. The static supply sensitivity at ss with low passives is 0.135 %/%, inside the 0.2 row but above the 0.1 stretch goal, because the tap is steep at ss and the drawn ring's passives move the 300 MHz point. The restart case of bias_startup (VCTRL pulled toward VDDA, no row) printed no figure at ff, 1.62 V, 125 C. pfd_cp ran at every crossing with hold_clear and polarity_ok at 1 and zero-charge phases from -13.4 to -2.7 ps.
+
+The runs of 2026-12-23 with the previous bias generator gave 36.4 to 60.6 degrees and sensitivities of 0.026 to 0.112 %/% at the same crossings.
