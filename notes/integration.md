@@ -54,3 +54,25 @@ With pll_core itself, one proportional pump and UP held through its own pfd, VBP
 
 The recorded runs (benches/lib/records.tcl) first read their figures from run.log only, and a deck bench's post script writes them to post.log, so ref_restart and zeta_b34 first summarised as "no figures" although lock.tcl had printed them (ref_restart) or refused the record (zeta_b34). The summary reads post.log too now, and both runs were summarised again from their folders.
 
+
+## The slower loop on transistors
+
+The loop was redesigned for a crossover near a twentieth of the comparison frequency: C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the tail current, C2 of 1.5 pF, each pump on its own copy of the tail current, and an acquisition boost from the logic. The whole-circuit runs below were made with `signoff sim` on 2026-12-24 (folders under build/dev), with the drawn core extracted. The CI run's figures are in the README.
+
+| Run | Circuit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|---|
+| pll_lock, settle_us / spo_ps (lk_CORNER) | proportional pump 0.30, C2 1.0 pF, 6 um down switches | 2.53 / -3.1 | 2.49 / 4.3 | 2.89 / 133.2 |
+| pll_lock, settle_us / spo_ps (lk2_CORNER) | the design | 2.41 / -11.0 | 2.01 / 1.8 | 2.33 / -11.8 |
+| pll_ripple, period_pp_ps (rip_CORNER) | proportional pump 0.30, C2 1.0 pF | 26.9 | 46.5 | 29.0, not settled (148 ps mean phase error) |
+| pll_ripple, period_pp_ps (rip2_CORNER) | the design | 26.6 | 45.3 | 27.2 |
+| pll_ripple, ripple on VDDA alone / VDDD alone (make ripple_split) | the design | 25.0 / 6.7 | 35.4 / 14.4 | |
+
+Before the redesign the ripple row read 63.2, 123.9 and 43.2 ps in the CI run of 2026-12-23.
+
+## Static offset at ff with the small pump
+
+The first lock of the slower loop at ff settled to 133 ps of static phase offset, with the phase error approaching its final value smoothly from 3.5 to 5 us, so it was a true offset and not a tail. A probe run near lock saved the detector outputs: UP rose 199 ps after fref and DN 250 ps after ffb, and in lock UP stayed on 175 ps longer than DN each cycle. pfd_cp on its stand-in bias gave 30 ps at its usual point (40 uA, OUT at 1.55 V) but 150 ps with 35.6 uA and OUT at 1.47 V, the in-circuit ff point, so the block bench had missed it by its choice of point. A bias generator in place of the stand-in, the ring stopped or running, a filter between VBN and the pumps, stronger pump buffer tails and lvt up switches all left it near 150 ps. The cause was the 6 um down switches, whose channel charge at the top of the window is large against a 7 uA pump. At 2 um the zero-charge phase is -3.6 ps at that point and the lock at ff gives -11.8 ps (pump notes).
+
+## Ripple at ss inside the whole circuit
+
+With the control riding VDDA, the drawn core alone moves 0.078 %/% at 5 MHz at ss (core_ripple), but the whole circuit behaves as if the ring moved about twice that. A core_ripple deck with both pumps idle and loop_cap added reads 0.122 to 0.128 %/% at ss (runs rip2_ss_1v62_m40c and r_base under build/dev), 0.096 with the pumps alone and 0.107 with loop_cap alone. The VBP buffer follows 0.979 of the ripple at 5 MHz at ss, and both the pumps' capacitance on VBP and C2 to VDDA pull VBP off that response. Added capacitance from VBP to ground made it worse (0.146 with 30 fF, 0.175 with 80 fF), and so did 300 fF more to VDDA (0.130). With the loop lifting 5 MHz by 1.30 at ss and the VDDD path adding 14.4 ps, the row reads 45.3 ps there (pending list).

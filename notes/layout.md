@@ -38,7 +38,7 @@ The rows, from the bottom, are:
 
 | Row | Holds |
 |---|---|
-| wells | the five tap diodes Xmid_1 to Xmid_5, each in its own n-well tied to its source |
+| wells | the fourteen tap diodes Xmid_1 to Xmid_14, each in its own n-well tied to its source |
 | nfet | the reference mirror, the floor sink, the HOLD sink and switches, the native clamp follower, and the replica at the right end |
 | nfet | the VBP buffer, the VBN-gated copies (clamp, floor, pfet-half copy, nfet-half tail), the nfet input pair, the pfet half's loads, Xrz, the two VBN diodes |
 | pfet | the HOLD source and switches, the clamp sense device, the VBP buffer loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
@@ -48,7 +48,7 @@ Rows start at the left edge, and a row shorter than the block is pushed to the r
 
 Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. Nets whose spans in a channel don't overlap share a track. A line rising from the row below must meet its track under any line falling from the row above at the same place, and the script orders the tracks to keep that. A cycle, or two lines of different nets that still meet, is printed as CLASH, and the row order is then changed by hand. A net in more than one channel is joined by a metal4 spine placed near the middle of its own terminals, not at the block edge, which keeps every track short. VBN's spine is at the right edge, where its track in the amplifier channel ends as the VBN pin, facing the ring and the pumps.
 
-The five 5 um tap caps and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
+The two tap caps (8.1 and 6 um) and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
 
 The replica half cell is drawn by the same code as a half of the delay cell, with the second tail device in the place of the other half's tail. Its input device, loads and tail therefore match the ring's in orientation and surroundings. In the replica the VBP bus carries VCTRL and the input column carries MID.
 
@@ -58,21 +58,21 @@ The replica half cell is drawn by the same code as a half of the delay cell, wit
 | VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
 | REP | metal3 | above the replica, near the right edge |
 
-The block is 60.35 x 105.55 um (6,370 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
+The block is 75.67 x 106.95 um (8,093 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. It was 60.35 x 105.55 um with the tap at two fifths (five diodes of 8 um and five 5 um caps). The tap at five fourteenths needs fourteen diodes, which at 8 um length made the block 160 um wide, so they are 2 um long. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
 
 Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
 
-| Net | Previous drawing (fF) | This drawing (fF) |
-|---|---|---|
-| VBN | 116.0 | 25.0 |
-| A | 178.5 | 22.3 |
-| CZ | | 34.4 |
-| REP | 34.5 | 2.7 |
-| SENSE | 40.7 | 9.0 |
-| VBP | 71.2 | 42.5 |
-| MID | 78.6 (eight-diode string) | 40.2 |
+| Net | Previous drawing (fF) | Tap at two fifths (fF) | This drawing (fF) |
+|---|---|---|---|
+| VBN | 116.0 | 25.0 | 25.6 |
+| A | 178.5 | 22.3 | 22.2 |
+| CZ | | 34.4 | 35.0 |
+| REP | 34.5 | 2.7 | 2.7 |
+| SENSE | 40.7 | 9.0 | 9.0 |
+| VBP | 71.2 | 42.5 | 47.4 |
+| MID | 78.6 (eight-diode string) | 40.2 | 32.1 |
 
-Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring has 15.5 fF to VDDA, 9.8 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps.
+Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. In the drawing with five diodes MID's wiring had 15.5 fF to VDDA, 9.8 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps. The present pair of tap caps is about 0.22 pF. The last column is from `signoff extract` on 2026-12-24.
 
 ## Checks
 
