@@ -10,7 +10,7 @@ covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
 M1 to M8 from the review of the landing that added the model, the logic
 benches and the flow, W1 to W7 from the review of the built specification,
-V1 to V5 from the review of the revised loop plan, and N1 to N3 from the
+V1 to V5 from the review of the revised loop plan, and N1 to N4 from the
 review of the landing that redesigned the loop and the bias generator.
 Cases marked open belong to the work on lock over the whole divider range.
 
@@ -436,7 +436,16 @@ Cases marked open belong to the work on lock over the whole divider range.
        core bench shows (about 0.12 against 0.078 %/%), because the idle
        pumps' capacitance on VBP and C2 to VDDA move VBP away from the
        buffer's own response to VDDA.
-     - moderate
+     - serious
      - None yet; see the ripple row's pending reason.
      - core_ripple with the pumps and loop_cap (build/dev/rip2), pll_ripple
        at ss
+   * - N4
+     - kvbp over Kvco is 0.27 at tt, 0.43 at ss and 0.34 at ff, so with fixed
+       pump ratios zeta at Fref 25 MHz, B 12 is 0.66, 1.00 and 0.92 (runs
+       px2_*), and ss sits exactly at the 1.30 error transfer that the target
+       allows.
+     - moderate
+     - None yet. The proportional legs switched from B must be checked at all
+       three corners.
+     - make model_loop on each corner's parameter file
