@@ -8,8 +8,9 @@ The [datasheet](doc/datasheet.md) describes the macro for its users.
 
 ```
 REF --> refrx --> [div_ref /I] --> ICG --> buf --> FREF --+
-                                                          pfd --UP,DN--+--> cp (integrating) --> VCTRL --||-- VDDA  (loop_cap C1)
+                                                          pfd --UP,DN--+--> cp (integrating, x4 on BOOST) --> VCTRL --||-- VDDA  (loop_cap C1)
                +--> [div_fb /B] --> ICG --> buf --> FFB ---+           +--> cp (proportional) --> VBP --||-- VDDA (C2)
+                    [boost] --> buf --> BOOST
                |                                                 VCTRL --> bias_gen --> VBN, VBP
             clkbuf <-- d2s <-- vco (4 delay cells) <-- VBN, VBP
                |
@@ -49,6 +50,8 @@ The analog blocks are hand-written SPICE on the sky130A kit. The dividers are Sy
 
 The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
 
+The loop crosses over near a twentieth of the comparison frequency at Fref 25 MHz, B 12 (C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the ring's tail current, C2 of 1.5 pF), so that it does not lift 5 MHz supply ripple by more than 1.3. Each pump copies the tail current with a small device of its own, so VBN carries only the ring, the replica and the converter, and the bias amplifier, with a nulling resistor, crosses over above 100 MHz. Because the slower loop would take 4 to 5 us to lock, the logic boosts the integrating pump four times from reset release until the phase detector has seen seven clean comparison periods.
+
 At power-up C1 is discharged, so VCTRL starts at VDDA. While RST_N is low, HOLD clears the phase detector and drives VCTRL to a preset swing at which the ring runs slowly (about 90 to 180 MHz over the corners). RST_N must be held low for at least 0.8 us after the supplies are up, which is what pll_lock does.
 
 ## Using it
@@ -67,7 +70,8 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `make logic_bench`, `make logic_reset`, `make flow` | The bench around the model, the Icarus reset test and the stock OpenROAD flow on the logic |
 | `make ref_restart`, `make zeta_b34` | Whole-circuit records outside CI: REF stopped and returned without reset, and Fref 10 MHz with B = 34 |
 | `make crossings` | Runs the block benches at the corner crossings, outside CI |
-| `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held, outside CI |
+| `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held (also a bench of `signoff/pitro_core.toml`) |
+| `make tap_ac` | The replica tap's error under supply ripple at 10 Hz, 100 kHz and 5 MHz, outside CI |
 | `signoff sim signoff/pitro.toml BENCH --corner tt_1v80_27c` | One bench at one corner while designing |
 
 ## Layout of the repository

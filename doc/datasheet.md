@@ -67,7 +67,7 @@ The ripple row is not met. Its analysis and the three attempts on it are in the 
 
 Loop figures from the same block runs at tt (model bench): wn / wref is 0.133, 0.077 and 0.046 and zeta 1.44, 0.83 and 0.49 at B = 4, 12 and 34, with Fref 25 MHz and I = 1. The model's agreement holds at B = 12. At large B the transistors fall into a limit cycle (Fref 10 MHz, B = 34, recorded run `make zeta_b34`) that this linear model does not show. The rows here hold at the specification's B = 12, and large B is an open item in the pending list.
 
-The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched and the ring's highest frequency at every corner on the extraction (core_range). The drawn blocks measure 149.8 x 138.8 um (bias_gen), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
+The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched and the ring's highest frequency at every corner on the extraction (core_range). The drawn blocks measure 75.7 x 106.9 um (bias_gen), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
 
 ## Curves
 
@@ -95,7 +95,9 @@ The drawn core: the bias generator and the ring of four delay cells.
 |---|---|
 | Loads and replicas are pfet_01v8_lvt | With pfet_01v8 loads the swing would exceed 1.3 V at ss -40 C |
 | The bias amplifier has a complementary input (nfet and lvt pfet pairs into one output) | VCTRL spans about 0.45 V (ss) to 1.6 V (ff), which neither pair covers alone |
-| The replica pair's gate sits on a tap three eighths of the way from VDDA to VBP, not on VDDA | The ring's tails work near the crossing point at a lower Vds. With the replica tail at a similar Vds the loop also corrects the tails' drain dependence, which was most of the supply sensitivity at ss |
+| The replica pair's gate sits on a tap five fourteenths of the way from VDDA to VBP, not on VDDA, with capacitors that hold its ratio at high frequency | The ring's tails work near the crossing point at a lower Vds. With the replica tail at a similar Vds the loop also corrects the tails' drain dependence, which was most of the supply sensitivity at ss |
+| The bias amplifier's dominant pole has a nulling resistor, and the pumps take their bias from small copies of the tail current instead of mirroring VBN | The amplifier then crosses over above 100 MHz with at least 45 degrees, so VBN follows 5 MHz supply ripple |
+| The integrating pump is boosted four times from reset release until seven clean comparison periods | The loop crosses over near a twentieth of the comparison frequency against supply ripple, and would otherwise take 4 to 5 us to lock |
 | A tail-current ceiling and a clamp on how far VBP can fall bound the VCO peak | The proportional pump pulls VBP below VCTRL during acquisition, and no fixed VCTRL floor bounds the peak over the corners. The feedback divider is proven at the measured peak |
 | A current floor and a HOLD preset by swing comparator | At power-up C1 holds VCTRL at VDDA, where every self-biased current is zero. No fixed current can serve as the preset at both ss -40 C and ff 125 C |
 | Both pumps are cascoded, with a replica node held at the output by a buffer | Keeps the systematic mismatch small over the VCTRL window and stops charge sharing on switching |
