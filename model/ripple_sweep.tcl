@@ -34,10 +34,10 @@ proc ripple::run {params dir millivolts} {
     foreach cycles [ripple::cases] {
         set frequency [expr {150e6 / $cycles}]
 
-        # The window opens at 3 us, after lock, and holds an even number of ripple periods
+        # The window opens at 5 us, after lock, and holds an even number of ripple periods
         # and at least 1 us, so that both halves of clock.tcl's drift check see whole periods.
         set periods [expr {2 * int(ceil(0.5e-6 * $frequency))}]
-        set start 3e-6
+        set start 5e-6
         set stop [expr {$start + $periods / $frequency}]
         set table [format "ripple_%03d.txt" $cycles]
         set plusargs [list +ripple_mv=$millivolts +ripple_hz=$frequency +stop=[expr {$stop + 20e-9}]]

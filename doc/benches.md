@@ -232,22 +232,22 @@ All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 
 
 ### Ripple sweep (model)
 
-`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-23 (13 runs). The parameter file is that of the model bench's parameter stage at tt_1v80_27c with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run m_params2). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.18 %/% from 0.5 to 2 MHz, 0.196 at 5 MHz, 0.223 at 10 MHz and 0.382 at 25 MHz, against 0.090 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 3 us over an even number of whole ripple periods, at least 1 us. The table below is build/model/ripple_sweep/ripple_sweep.md, and build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path.
+`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-24 (13 runs). The parameter file is that of the model bench's parameter stage at tt_1v80_27c on the redesigned loop and drawn core, with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run pr_tt under build/dev). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.10 %/% from 0.5 to 2 MHz, 0.112 at 5 MHz, 0.139 at 10 MHz and 0.240 at 25 MHz, against 0.089 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 5 us over an even number of whole ripple periods, at least 1 us. The window opened at 3 us before the loop was slowed, and there every run was refused as still settling (181 to 673 ppm off). build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path.
 
-| Ripple (MHz) | Window (ripple periods) | Period deviation (ps p-p, model) | Fout error (ppm, model) |
-|---|---|---|---|
-| 0.5000 | 2 | 6.97 | 0.00 |
-| 0.7143 | 2 | 9.64 | 0.00 |
-| 1.0204 | 2 | 13.13 | -9.49 |
-| 1.4563 | 2 | 18.39 | -0.81 |
-| 2.0833 | 4 | 26.32 | 0.00 |
-| 2.9412 | 4 | 41.81 | 18.74 |
-| 4.1667 | 6 | 54.75 | 0.00 |
-| 5.0000 | 6 | 50.02 | 0.00 |
-| 6.0000 | 6 | 48.48 | 9.54 |
-| 8.8235 | 10 | 42.69 | -11.37 |
-| 12.5000 | 14 | 44.02 | 0.00 |
-| 16.6667 | 18 | 49.57 | 22.00 |
-| 25.0000 | 26 | 52.28 | 0.01 |
+| Ripple (MHz) | Period deviation (ps p-p, model) | Fout error (ppm, model) |
+|---|---|---|
+| 0.5000 | 13.38 | 0.52 |
+| 0.7143 | 17.16 | 0.72 |
+| 1.0204 | 18.38 | 0.38 |
+| 1.4563 | 18.36 | -2.55 |
+| 2.0833 | 17.70 | 0.71 |
+| 2.9412 | 17.96 | 1.09 |
+| 4.1667 | 18.29 | 0.86 |
+| 5.0000 | 18.27 | 1.09 |
+| 6.0000 | 19.07 | 2.38 |
+| 8.8235 | 20.79 | 2.06 |
+| 12.5000 | 23.76 | 1.03 |
+| 16.6667 | 27.05 | -0.32 |
+| 25.0000 | 32.97 | 1.11 |
 
-Every point gave a figure. The deviation rises with the ripple frequency up to the loop's bandwidth, peaks at 54.8 ps near 4 MHz, where the loop's answer adds to the ring's own modulation, dips to 42.7 ps near 9 MHz, and rises again to 52.3 ps at 25 MHz as the ring's own sensitivity grows above the bias loop's crossover. At 5 MHz the model gives 50.0 ps, against 58.0 ps on transistors with the ripple on VDDA alone (ripple split record above), 63.2 ps with both supplies (run w5_rip_tt) and the specification's 40 ps. An earlier sweep with the replica-buffer VBP node and the sensitivity held at its 5 MHz value above 5 MHz gave 49.9 ps at 5 MHz and 26.9 ps at 25 MHz.
+Every point gave a figure. The loop no longer has a peak near 4 MHz: the deviation rises from 13.4 ps at 0.5 MHz to about 18 ps from 1 to 5 MHz, where the loop follows less and less of the ring's modulation, and then with the ring's own sensitivity to 33.0 ps at 25 MHz. At 5 MHz the model gives 18.3 ps, against 25.0 ps on transistors with the ripple on VDDA alone and 26.6 ps on both supplies (make ripple_split). The sweep of the previous loop gave 50.0 ps at 5 MHz and a peak of 54.8 ps near 4 MHz.

@@ -155,11 +155,13 @@ Still left out: the bias amplifier's delay from VCTRL to VBN at low current, the
 
 ## Ripple sweep
 
-`make ripple_sweep` puts 20 mV peak on VDDA at 13 frequencies from 0.5 to 25 MHz and reads the CLKOUT period deviation with `measure/clock.tcl` over an even number of whole ripple periods from 3 us. It writes `build/model/ripple_sweep.txt` (Hz, ps). The model leaves out the delay between the VCO and CLKOUT and ripple on VDDD, so its figure covers the VCO frequency modulation and the loop's answer to it, including the proportional pump's reference-rate steps. Without ripple, `tclsh model/run.tcl --params tests/cases/model_params_tt.txt --dir build/model/noripple --stop 5.02e-6` read by clock.tcl from 3 to 5 us gives 0.02 ps.
+`make ripple_sweep` puts 20 mV peak on VDDA at 13 frequencies from 0.5 to 25 MHz and reads the CLKOUT period deviation with `measure/clock.tcl` over an even number of whole ripple periods from 5 us. It writes `build/model/ripple_sweep.txt` (Hz, ps). The model leaves out the delay between the VCO and CLKOUT and ripple on VDDD, so its figure covers the VCO frequency modulation and the loop's answer to it, including the proportional pump's reference-rate steps.
 
-The sweep recorded in the bench document used the model bench's parameter stage at tt with the ring's measured ripple response at six frequencies (run m_params2) and the linear VBP node. At 5 MHz the model gives 50.0 ps, against 58.0 ps for the transistors with ripple on VDDA alone and 63.2 ps on both supplies. The deviation peaks at 54.8 ps near 4 MHz and rises again to 52.3 ps at 25 MHz, where the ring's own sensitivity with the control held is 0.38 %/%, four times its static figure.
+The sweep recorded in the bench document used the model bench's parameter stage at tt on the redesigned loop, with the ring's measured ripple response at six frequencies (run pr_tt under build/dev) and the linear VBP node. At 5 MHz the model gives 18.3 ps, against 25.0 ps for the transistors with ripple on VDDA alone and 26.6 ps on both supplies. There is no peak near the loop's bandwidth any more, and the deviation rises above 5 MHz only with the ring's own sensitivity (0.24 %/% at 25 MHz, 33.0 ps). The previous loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
 
 ## Design failures
+
+- After the loop was slowed, every point of the ripple sweep was refused as still settling (181 to 673 ppm off), because its window opened at 3 us and the loop settles about 2.4 us after the release at 0.8 us. The window opens at 5 us now.
 
 - The first lock record was empty. The testbench waited for the logic outputs to be known with `$isunknown` on a concatenation, which Icarus 13 returns as 1 even for known bits. A reduction XOR compared with 1'bx works.
 - With rst_n initialised low in its declaration, no flop saw a falling reset edge, so the reference domain stayed unknown until its first REF edge and fref went X. The testbench now drives rst_n low at 1 ps.
