@@ -25,7 +25,7 @@ Vout out 0 1.0
 
 * proportional pump on the same VBN, also on its own supply
 Vpump_prop vpump_prop 0 {vdd}
-Xcp_prop vpump_prop 0 up upb dn dnb vbn 0 out_prop cp ratio=0.27
+Xcp_prop vpump_prop 0 up upb dn dnb vbn 0 out_prop cp ratio=0.30
 Vout_prop out_prop 0 1.0
 
 * kick the ring out of its balanced point

@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xcore.vcop xcore.vcon ffb xcore.vctrl xcore.vbp xcore.vcod vcoclk vdda vddd
-tran 20p 190n
+tran 20p 240n
 
 * clock slews at the peak, 20 to 80 %, for the logic flow's constraints
 let conv_lo = 0.2*v(vdda)[0]

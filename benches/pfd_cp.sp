@@ -27,7 +27,7 @@ Xcp vdda 0 up upb dn dnb vbn 0 out cp ratio=0.19
 Vout out 0 {vdd/2}
 
 * the proportional pump loads the detector as in the loop
-Xcp_load vdda 0 up upb dn dnb vbn 0 load_out cp ratio=0.27
+Xcp_load vdda 0 up upb dn dnb vbn 0 load_out cp ratio=0.30
 Vload load_out 0 {vdd/2}
 
 * boost step on two more integrating pumps, one with UP held and one with DN held

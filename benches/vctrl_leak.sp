@@ -18,7 +18,7 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vboost boost 0 0
 Xcpi VDDA 0 up upb dn dnb VBN boost VCTRL cp ratio=0.19
-Xcpp VDDA 0 up upb dn dnb VBN 0 VBP cp ratio=0.27
+Xcpp VDDA 0 up upb dn dnb VBN 0 VBP cp ratio=0.30
 
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 

@@ -34,8 +34,8 @@ Xc1_26 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_27 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_28 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
-* C2, one 27.5 x 27.5 um unit, about 1.5 pF
-Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 mf=1  $ pole near 6 MHz at tt, five times the crossover at B = 12; 1.0 pF let each proportional kick step the ss output period by 14 ps, and more than 1.75 pF costs B = 4 its margin
+* C2, one 22.5 x 22.5 um unit, about 1.0 pF
+Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 mf=1  $ with the 17 kohm at VBP a pole near 9 MHz, nine times the crossover at B = 12, so B = 4 keeps its margin
 
 * wire load
 Cw_vctrl VCTRL VDDA 10f

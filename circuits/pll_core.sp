@@ -12,7 +12,7 @@ Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, each on its own copy of the tail current
 Xcpi VDDA VSS up upb dn dnb vbn BOOST vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
-Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.27  $ zeta 0.66 at tt and 1.0 at ss at B = 12; at 0.40 the ss loop crossed over at 0.074 of the reference and lifted 5 MHz by 1.41
+Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.30  $ zeta 0.74 at tt and 1.1 at ss at B = 12; at 0.40 the ss loop lifted 5 MHz by 1.41, and at 0.27 with 1.5 pF of C2 the model settled 22 % slower than the transistors at tt
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen

@@ -8,7 +8,7 @@ Vhold HOLD 0 {vddd}
 Vlow PUMP_LOW 0 0
 Vhigh PUMP_HIGH 0 {vdd}
 Xcpi VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_LOW VCTRL cp ratio=0.19
-Xcpp VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_LOW VBP cp ratio=0.27
+Xcpp VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_LOW VBP cp ratio=0.30
 
 Xcap VDDA VCTRL VBP loop_cap
 Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
