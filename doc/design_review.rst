@@ -323,17 +323,18 @@ Cases marked open belong to the work on lock over the whole divider range.
        model comparison would remove about 15 minutes.
      - the CI run's own wall time (listed in the pending list)
    * - W1
-     - The built loop crossed over at 0.13 of the reference with the C2 pole
-       at 1.4 times the crossover, about 15 degrees of margin with the
+     - The built loop crossed over at 0.13 of the reference with the C2
+       pole at 1.4 times the crossover, about 15 degrees of margin with the
        sampling delay, and amplified the ring's 5 MHz modulation 1.6 to 2.1
        times.
      - serious
      - C1 of 51 pF, the integrating pump at 0.19 of the tail current, the
-       proportional pump at 0.27, C2 of 1.5 pF. make model_loop gives an
-       error transfer of ERRTT, ERRSS and ERRFF at 5 MHz and PMTT, PMSS and
-       PMFF degrees at tt, ss and ff (Fref 25 MHz, B 12).
-     - make model_loop on the model bench's parameter files; the bench notes
-       tabulate it
+       proportional pump at 0.30, C2 of 1.0 pF. make model_loop gives an
+       error transfer of 1.17, 1.34 and 1.18 at 5 MHz and 53.5, 58.3 and
+       60.3 degrees at tt, ss and ff (Fref 25 MHz, B 12; ff scaled from a
+       neighbouring run). ss misses the 1.3 target by 0.04 (N4).
+     - make model_loop on the model bench's parameter files; the bench
+       notes tabulate it
    * - W2
      - The replica tap was a string of long diodes with nothing to hold its
        ratio above a few kilohertz, so MID was off its intended point by 6.7
@@ -356,7 +357,7 @@ Cases marked open belong to the work on lock over the whole divider range.
      - The proportional pump can throw VBP to the rail at large B, which
        stops the ring.
      - serious
-     - Open. The proportional pump is smaller now (0.27 of the tail current
+     - Open. The proportional pump is smaller now (0.30 of the tail current
        against the quarter-scale buffer's 0.25), which narrows the gap but
        does not give the 1.5 times sink that the fix asks for.
      - pending: zeta_at_b34
@@ -400,7 +401,8 @@ Cases marked open belong to the work on lock over the whole divider range.
      - serious
      - An acquisition boost: the logic multiplies the integrating pump four
        times from HOLD release until seven clean comparison periods. pll_lock
-       settles in SETTLE us at tt, ss and ff.
+       settled in 2.53, 2.49 and 2.89 us at tt, ss and ff (runs lk_CORNER
+       under build/dev, before the down switches went back to 2 um).
      - pll_lock settle_us, logic_bench boost checks, the model's boost
    * - V4
      - The VBP sink can't come from scaling the buffer.
@@ -442,9 +444,10 @@ Cases marked open belong to the work on lock over the whole divider range.
        at ss
    * - N4
      - kvbp over Kvco is 0.27 at tt, 0.43 at ss and 0.34 at ff, so with fixed
-       pump ratios zeta at Fref 25 MHz, B 12 is 0.66, 1.00 and 0.92 (runs
-       px2_*), and ss sits exactly at the 1.30 error transfer that the target
-       allows.
+       pump ratios zeta at Fref 25 MHz, B 12 is 0.74, 1.11 and 1.02 (runs
+       px_*), and the ss loop lifts 5 MHz by 1.34, over the 1.3 target. A
+       smaller proportional pump that met it at ss left tt at zeta 0.66,
+       where the model no longer agreed with the transistors within 20 %.
      - moderate
      - None yet. The proportional legs switched from B must be checked at all
        three corners.

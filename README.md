@@ -50,7 +50,7 @@ The analog blocks are hand-written SPICE on the sky130A kit. The dividers are Sy
 
 The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
 
-The loop crosses over near a twentieth of the comparison frequency at Fref 25 MHz, B 12 (C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the ring's tail current, C2 of 1.5 pF), so that it does not lift 5 MHz supply ripple by more than 1.3. Each pump copies the tail current with a small device of its own, so VBN carries only the ring, the replica and the converter, and the bias amplifier, with a nulling resistor, crosses over above 100 MHz. Because the slower loop would take 4 to 5 us to lock, the logic boosts the integrating pump four times from reset release until the phase detector has seen seven clean comparison periods.
+The loop crosses over near a twentieth of the comparison frequency at Fref 25 MHz, B 12 (C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the ring's tail current, C2 of 1.0 pF), so that it lifts 5 MHz supply ripple by 1.17 at tt and 1.34 at ss instead of about 2. Each pump copies the tail current with a small device of its own, so VBN carries only the ring, the replica and the converter, and the bias amplifier, with a nulling resistor, crosses over above 100 MHz. Because the slower loop would take 4 to 5 us to lock, the logic boosts the integrating pump four times from reset release until the phase detector has seen seven clean comparison periods.
 
 At power-up C1 is discharged, so VCTRL starts at VDDA. While RST_N is low, HOLD clears the phase detector and drives VCTRL to a preset swing at which the ring runs slowly (about 90 to 180 MHz over the corners). RST_N must be held low for at least 0.8 us after the supplies are up, which is what pll_lock does.
 

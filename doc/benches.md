@@ -62,17 +62,19 @@ The whole circuit with cosimulated counters costs about 4 CPU minutes a simulate
 
 ## Loop figures at the three corners
 
-`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`, runs px2_CORNER under build/dev, 2026-12-24), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the tail current, and C2 of 1.5 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees.
+`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, and C2 of 1.0 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees. The tt and ss files are runs px_tt_1v80_27c and px_ss_1v62_m40c under build/dev (2026-12-24). No ff file was made with these pumps, so the ff row takes run px2_ff_1v98_125c (proportional pump at 0.27, C2 1.5 pF) with its proportional currents scaled by 0.30 / 0.27 and its C2 by the ratio of the two capacitors' measured values, and is marked as scaled.
 
 | Corner | wc / wref | Phase margin | wp / wc | zeta | wn / wref | Error at 5 MHz |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.0364 | 47.7 deg | 6.5 | 0.66 | 0.0247 | 1.14 |
-| ss_1v62_m40c | 0.0591 | 54.1 deg | 5.0 | 1.00 | 0.0292 | 1.30 |
-| ff_1v98_125c | 0.0366 | 55.0 deg | 4.6 | 0.92 | 0.0196 | 1.13 |
+| tt_1v80_27c | 0.0394 | 53.5 deg | 9.0 | 0.74 | 0.0247 | 1.17 |
+| ss_1v62_m40c | 0.0656 | 58.3 deg | 6.6 | 1.11 | 0.0292 | 1.34, over the 1.3 target |
+| ff_1v98_125c (scaled) | 0.0405 | 60.3 deg | 6.2 | 1.02 | 0.0196 | 1.18 |
 
-At the ends of the legal region (printed by the same runs) the phase margin is 52 to 53 degrees at Fref 50 MHz with B 4 and 6 at tt, 49 to 52 at ss and 51 to 53 at ff, but 30 to 43 degrees at Fref 10 MHz with B 34, where zeta is 0.40 (tt) to 0.63 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on the nominal loop has 13 to 25 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
+At ss the error transfer misses the target by 0.04. A proportional pump at 0.27 with C2 at 1.5 pF brought it to 1.30 (runs px2_CORNER: 1.14, 1.30 and 1.13 at tt, ss and ff, 47.7 to 55.0 degrees), and that loop was built and run in CI, but there its damping at tt fell to 0.66, the model settled 21.6 % slower than the transistors (2.925 against 2.405 us, the model's phase undershot the 100 ps band where the transistors' did not), and the model row failed. The loop went back to 0.30 and 1.0 pF. The ss pending row and the design review (N4) carry the ss figure.
 
-The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio. An earlier proportional pump at 0.40 of the tail current put the ss loop at 0.074 of the reference with an error transfer of 1.41, and 0.30 left it at 1.34 (runs px_CORNER).
+At the ends of the legal region the same runs give 54 to 59 degrees at Fref 50 MHz with B 4 and 6, but 35 (tt) to 48 (ss, ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 21 to 33 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
+
+The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio. An earlier proportional pump at 0.40 of the tail current put the ss loop at 0.074 of the reference with an error transfer of 1.41.
 
 ## Recorded runs
 

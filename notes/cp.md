@@ -18,7 +18,7 @@ The two instances in pll_core are:
 
 ```
 Xcpi VDDA VSS up upb dn dnb vbn boost vctrl cp ratio=0.19
-Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.27
+Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.30
 ```
 
 The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
@@ -36,11 +36,11 @@ The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
 
 | Parameter | Default | Function |
 |---|---|---|
-| ratio | 0.19 | Pump current over I_D, continuous; 0.19 for the integrating pump, 0.27 for the proportional pump |
+| ratio | 0.19 | Pump current over I_D, continuous; 0.19 for the integrating pump, 0.30 for the proportional pump |
 
 ## Results
 
-All figures are schematic. cp_match puts bias_gen and the vco on a forced control voltage, finds the 300 MHz point with a secant search on short transients of the ring, and takes I_D as a quarter of the ring's supply current there. The pump currents then come from operating points at that voltage: the integrating pump (ratio 0.19) with UP or DN asserted, the same at OUT = 0.45 V and 1.6 V for the low and high figures, the proportional pump (ratio 0.27 since the loop's last change, 0.40 in the table's runs) on the same VBN, and the integrating pump again with BOOST high. The idle supply current is taken with both switches on the replica, each pump on its own supply, and the leakage into OUT is taken in the same state at the 300 MHz point and at 1.6 V. pfd_cp runs two more integrating pumps on its stand-in bias (40 uA into an 8/0.5 tail), one with UP held and one with DN held, steps their BOOST up at 240 ns and down at 400 ns, and prints the largest error of either current 100 ns after either edge (boost_settle_pct). bias_loop prints the worst phase margin of the bias amplifier and the pump buffer together.
+All figures are schematic. cp_match puts bias_gen and the vco on a forced control voltage, finds the 300 MHz point with a secant search on short transients of the ring, and takes I_D as a quarter of the ring's supply current there. The pump currents then come from operating points at that voltage: the integrating pump (ratio 0.19) with UP or DN asserted, the same at OUT = 0.45 V and 1.6 V for the low and high figures, the proportional pump (ratio 0.30 since the loop's last change, 0.40 in the table's runs) on the same VBN, and the integrating pump again with BOOST high. The idle supply current is taken with both switches on the replica, each pump on its own supply, and the leakage into OUT is taken in the same state at the 300 MHz point and at 1.6 V. pfd_cp runs two more integrating pumps on its stand-in bias (40 uA into an 8/0.5 tail), one with UP held and one with DN held, steps their BOOST up at 240 ns and down at 400 ns, and prints the largest error of either current 100 ns after either edge (boost_settle_pct). bias_loop prints the worst phase margin of the bias amplifier and the pump buffer together.
 
 Runs cp6_match_tt, cp6_match_ss, cp6_match_ff, cp6_pfd_tt, cp6_pfd_ss, cp6_pfd_ff, cp6_bias_tt, cp6_bias_ss and cp6_bias_ff under build/signoff/, nominal:
 
@@ -68,7 +68,7 @@ Runs cp6_match_tt, cp6_match_ss, cp6_match_ff, cp6_pfd_tt, cp6_pfd_ss, cp6_pfd_f
 | phase_margin_deg (bias_loop) | 64.2 | 69.0 | 70.7 |
 | pump buffer margin, worst (bias_loop) | 83.7 | 87.7 | 83.4 |
 
-This table predates two later changes, the down switches back at 2 um and the proportional pump at 0.27. With both, pfd_cp's zero-charge phase is -11.7, -2.9 and -5.6 ps at tt, ss and ff (runs pfdcp2_CORNER under build/dev), and 30 samples of cp_match give a mean +/- 3 sigma of -3.38 to 4.08 % at tt (runs cpm_CORNER). The README has the CI run's figures.
+This table predates two later changes, the down switches back at 2 um and the proportional pump at 0.30. With the proportional pump at 0.27 and the narrow switches, pfd_cp's zero-charge phase is -11.7, -2.9 and -5.6 ps at tt, ss and ff (runs pfdcp2_CORNER under build/dev), and 30 samples of cp_match give a mean +/- 3 sigma of -3.38 to 4.08 % at tt (runs cpm_CORNER). The README has the CI run's figures.
 
 The 30-sample run at tt (run cp7_match30_tt) gave a mismatch_pct mean of -0.09 % and a sigma of 1.10 %, so mean +/- 3 sigma spans -3.39 to 3.21 % against the limit of 8 %. The proportional pump's sigma was 0.72 %. The same samples show the random spread of the pump current itself, which the mismatch figure does not: ratio_int had a sigma of 0.011 (about 6 % of 0.19) and the boost gain a sigma of 0.18 (3.60 to 4.43 over the 30 samples), both set by the small copy devices on VBN.
 

@@ -57,15 +57,17 @@ The recorded runs (benches/lib/records.tcl) first read their figures from run.lo
 
 ## The slower loop on transistors
 
-The loop was redesigned for a crossover near a twentieth of the comparison frequency: C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.27 of the tail current, C2 of 1.5 pF, each pump on its own copy of the tail current, and an acquisition boost from the logic. The whole-circuit runs below were made with `signoff sim` on 2026-12-24 (folders under build/dev), with the drawn core extracted. The CI run's figures are in the README.
+The loop was redesigned for a crossover near a twentieth of the comparison frequency: C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, C2 of 1.0 pF, each pump on its own copy of the tail current, and an acquisition boost from the logic. The whole-circuit runs below were made with `signoff sim` on 2026-12-24 (folders under build/dev), with the drawn core extracted. The CI run's figures are in the README.
 
 | Run | Circuit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
 |---|---|---|---|---|
 | pll_lock, settle_us / spo_ps (lk_CORNER) | proportional pump 0.30, C2 1.0 pF, 6 um down switches | 2.53 / -3.1 | 2.49 / 4.3 | 2.89 / 133.2 |
-| pll_lock, settle_us / spo_ps (lk2_CORNER) | the design | 2.41 / -11.0 | 2.01 / 1.8 | 2.33 / -11.8 |
+| pll_lock, settle_us / spo_ps (lk2_CORNER) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 2.41 / -11.0 | 2.01 / 1.8 | 2.33 / -11.8 |
 | pll_ripple, period_pp_ps (rip_CORNER) | proportional pump 0.30, C2 1.0 pF | 26.9 | 46.5 | 29.0, not settled (148 ps mean phase error) |
-| pll_ripple, period_pp_ps (rip2_CORNER) | the design | 26.6 | 45.3 | 27.2 |
-| pll_ripple, ripple on VDDA alone / VDDD alone (make ripple_split) | the design | 25.0 / 6.7 | 35.4 / 14.4 | |
+| pll_ripple, period_pp_ps (rip2_CORNER) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 26.6 | 45.3 | 27.2 |
+| pll_ripple, ripple on VDDA alone / VDDD alone (make ripple_split) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 25.0 / 6.7 | 35.4 / 14.4 | |
+
+The design keeps the proportional pump at 0.30 and C2 at 1.0 pF with the 2 um down switches (runs rip3_CORNER, model3, ov3_CORNER and cur3 below). The 0.27 and 1.5 pF loop went through a whole CI run on a clean clone on 2026-12-24, where the model settled 21.6 % slower than the transistors (2.925 against 2.405 us) and failed its row, pll_current's window from 0.2 to 0.6 us was still settling (167 ppm) and overshoot at ss had 95 ring cycles in its 190 ns record against 96 needed. pll_current now runs to 1 us and overshoot to 240 ns.
 
 Before the redesign the ripple row read 63.2, 123.9 and 43.2 ps in the CI run of 2026-12-23.
 
