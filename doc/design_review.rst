@@ -374,8 +374,8 @@ Cases marked open belong to the work on lock over the whole divider range.
        started after the three pll_lock runs.
      - moderate
      - The model bench is listed first, so its lock runs beside the three
-       pll_lock runs, and the records end at 5 us. CIWALL
-     - the CI run's wall time, in the bench notes
+       pll_lock runs, and the records end at 5 us. The CI run of 2026-12-24 still took 45.0 minutes, because signoff queues the model bench by its row, near the end of the locked file (pending: ci_wall_time).
+     - the CI run's wall time (pending: ci_wall_time)
    * - W7
      - The HOLD preset is bang-bang and hunts, so the state at release
        depends on its phase.
