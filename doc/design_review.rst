@@ -373,8 +373,11 @@ Cases marked open belong to the work on lock over the whole divider range.
      - CI took 45.5 minutes because the model bench's own whole-circuit lock
        started after the three pll_lock runs.
      - moderate
-     - The model bench is listed first, so its lock runs beside the three
-       pll_lock runs, and the records end at 5 us. The CI run of 2026-12-24 still took 45.0 minutes, because signoff queues the model bench by its row, near the end of the locked file (pending: ci_wall_time).
+     - Open. Listing the model bench first in the configuration did not
+       move it, because signoff queues a configuration's runs in the order
+       of the locked rows, where the model row is near the end. The CI run
+       of 2026-12-24 took 45.0 minutes with both configurations side by
+       side.
      - the CI run's wall time (pending: ci_wall_time)
    * - W7
      - The HOLD preset is bang-bang and hunts, so the state at release
