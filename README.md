@@ -25,23 +25,23 @@ The last CI run of `.ci/run` on a clean clone (2026-12-24, signoff 1.6c, 45 minu
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Status |
 |---|---|---|---|---|---|
-| Lock time from reset release (pll_lock) | at most 5 us | LOCKTT | 2.49 us | 2.89 us | met |
-| Static phase offset (pll_lock) | within 50 ps | SPOTT | 1.8 ps (0.27 pump) | -11.8 ps (0.27 pump) | met |
-| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | RIPTT | RIPSS | RIPFF | open at ss |
+| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.49 us | 2.89 us | met |
+| Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 1.8 ps (0.27 pump) | -11.8 ps (0.27 pump) | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.7 ps | 45.5 ps | 28.1 ps | open at ss |
 | Supply current with the dividers (pll_current) | at most 1.5 mA | CURTT | | | CURST |
-| Divider edges lost at the VCO peak (overshoot) | 0 | OVTT | OVSS | OVFF | OVST |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 859 MHz | 0 at 538 MHz | 0 at 1163 MHz | met |
 | VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 724 MHz | 111 to 384 MHz | 102 to 1020 MHz | met (CI) |
 | Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.089 | 0.001 | 0.080 | met (CI) |
 | Core's 5 MHz sensitivity, drawn core (core_ripple, project row) | at most 0.12 %/% | 0.112 | 0.078 | 0.110 | met (CI) |
 | Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.38 to 4.08 % | | | met (CI) |
 | Bias loop phase margin (bias_loop) | at least 45 deg | 68.0 | 81.7 | 72.0 | met (CI) |
 | Start-up after reset release (bias_startup) | at most 1 us | 0.062 us | 0.180 us | 0.043 us | met (CI) |
-| Model lock time against the transistors (model) | within 20 % | MODELTT | | | MODELST |
+| Model lock time against the transistors (model) | within 20 % | -1.6 % (2.445 against 2.485 us) | | | met |
 | Logic bench, reset test (logic_bench, logic_reset) | 0 | 0 failures, 0 unknown | | | met (CI) |
 | Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.246 and 0.391 ns, hold 0.313 and 0.150 ns at slow and fast | | | met (CI) |
 | Period jitter estimate, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
 
-The lock times at ss and ff are from runs with the 6 um down switches (lk_CORNER), which move the offset but not the settling. The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
+The tt lock figures are from the model bench's own whole-circuit run (model3), the ss and ff lock times from runs with the 6 um down switches (lk_CORNER), which move the offset but not the settling, and the ss and ff offsets from the 0.27 pump's CI run. pll_ripple: runs rip3_CORNER, overshoot: ov3_CORNER. The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
 
 ## Design
 

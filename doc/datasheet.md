@@ -41,11 +41,11 @@ The whole-circuit rows come from `signoff sim` runs of the committed circuit on 
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time from reset release (pll_lock) | at most 5 us | LOCKTT | 2.49 us | 2.89 us | whole circuit, extracted core | met |
-| Static phase offset (pll_lock) | within 50 ps | SPOTT | 1.8 ps | -11.8 ps | whole circuit, extracted core (ss and ff with the 0.27 pump) | met |
-| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | RIPTT | RIPSS | RIPFF | whole circuit, extracted core | not met at ss |
+| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.49 us | 2.89 us | whole circuit, extracted core | met |
+| Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 1.8 ps | -11.8 ps | whole circuit, extracted core (ss and ff with the 0.27 pump) | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.7 ps | 45.5 ps | 28.1 ps | whole circuit, extracted core | not met at ss |
 | Supply current with the dividers (pll_current) | at most 1.5 mA | CURTT | | | whole circuit and gate-level dividers | CURST |
-| Divider edges lost at the VCO peak (overshoot) | 0 | OVTT | OVSS | OVFF | pll_core, gate-level div_fb | OVST |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 859 MHz | 0 at 538 MHz | 0 at 1163 MHz | pll_core, gate-level div_fb | met |
 | Lowest VCO frequency (vco_range) | at most 200 MHz | 134.8 MHz | 111.0 MHz | 102.2 MHz | extracted core | met |
 | Highest VCO frequency (vco_range) | at least 340 MHz | 724.2 MHz | 384.1 MHz | 1020.0 MHz | extracted core | met |
 | Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.089 | 0.001 | 0.080 | extracted core | met |
@@ -53,7 +53,7 @@ The whole-circuit rows come from `signoff sim` runs of the committed circuit on 
 | Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | -3.38 to 4.08 % | | | schematic | met |
 | Bias loop phase margin (bias_loop) | at least 45 deg | 68.0 | 81.7 | 72.0 | extracted core | met |
 | Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.062 us | 0.180 us | 0.043 us | extracted core | met |
-| Model lock time against the transistors (model) | within 20 % | MODELTT | | | model and whole circuit, same block runs | MODELST |
+| Model lock time against the transistors (model) | within 20 % | -1.6 % (2.445 against 2.485 us) | | | model and whole circuit, same block runs | met |
 | Logic bench failures (logic_bench) | 0 | 0 | | | model and RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus | met |
 | Route violations (logic_flow) | 0 | 0 | | | stock flow, sky130hd | met |
