@@ -65,6 +65,9 @@ The loop was redesigned for a crossover near a twentieth of the comparison frequ
 | pll_lock, settle_us / spo_ps (lk2_CORNER) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 2.41 / -11.0 | 2.01 / 1.8 | 2.33 / -11.8 |
 | pll_ripple, period_pp_ps (rip_CORNER) | proportional pump 0.30, C2 1.0 pF | 26.9 | 46.5 | 29.0, not settled (148 ps mean phase error) |
 | pll_ripple, period_pp_ps (rip2_CORNER) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 26.6 | 45.3 | 27.2 |
+| pll_ripple, period_pp_ps (rip3_CORNER) | the design: proportional pump 0.30, C2 1.0 pF, 2 um down switches | 27.7 | 45.5 | 28.1 |
+| pll_lock at tt in the model bench, settle_us / spo_ps (model3) | the design | 2.49 / -12.2 | | |
+| overshoot, peak_mhz with no edge lost (ov3_CORNER) | the design, 240 ns record | 858.5 | 537.7 | 1162.7 |
 | pll_ripple, ripple on VDDA alone / VDDD alone (make ripple_split) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 25.0 / 6.7 | 35.4 / 14.4 | |
 
 The design keeps the proportional pump at 0.30 and C2 at 1.0 pF with the 2 um down switches (runs rip3_CORNER, model3, ov3_CORNER and cur3 below). The 0.27 and 1.5 pF loop went through a whole CI run on a clean clone on 2026-12-24, where the model settled 21.6 % slower than the transistors (2.925 against 2.405 us) and failed its row, pll_current's window from 0.2 to 0.6 us was still settling (167 ppm) and overshoot at ss had 95 ring cycles in its 190 ns record against 96 needed. pll_current now runs to 1 us and overshoot to 240 ns.
