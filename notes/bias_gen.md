@@ -59,7 +59,7 @@ The bias loop and the core's ripple rejection of the present circuit, from `sign
 
 | Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Run (build/signoff/ or build/dev/) |
 |---|---|---|---|---|
-| bias_loop phase_margin_deg, drawn block | BLTT | BLSS | BLFF | bl_CORNER |
+| bias_loop phase_margin_deg, drawn block | 68.0 | 81.7 | 72.0 | the CI run of 2026-12-24 (build/signoff/pitro of the clean clone) |
 | core_ripple, 5 MHz sensitivity (%/%) | 0.112 | 0.078 | 0.110 | cr_CORNER |
 | core_ripple with both pumps idle and loop_cap on VCTRL and VBP (%/%) | 0.119 | 0.122 | | rip2_CORNER |
 | Replica tap error at 5 MHz, % of the ripple (tap_ac, schematic) | 0.14 | 0.14 | 0.15 | tap_after_CORNER |

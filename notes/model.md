@@ -121,6 +121,10 @@ N = 7 has the lowest worst case and asserts the boost once in every phase, so th
 
 ## Lock against the transistors
 
+On the redesigned loop (proportional pump at 0.30, C2 1.0 pF, the boost on) the model bench at tt gave 2.445 us against the transistors' 2.485 us, -1.6 % (run model3 under build/dev, 2026-12-24). With the proportional pump at 0.27 and C2 at 1.5 pF the CI run of the same day gave 2.925 against 2.405 us, +21.6 %: at zeta 0.66 the model's phase undershot to -184 ps after its first overshoot, outside the 100 ps band, where the transistors' undershot only to -43 ps, so the settling instant moved by a whole ring of the loop. The model's damping at low zeta is the first thing to look at if the proportional path changes again.
+
+The tables below predate the redesign.
+
 The specification's row asks for the model's lock time within 20 % of the transistors' at typical. The model bench (benches/model.tcl) makes its parameters from block runs and runs pll_lock beside the model in the same folder. The figures below come from the parameter files of `MODEL_STAGE=params signoff sim signoff/pitro.toml model` at each corner (runs m_params2, m_params_ss, m_params_ff) and the pll_lock runs w5_lock_tt, w5_lock_ss and w5_lock_ff, all with the final preset and pump.
 
 | settle_us | Transistors | Model, linear VBP node | Model, replica buffer and clamp |
