@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xcore.fref xcore.ffb clkout xcore.vcod ref vdda#branch vddd#branch
-tran 50p 1.0u 0.1u
+tran 50p 1.4u 0.1u
 let fref = v(xcore.fref)
 let ffb = v(xcore.ffb)
 let vcod = v(xcore.vcod)

@@ -28,7 +28,7 @@ The last CI run of `.ci/run` on a clean clone (2026-12-24, signoff 1.6c, 45 minu
 | Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.49 us | 2.89 us | met |
 | Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 1.8 ps (0.27 pump) | -11.8 ps (0.27 pump) | met |
 | Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.7 ps | 45.5 ps | 28.1 ps | open at ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | CURTT | | | CURST |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.00 mA | | | met |
 | Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 859 MHz | 0 at 538 MHz | 0 at 1163 MHz | met |
 | VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 724 MHz | 111 to 384 MHz | 102 to 1020 MHz | met (CI) |
 | Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.089 | 0.001 | 0.080 | met (CI) |
@@ -41,7 +41,7 @@ The last CI run of `.ci/run` on a clean clone (2026-12-24, signoff 1.6c, 45 minu
 | Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.246 and 0.391 ns, hold 0.313 and 0.150 ns at slow and fast | | | met (CI) |
 | Period jitter estimate, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
 
-The tt lock figures are from the model bench's own whole-circuit run (model3), the ss and ff lock times from runs with the 6 um down switches (lk_CORNER), which move the offset but not the settling, and the ss and ff offsets from the 0.27 pump's CI run. pll_ripple: runs rip3_CORNER, overshoot: ov3_CORNER. The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
+The tt lock figures are from the model bench's own whole-circuit run (model3), the ss and ff lock times from runs with the 6 um down switches (lk_CORNER), which move the offset but not the settling, and the ss and ff offsets from the 0.27 pump's CI run. pll_ripple: runs rip3_CORNER, overshoot: ov3_CORNER, pll_current: a run of the committed deck (window from 0.6 to 1.4 us, 36 ppm) in a scratch copy of the tree. The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
 
 ## Design
 

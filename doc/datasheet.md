@@ -44,7 +44,7 @@ The whole-circuit rows come from `signoff sim` runs of the committed circuit on 
 | Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.49 us | 2.89 us | whole circuit, extracted core | met |
 | Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 1.8 ps | -11.8 ps | whole circuit, extracted core (ss and ff with the 0.27 pump) | met |
 | Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.7 ps | 45.5 ps | 28.1 ps | whole circuit, extracted core | not met at ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | CURTT | | | whole circuit and gate-level dividers | CURST |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.00 mA | | | whole circuit and gate-level dividers | met |
 | Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 859 MHz | 0 at 538 MHz | 0 at 1163 MHz | pll_core, gate-level div_fb | met |
 | Lowest VCO frequency (vco_range) | at most 200 MHz | 134.8 MHz | 111.0 MHz | 102.2 MHz | extracted core | met |
 | Highest VCO frequency (vco_range) | at least 340 MHz | 724.2 MHz | 384.1 MHz | 1020.0 MHz | extracted core | met |
@@ -114,4 +114,4 @@ The drawn core: the bias generator and the ring of four delay cells.
 
 ## Figure of merit
 
-The figure of merit is 10 log10((sigma_t / 1 s)^2 x P / 1 mW). With the period jitter estimate of 3.21 ps rms at tt (delay_noise, a .noise estimate on one delay cell turned into period jitter) and the supply current of 1.34 mA at 1.8 V (pll_current, 2.41 mW), it is -226.1 dB. It is an estimate, because the jitter figure is.
+The figure of merit is 10 log10((sigma_t / 1 s)^2 x P / 1 mW). With the period jitter estimate of 3.22 ps rms at tt (delay_noise, a .noise estimate on one delay cell turned into period jitter) and the supply current of 1.00 mA at 1.8 V (pll_current, 1.81 mW), it is -227.3 dB. It is an estimate, because the jitter figure is.

@@ -70,7 +70,7 @@ The loop was redesigned for a crossover near a twentieth of the comparison frequ
 | overshoot, peak_mhz with no edge lost (ov3_CORNER) | the design, 240 ns record | 858.5 | 537.7 | 1162.7 |
 | pll_ripple, ripple on VDDA alone / VDDD alone (make ripple_split) | proportional pump 0.27, C2 1.5 pF, 2 um down switches | 25.0 / 6.7 | 35.4 / 14.4 | |
 
-The design keeps the proportional pump at 0.30 and C2 at 1.0 pF with the 2 um down switches (runs rip3_CORNER, model3, ov3_CORNER and cur3 below). The 0.27 and 1.5 pF loop went through a whole CI run on a clean clone on 2026-12-24, where the model settled 21.6 % slower than the transistors (2.925 against 2.405 us) and failed its row, pll_current's window from 0.2 to 0.6 us was still settling (167 ppm) and overshoot at ss had 95 ring cycles in its 190 ns record against 96 needed. pll_current now runs to 1 us and overshoot to 240 ns.
+The design keeps the proportional pump at 0.30 and C2 at 1.0 pF with the 2 um down switches (runs rip3_CORNER, model3, ov3_CORNER and cur3 below). The 0.27 and 1.5 pF loop went through a whole CI run on a clean clone on 2026-12-24, where the model settled 21.6 % slower than the transistors (2.925 against 2.405 us) and failed its row, pll_current's window from 0.2 to 0.6 us was still settling (167 ppm) and overshoot at ss had 95 ring cycles in its 190 ns record against 96 needed. overshoot now runs to 240 ns. pll_current to 1 us with its window from 0.2 us read 105.5 ppm (run cur3), and from 0.5 us its phase still drifted by 20.8 ps, so it runs to 1.4 us with its window from 0.6 us, where it reads 36 ppm and 1.00 mA (0.885 mA core, 0.118 mA logic), against 1.34 mA before the pumps shrank.
 
 Before the redesign the ripple row read 63.2, 123.9 and 43.2 ps in the CI run of 2026-12-23.
 
