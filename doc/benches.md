@@ -44,6 +44,25 @@ In pll_current the counters draw nothing in cosimulation, so a second deck (`ben
 
 ## CPU time
 
+The CI run of `.ci/run` on a clean clone on 2026-12-24 (with the proportional pump at 0.27 and C2 at 1.5 pF, both configurations side by side) took 45.0 minutes of wall time on 8 cores (2698 s), against the 30 that CI aims at (pending: ci_wall_time). The wall minutes of each run in it, one ngspice thread a run with up to 8 runs of `pitro.toml` and the `pitro_core.toml` run beside them, so close to their CPU minutes but somewhat longer, read from the run folders:
+
+| Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
+|---|---|---|---|
+| pll_lock (5 us) | 23.4 | 21.7 | 22.7 |
+| pll_ripple | 10.1 | 9.4 | 9.7 |
+| pll_current (0.6 us then) | 9.1 | | |
+| overshoot (190 ns then) | 13.4 | 9.9 | 11.4 |
+| model (its own lock at tt included; started at 22 minutes) | 8.8 after its lock, 23 with it | | |
+| vco_range | 1.5 | 1.4 | 1.9 |
+| vco_supply | 1.4 | 1.4 | 0.9 |
+| bias_loop | 3.3 | 3.1 | 3.2 |
+| bias_startup | 4.6 | 4.3 | 5.1 |
+| delay_noise | 1.0 | 1.2 | 1.0 |
+| cp_match, 30 samples | 8.9 in all | | |
+| logic_flow, logic_bench, logic_reset | 1.8, 0.8, under 0.1 | | |
+
+Since that run pll_current runs to 1.4 us (about 15 minutes at tt) and overshoot to 240 ns (about a quarter longer). The tables below are from the runs of 2026-12-23.
+
 Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run (45 minutes of wall time, 214 CPU minutes, with overshoot not started and pll_current stopped at its 45-minute limit) is described in the README. It predates the near-lock benches and the new overshoot bench, whose times below come from single runs on 2026-12-23, each named by its folder under `build/signoff/`.
 
 | Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
