@@ -52,7 +52,7 @@ The CI run of `.ci/run` on a clean clone on 2026-12-24 (with the proportional pu
 | pll_ripple | 10.1 | 9.4 | 9.7 |
 | pll_current (0.6 us then) | 9.1 | | |
 | overshoot (190 ns then) | 13.4 | 9.9 | 11.4 |
-| model (its own lock at tt included; started at 22 minutes) | 8.8 after its lock, 23 with it | | |
+| model (its own lock at tt included; started at 22 minutes) | about 23 | | |
 | vco_range | 1.5 | 1.4 | 1.9 |
 | vco_supply | 1.4 | 1.4 | 0.9 |
 | bias_loop | 3.3 | 3.1 | 3.2 |
