@@ -9,6 +9,7 @@ RTL := rtl/pll_logic.sv rtl/pll_dividers.sv
 COSIM_LIB := build/cosim/pll_dividers.so
 GL_NETLIST := build/logic/pll_logic_gl.sp
 GL_CELLS := build/logic/pll_logic_cells.txt
+GL_VCO := build/logic/pll_logic_vco_gl.sp
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
 	tap_ac startup_slow_ramp ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
@@ -28,9 +29,9 @@ $(COSIM_LIB): rtl/pll_dividers_cosim.v rtl/pll_dividers.sv
 	mv build/cosim/pll_dividers_cosim.so $@
 
 # Gate-level netlist
-gatelevel: $(GL_NETLIST)
+gatelevel: $(GL_NETLIST) $(GL_VCO)
 
-$(GL_NETLIST) $(GL_CELLS) &: $(RTL) rtl/pll_logic_gl.tcl
+$(GL_NETLIST) $(GL_CELLS) $(GL_VCO) &: $(RTL) rtl/pll_logic_gl.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/pll_logic_gl.tcl
 

@@ -21,12 +21,12 @@ Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold boost outq clkout pl
 Xload clkout 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_16
 Cload clkout 0 50f
 
-* gate-level logic, B = 12, reset released at 2 ns; its ffb drives a copy of
-* the core's ffb buffer
+* gate-level logic of the VCO clock domain, B = 12, O = 2, reset released at
+* 2 ns; its ffb drives a copy of the core's ffb buffer. The reference domain
+* is left out because REF is idle here.
 Vrst rst_n 0 pwl(0 0 2n 0 2.2n {vddd})
-Xlogic vddd 0 refclk vcoclk rst_n tie_low tie_low tie_low
-+ tie_low tie_low tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_high
-+ fref_logic ffb outq hold_logic boost_logic pll_logic
+Xlogic vddd 0 vcoclk rst_n tie_low tie_low tie_high tie_high tie_low tie_low
++ tie_low tie_low tie_low tie_high ffb outq pll_logic_vco
 Xffb_load ffb 0 0 vddd vddd ffb_load sky130_fd_sc_hd__buf_2
 Cw_ffb ffb 0 5f
 
