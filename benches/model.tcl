@@ -42,8 +42,21 @@ wave::main model.tcl {
     cd $folder
 
     # Whole circuit from reset, alongside the block runs
+    # Both records stop at 4.2 us rather than pll_lock's 5 us, because this run
+    # sets the bench's time and the comparison needs only the settling, which
+    # is over by about 3.3 us at tt. A later lock fails the bench as unsettled.
+    set stop 4.2e-6
     if {$stage eq "all"} {
         write_deck pll_lock.sp "* pll_lock for the model at $corner" [file join $root benches pll_lock.sp] {}
+        set handle [open pll_lock.sp r]
+        set text [read $handle]
+        close $handle
+        set old "tran 50p 5u"
+        set at [string first $old $text]
+        if {$at < 0 || $at != [string last $old $text]} { error "pll_lock.sp: '$old' is not there exactly once" }
+        set handle [open pll_lock.sp w]
+        puts -nonewline $handle [string map [list $old "tran 50p [format %g $stop]"] $text]
+        close $handle
         set lockRun [launch pll_lock.sp pll_lock.log]
     }
 
@@ -149,7 +162,7 @@ wave::main model.tcl {
 
         # Model, from reset with the same release
         set model [script_figures [list [info nameofexecutable] [file join $root model run.tcl] \
-            --params model_params.txt --dir model_run --release 0.8e-6]]
+            --params model_params.txt --dir model_run --release 0.8e-6 --stop $stop]]
         set loop [script_figures [list [info nameofexecutable] [file join $root model loop.tcl] --params model_params.txt]]
 
         set transistorSettle [need $transistor settle_us]
