@@ -81,3 +81,16 @@ The first lock of the slower loop at ff settled to 133 ps of static phase offset
 ## Ripple at ss inside the whole circuit
 
 With the control riding VDDA, the drawn core alone moves 0.078 %/% at 5 MHz at ss (core_ripple), but the whole circuit behaves as if the ring moved about twice that. A core_ripple deck with both pumps idle and loop_cap added reads 0.122 to 0.128 %/% at ss (runs rip2_ss_1v62_m40c and r_base under build/dev), 0.096 with the pumps alone and 0.107 with loop_cap alone. The VBP buffer follows 0.979 of the ripple at 5 MHz at ss, and both the pumps' capacitance on VBP and C2 to VDDA pull VBP off that response. Added capacitance from VBP to ground made it worse (0.146 with 30 fF, 0.175 with 80 fF), and so did 300 fF more to VDDA (0.130). With the loop lifting 5 MHz by 1.30 at ss and the VDDD path adding 14.4 ps, the row reads 45.3 ps there (pending list).
+
+## Time step of the cosimulated benches
+
+ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in each log), so pll_lock, pll_ripple and pll_current take far more time points than a plain analog deck would. `set xtrtol=N` in the control block overrides that, and we tried it to bring CI under 30 minutes. On pll_lock at tt (copies of the CI deck under build/exp, 2026-12-24) it does not hold the figures:
+
+| Setting | CPU | settle_us | spo_ps | duty_pct |
+|---|---|---|---|---|
+| trtol 1, reltol 1e-3 (the benches) | 1078 s | 2.4854 | -12.15 | 50.081 |
+| trtol 1, reltol 1e-4 (reference) | 1793 s | 2.4854 | -12.06 | 50.078 |
+| xtrtol 3 | 663 s | 2.4854 | -8.08 | 50.278 |
+| xtrtol 7 | 517 s | 2.5254 | -4.05 | 50.197 |
+
+The benches as they stand agree with the tighter reference within 0.1 ps of offset, while trtol 3 and 7 move the offset by 4 and 8 ps and the output's high time by 8 to 13 ps, so the benches keep ngspice's trtol of 1. pll_ripple with xtrtol 7 read 28.16 ps against 27.72 ps and saved only a third, because its 20 ps step limit sets most of its time points. CI time came instead from the overshoot bench, which now runs only the VCO clock domain of the gate-level logic (logic notes), and from the model bench's own lock record, which stops at 4.2 us.

@@ -117,6 +117,11 @@ The d_cosim delay plus the DAC bridge's rise time must stay between about 0.1 ns
 
 VPWR and VPB connect to VDDD, VGND and VNB to VSS. Register outputs keep their RTL names with the hierarchy flattened (for example `dividers_fb_count_3`, `dividers_tick`, `dividers_out_d`), so a bench can set them with `.ic`. The other nets are numbered.
 
+The same script writes `build/logic/pll_logic_vco_gl.sp`, the VCO clock domain alone, for the overshoot bench. It holds the cells that the outputs ffb and clkout_q and the Gray count reach backwards, cut from the same synthesis with the same instance labels and net names: the domain's reset synchroniser, the prescaler, the half-rate counter, the Gray count, the output divider, fb_gate and out_flop (78 of the 132 instances). The script stops if the cut reaches any input other than vco_clk, rst_n and the B and O pins, so the domain can't quietly grow a path from the reference side. With REF held low in that bench, the reference domain never switches, and in ngspice it still cost about 40 % of the run, because every transistor is evaluated at every step. Its only loads on the VCO domain are the data inputs of two synchroniser flops (on vco_rst_n and the Gray count), neither on a full-rate path. At tt the overshoot bench gave the same figures with either netlist (858.5 MHz peak, 41.6 and 103.2 ps slews, no lost edge) in 460 instead of 790 CPU seconds (runs ov_vco_tt and base_over_tt under build/dev, 2026-12-24).
+
+    .subckt pll_logic_vco VDDD VSS vco_clk rst_n div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0
+    + div_o_3 div_o_2 div_o_1 div_o_0 ffb clkout_q
+
 ## Stock flow
 
 `make flow` (or the logic_flow bench) runs `flow/logic_flow.tcl`, which takes pll_logic from the RTL through the stock OpenROAD flow scripts on sky130hd. It writes `config.mk` and one SDC for each Liberty corner into `build/flow/pll_logic`, runs `make -f $FLOW_HOME/Makefile` there, and then times the final database once for each corner, with only that corner's Liberty loaded and the flow's extracted SPEF. `measure/flow.tcl` reads the figures from the router's log and DRC report and from the two timing logs.
