@@ -81,19 +81,17 @@ The whole circuit with cosimulated counters costs about 4 CPU minutes a simulate
 
 ## Loop figures at the three corners
 
-`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, and C2 of 1.0 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees. The files are runs px_tt_1v80_27c, px_ss_1v62_m40c and px_ff_1v98_125c under build/dev (2026-12-24, 8.1 to 8.4 CPU minutes each). The ff row replaces an earlier one scaled from a run of the 0.27 pump, which it matches within 0.01 in every column.
+`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, and C2 of 0.52 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees. The files are runs c2h_model_tt, c2h_px_ss and c2h_px_ff under build/dev of a scratch copy of the committed circuit (2026-12-24, about 8 CPU minutes each for the block runs).
 
 | Corner | wc / wref | Phase margin | wp / wc | zeta | wn / wref | Error at 5 MHz |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.0394 | 53.5 deg | 9.0 | 0.74 | 0.0247 | 1.17 |
-| ss_1v62_m40c | 0.0656 | 58.3 deg | 6.6 | 1.11 | 0.0292 | 1.34, over the 1.3 target |
-| ff_1v98_125c | 0.0405 | 60.3 deg | 6.3 | 1.02 | 0.0196 | 1.18 |
+| tt_1v80_27c | 0.0396 | 56.7 deg | 17.6 | 0.74 | 0.0247 | 1.165 |
+| ss_1v62_m40c | 0.0661 | 62.4 deg | 12.8 | 1.11 | 0.0292 | 1.298 |
+| ff_1v98_125c | 0.0409 | 64.7 deg | 12.2 | 1.02 | 0.0196 | 1.186 |
 
-At ss the error transfer misses the target by 0.04. A proportional pump at 0.27 with C2 at 1.5 pF brought it to 1.30 (runs px2_CORNER: 1.14, 1.30 and 1.13 at tt, ss and ff, 47.7 to 55.0 degrees), and that loop was built and run in CI, but there its damping at tt fell to 0.66, the model settled 21.6 % slower than the transistors (2.925 against 2.405 us, the model's phase undershot the 100 ps band where the transistors' did not), and the model row failed. The loop went back to 0.30 and 1.0 pF. The ss pending row and the design review (N4) carry the ss figure.
+With C2 at 1.0 pF the same block runs (px_CORNER) gave 1.174, 1.344 and 1.179 at 5 MHz and 53.5, 58.3 and 60.3 degrees: the pole at 6.6 times the crossover at ss added enough lag at 5 MHz to lift the error transfer over the target. The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio, so at ss the crossover sits at 0.066 of the reference against 0.040 at tt. Three other ways to the target were tried first. The proportional pump at 0.40 gave 1.41 at ss. At 0.27 with C2 at 1.5 pF it gave 1.30, but the damping at tt fell to 0.66, the model settled 21.6 % slower than the transistors in CI (2.925 against 2.405 us, its phase undershot the 100 ps band where the transistors' did not), and the model row failed. A scan of the model's figures over the proportional pump, the integrating pump and C2 found only two settings that reach 1.3 at ss with the rest held: the proportional pump at 0.27 again, or C2 halved. Halving C2 also raises the phase margin at every corner and every end of the legal region, because its pole moves from 6 to 9 times the crossover to 12 to 18 times.
 
-At the ends of the legal region the same runs give 54 to 59 degrees at Fref 50 MHz with B 4 and 6, but 35 (tt) to 48 (ss, ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 21 to 33 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
-
-The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio. An earlier proportional pump at 0.40 of the tail current put the ss loop at 0.074 of the reference with an error transfer of 1.41.
+At the ends of the legal region the same runs give 62.7 to 66.9 degrees at Fref 50 MHz with B 4 and 6 and error transfers of 1.21 to 1.28 there, but 36.6 (tt) to 49.8 (ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 25 to 39 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
 
 ## Recorded runs
 
@@ -157,18 +155,22 @@ While REF is stopped the phase detector sees only feedback edges, so DN stays on
 
 ### Ripple on one supply at a time
 
-The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Each run checks lock in its own window as pll_ripple does.
+The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Each run checks lock in its own window as pll_ripple does. The runs below are of the committed circuit (C2 of 0.52 pF), `make ripple_split` on 2026-12-24.
 
 | Corner | Ripple on | Folder | period_pp_ps | fout_error_ppm | CPU | Result |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | VDDA and VDDD | ripple_split_pll_ripple_tt_1v80_27c | 60.4 | 4.5 | 11.0 min | missed |
-| tt_1v80_27c | VDDA alone | ripple_split_ripple_vdda_tt_1v80_27c | 58.0 | 7.5 | 10.8 min | missed |
-| tt_1v80_27c | VDDD alone | ripple_split_ripple_vddd_tt_1v80_27c | 5.9 | 0.2 | 11.2 min | met |
-| ss_1v62_m40c | VDDA and VDDD | ripple_split_pll_ripple_ss_1v62_m40c | 164.9 | -5.4 | 10.1 min | missed |
-| ss_1v62_m40c | VDDA alone | ripple_split_ripple_vdda_ss_1v62_m40c | 164.3 | -0.5 | 9.7 min | missed |
-| ss_1v62_m40c | VDDD alone | ripple_split_ripple_vddd_ss_1v62_m40c | 14.7 | 0.4 | 9.7 min | met |
+| tt_1v80_27c | VDDA and VDDD | ripple_split_pll_ripple_tt_1v80_27c | 27.72 | 18.0 | 6.4 min | met |
+| tt_1v80_27c | VDDA alone | ripple_split_ripple_vdda_tt_1v80_27c | 24.80 | 18.8 | 6.4 min | met |
+| tt_1v80_27c | VDDD alone | ripple_split_ripple_vddd_tt_1v80_27c | 6.74 | 24.2 | 6.9 min | met |
+| ss_1v62_m40c | VDDA and VDDD | ripple_split_pll_ripple_ss_1v62_m40c | 43.78 | 10.5 | 6.9 min | missed |
+| ss_1v62_m40c | VDDA alone | ripple_split_ripple_vdda_ss_1v62_m40c | 32.45 | 11.7 | 6.5 min | met |
+| ss_1v62_m40c | VDDD alone | ripple_split_ripple_vddd_ss_1v62_m40c | 13.70 | 20.3 | 6.7 min | met |
 
-VDDA carries almost all of the deviation, at both corners, and VDDD alone stays well inside the limit. At ss the deviation does not follow the ripple as a sine. The largest period errors come in pairs of adjacent output cycles at two points of each 0.2 us ripple period, 80 ns (two reference periods) apart, +68 ps and then -96 ps, and the periods in between stay within 40 ps of the mean. A near-lock run without ripple at tt gave 2.1 and 11.7 ps in two mismatch samples (see below). The figures match finding L3 of the review of the first whole circuit, in which VDDA alone gave 46.9 ps and VDDD alone 6.5 ps at tt.
+Each supply alone stays inside the limit at ss, and the two together miss it, because the ring's frequency modulation (from VDDA) and the output path's delay modulation (from VDDD) add nearly in phase: 32.5 and 13.7 ps give 43.8 together, against 46.2 in exact phase. At tt VDDA carries most of it. The first circuit gave 58.0 ps from VDDA alone at tt and 164.3 ps at ss, and the loop at 0.27 of the tail current with C2 at 1.5 pF gave 35.4 and 14.4 ps at ss.
+
+### Ripple below the loop's bandwidth
+
+The model's sweep (below) puts more deviation near the loop's bandwidth once C2 is halved: 34.0 against 20.2 ps at 0.71 MHz at tt. pll_ripple at ss with the ripple at 0.7143 MHz and a window of one ripple period (0.3 to 1.7 us, 210 output periods), in scratch copies of the tree with each C2, read 9.12 ps with 0.52 pF and 7.85 ps with 1.0 pF (run lf_ss, 2026-12-24; read with the drift check opened to 1 ns, because over a 1.4 us window the slow loop's phase moves by 33 to 36 ps, and the bench would refuse it as unsettled). The transistors gain 1.3 ps there, far less than the model suggests, and stay far inside 40 ps.
 
 ## Loop model records
 
@@ -253,22 +255,22 @@ All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 
 
 ### Ripple sweep (model)
 
-`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-24 (13 runs). The parameter file is that of the model bench's parameter stage at tt_1v80_27c on the redesigned loop and drawn core, with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run pr_tt under build/dev). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.10 %/% from 0.5 to 2 MHz, 0.112 at 5 MHz, 0.139 at 10 MHz and 0.240 at 25 MHz, against 0.089 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 5 us over an even number of whole ripple periods, at least 1 us. The window opened at 3 us before the loop was slowed, and there every run was refused as still settling (181 to 673 ppm off). build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path.
+`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-24 (13 runs, 1.9 CPU minutes). The parameter file is that of the model bench's parameter stage at tt_1v80_27c on the committed loop (C2 of 0.52 pF) and drawn core, with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run c2h_pr_tt under build/dev of a scratch copy of the tree). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.10 %/% from 0.5 to 2 MHz, 0.112 at 5 MHz, 0.139 at 10 MHz and 0.240 at 25 MHz, against 0.089 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 5 us over an even number of whole ripple periods, at least 1 us. build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path. The last column is the same file with C2 set back to 1.03 pF, for comparison.
 
-| Ripple (MHz) | Period deviation (ps p-p, model) | Fout error (ppm, model) |
-|---|---|---|
-| 0.5000 | 13.38 | 0.52 |
-| 0.7143 | 17.16 | 0.72 |
-| 1.0204 | 18.38 | 0.38 |
-| 1.4563 | 18.36 | -2.55 |
-| 2.0833 | 17.70 | 0.71 |
-| 2.9412 | 17.96 | 1.09 |
-| 4.1667 | 18.29 | 0.86 |
-| 5.0000 | 18.27 | 1.09 |
-| 6.0000 | 19.07 | 2.38 |
-| 8.8235 | 20.79 | 2.06 |
-| 12.5000 | 23.76 | 1.03 |
-| 16.6667 | 27.05 | -0.32 |
-| 25.0000 | 32.97 | 1.11 |
+| Ripple (MHz) | Period deviation (ps p-p, model) | Fout error (ppm, model) | With C2 at 1.03 pF (ps p-p, model) |
+|---|---|---|---|
+| 0.5000 | 31.66 | 0.24 | 17.59 |
+| 0.7143 | 34.01 | 0.34 | 20.19 |
+| 1.0204 | 30.74 | -1.09 | 20.12 |
+| 1.4563 | 26.25 | -12.39 | 19.25 |
+| 2.0833 | 22.22 | 0.31 | 18.47 |
+| 2.9412 | 20.42 | 0.49 | 18.04 |
+| 4.1667 | 18.11 | 0.39 | 18.10 |
+| 5.0000 | 18.13 | 0.46 | 18.02 |
+| 6.0000 | 19.88 | 2.39 | 19.28 |
+| 8.8235 | 21.69 | 3.24 | 21.23 |
+| 12.5000 | 24.00 | 0.45 | 24.12 |
+| 16.6667 | 27.65 | 0.08 | 27.48 |
+| 25.0000 | 32.94 | 0.47 | 32.92 |
 
-Every point gave a figure. The loop no longer has a peak near 4 MHz: the deviation rises from 13.4 ps at 0.5 MHz to about 18 ps from 1 to 5 MHz, where the loop follows less and less of the ring's modulation, and then with the ring's own sensitivity to 33.0 ps at 25 MHz. At 5 MHz the model gives 18.3 ps, against 25.0 ps on transistors with the ripple on VDDA alone and 26.6 ps on both supplies (make ripple_split). The sweep of the previous loop gave 50.0 ps at 5 MHz and a peak of 54.8 ps near 4 MHz.
+Every point gave a figure. From 3 MHz up the two capacitors give the same deviation, which rises with the ring's own sensitivity to 32.9 ps at 25 MHz. Below the loop's bandwidth the smaller C2 lets each reference cycle's correction through to the period in fewer output cycles, and the model puts a broad rise of up to 34.0 ps near 0.7 MHz. The transistors show much less of it (9.1 against 7.9 ps at ss, 0.71 MHz, above), so this part of the curve is the model's weakest. At 5 MHz the model gives 18.1 ps, against 24.8 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split).
