@@ -4,7 +4,7 @@
 
 * C1, 28 units of 30 x 30 um, about 1.82 pF each and 51 pF in all at tt
 * With the pumps at 0.19 and 0.30 of the tail current this puts the crossover
-* near a twentieth of a 25 MHz comparison frequency at B = 12, zeta 0.74 to 1.1.
+* near a twentieth of a 25 MHz comparison frequency at B = 12, zeta near 1.
 Xc1_1 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ largest square unit kept in one instance
 Xc1_2 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_3 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
