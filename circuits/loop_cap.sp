@@ -3,7 +3,7 @@
 .subckt loop_cap VDDA VCTRL VBP
 
 * C1, 28 units of 30 x 30 um, about 1.82 pF each and 51 pF in all at tt
-* With the pumps at 0.19 and 0.30 of the tail current this puts the crossover
+* With the pumps at 0.19 and 0.40 of the tail current this puts the crossover
 * near a twentieth of a 25 MHz comparison frequency at B = 12, zeta near 1.
 Xc1_1 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ largest square unit kept in one instance
 Xc1_2 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
@@ -34,8 +34,8 @@ Xc1_26 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_27 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_28 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
-* C2, one 16 x 16 um unit, about 0.52 pF
-Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1  $ with the 17 kohm at VBP a pole near 18 MHz; at 1.0 pF its lag left the ss loop lifting 5 MHz by 1.34
+* C2, one 22.5 x 22.5 um unit, about 1.0 pF
+Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 mf=1  $ with the 17 kohm at VBP a pole near 9 MHz, nine times the crossover at B = 12, so B = 4 keeps its margin
 
 * wire load
 Cw_vctrl VCTRL VDDA 10f
