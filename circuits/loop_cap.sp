@@ -3,8 +3,8 @@
 .subckt loop_cap VDDA VCTRL VBP
 
 * C1, 28 units of 30 x 30 um, about 1.82 pF each and 51 pF in all at tt
-* With the pumps at 0.19 and 0.40 of the tail current this puts the crossover
-* near a twentieth of a 25 MHz comparison frequency at B = 12, zeta near 1.
+* With the pumps at 0.19 and 0.30 of the tail current this puts the crossover
+* near a twentieth of a 25 MHz comparison frequency at B = 12, zeta 0.74 to 1.1.
 Xc1_1 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ largest square unit kept in one instance
 Xc1_2 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_3 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
@@ -35,7 +35,7 @@ Xc1_27 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 Xc1_28 VCTRL VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1  $ C1 unit
 
 * C2, one 22.5 x 22.5 um unit, about 1.0 pF
-Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 mf=1  $ with the 17 kohm at VBP a pole near 9 MHz, nine times the crossover at B = 12, so B = 4 keeps its margin
+Xc2 VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 mf=1  $ pole near 9 MHz with the 17 kohm at VBP; at 0.52 pF two of five mismatch samples had not settled by 5 us
 
 * wire load
 Cw_vctrl VCTRL VDDA 10f
