@@ -81,17 +81,26 @@ The whole circuit with cosimulated counters costs about 4 CPU minutes a simulate
 
 ## Loop figures at the three corners
 
-`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, and C2 of 0.52 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees. The files are runs c2h_model_tt, c2h_px_ss and c2h_px_ff under build/dev of a scratch copy of the committed circuit (2026-12-24, about 8 CPU minutes each for the block runs).
+`make model_loop PARAMS=FILE` on the parameter files that the model bench's parameter stage wrote from block runs on the drawn core (`MODEL_STAGE=params signoff sim signoff/pitro.toml model --corner CORNER`), with C1 of 51 pF, the integrating pump at 0.19 and the proportional pump at 0.30 of the tail current, and C2 of 1.0 pF. These are model figures. The targets at Fref 25 MHz, B 12 are an error transfer of at most 1.3 at 5 MHz and at least 45 degrees. The files are runs px_tt_1v80_27c, px_ss_1v62_m40c and px_ff_1v98_125c under build/dev (2026-12-24, 8.1 to 8.4 CPU minutes each). The ff row replaces an earlier one scaled from a run of the 0.27 pump, which it matches within 0.01 in every column.
 
 | Corner | wc / wref | Phase margin | wp / wc | zeta | wn / wref | Error at 5 MHz |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.0396 | 56.7 deg | 17.6 | 0.74 | 0.0247 | 1.165 |
-| ss_1v62_m40c | 0.0661 | 62.4 deg | 12.8 | 1.11 | 0.0292 | 1.298 |
-| ff_1v98_125c | 0.0409 | 64.7 deg | 12.2 | 1.02 | 0.0196 | 1.186 |
+| tt_1v80_27c | 0.0394 | 53.5 deg | 9.0 | 0.74 | 0.0247 | 1.174 |
+| ss_1v62_m40c | 0.0656 | 58.3 deg | 6.6 | 1.11 | 0.0292 | 1.344, over the 1.3 target |
+| ff_1v98_125c | 0.0405 | 60.3 deg | 6.3 | 1.02 | 0.0196 | 1.179 |
 
-With C2 at 1.0 pF the same block runs (px_CORNER) gave 1.174, 1.344 and 1.179 at 5 MHz and 53.5, 58.3 and 60.3 degrees: the pole at 6.6 times the crossover at ss added enough lag at 5 MHz to lift the error transfer over the target. The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio, so at ss the crossover sits at 0.066 of the reference against 0.040 at tt. Three other ways to the target were tried first. The proportional pump at 0.40 gave 1.41 at ss. At 0.27 with C2 at 1.5 pF it gave 1.30, but the damping at tt fell to 0.66, the model settled 21.6 % slower than the transistors in CI (2.925 against 2.405 us, its phase undershot the 100 ps band where the transistors' did not), and the model row failed. A scan of the model's figures over the proportional pump, the integrating pump and C2 found only two settings that reach 1.3 at ss with the rest held: the proportional pump at 0.27 again, or C2 halved. Halving C2 also raises the phase margin at every corner and every end of the legal region, because its pole moves from 6 to 9 times the crossover to 12 to 18 times.
+The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.43 at ss, 0.34 at ff), although the self-biased form keeps the rest of the loop in ratio, so at ss the crossover sits at 0.066 of the reference against 0.039 at tt, and C2's pole adds enough lag at 5 MHz to lift the error transfer over the target. Four loops have been tried for it:
 
-At the ends of the legal region the same runs give 62.7 to 66.9 degrees at Fref 50 MHz with B 4 and 6 and error transfers of 1.21 to 1.28 there, but 36.6 (tt) to 49.8 (ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 25 to 39 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
+| Loop | Error at 5 MHz, ss | What else moved | Kept |
+|---|---|---|---|
+| Proportional pump 0.40, an earlier C2 | 1.41 | | no |
+| Proportional pump 0.27, C2 1.5 pF (runs px2_CORNER) | 1.30 | zeta 0.66 at tt; in CI the model settled 21.6 % slower than the transistors (2.925 against 2.405 us) and the model row failed | no |
+| Proportional pump 0.30, C2 1.0 pF | 1.34 | | yes |
+| Proportional pump 0.30, C2 0.52 pF (16 x 16 um, runs c2h_* in a scratch copy) | 1.298 | see below | no |
+
+A scan of the model's figures over the proportional pump, the integrating pump and C2 found only two settings that reach 1.3 at ss with the rest held: the proportional pump at 0.27 again, or C2 halved. Halved, C2's pole moves to 12 to 18 times the crossover and the phase margin rises at every corner (56.7, 62.4 and 64.7 degrees). On transistors that loop gave 27.72, 43.78 and 28.96 ps on the ripple row (tt, ss, ff), against 27.7, 45.5 and 28.1, locked from reset in 2.73, 2.45 and 2.73 us against 2.49, 2.45 and 2.85, and the model bench read -8.8 %. Two of the five fixed-seed mismatch samples of `make spo_mismatch` had not settled by the end of the 5 us record, where all five settle by 3.17 us with 1.0 pF (below). In both the detector slipped cycles until about 2.4 us, the boost was released with 10 to 11 ns of phase error left, and the phase then came within 100 ps only at about 4.7 to 4.8 us, and still moved by more than 100 ps over the last ten reference cycles. So C2 stays at 1.0 pF, and the ss figure stays open (pending: loop_error_transfer_ss).
+
+At the ends of the legal region the same runs give 54 to 59 degrees at Fref 50 MHz with B 4 and 6, but 35 (tt) to 48 (ss, ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 21 to 33 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
 
 ## Recorded runs
 
@@ -102,7 +111,7 @@ Runs that are too long or too special for CI are make targets. Each writes a scr
 | `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp and the restart case stay in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
 | `make ripple_split` | pll_ripple as in CI, with the ripple on VDDA alone and on VDDD alone, at tt and ss |
 | `make zeta_b34` | pll_lock with Fref 10 MHz and B = 34 (Fvco 340 MHz, CLKOUT 170 MHz) to 9.6 us, at tt (ss with `tclsh benches/zeta_b34.tcl ss_1v62_m40c`) |
-| `make spo_mismatch` | pll_ripple's near-lock start without ripple to 2.2 us, five fixed-seed mismatch samples at tt, static phase offset read from 1.2 to 2.2 us |
+| `make spo_mismatch` | pll_lock from reset, five fixed-seed mismatch samples at tt, static phase offset over the last ten reference cycles |
 
 ### Start-up after a 100 us supply ramp
 
@@ -118,15 +127,19 @@ The slow ramp starts the ring at every corner. The restart case of the same deck
 
 ### Static phase offset with mismatch
 
-The limit is the specification's 50 ps. Each sample draws its own mismatch for every device (fixed seeds 1 to 5 in `signoff sim --samples`), so the pumps, the phase detector and the ring all differ from the typical circuit.
+The limit is the specification's 50 ps. Each sample draws its own mismatch for every device (fixed seeds 1 to 5 in `signoff sim --samples`), so the pumps, the phase detector and the ring all differ from the typical circuit. Each sample is pll_lock as in CI, from reset with HOLD and the boost, and lock.tcl reads its offset over the last ten reference cycles of the 5 us record. The five samples ran side by side on 2026-12-24 (folder spo_mismatch_tt_1v80_27c, 91.7 CPU minutes in all).
 
-| Sample (tt_1v80_27c) | Folder | spo_ps | period_pp_ps, no ripple | fout_error_ppm | Result |
-|---|---|---|---|---|---|
-| 1 | spo_mismatch_tt_1v80_27c | -12.6 | 11.7 | 0.01 | met |
-| 2 | spo_mismatch_tt_1v80_27c | 9.7 | 2.1 | 0.01 | met |
-| 3 to 5 | spo_mismatch_tt_1v80_27c | not finished | | | stopped for time |
+| Sample (tt_1v80_27c) | spo_ps | settle_us | fout_error_ppm | Result |
+|---|---|---|---|---|
+| 1 | -10.02 | 2.61 | 3.02 | met |
+| 2 | 3.38 | 3.17 | 5.93 | met |
+| 3 | -19.04 | 2.49 | -16.81 | met |
+| 4 | 11.13 | 3.17 | 3.63 | met |
+| 5 | 17.72 | 2.29 | -2.38 | met |
 
-Only two of the five samples were run, so the row is still open. The first attempt (`spo_mismatch_1us_attempt`) read the window from 0.2 to 1.0 us as pll_ripple does, and samples 1, 2 and 4 were 1095, 541 and 2270 ppm off there. The near-lock search runs the ring alone, and with mismatch its devices draw other values than the same devices in the whole circuit, so the start misses the sample's own 300 MHz point. The first phase error was 3.2 ns in sample 1 and 17 ns in sample 4, and the loop needed about 0.7 us to settle. With the run lengthened to 2.2 us and the window from 1.2 us, both samples held their offset within 2 ps over the window. A sample costs about 15 CPU minutes (2.2 us of whole circuit and the search, 35.2 CPU minutes for the two samples and the start of two more), so five samples would take about 75 CPU minutes, close to a third of the 240 CPU minutes that CI has on 8 cores in 30 minutes. A near-lock search that draws the same mismatch as the whole circuit would let the run stay at 1 us.
+All five are within 50 ps, the widest at -19.0 ps, and they settle within 2.29 to 3.17 us of release, inside the lock row's 1 us of reserve. The same seeds on the C2 of 0.52 pF that was tried for the error transfer (above) gave -2.03, -18.82 and 17.58 ps in samples 1, 3 and 5, and samples 2 and 4 had not settled by the end of the record (folder spo_mismatch_c2half_tt_1v80_27c).
+
+The first form of this run started near lock, as pll_ripple does, and it did not work for the slower loop. The near-lock search runs the ring alone, and with mismatch its devices draw other values than the same devices in the whole circuit, so a sample starts off its own 300 MHz point (first phase errors of 3.2 to 17 ns), and the near-lock decks hold the boost off. On the previous loop two samples settled within 2.2 us (-12.6 and 9.7 ps). On this one, three of five were still 147 to 3400 ppm off at 2.2 us, sample 4 still slipping cycles (folder spo_mismatch_nearlock_tt_1v80_27c). A start from reset costs about 18 CPU minutes a sample against 16, and every sample locks.
 
 ### Lock at Fref 10 MHz and B = 34
 
@@ -168,9 +181,9 @@ The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Ea
 
 Each supply alone stays inside the limit at ss, and the two together miss it, because the ring's frequency modulation (from VDDA) and the output path's delay modulation (from VDDD) add nearly in phase: 32.5 and 13.7 ps give 43.8 together, against 46.2 in exact phase. At tt VDDA carries most of it. The first circuit gave 58.0 ps from VDDA alone at tt and 164.3 ps at ss, and the loop at 0.27 of the tail current with C2 at 1.5 pF gave 35.4 and 14.4 ps at ss.
 
-### Ripple below the loop's bandwidth
+### Ripple below the loop's bandwidth, with C2 halved
 
-The model's sweep (below) puts more deviation near the loop's bandwidth once C2 is halved: 34.0 against 20.2 ps at 0.71 MHz at tt. pll_ripple at ss with the ripple at 0.7143 MHz and a window of one ripple period (0.3 to 1.7 us, 210 output periods), in scratch copies of the tree with each C2, read 9.12 ps with 0.52 pF and 7.85 ps with 1.0 pF (run lf_ss, 2026-12-24; read with the drift check opened to 1 ns, because over a 1.4 us window the slow loop's phase moves by 33 to 36 ps, and the bench would refuse it as unsettled). The transistors gain 1.3 ps there, far less than the model suggests, and stay far inside 40 ps.
+The model's sweep puts more deviation near the loop's bandwidth when C2 is halved: 34.0 against 20.2 ps at 0.71 MHz at tt (the sweep's parameter file with C2 at 0.53 pF). Each reference cycle's correction then reaches the period in fewer output cycles. pll_ripple at ss with the ripple at 0.7143 MHz and a window of one ripple period (0.3 to 1.7 us, 210 output periods), in scratch copies of the tree with each C2, read 9.12 ps with 0.52 pF and 7.85 ps with 1.0 pF (runs lf_ss, 2026-12-24; read with the drift check opened to 1 ns, because over a 1.4 us window the slow loop's phase moves by 33 to 36 ps, and the bench would refuse it as unsettled). The transistors gain 1.3 ps there, far less than the model suggests, and both stay far inside 40 ps. C2 stayed at 1.0 pF for the lock time, not for this.
 
 ## Loop model records
 
