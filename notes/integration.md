@@ -94,3 +94,11 @@ ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE device ("Red
 | xtrtol 7 | 517 s | 2.5254 | -4.05 | 50.197 |
 
 The benches as they stand agree with the tighter reference within 0.1 ps of offset, while trtol 3 and 7 move the offset by 4 and 8 ps and the output's high time by 8 to 13 ps, so the benches keep ngspice's trtol of 1. pll_ripple with xtrtol 7 read 28.16 ps against 27.72 ps and saved only a third, because its 20 ps step limit sets most of its time points. CI time came instead from the overshoot bench, which now runs only the VCO clock domain of the gate-level logic (logic notes), and from the model bench's own lock record, which stops at 4.2 us.
+
+## C2 halved for the ss error transfer
+
+The model puts the ss loop's error transfer at 5 MHz at 1.34, over the 1.3 target, and halving C2 to 0.52 pF brings it to 1.30 while raising the phase margin at every corner. On transistors it improved the ripple row at ss by 1.7 ps, but it made the lock from reset less robust: at tt the nominal run settled in 2.73 instead of 2.49 us, and two of five mismatch samples had not settled within the 5 us record. In both, the boost was released after seven clean periods with 10 to 11 ns of phase error still left, and the slow loop then needed more than 2 us to bring it inside 100 ps. With 1.0 pF the same samples settled by 3.17 us. C2 stays at 1.0 pF. The boost's release, which counts clean periods but not the size of the phase error, is the weaker part, and it is what the next change to the loop should look at (bench notes, loop figures).
+
+## Offset with mismatch from a near-lock start
+
+`make spo_mismatch` first started each sample near lock. With mismatch, the ring-only search lands off the sample's own 300 MHz point, and on the slower loop, with the boost held off, three of five samples were still slipping or drifting at 2.2 us. The run now starts each sample from reset, as pll_lock does.
