@@ -168,18 +168,18 @@ While REF is stopped the phase detector sees only feedback edges, so DN stays on
 
 ### Ripple on one supply at a time
 
-The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Each run checks lock in its own window as pll_ripple does. The runs below are of the committed circuit (C2 of 0.52 pF), `make ripple_split` on 2026-12-24.
+The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Each run checks lock in its own window as pll_ripple does. The runs below are of the committed circuit, `make ripple_split` on 2026-12-24.
 
 | Corner | Ripple on | Folder | period_pp_ps | fout_error_ppm | CPU | Result |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | VDDA and VDDD | ripple_split_pll_ripple_tt_1v80_27c | 27.72 | 18.0 | 6.4 min | met |
-| tt_1v80_27c | VDDA alone | ripple_split_ripple_vdda_tt_1v80_27c | 24.80 | 18.8 | 6.4 min | met |
-| tt_1v80_27c | VDDD alone | ripple_split_ripple_vddd_tt_1v80_27c | 6.74 | 24.2 | 6.9 min | met |
-| ss_1v62_m40c | VDDA and VDDD | ripple_split_pll_ripple_ss_1v62_m40c | 43.78 | 10.5 | 6.9 min | missed |
-| ss_1v62_m40c | VDDA alone | ripple_split_ripple_vdda_ss_1v62_m40c | 32.45 | 11.7 | 6.5 min | met |
-| ss_1v62_m40c | VDDD alone | ripple_split_ripple_vddd_ss_1v62_m40c | 13.70 | 20.3 | 6.7 min | met |
+| tt_1v80_27c | VDDA and VDDD | ripple_split_pll_ripple_tt_1v80_27c | 27.72 | 20.6 | 7.3 min | met |
+| tt_1v80_27c | VDDA alone | ripple_split_ripple_vdda_tt_1v80_27c | 25.71 | 21.1 | 7.4 min | met |
+| tt_1v80_27c | VDDD alone | ripple_split_ripple_vddd_tt_1v80_27c | 7.11 | 25.4 | 7.2 min | met |
+| ss_1v62_m40c | VDDA and VDDD | ripple_split_pll_ripple_ss_1v62_m40c | 45.47 | 13.4 | 6.3 min | missed |
+| ss_1v62_m40c | VDDA alone | ripple_split_ripple_vdda_ss_1v62_m40c | 34.71 | 13.3 | 6.6 min | met |
+| ss_1v62_m40c | VDDD alone | ripple_split_ripple_vddd_ss_1v62_m40c | 14.52 | 24.1 | 6.4 min | met |
 
-Each supply alone stays inside the limit at ss, and the two together miss it, because the ring's frequency modulation (from VDDA) and the output path's delay modulation (from VDDD) add nearly in phase: 32.5 and 13.7 ps give 43.8 together, against 46.2 in exact phase. At tt VDDA carries most of it. The first circuit gave 58.0 ps from VDDA alone at tt and 164.3 ps at ss, and the loop at 0.27 of the tail current with C2 at 1.5 pF gave 35.4 and 14.4 ps at ss.
+Each supply alone stays inside the limit at ss, and the two together miss it, because the ring's frequency modulation (from VDDA) and the output path's delay modulation (from VDDD) add nearly in phase: 34.7 and 14.5 ps give 45.5 together, against 49.2 in exact phase. At tt VDDA carries most of it. The first circuit gave 58.0 ps from VDDA alone at tt and 164.3 ps at ss, and the loop at 0.27 of the tail current with C2 at 1.5 pF gave 35.4 and 14.4 ps at ss. With C2 at 0.52 pF (not kept) the ss figures were 32.45 and 13.70 ps alone and 43.78 ps together.
 
 ### Ripple below the loop's bandwidth, with C2 halved
 
