@@ -268,22 +268,22 @@ All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 
 
 ### Ripple sweep (model)
 
-`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-24 (13 runs, 1.9 CPU minutes). The parameter file is that of the model bench's parameter stage at tt_1v80_27c on the committed loop (C2 of 0.52 pF) and drawn core, with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run c2h_pr_tt under build/dev of a scratch copy of the tree). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.10 %/% from 0.5 to 2 MHz, 0.112 at 5 MHz, 0.139 at 10 MHz and 0.240 at 25 MHz, against 0.089 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 5 us over an even number of whole ripple periods, at least 1 us. build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path. The last column is the same file with C2 set back to 1.03 pF, for comparison.
+`make ripple_sweep PARAMS=...` put 20 mV peak on VDDA at 13 frequencies, 150 MHz / n for n from 300 to 6 in log steps with 5 MHz added, on 2026-12-24 (13 runs, 1.9 CPU minutes). The parameter file is that of the model bench's parameter stage at tt_1v80_27c on the committed loop and drawn core, with the ring's ripple response, `MODEL_STAGE=params MODEL_RIPPLE="0.5e6 1e6 2e6 5e6 10e6 25e6" signoff sim signoff/pitro.toml model --corner tt_1v80_27c` (run pr_tt under build/dev). There core_ripple holds the control from VDDA and puts the ripple on at each of the six frequencies, and S came out 0.10 %/% from 0.5 to 2 MHz, 0.112 at 5 MHz, 0.139 at 10 MHz and 0.240 at 25 MHz, against 0.089 static from vco_supply. Each run starts from reset with the ripple on, and `measure/clock.tcl` reads the CLKOUT period deviation from 5 us over an even number of whole ripple periods, at least 1 us. build/model/ripple_sweep.txt holds the two columns (Hz, ps). The delay between the VCO and CLKOUT is not modelled, so these figures hold the ring's frequency modulation and the loop's answer to it, and not the delay modulation of the output path. The last column is the same file with C2 at 0.53 pF, the trial that was not kept.
 
-| Ripple (MHz) | Period deviation (ps p-p, model) | Fout error (ppm, model) | With C2 at 1.03 pF (ps p-p, model) |
+| Ripple (MHz) | Period deviation (ps p-p, model) | Fout error (ppm, model) | With C2 at 0.53 pF (ps p-p, model) |
 |---|---|---|---|
-| 0.5000 | 31.66 | 0.24 | 17.59 |
-| 0.7143 | 34.01 | 0.34 | 20.19 |
-| 1.0204 | 30.74 | -1.09 | 20.12 |
-| 1.4563 | 26.25 | -12.39 | 19.25 |
-| 2.0833 | 22.22 | 0.31 | 18.47 |
-| 2.9412 | 20.42 | 0.49 | 18.04 |
-| 4.1667 | 18.11 | 0.39 | 18.10 |
-| 5.0000 | 18.13 | 0.46 | 18.02 |
-| 6.0000 | 19.88 | 2.39 | 19.28 |
-| 8.8235 | 21.69 | 3.24 | 21.23 |
-| 12.5000 | 24.00 | 0.45 | 24.12 |
-| 16.6667 | 27.65 | 0.08 | 27.48 |
-| 25.0000 | 32.94 | 0.47 | 32.92 |
+| 0.5000 | 17.59 | 0.25 | 31.66 |
+| 0.7143 | 20.20 | 0.36 | 34.01 |
+| 1.0204 | 20.12 | -0.86 | 30.74 |
+| 1.4563 | 19.25 | -6.34 | 26.25 |
+| 2.0833 | 18.47 | 0.34 | 22.22 |
+| 2.9412 | 18.04 | 0.69 | 20.42 |
+| 4.1667 | 18.10 | 0.42 | 18.11 |
+| 5.0000 | 18.02 | 0.50 | 18.13 |
+| 6.0000 | 19.28 | 2.02 | 19.88 |
+| 8.8235 | 21.23 | 2.16 | 21.69 |
+| 12.5000 | 24.12 | 0.48 | 24.00 |
+| 16.6667 | 27.48 | -0.75 | 27.65 |
+| 25.0000 | 32.92 | 0.51 | 32.94 |
 
-Every point gave a figure. From 3 MHz up the two capacitors give the same deviation, which rises with the ring's own sensitivity to 32.9 ps at 25 MHz. Below the loop's bandwidth the smaller C2 lets each reference cycle's correction through to the period in fewer output cycles, and the model puts a broad rise of up to 34.0 ps near 0.7 MHz. The transistors show much less of it (9.1 against 7.9 ps at ss, 0.71 MHz, above), so this part of the curve is the model's weakest. At 5 MHz the model gives 18.1 ps, against 24.8 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split).
+Every point gave a figure. The deviation stays near 18 to 20 ps from 0.5 to 6 MHz, with no peak near the loop's bandwidth, and then rises with the ring's own sensitivity to 32.9 ps at 25 MHz. At 5 MHz the model gives 18.0 ps, against 25.7 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split). The earlier sweep of this loop, from a parameter file of the 0.27 pump, gave 13.4 ps at 0.5 MHz and 18.3 ps at 5 MHz, and the first loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
