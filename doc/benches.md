@@ -286,4 +286,4 @@ All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 
 | 16.6667 | 27.48 | -0.75 | 27.65 |
 | 25.0000 | 32.92 | 0.51 | 32.94 |
 
-Every point gave a figure. The deviation stays near 18 to 20 ps from 0.5 to 6 MHz, with no peak near the loop's bandwidth, and then rises with the ring's own sensitivity to 32.9 ps at 25 MHz. At 5 MHz the model gives 18.0 ps, against 25.7 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split). The earlier sweep of this loop, from a parameter file of the 0.27 pump, gave 13.4 ps at 0.5 MHz and 18.3 ps at 5 MHz, and the first loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
+Every point gave a figure. The deviation stays near 18 to 20 ps from 0.5 to 6 MHz, with no peak near the loop's bandwidth, and then rises with the ring's own sensitivity to 32.9 ps at 25 MHz. At 5 MHz the model gives 18.0 ps, against 25.7 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split). The sweep recorded before this one, from an earlier parameter file of the redesigned loop, gave 13.4 ps at 0.5 MHz and 18.3 ps at 5 MHz, and the first loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
