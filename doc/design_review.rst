@@ -10,8 +10,9 @@ covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
 M1 to M8 from the review of the landing that added the model, the logic
 benches and the flow, W1 to W7 from the review of the built specification,
-V1 to V5 from the review of the revised loop plan, and N1 to N4 from the
-review of the landing that redesigned the loop and the bias generator.
+V1 to V5 from the review of the revised loop plan, and N1 to N5 from the
+review of the landing that redesigned the loop and the bias generator and
+from the runs that followed it.
 Cases marked open belong to the work on lock over the whole divider range.
 
 .. list-table::
@@ -155,11 +156,11 @@ Cases marked open belong to the work on lock over the whole divider range.
        phase offset budget counts (20 of 50 ps) is never simulated with
        the leakage and path terms.
      - moderate
-     - make spo_mismatch: the near-lock start with fixed-seed mismatch
-       samples, printing spo_ps once locked.
-     - Two of five samples at tt gave -12.6 and +9.7 ps. At about 15 CPU
-       minutes a sample it is not a CI row yet, and it is on the pending
-       list.
+     - make spo_mismatch: pll_lock from reset with five fixed-seed
+       mismatch samples, printing spo_ps once locked.
+     - All five samples at tt are within 50 ps (-19.0 to 17.7 ps) and
+       settle within 3.17 us. At about 18 CPU minutes a sample it stays a
+       recorded run outside CI.
    * - L1
      - Reset did not preset the loop. HOLD's 5 uA pull-up moved the 29 pF of
        C1 by about 0.17 V a microsecond, so pll_lock started wherever the
@@ -331,8 +332,8 @@ Cases marked open belong to the work on lock over the whole divider range.
      - C1 of 51 pF, the integrating pump at 0.19 of the tail current, the
        proportional pump at 0.30, C2 of 1.0 pF. make model_loop gives an
        error transfer of 1.17, 1.34 and 1.18 at 5 MHz and 53.5, 58.3 and
-       60.3 degrees at tt, ss and ff (Fref 25 MHz, B 12; ff scaled from a
-       neighbouring run). ss misses the 1.3 target by 0.04 (N4).
+       60.3 degrees at tt, ss and ff (Fref 25 MHz, B 12, runs px_CORNER).
+       ss misses the 1.3 target by 0.04 (N4).
      - make model_loop on the model bench's parameter files; the bench
        notes tabulate it
    * - W2
@@ -452,6 +453,18 @@ Cases marked open belong to the work on lock over the whole divider range.
        smaller proportional pump that met it at ss left tt at zeta 0.66,
        where the model no longer agreed with the transistors within 20 %.
      - moderate
-     - None yet. The proportional legs switched from B must be checked at all
-       three corners.
-     - make model_loop on each corner's parameter file
+     - None that holds the rest. C2 halved to 0.52 pF met it (1.298) and
+       gained 1.7 ps on the ss ripple row, but two of five mismatch samples
+       then had not settled within 5 us, so C2 stays at 1.0 pF (N5). Open.
+     - make model_loop on each corner's parameter file (pending:
+       loop_error_transfer_ss)
+   * - N5
+     - The boost is released after seven clean comparison periods, however
+       large the phase error still is. With C2 at 0.52 pF two mismatch
+       samples at tt were released with 10 to 11 ns left and had not
+       settled by 5 us; with 1.0 pF the worst of the same five settles in
+       3.17 us, and the nominal corners in 2.45 to 2.85 us.
+     - moderate
+     - C2 kept at 1.0 pF. A release that also waits for a small phase error
+       belongs to the work on lock over the divider range. Open.
+     - make spo_mismatch (settle_us of each sample), pll_lock settle_us
