@@ -12,7 +12,7 @@ GL_CELLS := build/logic/pll_logic_cells.txt
 GL_VCO := build/logic/pll_logic_vco_gl.sp
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	tap_ac startup_slow_ramp ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
+	tap_ac startup_slow_ramp bias_restart ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -117,6 +117,9 @@ tap_ac: all
 # Recorded runs, outside CI; each appends its lines to build/records/summary.txt
 startup_slow_ramp: all
 	tclsh benches/startup_slow_ramp.tcl
+
+bias_restart: all
+	tclsh benches/bias_restart.tcl
 
 ripple_split: all
 	tclsh benches/ripple_split.tcl

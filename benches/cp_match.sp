@@ -37,13 +37,14 @@ op
 let supply = v(vdda)
 set supply = "$&supply"
 
-* first guess of the 300 MHz point by corner, then a secant search on short runs
-set v1 = 1.036
+* first guess of the 300 MHz point by corner (the drawn core's), then a secant
+* search on short runs until it is within 0.1 MHz
+set v1 = 0.975
 if $supply lt 1.7
-  set v1 = 0.581
+  set v1 = 0.541
 end
 if $supply gt 1.9
-  set v1 = 1.56
+  set v1 = 1.47
 end
 let upper_v = supply - 0.3
 set upper = "$&upper_v"
@@ -75,6 +76,9 @@ repeat 4
     set found = $v1
     let tail = -ring_current/4*1e6
     set id = "$&tail"
+  end
+  if miss lt 100e3
+    break
   end
   let next = $v1 - 0.05
   if $step gt 0

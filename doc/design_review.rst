@@ -114,9 +114,9 @@ Cases marked open belong to the work on lock over the whole divider range.
      - The current floor in bias_gen stays armed after reset. Whenever the
        tails fall below about 8 uA, it sinks VCTRL until they carry the
        floor current again, so the ring never stops.
-     - bias_startup restart case (VCTRL pulled toward VDDA by a 10 uA
-       source, prints restart_us). A whole-circuit REF stop and return is
-       not built yet and is on the pending list.
+     - make bias_restart (VCTRL pulled toward VDDA by a 10 uA source,
+       prints restart_us; it misses at ss) and make ref_restart, the whole
+       circuit with REF stopped and returned (pending: ref_stop_restart).
    * - S2
      - The proportional pump moves only VBP, and the ring's gain from VBP
        is a quarter to a third of its gain from VCTRL, so zeta falls far

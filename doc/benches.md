@@ -12,7 +12,8 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | vco_supply | As vco_range at 300 MHz with VCTRL held as an offset from VDDA, VDDA stepped by 1 % | sens_pct_per_pct | deck |
 | cp_match | cp with bias_gen at the VCTRL of 300 MHz found in each sample, 30 fixed-seed samples | mismatch_pct | deck |
 | bias_loop | Loop gain of the bias amplifier over the VCTRL window and at the 300 MHz point (the loop is opened between the drawn block's REP and SENSE pins), and of the pump buffer at the VCTRL of 340, 300 and 200 MHz | phase_margin_deg, ugb_300_mhz, pm_300_deg | deck |
-| bias_startup | Supply ramps of 100 ns and 10 us with HOLD released after, and a restart with VCTRL pulled toward VDDA | start_us, restart_us | deck |
+| bias_startup | Supply ramps of 100 ns and 10 us with HOLD released after | start_us | deck |
+| bias_restart | bias_gen, vco, d2s and clkbuf with the supply up and VCTRL pulled toward VDDA by 10 uA from the 300 MHz point, outside CI (`make bias_restart`) | restart_us | deck |
 | delay_noise | .noise on one delay cell at 300 MHz, turned into a period jitter estimate | period_jitter_rms_ps | deck |
 | model | Command bench (benches/model.tcl): the block runs vco_range, cp_match, pfd_cp, bias_loop, vco_supply, the HOLD preset (benches/lib/preset.sp) and the loop capacitance (benches/lib/loop_cap_ac.sp) write the model's parameters, pll_lock runs on transistors alongside, then the model locks from reset with the same release, and both records go through measure/lock.tcl | lock_time_error_pct, model_settle_us, transistor_settle_us, wn_wref_b4/12/34, zeta_b4/12/34 | measure/lock.tcl |
 | logic_bench | Command bench, no corners: tests/logic/logic_bench.sv around pitro_model_top (the model with the product RTL) in Icarus | failures | tests/logic/logic_bench.tcl |
@@ -108,7 +109,8 @@ Runs that are too long or too special for CI are make targets. Each writes a scr
 
 | Target | What it runs |
 |---|---|
-| `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp and the restart case stay in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
+| `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp stays in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
+| `make bias_restart` | The ring with VCTRL pulled toward VDDA as when REF is missing, at tt, ss and ff |
 | `make ripple_split` | pll_ripple as in CI, with the ripple on VDDA alone and on VDDD alone, at tt and ss |
 | `make zeta_b34` | pll_lock with Fref 10 MHz and B = 34 (Fvco 340 MHz, CLKOUT 170 MHz) to 9.6 us, at tt (ss with `tclsh benches/zeta_b34.tcl ss_1v62_m40c`) |
 | `make spo_mismatch` | pll_lock from reset, five fixed-seed mismatch samples at tt, static phase offset over the last ten reference cycles |
@@ -124,6 +126,8 @@ The limit is that of the bias_startup row, 1 us from HOLD release.
 | ff_1v98_125c | startup_slow_ff_1v98_125c | 0.296 | 0.296 | 0.55 | 16.0 min | met |
 
 The slow ramp starts the ring at every corner. The restart case of the same deck (no row of its own) printed no figure at ss. There VCTRL was pulled up to 1.023 V, where the floor held it, but the clock was no longer full swing at 3.8 us. The restart search of the same run read 0 MHz at VCTRL 0.72 and 0.82 V, so at ss the floor holds VCTRL inside the range where the ring is dead. This is the case that ref_stop_restart is about, and it fails at ss.
+
+The restart case was part of bias_startup until 2026-12-24, when it moved to a deck of its own, `benches/bias_restart.sp`, which `make bias_restart` runs at the three corners. In CI it cost about 1.5 CPU minutes a corner at the end of the spec group, for a figure that no row judges and that silently went missing at ss. Its first runs (folders bias_restart_CORNER, 1.5 to 1.7 CPU minutes each) gave the same figures as above: 0.804 us at tt, 0.549 us at ff, and no figure at ss, where the floor holds VCTRL in the range where the ring is dead (pending: ref_stop_restart).
 
 ### Static phase offset with mismatch
 
