@@ -37,8 +37,9 @@ op
 let supply = v(vdda)
 set supply = "$&supply"
 
-* first guess of the 300 MHz point by corner (the drawn core's), then a secant
-* search on short runs until it is within 0.1 MHz
+* first guess of the 300 MHz point by corner (the drawn core's), one step on a
+* typical Kvco of -800 MHz/V, then a secant search on short runs until it is
+* within 0.1 MHz
 set v1 = 0.975
 if $supply lt 1.7
   set v1 = 0.541
@@ -81,6 +82,9 @@ repeat 4
     break
   end
   let next = $v1 - 0.05
+  if $step eq 0 & $f1 gt 0
+    let next = $v1 + (300e6 - $f1)/(-800e6)
+  end
   if $step gt 0
     let dv = $v1 - $v0
     let next = $v1

@@ -40,7 +40,9 @@ The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
 
 ## Results
 
-All figures are schematic. cp_match puts bias_gen and the vco on a forced control voltage, finds the 300 MHz point with a secant search on short transients of the ring, and takes I_D as a quarter of the ring's supply current there. The pump currents then come from operating points at that voltage: the integrating pump (ratio 0.19) with UP or DN asserted, the same at OUT = 0.45 V and 1.6 V for the low and high figures, the proportional pump (ratio 0.30 since the loop's last change, 0.40 in the table's runs) on the same VBN, and the integrating pump again with BOOST high. The idle supply current is taken with both switches on the replica, each pump on its own supply, and the leakage into OUT is taken in the same state at the 300 MHz point and at 1.6 V. pfd_cp runs two more integrating pumps on its stand-in bias (40 uA into an 8/0.5 tail), one with UP held and one with DN held, steps their BOOST up at 240 ns and down at 400 ns, and prints the largest error of either current 100 ns after either edge (boost_settle_pct). bias_loop prints the worst phase margin of the bias amplifier and the pump buffer together.
+All figures are schematic. cp_match puts bias_gen and the vco on a forced control voltage, finds the 300 MHz point with a search on short transients of the ring, and takes I_D as a quarter of the ring's supply current there. The pump currents then come from operating points at that voltage: the integrating pump (ratio 0.19) with UP or DN asserted, the same at OUT = 0.45 V and 1.6 V for the low and high figures, the proportional pump (ratio 0.30 since the loop's last change, 0.40 in the table's runs) on the same VBN, and the integrating pump again with BOOST high. The idle supply current is taken with both switches on the replica, each pump on its own supply, and the leakage into OUT is taken in the same state at the 300 MHz point and at 1.6 V. pfd_cp runs two more integrating pumps on its stand-in bias (40 uA into an 8/0.5 tail), one with UP held and one with DN held, steps their BOOST up at 240 ns and down at 400 ns, and prints the largest error of either current 100 ns after either edge (boost_settle_pct). bias_loop prints the worst phase margin of the bias amplifier and the pump buffer together.
+
+The search started from first guesses set on the schematic ring, 1.036 V at tt and 1.56 V at ff, where the drawn ring did not run within the 40 ns window, so every sample spent one of its four transients on a dead point and stopped 0.03 to 0.3 MHz from 300 MHz. It now starts at the drawn core's points (0.975, 0.541 and 1.47 V), takes one step on a typical Kvco of -800 MHz/V, then secant steps, and stops once it is within 0.1 MHz: one to three transients a sample instead of four. The nominal mismatch at tt stayed at 0.041 % (runs cpm_CORNER under build/dev, 2026-12-24).
 
 Runs cp6_match_tt, cp6_match_ss, cp6_match_ff, cp6_pfd_tt, cp6_pfd_ss, cp6_pfd_ff, cp6_bias_tt, cp6_bias_ss and cp6_bias_ff under build/signoff/, nominal:
 
