@@ -21,31 +21,32 @@ Square brackets mark logic. The clock gates (ICG, sky130_fd_sc_hd__dlclkp_1) and
 
 ## Results
 
-The last CI run of `.ci/run` on a clean clone (2026-12-24, signoff 1.6c, 45 minutes of wall time) ran a loop with the proportional pump at 0.27 of the tail current and C2 at 1.5 pF. It ended SIGNOFF PASS for `signoff/pitro_core.toml` and SIGNOFF FAIL for `signoff/pitro.toml`: the model's lock time came out 21.6 % off the transistors', pll_current's window had not settled and overshoot's record at ss was one ring cycle short. The loop went back to 0.30 and 1.0 pF and the two benches got longer records. The whole-circuit rows below therefore come from `signoff sim` runs of the committed circuit (folders under build/dev, named in the notes), and the block rows, which the proportional pump does not touch, from that CI run. The ring and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads.
+Every figure below is from the last CI run of `.ci/run` on a clean clone (2026-12-24, signoff 1.6c, 28.5 minutes of wall time on 8 cores, empty HOME), on the committed circuit. It ended SIGNOFF OPEN for `signoff/pitro.toml`, with 21 of 22 rows met and the ripple row open at ss alone, and SIGNOFF PASS for `signoff/pitro_core.toml`. All five planted faults were caught and 93 measurement tests passed. The ring and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Status |
 |---|---|---|---|---|---|
-| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.49 us | 2.89 us | met |
-| Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 1.8 ps (0.27 pump) | -11.8 ps (0.27 pump) | met |
+| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.45 us | 2.85 us | met |
+| Static phase offset (pll_lock) | within 50 ps | -12.2 ps | 0.7 ps | -19.5 ps | met |
+| Output frequency error and duty cycle (pll_lock) | 100 ppm, 48 to 52 % | -5.1 ppm, 50.08 % | -10.7 ppm, 50.43 % | -22.5 ppm, 50.37 % | met |
 | Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.7 ps | 45.5 ps | 28.1 ps | open at ss |
 | Supply current with the dividers (pll_current) | at most 1.5 mA | 1.00 mA | | | met |
 | Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 859 MHz | 0 at 538 MHz | 0 at 1163 MHz | met |
-| VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 724 MHz | 111 to 384 MHz | 102 to 1020 MHz | met (CI) |
-| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.089 | 0.001 | 0.080 | met (CI) |
-| Core's 5 MHz sensitivity, drawn core (core_ripple, project row) | at most 0.12 %/% | 0.112 | 0.078 | 0.110 | met (CI) |
-| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.38 to 4.08 % | | | met (CI) |
-| Bias loop phase margin (bias_loop) | at least 45 deg | 68.0 | 81.7 | 72.0 | met (CI) |
-| Start-up after reset release (bias_startup) | at most 1 us | 0.062 us | 0.180 us | 0.043 us | met (CI) |
-| Model lock time against the transistors (model) | within 20 % | -1.6 % (2.445 against 2.485 us) | | | met |
-| Logic bench, reset test (logic_bench, logic_reset) | 0 | 0 failures, 0 unknown | | | met (CI) |
-| Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.246 and 0.391 ns, hold 0.313 and 0.150 ns at slow and fast | | | met (CI) |
+| VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 724 MHz | 111 to 384 MHz | 102 to 1020 MHz | met |
+| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.089 | 0.001 | 0.080 | met |
+| Core's 5 MHz sensitivity, drawn core (core_ripple, project row) | at most 0.12 %/% | 0.112 | 0.078 | 0.110 | met |
+| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.38 to 4.08 % | | | met |
+| Bias loop phase margin (bias_loop) | at least 45 deg | 68.0 | 81.7 | 72.0 | met |
+| Start-up after reset release (bias_startup) | at most 1 us | 0.062 us | 0.180 us | 0.043 us | met |
+| Model lock time against the transistors (model) | within 20 % | -0.01 % (2.4451 against 2.4454 us, 4.2 us records) | | | met |
+| Logic bench, reset test (logic_bench, logic_reset) | 0 | 0 failures, 0 unknown | | | met |
+| Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.246 and 0.391 ns, hold 0.313 and 0.150 ns at slow and fast | | | met |
 | Period jitter estimate, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
 
-The tt lock figures are from the model bench's own whole-circuit run (model3), the ss and ff lock times from runs with the 6 um down switches (lk_CORNER), which move the offset but not the settling, and the ss and ff offsets from the 0.27 pump's CI run. pll_ripple: runs rip3_CORNER, overshoot: ov3_CORNER, pll_current: a run of the committed deck (window from 0.6 to 1.4 us, 36 ppm) in a scratch copy of the tree. The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
+The ripple row misses at ss after four recorded attempts on this loop. Each supply alone stays inside 40 ps there (34.7 ps from VDDA, 14.5 ps from VDDD, `make ripple_split`), and the two add nearly in phase. The ring inside the whole circuit moves about 0.12 %/% at 5 MHz at ss, against 0.078 for the drawn core alone, and the loop lifts 5 MHz by 1.34 there. The static phase offset holds within 50 ps in five fixed-seed mismatch samples from reset at tt as well (-19.0 to 17.7 ps, `make spo_mismatch`). The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, restart, mismatch offset, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
 
 ## Design
 
-The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench and, for their current, in a short separate run of pll_current on the loop's own clocks.
+The analog blocks are hand-written SPICE on the sky130A kit. The dividers are SystemVerilog. They are cosimulated through ngspice's d_cosim with Verilator in the whole-circuit benches (pll_lock, pll_ripple, pll_current), behind the kit cells they drive, and they run as sky130_fd_sc_hd transistors from their synthesised netlist in the overshoot bench (its VCO clock domain) and, for their current, in a short separate run of pll_current on the loop's own clocks.
 
 The VCO (four delay cells and their ring wiring) and the bias generator are drawn in Magic by the scripts in `layout/`, checked by DRC and LVS, and every bench that holds them simulates their extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads.
 
@@ -59,7 +60,7 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds everything and runs the whole circuit from reset at tt_1v80_27c, printing its lock figures (about 12 minutes) |
+| `make lock` | Builds everything and runs the whole circuit from reset at tt_1v80_27c, printing its lock figures (about 17 minutes) |
 | `make model_lock` | Runs the loop model from reset and prints lock.tcl's figures (about 2 s); `PARAMS=path` picks the parameter file |
 | `make divider_sweep`, `make ripple_sweep` | Loop model sweeps over every divider code and over the ripple frequency, outside CI (records in `doc/benches.md`) |
 | `bash .ci/run` | What CI runs: installs what is missing, builds everything, runs `signoff run` on every configuration in `signoff/`, prints the open items, then the logic and measurement tests |
@@ -68,6 +69,7 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `make plots PLOT_RUN=build/signoff/pitro` | Draws the datasheet's curves from a whole sign-off run and the model's ripple sweep |
 | `make logic_bench`, `make logic_reset`, `make flow` | The bench around the model, the Icarus reset test and the stock OpenROAD flow on the logic |
 | `make ref_restart`, `make zeta_b34` | Whole-circuit records outside CI: REF stopped and returned without reset, and Fref 10 MHz with B = 34 |
+| `make spo_mismatch`, `make bias_restart` | Records outside CI: the static phase offset of five mismatch samples from reset, and the ring with VCTRL pulled toward VDDA |
 | `make crossings` | Runs the block benches at the corner crossings, outside CI |
 | `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held (also a bench of `signoff/pitro_core.toml`) |
 | `make tap_ac` | The replica tap's error under supply ripple at 10 Hz, 100 kHz and 5 MHz, outside CI |
