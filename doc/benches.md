@@ -45,40 +45,34 @@ In pll_current the counters draw nothing in cosimulation, so a second deck (`ben
 
 ## CPU time
 
-The CI run of `.ci/run` on a clean clone on 2026-12-24 (with the proportional pump at 0.27 and C2 at 1.5 pF, both configurations side by side) took 45.0 minutes of wall time on 8 cores (2698 s), against the 30 that CI aims at (pending: ci_wall_time). The wall minutes of each run in it, one ngspice thread a run with up to 8 runs of `pitro.toml` and the `pitro_core.toml` run beside them, so close to their CPU minutes but somewhat longer, read from the run folders:
+The CI run of `.ci/run` on a clean clone on 2026-12-24 (empty HOME, both configurations side by side on 8 cores) took 28.5 minutes of wall time (1711 s), within the 30 that CI aims at. The spec group of `pitro.toml` took 25.4 minutes and its three faults 2.6 minutes after it; `pitro_core.toml` was done after 6.7 minutes. The minutes below are wall times of each run inside that CI run, read from its run folders, with up to ten simulations sharing the 8 cores in the first 20 minutes, so they are longer than the CPU times of single runs (last column, `signoff sim` runs of the same day under build/dev).
 
-| Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
-|---|---|---|---|
-| pll_lock (5 us) | 23.4 | 21.7 | 22.7 |
-| pll_ripple | 10.1 | 9.4 | 9.7 |
-| pll_current (0.6 us then) | 9.1 | | |
-| overshoot (190 ns then) | 13.4 | 9.9 | 11.4 |
-| model (its own lock at tt included; started at 22 minutes) | about 23 | | |
-| vco_range | 1.5 | 1.4 | 1.9 |
-| vco_supply | 1.4 | 1.4 | 0.9 |
-| bias_loop | 3.3 | 3.1 | 3.2 |
-| bias_startup | 4.6 | 4.3 | 5.1 |
-| delay_noise | 1.0 | 1.2 | 1.0 |
-| cp_match, 30 samples | 8.9 in all | | |
-| logic_flow, logic_bench, logic_reset | 1.8, 0.8, under 0.1 | | |
+| Bench | Start | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | CPU of one run at tt |
+|---|---|---|---|---|---|
+| model (its own lock to 4.2 us, block runs beside it) | 0.3 | 20.9 | | | 27.6 min for both simulations |
+| pll_lock (5 us) | 0.3 | 23.3 | 22.7 | 21.8 | 18.0 min (15.9 at ss and ff) |
+| pll_ripple | 0.3 | 10.9 | 10.3 | 10.0 | 6.0 min |
+| pll_current (1.4 us) | 0.3 | 13.5 | | | 10.1 min |
+| overshoot (240 ns, VCO clock domain of the logic) | 10.2 | 7.8 | 7.4 | 8.4 | 7.7 min (13.2 with the whole logic) |
+| vco_range | 13.8 | 1.4 | 1.2 | 1.7 | 1.3 min |
+| vco_supply | 18.0 | 1.2 | 1.5 | 1.1 | 1.0 min |
+| cp_match, 30 samples | 19.2 | 1.6 in all | | | |
+| bias_loop | 20.6 | 3.8 | 3.6 | 3.7 | 2.8 min |
+| bias_startup | 20.8 | 3.0 | 2.7 | 2.9 | |
+| delay_noise | 23.0 | 0.9 | 1.1 | 0.9 | 0.8 min |
+| logic_flow, logic_bench, logic_reset | 23.9 | 1.8, 0.9, under 0.1 | | | |
+| faults of pitro.toml | 25.6 | 2.6 in all (pump_source_half, 30 samples of cp_match on two workers) | | | |
+| core_range, core_ripple (pitro_core.toml) | 0.3 | 2.4, 3.4 | 1.9, 3.3 | 2.7, 3.3 | |
 
-Since that run pll_current runs to 1.4 us (about 15 minutes at tt) and overshoot to 240 ns (about a quarter longer). The tables below are from the runs of 2026-12-23.
+The previous clean-clone runs took 45.0, 37.2 and 30.2 minutes (the last with the model row first in the locked file) and, earlier on this day with the changes below but the restart case still in bias_startup and cp_match's old search, 31.0 minutes. What brought it down:
 
-Measured with `signoff sim` on this machine (8 cores, several runs at once), one ngspice thread a run, schematic netlists. The whole CI run (45 minutes of wall time, 214 CPU minutes, with overshoot not started and pll_current stopped at its 45-minute limit) is described in the README. It predates the near-lock benches and the new overshoot bench, whose times below come from single runs on 2026-12-23, each named by its folder under `build/signoff/`.
+- The overshoot bench runs only the VCO clock domain of the gate-level logic (logic notes), 7.7 instead of 13.2 CPU minutes at tt with the same figures.
+- The model bench's own lock and the model stop at 4.2 us, where the comparison has what it needs.
+- The restart case left bias_startup for `make bias_restart`, about 1.5 CPU minutes a corner at the end of the spec group.
+- cp_match's search starts at the drawn core's 300 MHz points and stops within 0.1 MHz, one to three short transients a sample instead of four. This matters most in the pump fault, which signoff runs on two workers.
+- `set xtrtol` on the cosimulated benches would have halved pll_lock, but it moved the static phase offset by 4 to 8 ps, so the benches keep ngspice's trtol of 1 (integration notes).
 
-| Bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c |
-|---|---|---|---|
-| pll_lock | 11.6 min (lock_tt_1v80_27c) | 18.7 min | 17.4 min |
-| pll_ripple | 4.6 min (ripple_tt_1v80_27c) | 4.1 min (ripple_ss_1v62_m40c) | 4.5 min (ripple_ff_1v98_125c) |
-| pll_current | 3.9 min (current_tt_1v80_27c) | | |
-| overshoot | 3.9 min (over_tt_1v80_27c) | 5.4 min (over_ss_1v62_m40c) | 5.3 min (over_ff_1v98_125c) |
-| vco_range | 52 s | 49 s | 72 s |
-| vco_supply | 44 s | 49 s | 53 s |
-| delay_noise | 32 s | 33 s | 37 s |
-| bias_startup | 186 s | 163 s | 177 s |
-| cp_match, 30 samples | 74 s wall | | |
-
-The whole circuit with cosimulated counters costs about 4 CPU minutes a simulated microsecond (3.6 with 20 ps steps in pll_ripple). The block search of the near-lock benches takes about one minute. The synthesised dividers cost far more: on their own, clocked from a replayed VCO, about 3.7 s of CPU a nanosecond, and beside the whole circuit more still, even unpowered, because ngspice evaluates every device at every step. That is why they run for one reference period in pll_current and count in overshoot only. The overshoot bench at 20 ps steps costs 1.8 to 2.5 s a nanosecond. With 40 ps steps it was a quarter cheaper, but its peak read 0.5 % low with cycle-to-cycle scatter, so it keeps 20 ps.
+The pll_lock runs now set the end of the spec group, at 18 CPU minutes at tt. The longer records that the next work needs (lock at the ends of the legal region) do not fit, so they stay make targets.
 
 ## Loop figures at the three corners
 
