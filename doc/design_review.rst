@@ -374,12 +374,13 @@ Cases marked open belong to the work on lock over the whole divider range.
      - CI took 45.5 minutes because the model bench's own whole-circuit lock
        started after the three pll_lock runs.
      - moderate
-     - Open. Listing the model bench first in the configuration did not
-       move it, because signoff queues a configuration's runs in the order
-       of the locked rows, where the model row is near the end. The CI run
-       of 2026-12-24 took 45.0 minutes with both configurations side by
-       side.
-     - the CI run's wall time (pending: ci_wall_time)
+     - The locked limits file lists the model row first, so the model
+       bench starts beside pll_lock. Its own lock record and the model stop
+       at 4.2 us, overshoot runs only the VCO clock domain of the logic,
+       the restart case left bias_startup for a make target, and cp_match's
+       search is shorter. The clean-clone CI run of 2026-12-24 took 28.5
+       minutes on 8 cores.
+     - the CI run's wall time; CPU table in the bench notes
    * - W7
      - The HOLD preset is bang-bang and hunts, so the state at release
        depends on its phase.
@@ -418,7 +419,9 @@ Cases marked open belong to the work on lock over the whole divider range.
        bench.
      - moderate
      - Lock at the ends of the legal region stays a recorded target outside
-       CI, the records end at 5 us, and the model bench runs beside pll_lock.
+       CI, the records end at 5 us (4.2 us in the model bench), and the
+       model bench runs beside pll_lock. CI took 28.5 minutes, with
+       pll_lock at 18 CPU minutes setting the end.
      - the CI run's wall time
    * - N1
      - At ff the first whole-circuit lock of the new loop had a static phase
