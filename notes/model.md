@@ -121,7 +121,7 @@ N = 7 has the lowest worst case and asserts the boost once in every phase, so th
 
 ## Lock against the transistors
 
-On the redesigned loop (proportional pump at 0.30, C2 1.0 pF, the boost on) the model bench at tt gave 2.445 us against the transistors' 2.485 us, -1.6 % (run model3 under build/dev, 2026-12-24). With the proportional pump at 0.27 and C2 at 1.5 pF the CI run of the same day gave 2.925 against 2.405 us, +21.6 %: at zeta 0.66 the model's phase undershot to -184 ps after its first overshoot, outside the 100 ps band, where the transistors' undershot only to -43 ps, so the settling instant moved by a whole ring of the loop. The model's damping at low zeta is the first thing to look at if the proportional path changes again.
+On the redesigned loop (proportional pump at 0.30, C2 1.0 pF, the boost on) the model bench at tt gave 2.445 us against the transistors' 2.485 us, -1.6 % (run model3 under build/dev, 2026-12-24). With the proportional pump at 0.27 and C2 at 1.5 pF the CI run of the same day gave 2.925 against 2.405 us, +21.6 %: at zeta 0.66 the model's phase undershot to -184 ps after its first overshoot, outside the 100 ps band, where the transistors' undershot only to -43 ps, so the settling instant moved by a whole ring of the loop. The model's damping at low zeta is the first thing to look at if the proportional path changes again. Since the CI time was cut, the model bench stops both its transistor record and the model at 4.2 us rather than 5 us. The final value that lock.tcl takes over the last ten reference cycles then moves by a fraction of a picosecond, and the transistors' settling point by one reference cycle (2.4454 against 2.4854 us on the same waveform cut short). The comparison read -0.01 % in the CI run of 2026-12-24. With C2 at 0.52 pF, a trial that was not kept, it read -8.8 % (2.485 against 2.725 us).
 
 The tables below predate the redesign.
 
