@@ -93,7 +93,7 @@ ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE device ("Red
 | xtrtol 3 | 663 s | 2.4854 | -8.08 | 50.278 |
 | xtrtol 7 | 517 s | 2.5254 | -4.05 | 50.197 |
 
-The benches as they stand agree with the tighter reference within 0.1 ps of offset, while trtol 3 and 7 move the offset by 4 and 8 ps and the output's high time by 8 to 13 ps, so the benches keep ngspice's trtol of 1. pll_ripple with xtrtol 7 read 28.16 ps against 27.72 ps and saved only a third, because its 20 ps step limit sets most of its time points. CI time came instead from the overshoot bench, which now runs only the VCO clock domain of the gate-level logic (logic notes), and from the model bench's own lock record, which stops at 4.2 us.
+The benches as they stand agree with the tighter reference within 0.1 ps of offset, while trtol 3 and 7 move the offset by 4 and 8 ps and the output's high time by 8 to 13 ps, so the benches keep ngspice's trtol of 1. pll_ripple with xtrtol 7 read 28.16 ps against 27.72 ps and saved only a third, because its 20 ps step limit sets most of its time points. CI time came instead from the overshoot bench, which now runs only the VCO clock domain of the gate-level logic (logic notes), the model bench's own lock record, which stops at 4.2 us, the restart case moved out of bias_startup, and a shorter search in cp_match (bench notes, CPU time).
 
 ## C2 halved for the ss error transfer
 
