@@ -1,18 +1,15 @@
 bias_restart: the ring held running while a weak current pulls VCTRL toward VDDA
 .include $ROOT/circuits/vco.sp
 
-.param ramp=1n
-.param release=1n
 .param vstart=0
 .param pull=0
-.param v0={vdd}
 
 * supplies up from the start
-Vdda VDDA 0 pwl(0 {v0} {ramp} {vdd})
-Vddd VDDD 0 pwl(0 {v0} {ramp} {vddd})
+Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 
-* HOLD comes from a kit inverter, released at once
-Vhold_n HOLDIN 0 pwl(0 0 {release} 0 {release+200p} {vddd})
+* HOLD comes from a kit inverter, released at 1 ns
+Vhold_n HOLDIN 0 pwl(0 0 1n 0 1.2n {vddd})
 Rhold_n HOLDIN HOLD_N 1k
 Xhold HOLD_N 0 0 VDDD VDDD HOLD sky130_fd_sc_hd__inv_1
 
@@ -40,6 +37,7 @@ set vnom_var = "$&supply_now"
 destroy all
 setplot const
 let vnom = $vnom_var
+
 * The supply is up, HOLD is low and VCTRL starts near 300 MHz, found by a
 * short secant search, then a weak current pulls VCTRL toward VDDA.
 * restart_us is the time until VCTRL has made 95 % of its rise to where the
