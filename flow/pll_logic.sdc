@@ -62,10 +62,10 @@ set_false_path -hold -from [get_clocks fb_half_clk] -to [get_clocks ref_clk]
 # domain, so they have no input delay. The outputs drive the buf_2, clkbuf_8 and
 # analog inputs of pll_core with their wiring. boost switches the integrating pump's
 # boost leg, a static level that changes at most once a comparison period, so like
-# hold it has a load and no output delay.
+# hold it has a load and no output delay. prop_leg follows the static B pins.
 set_load 0.007 [get_ports {fref ffb}]
 set_load 0.009 [get_ports clkout_q]
-set_load 0.020 [get_ports {hold boost}]
+set_load 0.020 [get_ports {hold boost prop_leg*}]
 
 # Derate
 set_timing_derate -early 0.95

@@ -5,6 +5,7 @@
 // prescaler cycle (B = 2P + S), so that only single-gate paths run at the full VCO rate.
 // boost is high from the release of hold until BOOST_CLEAN comparison periods in a row have
 // each held exactly one feedback terminal count, and again after any period that does not.
+// prop_leg selects the proportional pump's legs from B, so that the damping holds over B.
 module pll_dividers #(
     parameter int BOOST_CLEAN = 7
 ) (
@@ -18,7 +19,8 @@ module pll_dividers #(
     output logic       fb_en,
     output logic       out_d,
     output logic       hold,
-    output logic       boost
+    output logic       boost,
+    output logic [2:0] prop_leg
 );
 
     // Reset synchronisers
@@ -187,6 +189,18 @@ module pll_dividers #(
         end
 
     assign boost = running & ~settled;
+
+    // Proportional pump legs
+    // The pump runs 3 + prop_leg units of a quarter of its B = 12 current (legs of 1, 2 and
+    // 4 units), the first step at or above sqrt(B / 12), so zeta stays within 1.31 times
+    // its B = 12 value from B = 4 to 36. Codes 5 to 7 are never driven.
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)          prop_leg <= 3'd1;
+        else if (div_b <= 6'd6)  prop_leg <= 3'd0;
+        else if (div_b <= 6'd12) prop_leg <= 3'd1;
+        else if (div_b <= 6'd18) prop_leg <= 3'd2;
+        else if (div_b <= 6'd27) prop_leg <= 3'd3;
+        else                     prop_leg <= 3'd4;
 
     // Output divider
     // out_d toggles once every O / 2 cycles, so the output duty cycle is 50 %.

@@ -1,9 +1,9 @@
 // Single-vector wrapper of pll_dividers for d_cosim, because vlnggen reorders ports.
 // din  = {div_o[3:0], div_b[5:0], div_i[2:0], rst_n, ref_clk, vco_clk}
-// dout = {boost, hold, out_d, fb_en, ref_en}
+// dout = {prop_leg[2:0], boost, hold, out_d, fb_en, ref_en}
 module pll_dividers_cosim (
     input  wire [15:0] din,
-    output wire [4:0]  dout
+    output wire [7:0]  dout
 );
 
     pll_dividers dividers (
@@ -17,7 +17,8 @@ module pll_dividers_cosim (
         .fb_en   (dout[1]),
         .out_d   (dout[2]),
         .hold    (dout[3]),
-        .boost   (dout[4])
+        .boost   (dout[4]),
+        .prop_leg(dout[7:5])
     );
 
 endmodule

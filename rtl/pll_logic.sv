@@ -10,7 +10,8 @@ module pll_logic (
     output logic       ffb,
     output logic       clkout_q,
     output logic       hold,
-    output logic       boost
+    output logic       boost,
+    output logic [2:0] prop_leg
 );
 
     logic ref_en;
@@ -28,7 +29,8 @@ module pll_logic (
         .fb_en   (fb_en),
         .out_d   (out_d),
         .hold    (hold),
-        .boost   (boost)
+        .boost   (boost),
+        .prop_leg(prop_leg)
     );
 
     // Edge cells

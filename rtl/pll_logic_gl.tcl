@@ -15,6 +15,7 @@ set port_order {
     div_b_5 div_b_4 div_b_3 div_b_2 div_b_1 div_b_0
     div_o_3 div_o_2 div_o_1 div_o_0
     fref ffb clkout_q hold boost
+    prop_leg_2 prop_leg_1 prop_leg_0
 }
 
 # Synthesis
