@@ -12,7 +12,7 @@ GL_CELLS := build/logic/pll_logic_cells.txt
 GL_VCO := build/logic/pll_logic_vco_gl.sp
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	tap_ac startup_slow_ramp bias_restart ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
+	tap_ac startup_slow_ramp bias_restart ripple_split legal_lock vbp_sink ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
 
 all: cosim gatelevel layout
 
@@ -124,8 +124,8 @@ bias_restart: all
 ripple_split: all
 	tclsh benches/ripple_split.tcl
 
-zeta_b34: all
-	tclsh benches/zeta_b34.tcl
+legal_lock: all
+	tclsh benches/legal_lock.tcl
 
 ref_restart: all
 	tclsh benches/ref_restart.tcl

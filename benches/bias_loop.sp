@@ -14,11 +14,14 @@ Lbreak REP SENSE 1G
 Cinject SENSE INJECT 1
 Vinject INJECT 0 dc 0 ac 1
 
-* full VBN load: the ring, the converter, the pump under test and a half tail standing in for the other pump's copy devices
+* full VBN load: the ring, the converter, the pump under test and the proportional
+* pump with its largest legs on, its output held mid-window
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
-Xpump_a VDDA VBN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vlegs legs 0 {vdd}
+Xprop VDDA 0 up upb dn dnb VBN 0 0 legs prop_out cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Vprop_out prop_out 0 0.9
 
 * pump under test on the same VBN, OUT driven over the window; its replica
 * buffer follows OUT, so the loop gain is T/(1-T) of the gain T from OUT to
@@ -27,7 +30,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xcp VDDA 0 up upb dn dnb VBN 0 out cp ratio=0.19
+Xcp VDDA 0 up upb dn dnb VBN 0 0 0 out cp ratio=0.19
 Vout out 0 dc 0.9 ac 0
 
 .control

@@ -23,19 +23,19 @@ Xhold_buf hold_in 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 
 * detector and the measured integrating pump, output held at mid-supply
 Xpfd vdda 0 fref ffb hold up upb dn dnb pfd
-Xcp vdda 0 up upb dn dnb vbn 0 out cp ratio=0.19
+Xcp vdda 0 up upb dn dnb vbn 0 0 0 out cp ratio=0.19
 Vout out 0 {vdd/2}
 
 * the proportional pump loads the detector as in the loop
-Xcp_load vdda 0 up upb dn dnb vbn 0 load_out cp ratio=0.30
+Xcp_load vdda 0 up upb dn dnb vbn held_high 0 0 load_out cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vload load_out 0 {vdd/2}
 
 * boost step on two more integrating pumps, one with UP held and one with DN held
 Vhigh held_high 0 {vdd}
 Vboost boost 0 PWL(0 0 240n 0 240.2n {vdd} 400n {vdd} 400.2n 0)
-Xcp_sink vdda 0 held_high 0 0 held_high vbn boost sink_out cp ratio=0.19
+Xcp_sink vdda 0 held_high 0 0 held_high vbn boost 0 0 sink_out cp ratio=0.19
 Vsink sink_out 0 {vdd/2}
-Xcp_source vdda 0 0 held_high held_high 0 vbn boost source_out cp ratio=0.19
+Xcp_source vdda 0 0 held_high held_high 0 vbn boost 0 0 source_out cp ratio=0.19
 Vsource source_out 0 {vdd/2}
 
 .control

@@ -19,7 +19,7 @@ Cw_vcoclk vcoclk 0 15f
 Vrst rst_n 0 pwl(0 0 2n 0 2.2n {vddd})
 Xlogic vlogic 0 refclk vcoclk rst_n tie_low tie_low tie_low
 + tie_low tie_low tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_high
-+ fref ffb outq hold boost pll_logic
++ fref ffb outq hold boost leg2 leg1 leg0 pll_logic
 
 * the core's buffers on the logic's outputs
 Xfrefbuf fref 0 0 vother vother fref_buf sky130_fd_sc_hd__buf_2

@@ -101,6 +101,16 @@ Xcl_ref_a CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16
 Xcl_ref_b CLS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second half of the tail
 Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so it still follows with VBP near 1.4 V at ff and its source high above the substrate
 
+* VBP upper clamp
+* A proportional pump's long DN pulse sources more than the buffer's quarter tail can
+* take, and VBP would rise to VDDA and stop the ring. A half-size load copy is compared
+* with an eighth of a tail, so once a load would carry less than half its share the
+* sense node falls and a pfet follower sinks VBP there. In lock the sense node sits
+* near VDDA and the follower is off.
+Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.75 L=0.35 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ half a delay-cell load
+Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one eighth of a tail
+Xcu_sink VSS CLU VBP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sinks several times the largest pump leg at ss with its gate at ground
+
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
 * the floor current again. This also leaves the zero-current state at power-up.
@@ -110,25 +120,20 @@ Xflr_pull VCTRL FLR FLS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.
 Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ five times the reference; the floor loop is slow at low current, and a stronger sink overshot far below the floor
 
 * HOLD preset
-* Under HOLD, VCTRL is driven to the swing at which a load-type lvt pfet
-* carries about 0.5 uA a square, which sits above the swing where the ring
-* stops at ss -40 C and below the 300 MHz point at ff 125 C. The floor can't
-* serve as the preset, because no current is both high enough for the ring
-* to run at ss and low enough for it to stay under 200 MHz at ff. The
-* comparator's sink is a long nfet with its gate at VDDA, whose current
-* spreads less over the corners than the pfet reference. A current-limited
-* push-pull moves VCTRL from either side, a discharged C1 included, and both
-* halves sit behind switches that are open outside HOLD.
-Xpre_sense PSN VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight squares of the load device type, gate only on VCTRL; twice the current of four squares halves the comparator's delay
-Xpre_ref PSN VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=10 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2.8 to 5.2 uA from ss to ff, long for a small spread
-Xpre_inv_p PDRV PSN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short, little Miller load on the comparator and a fast swing on the push-pull gates
-Xpre_inv_n PDRV PSN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as Xpre_inv_p
+* Under HOLD a sink pulls VCTRL down from VDDA into a diode of the load's device type,
+* which holds it where a load carries about 1.4 uA a square. That point sits above the
+* swing where the ring stops at ss -40 C and below the 300 MHz point at ff 125 C.
+* C1 settles on the diode's 1/gm with no gain in the path, so VCTRL at release is one
+* point whatever the release phase; a comparator here hunted by 35 mV. The diode's
+* switch is at its source, where its gate sees the whole supply even at ss -40 C;
+* between VCTRL and the diode it would sit at mid-rail and barely conduct there.
+* The sink is a long nfet with its gate at VDDA, whose current spreads less over the
+* corners than the pfet reference.
 Xhold_inv_p HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 Xhold_inv_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
-Xhold_src HSRC PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=80 L=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ twenty times the reference, 100 uA at ss, so C1 moves 1 V in 0.3 us
-Xhold_sw HUP HOLDB HSRC VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the pull-up keeps its current up to the preset at 0.5 V below VDDA
-Xpre_up VCTRL PDRV HUP VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ pull-up half, as wide as Xhold_sw
-Xpre_dn VCTRL PDRV HDN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pull-down half
-Xhold_dsw HDN HOLD HSNK VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ a second off device under Xpre_dn outside HOLD
-Xhold_snk HSNK NREF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twenty times the reference
+Xhold_buf_p HOLDA HOLDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ HOLD again, on VDDA, for the sink gate
+Xhold_buf_n HOLDA HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as Xhold_buf_p
+Xpre_snk VCTRL HOLDA VSS VSS sky130_fd_pr__nfet_01v8 W=7.1 L=10 nf=1 ad=2.06 as=2.06 pd=14.78 ps=14.78  $ 107 to 116 uA over the corners, so C1 reaches the preset within 0.5 us
+Xpre_sw PS HOLDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ drops about 25 mV at the sink current; long, to leak little outside HOLD
+Xpre_dio VCTRL VCTRL PS VDDA sky130_fd_pr__pfet_01v8_lvt W=52 L=0.5 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58  $ 104 squares, so the preset sits at 1.18, 0.81 and 1.59 V at tt, ss and ff as the comparator's did
 .ends bias_gen

@@ -1,17 +1,21 @@
 * Current-steering charge pump with replica buffer, biased from its own copy of the delay-cell tail
 
-.subckt cp VDDA VSS UP UPB DN DNB VBN BOOST OUT ratio=0.19
+.subckt cp VDDA VSS UP UPB DN DNB VBN S0 S1 S2 OUT ratio=0.19 kcopy=0.156 wbase=1.5 wleg0=4.25 wleg1=0.42 wleg2=0.42
 
-* ratio is the pump current over I_D; the copy gives kcopy x I_D and the mirrors scale it
-.param kcopy=0.156
+* ratio is the pump current over I_D with the legs that kcopy was measured with, and the copy
+* then gives kcopy x I_D, which the mirrors scale. S0 to S2 switch three more copies on.
 .param gain={ratio/kcopy}
 
-* tail copy, the only gates on VBN
-* The copy sits at the tail's length and current density. Its narrow width and the short
-* diode take it below 1.5/8 of I_D, so kcopy is the share measured at tt.
-Xcopy VPB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1  $ tail length and density, 0.75 um2 on VBN
-Xboost_copy boost_drn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.25 L=0.5 ad=1.23 as=1.23 pd=9.08 ps=9.08 nf=1  $ a wider device loses less to narrow width, so 4.25 gives three copies; 2.1 um2 on VBN
-Xboost_sw VPB BOOST boost_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ drops a few mV at the boosted current
+* tail copies, the only gates on VBN
+* The copies sit at the tail's length and current density. Narrow width and the short diode
+* take them below W/8 of I_D, so kcopy is the share measured at tt.
+Xcopy VPB VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wbase} L=0.5 ad={wbase*0.29} as={wbase*0.29} pd={2*wbase+0.58} ps={2*wbase+0.58} nf=1  $ always on
+Xleg0 leg0_drn VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wleg0} L=0.5 ad={wleg0*0.29} as={wleg0*0.29} pd={2*wleg0+0.58} ps={2*wleg0+0.58} nf=1  $ switched copy
+Xleg1 leg1_drn VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wleg1} L=0.5 ad={wleg1*0.29} as={wleg1*0.29} pd={2*wleg1+0.58} ps={2*wleg1+0.58} nf=1  $ switched copy
+Xleg2 leg2_drn VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wleg2} L=0.5 ad={wleg2*0.29} as={wleg2*0.29} pd={2*wleg2+0.58} ps={2*wleg2+0.58} nf=1  $ switched copy
+Xleg0_sw VPB S0 leg0_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ drops a few mV at the boosted current
+Xleg1_sw VPB S1 leg1_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ as Xleg0_sw
+Xleg2_sw VPB S2 leg2_drn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ as Xleg0_sw
 
 * local bias
 Xpdio VPB VPB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=13.5 L=1.5 ad=3.92 as=3.92 pd=27.58 ps=27.58 nf=1  $ density of Xsrc keeps VPB above 0.4 V with the boost at ss; short, since its error is common to source and sink

@@ -1,6 +1,6 @@
 * PITRO analog core with its kit-cell interface to the divider logic
 
-.subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD BOOST OUTQ CLKOUT
+.subckt pll_core VDDA VDDD VSS REF REFCLK VCOCLK FREF_G FFB_G HOLD BOOST LEG0 LEG1 LEG2 OUTQ CLKOUT
 
 * reference receiver
 Xrefrx REF VSS VSS VDDD VDDD REFCLK sky130_fd_sc_hd__clkbuf_4  $ clock buffer for balanced edges, drive 4 for the divider's clock tree input
@@ -11,8 +11,8 @@ Xffbbuf FFB_G VSS VSS VDDD VDDD ffb sky130_fd_sc_hd__buf_2  $ the same cell as X
 Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, each on its own copy of the tail current
-Xcpi VDDA VSS up upb dn dnb vbn BOOST vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
-Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.30  $ zeta 0.74 at tt and 1.1 at ss at B = 12; at 0.40 the ss loop lifted 5 MHz by 1.41, and at 0.27 with 1.5 pF of C2 the model settled 22 % slower than the transistors at tt
+Xcpi VDDA VSS up upb dn dnb vbn BOOST VSS VSS vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
+Xcpp VDDA VSS up upb dn dnb vbn LEG0 LEG1 LEG2 vbp cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3  $ zeta 0.74 at tt and 1.1 at ss at B = 12; at 0.40 the ss loop lifted 5 MHz by 1.41, and at 0.27 with 1.5 pF of C2 the model settled 22 % slower than the transistors at tt
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen

@@ -39,12 +39,9 @@ set rows {
         ref_dio     n   2    2    1  NREF  NREF  VSS
         ref_pmir    n   2    2    1  PREF  NREF  VSS
         flr_lim     n   10   2    1  FLS   NREF  VSS
-        hold_snk    n   10   2    4  HSNK  NREF  VSS
-        pre_ref     n   0.84 10   1  PSN   VDDA  VSS
-        pre_inv_n   n   0.5  0.15 1  PDRV  PSN   VSS
+        pre_snk     n   3.55 10   2  VCTRL HOLDA VSS
         hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
-        hold_dsw    n   8    0.5  1  HDN   HOLD  HSNK
-        pre_dn      n   8    0.5  1  VCTRL PDRV  HDN
+        hold_buf_n  n   0.5  0.15 1  HOLDA HOLDB VSS
         flr_pull    n   2    0.5  1  VCTRL FLR   FLS
         cl_pull     nn  4    0.6  1  VDDA  CLS   VBP
     }
@@ -53,6 +50,7 @@ set rows {
         buf_tail    n   2    0.5  1  BT    VBN   VSS
         cl_ref_a    n   4    0.5  1  CLS   VBN   VSS
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
+        cu_ref      n   1    0.5  1  CLU   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
         ap_copy     n   4    0.5  1  APB   VBN   VSS
         an_tail     n   2    2    1  ANT   NREF  VSS
@@ -65,12 +63,13 @@ set rows {
         vbn_b       n   4    0.5  1  VBN   VBN   VSS
     }
     pfet {
-        hold_src    p   10   2    8  HSRC  PREF  VDDA
-        hold_sw     p   8    0.5  2  HUP   HOLDB HSRC
-        pre_up      p   8    0.5  2  VCTRL PDRV  HUP
+        pre_sw      p   8    0.5  8  PS    HOLDB VDDA
+        pre_dio     pl  6.5  0.5  8  VCTRL VCTRL PS
         hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
-        pre_inv_p   p   1    0.15 1  PDRV  PSN   VDDA
+        hold_buf_p  p   1    0.15 1  HOLDA HOLDB VDDA
         cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
+        cu_sense    pl  0.75 0.35 1  CLU   VBP   VDDA
+        cu_sink     pl  6    0.35 1  VSS   CLU   VBP
         buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
         buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
         ap_mdio     p   8    0.5  1  APB   APB   VDDA
@@ -82,7 +81,6 @@ set rows {
         drv         pl  8    0.5  1  VBN   A     DRV
     }
     pfet {
-        pre_sense   pl  4    0.5  1  PSN   VCTRL VDDA
         flr_ref     p   0.42 8    1  FLR   PREF  VDDA
         ref_src     p   2    4    1  NREF  VSS   VDDA
         ref_pdio    p   4    2    1  PREF  PREF  VDDA

@@ -38,6 +38,7 @@ module pll_logic_reset_case #(
     logic       clkout_q;
     logic       hold;
     logic       boost;
+    logic [2:0] prop_leg;
 
     pll_logic dut (.*);
 
@@ -77,7 +78,7 @@ module pll_logic_reset_case #(
     endfunction
 
     // Checks
-    localparam int OUTPUTS = 5;
+    localparam int OUTPUTS = 8;
 
     bit found[OUTPUTS];
     logic found_value[OUTPUTS];
@@ -90,7 +91,8 @@ module pll_logic_reset_case #(
             1: return "ffb";
             2: return "clkout_q";
             3: return "hold";
-            default: return "boost";
+            4: return "boost";
+            default: return $sformatf("prop_leg[%0d]", output_index - 5);
         endcase
     endfunction
 
@@ -100,7 +102,8 @@ module pll_logic_reset_case #(
             1: return ffb;
             2: return clkout_q;
             3: return hold;
-            default: return boost;
+            4: return boost;
+            default: return prop_leg[output_index - 5];
         endcase
     endfunction
 

@@ -17,6 +17,7 @@ module pll_logic_tb;
     logic       clkout_q;
     logic       hold;
     logic       boost;
+    logic [2:0] prop_leg;
 
     int failures = 0;
     bit verbose = 1'b1;
@@ -136,7 +137,21 @@ module pll_logic_tb;
             $display("FAIL %s: hold is %b after reset", label, hold);
             failures++;
         end
+        if (prop_leg !== expected_leg(b)) begin
+            $display("FAIL %s: prop_leg is %b for B = %0d, expected %0d", label, prop_leg, b, expected_leg(b));
+            failures++;
+        end
     endtask
+
+    // Proportional legs
+    // The pump carries 3 + prop_leg quarters of its B = 12 current, the first quarter
+    // step at or above sqrt(B / 12), within 3 to 7 quarters.
+    function automatic logic [2:0] expected_leg(int b);
+        int quarters = int'($ceil(4.0 * $sqrt(b / 12.0) - 1e-9));
+        if (quarters < 3) quarters = 3;
+        if (quarters > 7) quarters = 7;
+        return 3'(quarters - 3);
+    endfunction
 
     // Boost
     // With the VCO at 12 times REF every comparison period holds one ffb edge, so boost
