@@ -102,6 +102,15 @@ if found >= 0
   meas tran tclamp when v(vctrl)=vhold rise=1
   let tlive = -1
   meas tran tlive when ckn=0.9 td=3.8u rise=5
+  let tf1 = -1
+  let tf2 = -1
+  meas tran tf1 when v(outp)=v(outn) td=3.7u rise=1
+  meas tran tf2 when v(outp)=v(outn) td=3.7u rise=5
+  let floor_now = 0
+  if tf1 > 0 & tf2 > tf1
+    let floor_now = 4/(tf2-tf1)/1e6
+  end
+  set floor_var = "$&floor_now"
   if tclamp > 10n & tlive > 3.8u
     let restart = (tclamp - 10e-9)*1e6
   end
@@ -110,6 +119,8 @@ if found >= 0
   setplot const
   let restart = $restart_var
   echo "restart: held after $&restart us, VCTRL held at $vend_var V"
+  let floor_mhz = $floor_var
+  echo "floor_mhz = $&floor_mhz"
   destroy all
 end
 

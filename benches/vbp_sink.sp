@@ -63,13 +63,13 @@ foreach point $vctrl_200 $vctrl_340
   tran 10p 200n 100n
   let vbp_end = v(vbp)[length(v(vbp)) - 1]
   set vbp_end = "$&vbp_end"
-  let t_first = 0
-  let t_last = 0
-  meas tran t_first when v(outp)=v(outn) td=150n rise=1
-  meas tran t_last when v(outp)=v(outn) td=150n rise=6
+  let tr_first = 0
+  let tr_last = 0
+  meas tran tr_first when v(outp)=v(outn) td=150n rise=1
+  meas tran tr_last when v(outp)=v(outn) td=150n rise=6
   let rate = 0
-  if t_last > t_first
-    let rate = 5 / (t_last - t_first) / 1e6
+  if tr_last > tr_first
+    let rate = 5 / (tr_last - tr_first) / 1e6
   end
   set rate = "$&rate"
   echo "vctrl $point V: pump $pump uA, VBP $vbp_end V with 1.5 times it, ring $rate MHz"

@@ -103,13 +103,15 @@ Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=
 
 * VBP upper clamp
 * A proportional pump's long DN pulse sources more than the buffer's quarter tail can
-* take, and VBP would rise to VDDA and stop the ring. A half-size load copy is compared
-* with an eighth of a tail, so once a load would carry less than half its share the
-* sense node falls and a pfet follower sinks VBP there. In lock the sense node sits
-* near VDDA and the follower is off.
-Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.75 L=0.35 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ half a delay-cell load
-Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one eighth of a tail
-Xcu_sink VSS CLU VBP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sinks several times the largest pump leg at ss with its gate at ground
+* take. VBP then rises, and only its first few tens of millivolts above the quiescent
+* point slow the ring: once a load carries less than about 0.85 of its share, the
+* swing collapses and the ring runs faster, so a DN pulse would speed it up. A load
+* copy is compared with 0.45 of a tail, so once a load would carry less than 0.9 of
+* its share the sense node falls and a pfet follower sinks VBP there. In lock the
+* sense node sits near VDDA and the follower is off.
+Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
+Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78  $ 0.45 of a tail, 0.9 of a load's share
+Xcu_sink VSS CLU VBP VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ sinks several times the largest pump leg at ss with its gate at ground
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry

@@ -50,7 +50,7 @@ set rows {
         buf_tail    n   2    0.5  1  BT    VBN   VSS
         cl_ref_a    n   4    0.5  1  CLS   VBN   VSS
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
-        cu_ref      n   1    0.5  1  CLU   VBN   VSS
+        cu_ref      n   3.6  0.5  1  CLU   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
         ap_copy     n   4    0.5  1  APB   VBN   VSS
         an_tail     n   2    2    1  ANT   NREF  VSS
@@ -68,8 +68,8 @@ set rows {
         hold_inv_p  p   1    0.15 1  HOLDB HOLD  VDDA
         hold_buf_p  p   1    0.15 1  HOLDA HOLDB VDDA
         cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
-        cu_sense    pl  0.75 0.35 1  CLU   VBP   VDDA
-        cu_sink     pl  6    0.35 1  VSS   CLU   VBP
+        cu_sense    pl  1.5  0.35 1  CLU   VBP   VDDA
+        cu_sink     pl  6    0.35 2  VSS   CLU   VBP
         buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
         buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
         ap_mdio     p   8    0.5  1  APB   APB   VDDA
