@@ -26,7 +26,7 @@ Vout out 0 1.0
 
 * proportional pump on the same VBN, also on its own supply
 Vpump_prop vpump_prop 0 {vdd}
-Xcp_prop vpump_prop 0 up upb dn dnb vbn leg0 0 0 out_prop cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcp_prop vpump_prop 0 up upb dn dnb vbn leg0 0 0 out_prop cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vout_prop out_prop 0 1.0
 
 * kick the ring out of its balanced point

@@ -27,7 +27,7 @@ Xcp vdda 0 up upb dn dnb vbn 0 0 0 out cp ratio=0.19
 Vout out 0 {vdd/2}
 
 * the proportional pump loads the detector as in the loop
-Xcp_load vdda 0 up upb dn dnb vbn held_high 0 0 load_out cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcp_load vdda 0 up upb dn dnb vbn held_high 0 0 load_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vload load_out 0 {vdd/2}
 
 * boost step on two more integrating pumps, one with UP held and one with DN held

@@ -18,7 +18,7 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vleg leg 0 {vdd}
-Xcpp VDDA 0 up upb dn dnb VBN 0 0 leg pump_out cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcpp VDDA 0 up upb dn dnb VBN 0 0 leg pump_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vprobe pump_out VBP 0
 
 * the extra half of the pump current, set once the pump current is known

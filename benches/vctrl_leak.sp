@@ -19,7 +19,7 @@ Vdnb dnb 0 {vdd}
 Vboost boost 0 0
 Vleg leg0 0 {vdd}
 Xcpi VDDA 0 up upb dn dnb VBN boost 0 0 VCTRL cp ratio=0.19
-Xcpp VDDA 0 up upb dn dnb VBN leg0 0 0 VBP cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcpp VDDA 0 up upb dn dnb VBN leg0 0 0 VBP cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 

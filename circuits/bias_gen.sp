@@ -24,7 +24,7 @@ Xan_ld2 A ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58
 
 * amplifier, pfet input half
 Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA for start-up, as Xan_tail
-Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half a ring tail into the pfet mirror, for the crossover at ss where only this half works
+Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of a ring tail into the pfet mirror; half a tail crossed over near 1 GHz at ff 1.98 V -40 C with 42 degrees
 Xap_mdio APB APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror master
 Xap_tail_vbn APT APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a low Vdsat, the pair leaves 0.15 V at ss
 Xap_in1 APM VCTRL APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt covers VCTRL down to 0.45 V
@@ -104,20 +104,30 @@ Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=
 * VBP upper clamp
 * A proportional pump's long DN pulse sources more than the buffer's quarter tail can
 * take. VBP then rises, and only its first few tens of millivolts above the quiescent
-* point slow the ring: once a load carries less than about 0.85 of its share, the
-* swing collapses and the ring runs faster, so a DN pulse would speed it up. A load
-* copy is compared with 0.45 of a tail, so once a load would carry less than 0.9 of
-* its share the sense node falls and a pfet follower sinks VBP there. In lock the
-* sense node sits near VDDA and the follower is off.
+* point slow the ring: once a load carries less than about 0.8 of its share at ss
+* (0.9 at tt), the swing collapses and the ring runs faster, so a DN pulse would speed
+* it up. A load copy is compared with 0.45 of a tail, so once a load would carry less
+* than 0.9 of its share the sense node falls and a pfet follower sinks VBP there. In
+* lock the sense node sits near VDDA and the follower is off. The follower sits in a
+* well of its own on VBP, because with its body at VDDA it could not sink at ss,
+* where VBP sits at 0.5 to 0.9 V; a mirror-driven nfet sink oscillated with C2.
 Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
 Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78  $ 0.45 of a tail, 0.9 of a load's share
-Xcu_sink VSS CLU VBP VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ sinks several times the largest pump leg at ss with its gate at ground
+Xcu_sink VSS CLU VBP VBP sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ sinks 1.5 times the largest pump leg at ss with its gate at ground
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
 * the floor current again. This also leaves the zero-current state at power-up.
+* The floor's reference comes from long nfets with their gates at VDDA, which hold
+* it within 10 % over the corners. The pfet reference spread 2.2 times, and no
+* floor from it was both under 200 MHz at ff and running at ss.
 Xflr_sense FLR VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one eighth of a tail
-Xflr_ref FLR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA, so the floor is near 8 uA a tail and the ring stays under 200 MHz there at ff
+Xflr_ref FLR FND VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.75 L=8 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ about 1.2 uA, so the floor is near 10 uA a tail at every corner
+Xflr_pdio FND FND VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror master
+Xflr_n1 FND VDDA FN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four long nfets at VDDA give 3.2 to 3.5 uA over the corners
+Xflr_n2 FN1 VDDA FN2 VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series unit
+Xflr_n3 FN2 VDDA FN3 VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series unit
+Xflr_n4 FN3 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series unit
 Xflr_pull VCTRL FLR FLS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats the HOLD pull-up and a down pump
 Xflr_lim FLS NREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ five times the reference; the floor loop is slow at low current, and a stronger sink overshot far below the floor
 

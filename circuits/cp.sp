@@ -2,8 +2,9 @@
 
 .subckt cp VDDA VSS UP UPB DN DNB VBN S0 S1 S2 OUT ratio=0.19 kcopy=0.156 wbase=1.5 wleg0=4.25 wleg1=0.42 wleg2=0.42
 
-* ratio is the pump current over I_D with the legs that kcopy was measured with, and the copy
-* then gives kcopy x I_D, which the mirrors scale. S0 to S2 switch three more copies on.
+* ratio is the pump current over I_D in the setting whose copies carry kcopy x I_D: the base
+* alone for the integrating pump, where S0 is the boost, and the base with S0 for the
+* proportional pump, whose legs S0 to S2 are 1, 2 and 4 quarters of its B = 12 current.
 .param gain={ratio/kcopy}
 
 * tail copies, the only gates on VBN

@@ -12,7 +12,7 @@ Xpfd VDDA VSS fref ffb HOLD up upb dn dnb pfd
 
 * integrating and proportional pumps, each on its own copy of the tail current
 Xcpi VDDA VSS up upb dn dnb vbn BOOST VSS VSS vctrl cp ratio=0.19  $ crossover near a twentieth of the comparison frequency with C1 at 51 pF, boosted four times during acquisition
-Xcpp VDDA VSS up upb dn dnb vbn LEG0 LEG1 LEG2 vbp cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3  $ zeta 0.74 at tt and 1.1 at ss at B = 12; at 0.40 the ss loop lifted 5 MHz by 1.41, and at 0.27 with 1.5 pF of C2 the model settled 22 % slower than the transistors at tt
+Xcpp VDDA VSS up upb dn dnb vbn LEG0 LEG1 LEG2 vbp cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3  $ 0.30 of I_D measured at B = 12, zeta 0.72 at tt and 1.08 at ss there; legs from B keep zeta 0.70 to 1.35 over the legal region
 
 Xcap VDDA vctrl vbp loop_cap
 Xbias VDDA VSS vctrl vbn vbp HOLD rep rep bias_gen

@@ -34,11 +34,16 @@ set rows {
         mid_12      pl  0.42 2    1  MD12  MD12  MD11
         mid_13      pl  0.42 2    1  MD13  MD13  MD12
         mid_14      pl  0.42 2    1  VBP   VBP   MD13
+        cu_sink     pl  5    0.35 4  VSS   CLU   VBP
     }
     nfet {
         ref_dio     n   2    2    1  NREF  NREF  VSS
         ref_pmir    n   2    2    1  PREF  NREF  VSS
         flr_lim     n   10   2    1  FLS   NREF  VSS
+        flr_n1      n   1    10   1  FND   VDDA  FN1
+        flr_n2      n   1    10   1  FN1   VDDA  FN2
+        flr_n3      n   1    10   1  FN2   VDDA  FN3
+        flr_n4      n   1    10   1  FN3   VDDA  VSS
         pre_snk     n   3.55 10   2  VCTRL HOLDA VSS
         hold_inv_n  n   0.5  0.15 1  HOLDB HOLD  VSS
         hold_buf_n  n   0.5  0.15 1  HOLDA HOLDB VSS
@@ -52,7 +57,7 @@ set rows {
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
         cu_ref      n   3.6  0.5  1  CLU   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
-        ap_copy     n   4    0.5  1  APB   VBN   VSS
+        ap_copy     n   2    0.5  1  APB   VBN   VSS
         an_tail     n   2    2    1  ANT   NREF  VSS
         an_tail_vbn n   1    0.5  1  ANT   VBN   VSS
         an_in       n   2    0.5  2  {ANM A} {VCTRL SENSE} ANT
@@ -69,7 +74,6 @@ set rows {
         hold_buf_p  p   1    0.15 1  HOLDA HOLDB VDDA
         cl_sense    pl  1.5  0.35 1  CLS   VBP   VDDA
         cu_sense    pl  1.5  0.35 1  CLU   VBP   VDDA
-        cu_sink     pl  6    0.35 2  VSS   CLU   VBP
         buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
         buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
         ap_mdio     p   8    0.5  1  APB   APB   VDDA
@@ -81,7 +85,8 @@ set rows {
         drv         pl  8    0.5  1  VBN   A     DRV
     }
     pfet {
-        flr_ref     p   0.42 8    1  FLR   PREF  VDDA
+        flr_ref     p   0.75 8    1  FLR   FND   VDDA
+        flr_pdio    p   2    8    1  FND   FND   VDDA
         ref_src     p   2    4    1  NREF  VSS   VDDA
         ref_pdio    p   4    2    1  PREF  PREF  VDDA
         lim         p   12.5 2    16 DRV   PREF  VDDA

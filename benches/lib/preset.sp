@@ -8,7 +8,7 @@ Vhold HOLD 0 {vddd}
 Vlow PUMP_LOW 0 0
 Vhigh PUMP_HIGH 0 {vdd}
 Xcpi VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_LOW PUMP_LOW PUMP_LOW VCTRL cp ratio=0.19
-Xcpp VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_HIGH PUMP_LOW PUMP_LOW VBP cp ratio=0.30 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcpp VDDA 0 PUMP_LOW PUMP_HIGH PUMP_LOW PUMP_HIGH VBN PUMP_HIGH PUMP_LOW PUMP_LOW VBP cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 
 Xcap VDDA VCTRL VBP loop_cap
 Xbias VDDA 0 VCTRL VBN VBP HOLD rep rep bias_gen
