@@ -15,12 +15,12 @@ Cinject SENSE INJECT 1
 Vinject INJECT 0 dc 0 ac 1
 
 * full VBN load: the ring, the converter, the pump under test and the proportional
-* pump with its largest legs on, its output held mid-window
+* pump with every leg on, its output held mid-window
 Xring VDDA 0 VBN VBP OUTP OUTN vco
 .ic v(outp)={vdd} v(outn)={vdd-0.6}
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Vlegs legs 0 {vdd}
-Xprop VDDA 0 up upb dn dnb VBN 0 0 legs prop_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xprop VDDA 0 up upb dn dnb VBN legs legs legs prop_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vprop_out prop_out 0 0.9
 
 * pump under test on the same VBN, OUT driven over the window; its replica

@@ -17,11 +17,10 @@ Vfref fref_source 0 pwl(0 0 2n 0 2.2n {vddd})
 Rfref fref_source fref_g 50
 Xhold_buf tie_low 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 Xboost_buf tie_high 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
-* The proportional pump runs its largest legs (B of 28 and up), which pull VBP
-* furthest, so the peak is the highest that any legal setting reaches.
-Xlegs_buf tie_low 0 0 vddd vddd legs_off sky130_fd_sc_hd__buf_2
-Xleg2_buf tie_high 0 0 vddd vddd leg2 sky130_fd_sc_hd__buf_2
-Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold boost legs_off legs_off leg2 outq clkout pll_core
+* Every leg of the proportional pump is on, as boost sets it for B of 13 and up.
+* That pulls VBP furthest, so the peak is the highest that any legal setting reaches.
+Xlegs_buf tie_high 0 0 vddd vddd legs sky130_fd_sc_hd__buf_2
+Xcore vdda vddd 0 tie_low refclk vcoclk fref_g tie_low hold boost legs legs legs outq clkout pll_core
 Xload clkout 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_16
 Cload clkout 0 50f
 

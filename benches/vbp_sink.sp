@@ -1,4 +1,4 @@
-vbp_sink: VBP with the proportional pump's largest legs and half as much again held sourcing into it
+vbp_sink: VBP with the proportional pump's largest setting and half as much again held sourcing into it
 .include $ROOT/circuits/vco.sp
 
 Vdda VDDA 0 {vdd}
@@ -12,13 +12,13 @@ Xring VDDA 0 VBN VBP OUTP OUTN vco
 Xconv VDDA 0 OUTP OUTN VBN CK d2s
 Xcap VDDA VCTRL VBP loop_cap
 
-* proportional pump at its largest legs (B of 28 and up), UP off
+* proportional pump with every leg on, as boost sets it for B of 13 and up, UP off
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vleg leg 0 {vdd}
-Xcpp VDDA 0 up upb dn dnb VBN 0 0 leg pump_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
+Xcpp VDDA 0 up upb dn dnb VBN leg leg leg pump_out cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 Vprobe pump_out VBP 0
 
 * the extra half of the pump current, set once the pump current is known

@@ -191,16 +191,28 @@ module pll_dividers #(
     assign boost = running & ~settled;
 
     // Proportional pump legs
-    // The pump runs 3 + prop_leg units of a quarter of its B = 12 current (legs of 1, 2 and
-    // 4 units), the first step at or above sqrt(B / 12), so zeta stays within 1.31 times
-    // its B = 12 value from B = 4 to 36. Codes 5 to 7 are never driven.
+    // The pump runs 3 + prop_leg quarters of its B = 12 current (legs of 1, 2 and 4
+    // quarters), the first step at or above sqrt(B / 12), so zeta stays within 1.31 times
+    // its B = 12 value from B = 4 to 36. While boost multiplies the integrating pump by
+    // four, the legs double the proportional pump (up to ten quarters), which keeps the
+    // boosted loop damped, so the phase error left at the boost's release, and with it
+    // the lock time, depends little on the release phase. boost changes on falling
+    // ref_clk edges, so prop_leg follows it half a period later, never with it.
+    logic [2:0] leg_code;
+
+    always_comb
+        if (div_b <= 6'd6)       leg_code = 3'd0;
+        else if (div_b <= 6'd12) leg_code = 3'd1;
+        else if (div_b <= 6'd18) leg_code = 3'd2;
+        else if (div_b <= 6'd27) leg_code = 3'd3;
+        else                     leg_code = 3'd4;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n)          prop_leg <= 3'd1;
-        else if (div_b <= 6'd6)  prop_leg <= 3'd0;
-        else if (div_b <= 6'd12) prop_leg <= 3'd1;
-        else if (div_b <= 6'd18) prop_leg <= 3'd2;
-        else if (div_b <= 6'd27) prop_leg <= 3'd3;
-        else                     prop_leg <= 3'd4;
+        if (!ref_rst_n)                prop_leg <= 3'd1;
+        else if (!boost)               prop_leg <= leg_code;
+        else if (leg_code == 3'd0)     prop_leg <= 3'd3;
+        else if (leg_code == 3'd1)     prop_leg <= 3'd5;
+        else                           prop_leg <= 3'd7;
 
     // Output divider
     // out_d toggles once every O / 2 cycles, so the output duty cycle is 50 %.

@@ -119,6 +119,8 @@ module pll_logic_tb;
     endtask
 
     task automatic run_case(string label, int code_i, int code_b, int code_o, int i, int b, int o);
+        logic boost_then;
+
         rst_n = 1'b0;
         div_i = code_i[2:0];
         div_b = code_b[5:0];
@@ -137,19 +139,25 @@ module pll_logic_tb;
             $display("FAIL %s: hold is %b after reset", label, hold);
             failures++;
         end
-        if (prop_leg !== expected_leg(b)) begin
-            $display("FAIL %s: prop_leg is %b for B = %0d, expected %0d", label, prop_leg, b, expected_leg(b));
+        @(posedge ref_clk);
+        boost_then = boost;
+        #0.1;
+        if (prop_leg !== expected_leg(b, boost_then)) begin
+            $display("FAIL %s: prop_leg is %b for B = %0d with boost %b, expected %0d", label, prop_leg, b,
+                     boost_then, expected_leg(b, boost_then));
             failures++;
         end
     endtask
 
     // Proportional legs
     // The pump carries 3 + prop_leg quarters of its B = 12 current, the first quarter
-    // step at or above sqrt(B / 12), within 3 to 7 quarters.
-    function automatic logic [2:0] expected_leg(int b);
+    // step at or above sqrt(B / 12), within 3 to 7 quarters, and twice that (at most
+    // ten) while boost is high.
+    function automatic logic [2:0] expected_leg(int b, logic boosted);
         int quarters = int'($ceil(4.0 * $sqrt(b / 12.0) - 1e-9));
         if (quarters < 3) quarters = 3;
         if (quarters > 7) quarters = 7;
+        if (boosted) quarters = quarters * 2 > 10 ? 10 : quarters * 2;
         return 3'(quarters - 3);
     endfunction
 

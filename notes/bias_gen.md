@@ -6,24 +6,31 @@ bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by V
 
 The replica's pair device does not sit with its gate at VDDA. Its gate is a tap five fourteenths of the way from VDDA down to VBP, on a string of fourteen lvt diodes (0.42/2 um) that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss. A pair of MIM capacitors in the same ratio (8.1 um from MID to VDDA, 6 um from MID to VBP, about 0.14 and 0.08 pF) holds the tap's ratio at high frequency. Without them MID follows its own wiring and the pair's gate above a few kilohertz, and the tap is wrong by about 7 % of the ripple at 5 MHz.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a half for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a quarter for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
 
 A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, 5 uA at ss and 16 uA at ff. These parts are set from it:
 
 | Part | Setting | Purpose |
 |---|---|---|
 | Current ceiling | 50 x reference through a series pfet above the driver | Bounds the tail current, about twice the ss 300 MHz need |
-| Current floor | one eighth of a tail against about 1 uA, sink limited to 5 x reference | Below the floor VCTRL is pulled down until the tails carry the floor current |
-| HOLD push-pull | 20 x reference each way | Drives VCTRL to the preset point under HOLD |
+| Current floor sink | 5 x reference | Limits how fast the floor pulls VCTRL down |
 | Amplifier fixed tails | 1 x reference each | Start-up of the self-biased tails |
 
-The floor also does the start-up. At power-up VCTRL follows VDDA through C1, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
+The floor itself compares one eighth of a tail with about 1.2 uA from a pfet mirror of four long nfets in series with their gates at VDDA (1 x 10 um each). That reference moves by less than 10 % over the corners (3.2 to 3.5 uA in the chain), so the floor sits near 10 uA a tail everywhere. The floor also does the start-up. At power-up VCTRL follows VDDA through C1, every self-biased current is zero, and the floor pulls VCTRL down until the tails conduct. It stays armed after reset, so if the reference stops and the down pump drives VCTRL toward VDDA, the floor catches it again and the loop can relock without a reset.
 
 ### Preset
 
-No current floor can serve as the preset. The ring needs about 20 uA a tail to run at ss -40 C, while at ff 125 C 20 uA already gives about 200 MHz, and every simple reference on the chip moves the wrong way or too far over the corners. The preset is therefore a swing. Under HOLD a comparator (an lvt pfet of eight squares with its gate on VCTRL, against a long nfet with its gate at VDDA) drives a current-limited push-pull on VCTRL through a short inverter, so VCTRL settles where that pfet carries about 0.5 uA a square. This sits above the swing where the ring stops at ss and below the 300 MHz point at ff. Both halves of the push-pull sit behind switches that are open outside HOLD.
+No current floor can serve as the preset. The ring needs about 20 uA a tail to run at ss -40 C, while at ff 125 C 20 uA already gives about 200 MHz. The preset is therefore a swing. Under HOLD a long nfet (7.1 x 10 um, gate at VDDA through a local HOLD buffer) sinks about 110 uA from VCTRL, and an lvt diode of the load's device type (52 x 0.5 um, 104 squares) sources it from VDDA through a 64 x 0.5 um switch. VCTRL settles where that diode carries about 1.1 uA a square. This sits above the swing where the ring stops at ss and below the 300 MHz point at ff, close to the old comparator's point. C1 slews from VDDA at the sink current and then settles on the diode's 1/gm (a time constant near 35 ns), with no gain in the path, so there is nothing to hunt.
 
-The push-pull is bang-bang, so the point rides in a small limit cycle whose size is the comparator's delay times the slew of C1 (about 3 to 9 V/us). The comparator's output node first carried 1.4 to 2.6 uA against the Miller load of a 1 um long inverter, took about 25 ns to swing, and the drawn bias generator hunted by 0.31 V peak-to-peak at tt (preset run of the model bench, build/signoff/m_params). Twice the comparator current and an inverter of minimum length brought the schematic's hunt from 113 to 20 mV at tt, 85 to 23 mV at ss and to under 1 mV at ff (benches/lib/preset.sp on the schematic bias generator). The drawn block still hunts, by 0.11 V at tt in the same preset run on its extraction (run m_params2, down from 0.31 V), and by 0.11, 0.09 and 0.10 V at tt, ss and ff in the whole circuit of the CI run, with a period of about 40 ns. The extracted wiring on the comparator node and the push-pull gates adds the delay that is left, and a preset with some proportional range would remove the cycle.
+The switch is at the diode's source, where its gate sees the whole supply. With the switch between the diode and VCTRL it sits at mid-rail and at ss -40 C barely conducts. Outside HOLD the sink's gate is at ground and the diode's source floats behind the off switch, so the diode passes only the switch's leakage (vctrl_leak at ff 1.98 V 125 C: 0.13 nA into VCTRL in all, run leak_ff under build/dev).
+
+The preset_dev runs of benches/lib/preset.sp on the schematic (runs pre_* under build/dev, tran to 1.2 us) gave:
+
+| Corner | VCTRL at 0.6 us | VCTRL at 1.0 us | Peak-to-peak, 0.9 to 1.2 us |
+|---|---|---|---|
+| tt_1v80_27c | 1.1757 V | 1.1756 V | 0.7 uV |
+| ss_1v62_m40c | 0.8101 V | 0.8095 V | 3.4 uV |
+| ff_1v98_125c | 1.5914 V | 1.5914 V | 0.4 uV |
 
 Whole-circuit runs from discharged loop capacitors (VCTRL at VDDA), with the drawn bias generator, gave these points at reset release (0.8 us):
 
@@ -33,11 +40,21 @@ Whole-circuit runs from discharged loop capacitors (VCTRL at VDDA), with the dra
 | w5_lock_ss | ss_1v62_m40c | 0.86 V | 87.5 MHz | 1.21 us |
 | w5_lock_ff | ff_1v98_125c | 1.67 V | 180 MHz | 1.29 us |
 
-Before this change the ring fell to 48.5 MHz just after release at ss (run w2_lock_ss), under the 50 MHz that the lock measurement asks for, because the point hunted and a first DN-led detector cycle lifted VCTRL further.
+Those runs are of the comparator preset, which hunted. Before it the ring fell to 48.5 MHz just after release at ss (run w2_lock_ss), under the 50 MHz that the lock measurement asks for, because the point hunted and a first DN-led detector cycle lifted VCTRL further.
 
 ### VBP clamp
 
 While UP is on, the proportional pump pulls VBP below VCTRL. Once a VBP-biased load carries much more than its share of the tail current, the delay cell's gain falls below what the ring needs and it stops. The clamp compares a copy of the delay cell's load, with its gate on VBP, against one tail current. Past twice the load's share the sense node rises and a native (nfet_03v3_nvt) follower sources current into VBP. The follower is native because VBP sits near 1.4 V at ff, where an lvt follower with its body at ground hardly conducts. In lock the sense node sits at ground and the follower has a negative Vgs, so the clamp puts no current on VBP or VCTRL.
+
+The proportional pump's DN pulses push VBP the other way. The buffer's quarter tail can take only a quarter of a tail, and the pump's largest legs source 0.52 of one, so without help VBP rose to VDDA on long DN pulses and the ring stopped (the limit cycle at Fref 10 MHz, B 34). The ring's response to VBP is also not monotonic. With VCTRL held at the 200 MHz point and VBP forced (runs vf_* under build/dev), the rate falls only to a minimum 25 to 140 mV above the quiescent VBP and then rises again, by 30 % at tt 0.2 V up, because a weak VBP load lets the swing collapse:
+
+| Corner, VCTRL | Quiescent VBP | VBP at the slowest | Load current there against its share | Rate there |
+|---|---|---|---|---|
+| tt, 1.1035 V | 1.097 V | 1.125 V | 0.89 | 197.4 MHz |
+| ss, 0.6655 V | 0.639 V | 0.70 V | 0.77 | 193.1 MHz |
+| ff, 1.6148 V | 1.611 V | 1.75 V | 0.44 | 188.3 MHz |
+
+A DN pulse can therefore slow the ring by only a few percent, and past that VBP must not go, or DN speeds the ring up. The upper clamp compares a copy of the load with 0.45 of a tail, so that it acts once a load would carry less than 0.9 of its share, before the slowest point at every corner. Its pfet follower (20 x 0.35 um lvt) sits in a well of its own on VBP, because with its body at VDDA it could not sink at ss, where VBP is 0.5 to 0.9 V. With current forced into VBP (runs vst_* under build/dev) the rate at the tt 200 MHz point stays between 197.1 and 200.4 MHz up to 90 uA, and at the ss 340 MHz point it falls monotonically to 262 MHz. At the ss 200 MHz point it rises above 200 MHz past 20 uA (204 MHz at 20 uA, 239 MHz at 90 uA), where the legs in use at that rate source at most 28 uA. vbp_sink is the row's bench.
 
 ## Ports
 
@@ -89,6 +106,11 @@ At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fift
 - With the pumps off VBN, a 0.6 pF compensation capacitor alone gave a crossover of 80 MHz and 77 MHz at the 300 MHz point, but only 28 to 35 degrees at the low-current end of the window (runs r_bl_t25), where the VBN pole falls while the fixed start-up tails keep the amplifier's gm. A 1.25 pF capacitor gave 41 to 45 degrees. A 5 kohm nulling resistor in series with 0.6 pF gave 53 to 67 degrees with the crossover near 130 MHz (runs v_rz5).
 - The tap at two fifths was chosen on the schematic ring (0.061 %/% at ss), but the extracted ring needs VCTRL about 80 mV lower for 300 MHz at ss, where the tap is steep, and the drawn core gave -0.34 %/% static and 0.39 %/% at 5 MHz there. The tap went to five fourteenths. Fourteen diodes of 8 um length made the block 160 um wide, so they are 2 um long now, and one capacitor pair of unequal size replaced the row of equal units.
 
+- A first upper clamp acted at half the load's share. With current forced into VBP at the tt 200 MHz point the ring then ran up to 37 % fast (275 MHz at 60 uA). At 0.8 of the share it still ran 9 % fast; at 0.9 within 1.4 %. The follower then had its body at VDDA and held VBP at ss only at 0.26 V above the quiescent point, with the ring 29 % fast.
+- An nfet sink driven through two mirrors from the clamp's deficit current (twenty times) did sink at ss, but the clamp loop oscillated with C2 (VBP swinging by 0.4 V under 40 to 90 uA), so the follower stayed and went into its own well.
+- The diode preset first had transmission gates between the diode and VCTRL. The drop across them at the sink current put the preset 0.11 to 0.2 V low, and at ss, where the gates sat at mid-rail, C1 was still moving after 1 us. The switch went to the diode's source.
+- The floor's pfet reference spread 2.2 times from ss to ff, and the ring at the floor ran at 16.7 MHz at ss, not full swing, with the clamp's extra load (make bias_restart). The flat nfet reference gives 30.1, 68.4 and 140.8 MHz at ss, tt and ff. At a fixed tail current the ring's rate spreads about 4.7 times from ss to ff, so no floor current keeps it both above 50 MHz at ss and below 200 MHz at ff.
+- The pfet half of the amplifier followed half a ring tail. With the proportional pump's legs on VBN, its crossover reached 1 GHz at VCTRL 0.8 V at the ff 1.98 V -40 C crossing, with 42 degrees. A quarter tail gives 56 degrees there (run bl_x in a trial worktree); 0.35 of a tail gave 51.
 - The first preset was the floor point, reached by a 5 uA pull-up on 29 pF. A 10 x pull-up made it fast, but the ring was stopped at the floor at tt and ss (the floor current, set from the pfet reference, was four times weaker at ss), so HOLD could have waited for VCO edges for ever. A floor from a long nfet with its gate at VDDA spread less but still could not serve both ss and ff, which led to the swing comparator.
 - An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
 - The preset comparator of four squares against 1.4 to 2.6 uA, with a 1 um inverter, hunted by 0.31 V at tt in the drawn block and let the ring fall under 50 MHz after release at ss. Three comparator sizes (six, five and four squares) had moved the ss figure only between 42.9 and 48.6 MHz. The cause was the comparator's delay, not its threshold. Twice its current and a short inverter cut the hunt to about 20 mV on the schematic and to about 0.1 V on the drawn block, and pll_lock locks at every corner (runs w5_lock_*).

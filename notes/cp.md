@@ -2,13 +2,13 @@
 
 ## Design
 
-cp is a current-steering pump that makes its own bias from a small copy of the delay-cell tail. VBN drives only two nfet_01v8 devices at the tail's length (L = 0.5) and current density: the copy (1.5/0.5) and the boost leg (4.25/0.5), 2.9 um2 of gate in all. Everything else in the pump runs from the copied current, so the bias loop in bias_gen no longer sees the pump mirrors on VBN. The two pumps used to put 301 um2 on VBN, and now they put 5.75 um2 there.
+cp is a current-steering pump that makes its own bias from a small copy of the delay-cell tail. VBN drives only the copies, nfet_01v8 devices at the tail's length (L = 0.5) and current density: a base copy that is always on and three legs that switches in their drains add (S0 to S2). The integrating pump has a 1.5 um base and its 4.25 um boost leg on S0 (two minimum legs on S1 and S2 stay off), and the proportional pump a 2.25 um base with legs of 0.75, 1.5 and 3 um. Everything else in the pump runs from the copied current, so the bias loop in bias_gen no longer sees the pump mirrors on VBN. The two pumps used to put 301 um2 on VBN, and now they put 7.1 um2 there.
 
 The copy current flows out of a pfet_01v8_lvt diode, which sets the local pfet bias VPB. From VPB, a reference pfet feeds an nfet diode that sets VNB, and the source mirror copies the same pfet. So the source is Xsrc against Xpref and the sink is Xsink against Xnref. The diode that takes the copy current cancels out of the up/down ratio, which is why it can be short (L = 1.5) and light on VPB. The mirrors are sized for matching. The pfet pair is 27/3 lvt per unit of gain and the nfet pair is 12/8, long enough to give the nfets enough overdrive for good matching at the low current.
 
 The pump current is set by the instance parameter `ratio`, the pump current over the tail current I_D. The copy gives kcopy x I_D (0.156, measured at tt on the real ring), and the mirrors scale it by ratio / kcopy through their widths. Any value works, so the loop can move it by 30 % either way without a new schematic. The copy's narrow width costs it about a tenth of its geometric share (1.5 / 8 = 0.19), and the short diode moves the mirror ratio by a few percent more, so kcopy is a measured number. Across the corners the ratio stays within -2 % and +6 % of its tt value at both 0.19 and 0.40 (table below), because the copy tracks the tail's length and density.
 
-BOOST switches in the boost leg, in parallel with the copy, so the copied current and both pump currents go up by about four. The switch sits in the leg's drain, away from VBN. The proportional pump has its BOOST tied to VSS, but its boost leg is still drawn so that both instances stay one subcircuit. When BOOST changes, both pump currents are within 5 % of their final values after 100 ns. The slowest node is VPB, whose gate load is mostly the two matched pfets, and the slowest case is the sink at ff after BOOST falls.
+On the integrating pump S0 is BOOST. It switches in the boost leg, in parallel with the copy, so the copied current and both pump currents go up by about four. Each switch sits in its leg's drain, away from VBN. On the proportional pump S0 to S2 come from the divider logic's prop_leg, so that its current follows B in quarters of its B = 12 value (three quarters of base, legs of one, two and four quarters). At B = 12 the base and S0 are on, and the copies give about 0.318 of I_D (twice the 1.5 um copy less a little narrow-width loss on the 0.75 um leg, from a DC run of the copies at tt). The other settings give 0.76, 1.25, 1.49 and 1.79 times the B = 12 current in the same DC run (nominal 0.75 to 1.75). The legs' switches are static, so their settling does not matter. When BOOST changes, both pump currents are within 5 % of their final values after 100 ns. The slowest node is VPB, whose gate load is mostly the two matched pfets, and the slowest case is the sink at ff after BOOST falls.
 
 The cascode gates come from two small legs that hang from VPB alone. One feeds VCN through a long nfet diode, and the other mirrors that current into an lvt pair that sets VCP. Neither leg needs the pump's own reference to start, so the local bias has no zero-current state besides VBN's own. The pfet cascodes are wide (gain x 48 / 1) so that they stay saturated with OUT at 1.57 V at ff, where the source has only 0.41 V of room.
 
@@ -17,11 +17,11 @@ UP asserted sinks current from OUT, so VCTRL falls and the VCO speeds up. DN ass
 The two instances in pll_core are:
 
 ```
-Xcpi VDDA VSS up upb dn dnb vbn boost vctrl cp ratio=0.19
-Xcpp VDDA VSS up upb dn dnb vbn VSS vbp cp ratio=0.30
+Xcpi VDDA VSS up upb dn dnb vbn BOOST VSS VSS vctrl cp ratio=0.19
+Xcpp VDDA VSS up upb dn dnb vbn LEG0 LEG1 LEG2 vbp cp ratio=0.31 kcopy=0.318 wbase=2.25 wleg0=0.75 wleg1=1.5 wleg2=3
 ```
 
-The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
+BOOST and LEG0 to LEG2 come from the divider logic through sky130_fd_sc_hd__buf_2 cells. The proportional pump measures 0.30 of I_D at tt at B = 12 (iprop in the model bench's parameter stage), not its nominal 0.31, because kcopy is a calculated share.
 
 ## Ports
 
@@ -30,13 +30,15 @@ The net `boost` comes from the divider logic through a sky130_fd_sc_hd__buf_2.
 | VDDA, VSS | supply | |
 | UP, UPB | input | Sink steering, UPB the complement of UP |
 | DN, DNB | input | Source steering, DNB the complement of DN |
-| VBN | input | Delay-cell tail bias, drives the copy and the boost leg only |
-| BOOST | input | High (VDDA) for about four times the pump current; tie to VSS when unused |
+| VBN | input | Delay-cell tail bias, drives the copies only |
+| S0, S1, S2 | input | Switch in the legs; BOOST on S0 of the integrating pump, prop_leg on the proportional pump; tie to VSS when unused |
 | OUT | inout | VCTRL for the integrating pump, VBP for the proportional pump |
 
 | Parameter | Default | Function |
 |---|---|---|
-| ratio | 0.19 | Pump current over I_D, continuous; 0.19 for the integrating pump, 0.30 for the proportional pump |
+| ratio | 0.19 | Pump current over I_D with the copies that kcopy describes; 0.19 for the integrating pump, 0.31 for the proportional pump |
+| kcopy | 0.156 | Share of I_D in those copies |
+| wbase, wleg0, wleg1, wleg2 | 1.5, 4.25, 0.42, 0.42 | Widths of the base copy and the legs on S0 to S2 |
 
 ## Results
 
