@@ -18,6 +18,7 @@ module model_tb;
     logic       vco_clk;
     logic       hold;
     logic       boost;
+    logic [2:0] prop_leg;
 
     pitro_model_top dut (.*);
 
@@ -155,6 +156,7 @@ module model_tb;
         $display("model_vctrl_end_v = %.4f", vctrl);
         $display("model_fvco_end_mhz = %.4f", fvco * 1e-6);
         $display("model_boost_starts = %0d", boost_starts);
+        $display("model_prop_leg = %0d", prop_leg);
         if (boost === 1'b0 && boost_off_s >= 0.0)
             $display("model_boost_off_us = %.4f", (boost_off_s - release_s) * 1e6);
         $finish;

@@ -1,8 +1,9 @@
 // Real-number model of the PITRO loop around the product divider logic.
 // pitro_model holds the analog loop as state equations: the phase detector with its reset
 // overlap, the integrating pump into C1 with its acquisition boost, the proportional pump
-// into the VBP node and its replica buffer, and the ring as a phase integrator whose edges
-// are placed at the exact half-cycle crossing.
+// with its legs into the VBP node, and the ring as a phase integrator whose edges are placed
+// at the exact half-cycle crossing. The VBP node is linear, a replica buffer with its clamp,
+// or a large-signal grid of block runs.
 // pitro_model_top has the macro's pins and wires the model to pll_logic unchanged.
 `timescale 1ps / 1fs
 
@@ -11,6 +12,7 @@ module pitro_model (
     input  logic ffb,
     input  logic hold,
     input  logic boost,
+    input  logic [2:0] prop_leg,
     input  real  vdda_ripple,
     output logic vco_clk,
     output real  vctrl,
@@ -19,6 +21,9 @@ module pitro_model (
 );
 
     localparam int MAX_POINTS = 64;
+    localparam int MAX_GRID_ROWS = 64;
+    localparam int MAX_GRID_POINTS = 2048;
+    localparam int LEG_CODES = 5;
 
     // Longest RK4 step while a pump is on and while none is, and the number of steps
     // that the ring's next edge is looked for ahead
@@ -42,12 +47,25 @@ module pitro_model (
     real ripple_sens [0:MAX_POINTS-1];
     int  ripples = 0;
 
+    // Grid rows, each a VCTRL with its points in ascending current into VBP
+    real grid_vctrl   [0:MAX_GRID_ROWS-1];
+    int  grid_first   [0:MAX_GRID_ROWS-1];
+    int  grid_count   [0:MAX_GRID_ROWS-1];
+    real grid_current [0:MAX_GRID_POINTS-1];
+    real grid_vbp     [0:MAX_GRID_POINTS-1];
+    real grid_rate    [0:MAX_GRID_POINTS-1];
+    int  grid_rows = 0;
+    int  grid_points = 0;
+
     real vdd_v, c1_f, c2_f, rvbp_ohm, kvbp_hz_per_v;
     real up_per_id, dn_per_id, prop_up_per_id, prop_dn_per_id, boost_gain;
     real reset_overlap_s, fmax_hz, preset_vctrl_v;
     real supply_sens;
     real id_300_a, overdrive_300_v;
+    real leg_gain [0:LEG_CODES-1];
+    real pump_step_s, idle_step_s;
     bit  replica_vbp;
+    bit  grid_vbp_form;
 
     // Loop state
     // vc and vb are VCTRL and VBP less the ripple on VDDA, which is what C1 and C2 hold,
@@ -58,6 +76,7 @@ module pitro_model (
     real ripple_v = 0.0;
     bit  held = 1'b1;
     bit  boosted = 1'b0;
+    real prop_gain = 1.0;
     bit  up = 1'b0;
     bit  dn = 1'b0;
     real worst_edge_error_s = 0.0;
@@ -73,13 +92,21 @@ module pitro_model (
         return 0.0;
     endfunction
 
+    function automatic real optional(string name, real fallback);
+        foreach (names[k]) if (names[k] == name) return values[k];
+        return fallback;
+    endfunction
+
     // A number token, with nothing after it
     task automatic to_number(input string text, output real value, inout bit ok);
         string rest;
         if ($sscanf(text, "%f%s", value, rest) != 1) ok = 1'b0;
     endtask
 
-    task automatic read_parameters(string path);
+    // One file of name lines, point, ripple, grid and corner lines. The parameter file and
+    // a separate grid file go through the same rules, and a name may be given only once
+    // over both.
+    task automatic read_file(string path);
         int    file;
         int    line_number;
         int    count;
@@ -123,8 +150,18 @@ module pitro_model (
                 ripple_hz[ripples]   = number[0];
                 ripple_sens[ripples] = number[1];
                 ripples++;
+            end else if (first == "grid") begin
+                ok = count == 5;
+                to_number(second, number[0], ok);
+                to_number(third, number[1], ok);
+                to_number(fourth, number[2], ok);
+                to_number(fifth, number[3], ok);
+                if (!ok) $fatal(1, "pitro_model: %s line %0d: garbled grid line: %s", path, line_number, line);
+                add_grid_point(path, line_number, number[0], number[1], number[2], number[3]);
             end else if (first == "corner") begin
                 if (count != 2) $fatal(1, "pitro_model: %s line %0d: garbled corner line: %s", path, line_number, line);
+                if (corner != "" && corner != second)
+                    $fatal(1, "pitro_model: %s line %0d: corner %s, but %s before", path, line_number, second, corner);
                 corner = second;
             end else begin
                 ok = count == 2;
@@ -137,11 +174,54 @@ module pitro_model (
             end
         end
         $fclose(file);
-
         if (line_number == 0) $fatal(1, "pitro_model: parameter file '%s' is empty", path);
+    endtask
+
+    // A grid line opens a new row when its VCTRL is above the last row's. Inside a row the
+    // current into VBP and VBP itself must both ascend, so that the node's static current
+    // is a function of VBP.
+    task automatic add_grid_point(string path, int line_number, real v_ctrl, real current, real v_bp, real rate);
+        int last;
+        if (grid_points == MAX_GRID_POINTS) $fatal(1, "pitro_model: %s: more than %0d grid points", path, MAX_GRID_POINTS);
+        if (rate < 0.0) $fatal(1, "pitro_model: %s line %0d: negative grid rate", path, line_number);
+        if (grid_rows == 0 || v_ctrl > grid_vctrl[grid_rows - 1]) begin
+            if (grid_rows == MAX_GRID_ROWS) $fatal(1, "pitro_model: %s: more than %0d grid rows", path, MAX_GRID_ROWS);
+            grid_vctrl[grid_rows] = v_ctrl;
+            grid_first[grid_rows] = grid_points;
+            grid_count[grid_rows] = 0;
+            grid_rows++;
+        end else if (v_ctrl < grid_vctrl[grid_rows - 1]) begin
+            $fatal(1, "pitro_model: %s line %0d: grid VCTRL not ascending", path, line_number);
+        end else begin
+            last = grid_points - 1;
+            if (current <= grid_current[last] || v_bp <= grid_vbp[last])
+                $fatal(1, "pitro_model: %s line %0d: grid current or VBP not ascending in its row", path, line_number);
+        end
+        grid_current[grid_points] = current;
+        grid_vbp[grid_points]     = v_bp;
+        grid_rate[grid_points]    = rate;
+        grid_points++;
+        grid_count[grid_rows - 1]++;
+    endtask
+
+    task automatic check_parameters(string path);
         if (points < 2) $fatal(1, "pitro_model: %s: fewer than two point lines", path);
         if (point_rate[0] <= 0.0) $fatal(1, "pitro_model: %s: the ring is dead at the lowest VCTRL point", path);
         if (ripples < 1) $fatal(1, "pitro_model: %s: no ripple line", path);
+    endtask
+
+    // Every row must hold current both into and out of VBP, so that its quiescent VBP lies
+    // inside it
+    task automatic check_grid(string path);
+        int first, last;
+        if (grid_rows < 2) $fatal(1, "pitro_model: %s: fewer than two grid rows", path);
+        for (int r = 0; r < grid_rows; r++) begin
+            first = grid_first[r];
+            last = first + grid_count[r] - 1;
+            if (grid_count[r] < 2 || grid_current[first] >= 0.0 || grid_current[last] <= 0.0)
+                $fatal(1, "pitro_model: %s: the grid row at VCTRL %g V does not reach both signs of current",
+                       path, grid_vctrl[r]);
+        end
     endtask
 
     // Tables
@@ -177,12 +257,80 @@ module pitro_model (
                * (frequency - ripple_hz[k]) / (ripple_hz[k + 1] - ripple_hz[k]);
     endfunction
 
+    // Grid
+    // In one row the current follows the end segments past the row's ends, where the clamps
+    // act, and the rate holds its end value. A segment with a dead end point is dead, as in
+    // the point table.
+    task automatic grid_row(input int row, input real v_bp, output real current, output real rate);
+        int  k;
+        real w;
+        k = 0;
+        while (k < grid_count[row] - 2 && v_bp > grid_vbp[grid_first[row] + k + 1]) k++;
+        k = grid_first[row] + k;
+        w = (v_bp - grid_vbp[k]) / (grid_vbp[k + 1] - grid_vbp[k]);
+        current = grid_current[k] + w * (grid_current[k + 1] - grid_current[k]);
+        if (w < 0.0) w = 0.0;
+        if (w > 1.0) w = 1.0;
+        rate = grid_rate[k] > 0.0 && grid_rate[k + 1] > 0.0 ? grid_rate[k] + w * (grid_rate[k + 1] - grid_rate[k]) : 0.0;
+    endtask
+
+    // Linear in VCTRL between the two rows around vc, held beyond the first and last rows.
+    // current is what the bench forced into VBP to hold it at vb.
+    task automatic grid_look_up(input real v_ctrl, input real v_bp, output real current, output real rate);
+        int  k;
+        real w, current_low, current_high, rate_low, rate_high;
+        k = 0;
+        while (k < grid_rows - 2 && v_ctrl > grid_vctrl[k + 1]) k++;
+        w = (v_ctrl - grid_vctrl[k]) / (grid_vctrl[k + 1] - grid_vctrl[k]);
+        if (w < 0.0) w = 0.0;
+        if (w > 1.0) w = 1.0;
+        grid_row(k, v_bp, current_low, rate_low);
+        grid_row(k + 1, v_bp, current_high, rate_high);
+        current = current_low + w * (current_high - current_low);
+        rate = rate_low > 0.0 && rate_high > 0.0 ? rate_low + w * (rate_high - rate_low) : 0.0;
+    endtask
+
+    // VBP at which the grid's current is zero, by bisection
+    task automatic grid_quiescent(input real v_ctrl, output real v_bp);
+        real low, high, current, rate;
+        low = grid_vbp[0];
+        high = grid_vbp[0];
+        for (int k = 1; k < grid_points; k++) begin
+            if (grid_vbp[k] < low) low = grid_vbp[k];
+            if (grid_vbp[k] > high) high = grid_vbp[k];
+        end
+        repeat (60) begin
+            v_bp = 0.5 * (low + high);
+            grid_look_up(v_ctrl, v_bp, current, rate);
+            if (current > 0.0) high = v_bp;
+            else low = v_bp;
+        end
+        v_bp = 0.5 * (low + high);
+    endtask
+
+    // Largest slope of the grid's current against VBP below VDDA, which sets the step that
+    // keeps RK4 stable on the C2 node
+    function automatic real grid_conductance();
+        real largest, slope;
+        largest = 0.0;
+        for (int row = 0; row < grid_rows; row++)
+            for (int k = grid_first[row]; k < grid_first[row] + grid_count[row] - 1; k++)
+                if (grid_vbp[k] <= vdd_v) begin
+                    slope = (grid_current[k + 1] - grid_current[k]) / (grid_vbp[k + 1] - grid_vbp[k]);
+                    if (slope > largest) largest = slope;
+                end
+        return largest;
+    endfunction
+
     // Ring frequency
     //   f = F(vc) (1 + S dVDDA / VDD) + kvbp (vb - VBPq(vc)),  bounded to [0, fmax]
-    // A stalled ring (F = 0) does not restart on a VBP excursion.
+    // A stalled ring (F = 0) does not restart on a VBP excursion. In the grid form the grid
+    // gives F and the VBP term together, with the ceiling in it, so only S is added.
     function automatic real ring_rate(real rate, real vbp_q, real v_bp);
         if (rate <= 0.0) return 0.0;
-        rate = rate * (1.0 + supply_sens * ripple_v / vdd_v) + kvbp_hz_per_v * (v_bp - vbp_q);
+        rate = rate * (1.0 + supply_sens * ripple_v / vdd_v);
+        if (grid_vbp_form) return rate;
+        rate = rate + kvbp_hz_per_v * (v_bp - vbp_q);
         if (rate < 0.0) return 0.0;
         if (rate > fmax_hz) return fmax_hz;
         return rate;
@@ -201,37 +349,52 @@ module pitro_model (
         return 0.25 * id * (drive * drive - 1.0);
     endfunction
 
-    // The clamp holds VBP where a load carries twice its share, sqrt(2) Vov from VDDA less
-    // the threshold, and the pump cannot drive VBP past VDDA.
+    // Buffer current into VBP, ring rate and tail current at (vc, vb), in the chosen form
+    task automatic node(input real v_ctrl, input real v_bp, output real current, output real rate, output real id);
+        real table_rate, vbp_q, forced;
+        look_up(v_ctrl, table_rate, vbp_q, id);
+        if (grid_vbp_form) begin
+            grid_look_up(v_ctrl, v_bp, forced, table_rate);
+            current = -forced;
+        end else begin
+            current = buffer_current(vbp_q, id, v_bp);
+        end
+        rate = ring_rate(table_rate, vbp_q, v_bp);
+    endtask
+
+    // The replica's clamp holds VBP where a load carries twice its share, sqrt(2) Vov from
+    // VDDA less the threshold. The grid carries its own clamp current. In both forms the
+    // pump cannot drive VBP past VDDA.
     task automatic bound_vbp(input real v_ctrl, inout real v_bp);
         real rate, vbp_q, id, floor;
-        if (!replica_vbp) return;
-        look_up(v_ctrl, rate, vbp_q, id);
-        floor = vbp_q - ($sqrt(2.0) - 1.0) * overdrive_300_v * $sqrt(id / id_300_a);
-        if (v_bp < floor) v_bp = floor;
+        if (!replica_vbp && !grid_vbp_form) return;
+        if (replica_vbp) begin
+            look_up(v_ctrl, rate, vbp_q, id);
+            floor = vbp_q - ($sqrt(2.0) - 1.0) * overdrive_300_v * $sqrt(id / id_300_a);
+            if (v_bp < floor) v_bp = floor;
+        end
         if (v_bp > vdd_v) v_bp = vdd_v;
     endtask
 
     // State equations, with UP sinking from both nodes and DN sourcing into them
     //   I_int     = ((DN ? i_dn : 0) - (UP ? i_up : 0)) / I_D(300 MHz) * I_D(vc) * (BOOST ? boost_gain : 1)
-    //   I_prop    = ((DN ? iprop_dn : 0) - (UP ? iprop_up : 0)) / I_D(300 MHz) * I_D(vc)
+    //   I_prop    = ((DN ? iprop_dn : 0) - (UP ? iprop_up : 0)) / I_D(300 MHz) * I_D(vc) * g(prop_leg)
     //   C1 dvc/dt = I_int
     //   C2 dvb/dt = I_buffer(vc, vb) + I_prop
     //   dphase/dt = f(vc, vb)
     task automatic slopes(input real v_ctrl, input real v_bp,
                           output real d_ctrl, output real d_bp, output real rate);
-        real table_rate, vbp_q, id, integrating, proportional;
-        look_up(v_ctrl, table_rate, vbp_q, id);
-        rate = ring_rate(table_rate, vbp_q, v_bp);
+        real buffer, id, integrating, proportional;
+        node(v_ctrl, v_bp, buffer, rate, id);
         if (held) begin
             d_ctrl = 0.0;
             d_bp = 0.0;
         end else begin
             integrating = ((dn ? dn_per_id : 0.0) - (up ? up_per_id : 0.0)) * id;
             if (boosted) integrating = integrating * boost_gain;
-            proportional = ((dn ? prop_dn_per_id : 0.0) - (up ? prop_up_per_id : 0.0)) * id;
+            proportional = ((dn ? prop_dn_per_id : 0.0) - (up ? prop_up_per_id : 0.0)) * id * prop_gain;
             d_ctrl = integrating / c1_f;
-            d_bp = (buffer_current(vbp_q, id, v_bp) + proportional) / c2_f;
+            d_bp = (buffer + proportional) / c2_f;
         end
     endtask
 
@@ -254,19 +417,27 @@ module pitro_model (
     task automatic preset();
         real rate, id;
         vc = preset_vctrl_v;
-        look_up(vc, rate, vb, id);
+        if (grid_vbp_form) grid_quiescent(vc, vb);
+        else look_up(vc, rate, vb, id);
     endtask
 
     task automatic publish();
-        real rate, vbp_q, id;
-        look_up(vc, rate, vbp_q, id);
+        real current, rate, id;
+        node(vc, vb, current, rate, id);
         vctrl = vc + ripple_v;
         vbp = vb + ripple_v;
-        fvco = ring_rate(rate, vbp_q, vb);
+        fvco = rate;
     endtask
 
     function automatic real step_size();
-        return (up || dn) && !held ? PUMP_STEP_S : IDLE_STEP_S;
+        return (up || dn) && !held ? pump_step_s : idle_step_s;
+    endfunction
+
+    // Pump gain of a prop_leg code. An unknown code counts as code 1, its reset value.
+    function automatic real leg_gain_of(logic [2:0] code);
+        if ((^code) === 1'bx) return leg_gain[1];
+        if (code >= LEG_CODES) $fatal(1, "pitro_model: prop_leg code %0d is never driven", code);
+        return leg_gain[code];
     endfunction
 
     // Integrate to t in steps of at most step_size(). Callers change UP, DN, hold or the
@@ -344,10 +515,11 @@ module pitro_model (
 
     // Start-up
     initial begin
-        string path;
-        real   rate_hz;
+        string path, grid_path;
+        real   rate_hz, conductance;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "pitro_model: no +params=PATH given");
-        read_parameters(path);
+        read_file(path);
+        check_parameters(path);
         vdd_v           = named("vdd_v");
         c1_f            = named("c1_f");
         c2_f            = named("c2_f");
@@ -367,7 +539,32 @@ module pitro_model (
             $fatal(1, "pitro_model: %s: C1, C2, rvbp, vdd and fmax must be positive", path);
         if (boost_gain < 1.0) $fatal(1, "pitro_model: %s: boost_gain must be at least 1", path);
 
+        // Proportional legs, as measured where the file gives them
+        for (int code = 0; code < LEG_CODES; code++) begin
+            leg_gain[code] = optional($sformatf("prop_leg_gain_%0d", code), (3.0 + code) / 4.0);
+            if (!(leg_gain[code] > 0.0)) $fatal(1, "pitro_model: %s: prop_leg_gain_%0d must be positive", path, code);
+        end
+        if (leg_gain[1] != 1.0)
+            $fatal(1, "pitro_model: %s: prop_leg_gain_1 must be 1, as the pump currents are taken at code 1", path);
+
+        // VBP node
         replica_vbp = $test$plusargs("vbp_replica");
+        grid_vbp_form = $test$plusargs("vbp_grid");
+        if (replica_vbp && grid_vbp_form) $fatal(1, "pitro_model: +vbp_replica and +vbp_grid exclude each other");
+        if ($value$plusargs("grid=%s", grid_path)) begin
+            if (!grid_vbp_form) $fatal(1, "pitro_model: +grid=PATH is read only with +vbp_grid");
+            read_file(grid_path);
+        end else begin
+            grid_path = path;
+        end
+        pump_step_s = PUMP_STEP_S;
+        idle_step_s = IDLE_STEP_S;
+        if (grid_vbp_form) begin
+            check_grid(grid_path);
+            conductance = grid_conductance();
+            if (conductance > 0.0 && 1.5 * c2_f / conductance < pump_step_s) pump_step_s = 1.5 * c2_f / conductance;
+            if (conductance > 0.0 && 1.5 * c2_f / conductance < idle_step_s) idle_step_s = 1.5 * c2_f / conductance;
+        end
 
         // The ripple's frequency sets the supply sensitivity of the ring
         rate_hz = 0.0;
@@ -379,6 +576,7 @@ module pitro_model (
         phase = 0.0;
         held = hold !== 1'b0;
         boosted = boost === 1'b1;
+        prop_gain = leg_gain_of(prop_leg);
         publish();
         loaded = 1'b1;
     end
@@ -424,6 +622,12 @@ module pitro_model (
     always @(boost) if (loaded) begin
         advance_to(now_s());
         boosted = boost === 1'b1;
+        -> replan;
+    end
+
+    always @(prop_leg) if (loaded) begin
+        advance_to(now_s());
+        prop_gain = leg_gain_of(prop_leg);
         -> replan;
     end
 
@@ -475,7 +679,8 @@ module pitro_model_top (
     output logic       ffb,
     output logic       vco_clk,
     output logic       hold,
-    output logic       boost
+    output logic       boost,
+    output logic [2:0] prop_leg
 );
 
     pll_logic divider_logic (
@@ -489,7 +694,8 @@ module pitro_model_top (
         .ffb      (ffb),
         .clkout_q (clkout),
         .hold     (hold),
-        .boost    (boost)
+        .boost    (boost),
+        .prop_leg (prop_leg)
     );
 
     pitro_model loop (
@@ -497,6 +703,7 @@ module pitro_model_top (
         .ffb         (ffb),
         .hold        (hold),
         .boost       (boost),
+        .prop_leg    (prop_leg),
         .vdda_ripple (vdda_ripple),
         .vco_clk     (vco_clk),
         .vctrl       (vctrl),
