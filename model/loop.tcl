@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
+source [file join $here region.tcl]
 source [file join [file dirname $here] measure waveform.tcl]
 
 namespace eval loop {
@@ -76,8 +77,9 @@ proc loop::error_transfer {gain wz wp period w} {
     return [expr {1.0 / hypot(1.0 + $gReal, $gImag)}]
 }
 
-# Figures of one setting: comparison rate, B, VCO rate, and the integrating pump's gain
-proc loop::figures {setting comparison feedback rate {pumpGain 1.0}} {
+# Figures of one setting: comparison rate, B, VCO rate, the proportional pump's gain from
+# its legs, and the integrating pump's gain
+proc loop::figures {setting comparison feedback rate legGain {pumpGain 1.0}} {
     variable pi
     dict with setting {}
     if {abs($rate - 300e6) < 1.0} {
@@ -92,7 +94,7 @@ proc loop::figures {setting comparison feedback rate {pumpGain 1.0}} {
     # kvbp keeps its ratio to Kvco.
     set scale [expr {$id / $id300}]
     set icp [expr {$icp300 * $scale * $pumpGain}]
-    set iprop [expr {$iprop300 * $scale}]
+    set iprop [expr {$iprop300 * $scale * $legGain}]
     set rvbp [expr {$rvbp300 / sqrt($scale)}]
     set kvbp [expr {$kvbp300 * $kvco / $kvco300}]
 
@@ -158,8 +160,10 @@ if {[catch {
         34 10e6 340e6
     }
     foreach {feedback comparison rate} $cases {
-        set found [loop::figures $setting $comparison $feedback $rate]
+        set code [params::leg_code $feedback]
+        set found [loop::figures $setting $comparison $feedback $rate [params::leg_gain $parameters $code]]
         if {$feedback == 12} { puts [format "r_eff_ohm = %.1f" [dict get $found r_eff]] }
+        puts [format "prop_leg_b%d = %d" $feedback $code]
         puts [format "wc_wref_b%d = %.5f" $feedback [dict get $found wc_wref]]
         puts [format "pm_deg_b%d = %.2f" $feedback [dict get $found pm_deg]]
         puts [format "wp_wc_b%d = %.3f" $feedback [dict get $found wp_wc]]
@@ -168,8 +172,29 @@ if {[catch {
         puts [format "error_5mhz_b%d = %.4f" $feedback [dict get $found error_5mhz]]
     }
 
+    # Extremes over every legal setting at REF 10, 25 and 50 MHz, with where they fall
+    set extremes {}
+    foreach pair [region::pairs {10e6 25e6 50e6}] {
+        lassign $pair fref divideI feedback
+        set comparison [expr {double($fref) / $divideI}]
+        set found [loop::figures $setting $comparison $feedback [expr {$comparison * $feedback}] \
+            [params::leg_gain $parameters [params::leg_code $feedback]]]
+        foreach {name figure sense} {pm_min pm_deg -1 zeta_min zeta -1 zeta_max zeta 1 error_max error_5mhz 1} {
+            set value [dict get $found $figure]
+            if {![dict exists $extremes $name] || $sense * ($value - [lindex [dict get $extremes $name] 0]) > 0} {
+                dict set extremes $name [list $value $comparison $feedback]
+            }
+        }
+    }
+    foreach {name unit} {pm_min deg zeta_min "" zeta_max "" error_max ""} {
+        lassign [dict get $extremes $name] value comparison feedback
+        puts [format "%s%s = %.4f" $name [expr {$unit eq "" ? "" : "_$unit"}] $value]
+        puts [format "%s_compare_mhz = %.4f" $name [expr {$comparison * 1e-6}]]
+        puts [format "%s_b = %d" $name $feedback]
+    }
+
     # The loop while the boost is on, at the nominal point
-    set found [loop::figures $setting 25e6 12 300e6 [dict get $setting boost]]
+    set found [loop::figures $setting 25e6 12 300e6 1.0 [dict get $setting boost]]
     puts [format "wc_wref_boost_b12 = %.5f" [dict get $found wc_wref]]
     puts [format "pm_deg_boost_b12 = %.2f" [dict get $found pm_deg]]
     puts [format "zeta_boost_b12 = %.4f" [dict get $found zeta]]

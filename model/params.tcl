@@ -7,8 +7,9 @@ proc params::number {text} {
 }
 
 # Returns a dict: names (name -> value), corner, points (list of VCTRL F VBP ID),
-# ripple (list of F S). Any line that does not parse is an error.
-proc params::read {path} {
+# ripple (list of F S), grid (list of VCTRL I VBP F). Any line that does not parse is an
+# error.
+proc params::parse {path} {
     if {![file exists $path]} { error "no parameter file $path" }
     set handle [open $path r]
     set lines [split [::read $handle] \n]
@@ -17,6 +18,7 @@ proc params::read {path} {
     set names {}
     set points {}
     set ripple {}
+    set grid {}
     set corner ""
     set index 0
     foreach line $lines {
@@ -43,6 +45,19 @@ proc params::read {path} {
                 }
                 lappend ripple $numbers
             }
+            grid {
+                if {[llength $numbers] != 4} { error "$path line $index: a grid line takes VCTRL I VBP F: $line" }
+                if {$grid ne {}} {
+                    lassign [lindex $grid end] vctrl current vbp
+                    lassign $numbers newVctrl newCurrent newVbp
+                    if {$newVctrl < $vctrl} { error "$path line $index: grid VCTRL not ascending" }
+                    if {$newVctrl == $vctrl && ($newCurrent <= $current || $newVbp <= $vbp)} {
+                        error "$path line $index: grid current or VBP not ascending in its row"
+                    }
+                }
+                if {[lindex $numbers 3] < 0} { error "$path line $index: negative grid rate" }
+                lappend grid $numbers
+            }
             corner {
                 if {[llength $numbers] != 1} { error "$path line $index: garbled corner line: $line" }
                 set corner [lindex $numbers 0]
@@ -54,12 +69,55 @@ proc params::read {path} {
             }
         }
     }
-    if {[llength $points] < 2} { error "$path: fewer than two point lines" }
-    if {$ripple eq {}} { error "$path: no ripple line" }
-    return [dict create names $names corner $corner points $points ripple $ripple]
+    return [dict create names $names corner $corner points $points ripple $ripple grid $grid]
+}
+
+proc params::read {path} {
+    set parameters [params::parse $path]
+    if {[llength [dict get $parameters points]] < 2} { error "$path: fewer than two point lines" }
+    if {[dict get $parameters ripple] eq {}} { error "$path: no ripple line" }
+    return $parameters
+}
+
+# Grid rows of a parsed file, VCTRL -> list of {I VBP F}. Every row must hold current both
+# into and out of VBP, as the model requires.
+proc params::grid {parameters path} {
+    set rows {}
+    foreach point [dict get $parameters grid] {
+        lassign $point vctrl current vbp rate
+        dict lappend rows $vctrl [list $current $vbp $rate]
+    }
+    if {[dict size $rows] < 2} { error "$path: fewer than two grid rows" }
+    dict for {vctrl row} $rows {
+        if {[llength $row] < 2 || [lindex $row 0 0] >= 0 || [lindex $row end 0] <= 0} {
+            error "$path: the grid row at VCTRL $vctrl V does not reach both signs of current"
+        }
+    }
+    return $rows
 }
 
 proc params::get {parameters name} {
     if {![dict exists $parameters names $name]} { error "parameter '$name' missing from the parameter file" }
     return [dict get $parameters names $name]
+}
+
+# Proportional pump current at a prop_leg code over that at code 1: the block runs' figure
+# where the file gives one, else the nominal (3 + code) / 4
+proc params::leg_gain {parameters code} {
+    if {$code < 0 || $code > 4} { error "prop_leg code $code is never driven" }
+    set name prop_leg_gain_$code
+    if {![dict exists $parameters names $name]} { return [expr {(3.0 + $code) / 4.0}] }
+    set gain [dict get $parameters names $name]
+    if {!($gain > 0)} { error "$name must be positive" }
+    if {$code == 1 && $gain != 1.0} { error "prop_leg_gain_1 must be 1, as the pump currents are taken at code 1" }
+    return $gain
+}
+
+# prop_leg of a B value, as pll_dividers decodes it
+proc params::leg_code {feedback} {
+    if {$feedback <= 6} { return 0 }
+    if {$feedback <= 12} { return 1 }
+    if {$feedback <= 18} { return 2 }
+    if {$feedback <= 27} { return 3 }
+    return 4
 }
