@@ -12,7 +12,7 @@ GL_CELLS := build/logic/pll_logic_cells.txt
 GL_VCO := build/logic/pll_logic_vco_gl.sp
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	tap_ac startup_slow_ramp bias_restart ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep
+	tap_ac startup_slow_ramp bias_restart ripple_split zeta_b34 ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep vbp_grid
 
 all: cosim gatelevel layout
 
@@ -152,8 +152,16 @@ model_phases:
 model_loop:
 	tclsh model/loop.tcl --params $(PARAMS)
 
+# Large-signal grid of the VBP node from block runs, for the model's grid form
+CORNER ?= tt_1v80_27c
+
+vbp_grid: all
+	tclsh benches/vbp_grid.tcl $(CORNER)
+
+# Lock of the grid form at every legal setting, on one corner's parameter file and grid
+# (GRID defaults to build/model/grid_CORNER.txt of the file's corner)
 divider_sweep:
-	tclsh model/divider_sweep.tcl --params $(PARAMS) --dir build/model/divider_sweep
+	tclsh model/divider_sweep.tcl --params $(PARAMS) $(if $(GRID),--grid $(GRID)) --dir build/model/divider_sweep
 
 ripple_sweep:
 	tclsh model/ripple_sweep.tcl --params $(PARAMS) --dir build/model/ripple_sweep --table build/model/ripple_sweep.txt

@@ -1,140 +1,221 @@
 #!/usr/bin/env tclsh
-# Lock of the loop model over every divider code, one run a B code
+# Lock from reset of the loop model's grid form at every legal divider setting
 #
-#   tclsh model/divider_sweep.tcl --params FILE --dir DIR
+#   tclsh model/divider_sweep.tcl --params FILE ?--grid FILE? ?--dir DIR? ?--table FILE? ?--jobs 1|2?
 
-source [file join [file dirname [file normalize [info script]]] run.tcl]
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure waveform.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here run.tcl]
+source [file join $here params.tcl]
+source [file join $here region.tcl]
+source [file join [file dirname $here] measure waveform.tcl]
 
-namespace eval sweep {}
-
-# Divider values from the pin codes, as the architecture's pin table maps them
-proc sweep::values {codeI codeB codeO} {
-    return [list [expr {$codeI + 1}] [expr {$codeB < 4 ? 4 : $codeB}] [expr {$codeO == 0 ? 2 : 2 * $codeO}]]
+namespace eval sweep {
+    variable references {10e6 25e6 50e6}
+    variable release 0.8e-6
+    # Settling limit, and the comparison periods that lock.tcl reads after it
+    variable periods 125
+    variable tail 12
+    variable parallel 2
 }
 
-# Comparison frequency for a case: the one nearest a 300 MHz VCO inside the legal region
-# (REF and Fref / I from 10 to 50 MHz, VCO from 200 to 340 MHz), or, where the region
-# holds none, the one nearest 300 MHz with REF alone from 10 to 50 MHz.
-proc sweep::comparison {divideI divideB} {
-    set low [tcl::mathfunc::max 10e6 [expr {10e6 / $divideI}] [expr {200e6 / $divideB}]]
-    set high [tcl::mathfunc::min 50e6 [expr {50e6 / $divideI}] [expr {340e6 / $divideB}]]
-    set target [expr {300e6 / $divideB}]
-    if {$low <= $high * (1 + 1e-12)} {
-        return [list legal [tcl::mathfunc::min $high [tcl::mathfunc::max $low $target]]]
+# Comparison and VCO rates, lock.tcl's output window and the stop time of one setting.
+# The window holds ten comparison periods of output cycles, so it spans whole periods of
+# the reference-rate pattern. The run stops tail periods after the settling limit, which
+# leaves lock.tcl its ten settled reference cycles beyond the limit.
+proc sweep::timing {fref divideI divideB} {
+    variable release
+    variable periods
+    variable tail
+    set comparison [expr {double($fref) / $divideI}]
+    set vco [expr {$comparison * $divideB}]
+    set window [expr {5 * $divideB}]
+    set stop [expr {$release + ($periods + $tail) / $comparison}]
+    return [list $comparison $vco [expr {$vco / 2.0}] $window $stop]
+}
+
+# Lowest ring rate over any four cycles after release, with the release and the end of
+# the record counted as edges, as lock.tcl's stall check counts them (Hz)
+proc sweep::lowest_rate {path release vdd} {
+    set table [wave::read $path]
+    set time [wave::column $table time]
+    set edges [wave::after [wave::crossings $time [wave::column $table vcoclk] [expr {0.5 * $vdd}] rise [expr {0.2 * $vdd}]] $release]
+    if {[llength $edges] < 5} { return 0.0 }
+    set bounds [concat [list [expr {max($release, [lindex $time 0])}]] $edges [list [lindex $time end]]]
+    set lowest {}
+    foreach t0 [lrange $bounds 0 end-4] t4 [lrange $bounds 4 end] {
+        set rate [expr {4.0 / ($t4 - $t0)}]
+        if {$lowest eq {} || $rate < $lowest} { set lowest $rate }
     }
-    set low [expr {10e6 / $divideI}]
-    set high [expr {50e6 / $divideI}]
-    return [list outside [tcl::mathfunc::min $high [tcl::mathfunc::max $low $target]]]
+    return $lowest
 }
 
-# Every B code once, with the I and O codes stepping alongside, then the specification's
-# case, the recorded transistor case at Fref 10 MHz and B = 34, and the ends of the region
-proc sweep::cases {} {
+# Grid source of the runs: the file given, the parameter file itself when it holds grid
+# lines, or build/model/grid_CORNER.txt. Both files are read here first with the model's
+# rules, so that a bad grid stops the sweep before its runs.
+proc sweep::grid_file {params grid} {
+    set parameters [params::read $params]
+    set corner [dict get $parameters corner]
+    if {$corner eq ""} { error "$params has no corner line" }
+    if {$grid eq "" && [dict get $parameters grid] ne {}} {
+        params::grid $parameters $params
+        return [list $corner {}]
+    }
+    if {$grid eq ""} { set grid build/model/grid_$corner.txt }
+    set gridParameters [params::parse $grid]
+    params::grid $gridParameters $grid
+    if {[dict get $gridParameters corner] ni [list "" $corner]} {
+        error "$grid is a grid of [dict get $gridParameters corner], $params is of $corner"
+    }
+    return [list $corner $grid]
+}
+
+# Verdict of one finished run: lock.tcl on its record, the settling limit and the stall
+proc sweep::judge {dir row output status} {
+    variable release
+    variable periods
+    set table [dict get $row table]
+    set reasons {}
+    if {$status} {
+        dict set row result "run failed: [model::message $output]"
+        return $row
+    }
+    set found [model::figures $output]
+    foreach name {model_fout_hz model_prop_leg} {
+        if {![dict exists $found $name]} {
+            dict set row result "run failed: no $name printed"
+            return $row
+        }
+    }
+    dict set row leg [dict get $found model_prop_leg]
+    if {[catch {sweep::lowest_rate [file join $dir $table] $release [model::vdd $dir $table]} lowest]} {
+        dict set row result "record unread: $lowest"
+        return $row
+    }
+    dict set row lowest [format %.1f [expr {$lowest * 1e-6}]]
+
+    # A stall fails lock.tcl. The record is read again without the floor, for the settling.
+    set fout [dict get $found model_fout_hz]
+    set window [dict get $row window]
+    set figures {}
+    if {[catch {model::lock $dir $table $fout $release $window} message]} {
+        lappend reasons $message
+        if {[string match "*stalls*" $message] && ![catch {model::lock $dir $table $fout $release $window 0} again]} {
+            set figures $again
+        }
+    } else {
+        set figures $message
+    }
+    if {[dict exists $figures settle_us]} {
+        set settle [dict get $figures settle_us]
+        set count [expr {$settle * 1e-6 * [dict get $row comparison]}]
+        dict set row settle [format %.3f $settle]
+        dict set row count [format %.1f $count]
+        if {$count > $periods} { lappend reasons "settles after [format %.1f $count] comparison periods" }
+        set ppm [dict get $figures fout_error_ppm]
+        if {abs($ppm) > 100} { lappend reasons "Fout off by $ppm ppm" }
+    }
+    dict set row result [expr {$reasons eq {} ? "met" : [join $reasons "; "]}]
+    return $row
+}
+
+proc sweep::run {params grid dir} {
+    variable references
+    variable release
+    variable parallel
+    global running finished
+    set image [model::compile $dir]
+    set plusargs [list +params=[file normalize $params] +vbp_grid +release=$release]
+    if {$grid ne ""} { lappend plusargs +grid=[file normalize $grid] }
+
+    set rows {}
+    set number 0
+    foreach pair [region::pairs $references] {
+        lassign $pair fref divideI divideB
+        lassign [sweep::timing $fref $divideI $divideB] comparison vco fout window stop
+        set table [format "setting_%02d.txt" $number]
+        lappend rows [dict create number $number fref $fref divideI $divideI divideB $divideB comparison $comparison \
+            vco $vco window $window stop $stop table $table leg "" settle "" count "" lowest "" result ""]
+        incr number
+    }
+
+    # At most parallel runs at once; each is judged as it ends
+    set running 0
+    set finished {}
+    foreach row $rows {
+        while {$running >= $parallel} { vwait running }
+        set table [dict get $row table]
+        file delete [file join $dir $table]
+        set command [list vvp -n $image {*}$plusargs +out=[file join [file normalize $dir] $table] \
+            +fref_hz=[dict get $row fref] +div_i=[expr {[dict get $row divideI] - 1}] +div_b=[dict get $row divideB] \
+            +div_o=1 +stop=[dict get $row stop]]
+        set channel [open "|$command 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list sweep::collect $channel $dir $row ""]
+        incr running
+    }
+    while {$running > 0} { vwait running }
+
     set result {}
-    for {set codeB 0} {$codeB < 64} {incr codeB} {
-        lappend result [list [expr {$codeB % 8}] $codeB [expr {$codeB % 16}] ""]
-    }
-    lappend result {0 12 1 25e6} {0 34 1 10e6} {4 34 1 50e6} {0 4 15 50e6}
+    foreach row $rows { lappend result [dict get $finished [dict get $row number]] }
     return $result
 }
 
-proc sweep::run {params dir} {
-    set release 0.8e-6
-    set rows {}
-    set failures {}
-    foreach case [sweep::cases] {
-        lassign $case codeI codeB codeO fref
-        lassign [sweep::values $codeI $codeB $codeO] divideI divideB divideO
-        lassign [sweep::comparison $divideI $divideB] region compare
-        if {$fref ne ""} {
-            set compare [expr {$fref / $divideI}]
-            set vco [expr {$compare * $divideB}]
-            set legal [expr {$fref >= 10e6 && $fref <= 50e6 && $compare >= 10e6 && $compare <= 50e6 && $vco >= 200e6 && $vco <= 340e6}]
-            set region [expr {$legal ? "legal" : "outside"}]
-        }
-        set fref [expr {$compare * $divideI}]
-        set vco [expr {$compare * $divideB}]
-        set fout [expr {$vco / $divideO}]
-        set note $region
-        if {$codeB < 4} { set note "$region, B code $codeB" }
-        if {$codeO == 0} { append note ", O code 0" }
-
-        # 150 comparison cycles for lock, then a window of 20 to 100 output cycles
-        set window [expr {max(20, min(100, int($fout * 1e-6)))}]
-        set stop [expr {$release + 0.3e-6 + 150.0 / $compare + ($window + 2) / $fout}]
-        set number [llength $rows]
-        set table [format "case_%02d.txt" $number]
-        set plusargs [list +fref_hz=$fref +div_i=$codeI +div_b=$codeB +div_o=$codeO +release=$release +stop=$stop]
-
-        set result [dict create codes "$codeI $codeB $codeO" values "$divideI $divideB $divideO" \
-            fref [expr {$fref * 1e-6}] vco [expr {$vco * 1e-6}] note $note locked no ppm "" settle "" detail ""]
-        set passed 0
-        set figures {}
-        if {[catch {model::simulate $dir $params $table $plusargs} message]} {
-            dict set result detail "run failed: $message"
-        } elseif {[catch {model::lock $dir $table $fout $release $window} message]} {
-            dict set result detail $message
-            # A ring that stalls fails lock.tcl, which is noted, and the record is read again without the floor
-            if {[string match "*stalls*" $message]} {
-                if {[catch {model::lock $dir $table $fout $release $window 0} again]} {
-                    dict set result detail "$message; read without the floor: $again"
-                } else {
-                    dict set result detail "$message; locked when read without the floor"
-                    set figures $again
-                }
-            }
-        } else {
-            set passed 1
-            set figures $message
-        }
-        if {[dict exists $figures fout_error_ppm]} {
-            dict set result ppm [dict get $figures fout_error_ppm]
-            dict set result settle [dict get $figures settle_us]
-            if {abs([dict get $figures fout_error_ppm]) <= 100} {
-                dict set result locked [expr {$passed ? "yes" : "after a stall"}]
-            }
-        }
-
-        # A legal case fails unless lock.tcl passes it as it stands, stall check included
-        if {$region eq "legal" && [dict get $result locked] ne "yes"} { lappend failures $number }
-        if {$region ne "legal" && [string match "run failed*" [dict get $result detail]]} { lappend failures $number }
-        lappend rows $result
-        puts [format "%2d: I %d B %2d O %2d, REF %.3f MHz, VCO %.1f MHz, %s, locked %s %s %s %s" $number \
-            $divideI $divideB $divideO [dict get $result fref] [dict get $result vco] $note \
-            [dict get $result locked] [dict get $result ppm] [dict get $result settle] [dict get $result detail]]
+proc sweep::collect {channel dir row output} {
+    global running finished
+    append output [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list sweep::collect $channel $dir $row $output]
+        return
     }
-    return [list $rows $failures]
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set row [sweep::judge $dir $row $output $status]
+    dict set finished [dict get $row number] $row
+    puts [sweep::line $row]
+    incr running -1
 }
 
-proc sweep::write {path params rows failures} {
+proc sweep::line {row} {
+    return [format "| %g | %d | %d | %.3f | %.1f | %s | %s | %s | %s | %s |" [expr {[dict get $row fref] * 1e-6}] \
+        [dict get $row divideI] [dict get $row divideB] [expr {[dict get $row comparison] * 1e-6}] \
+        [expr {[dict get $row vco] * 1e-6}] [dict get $row leg] [dict get $row settle] [dict get $row count] \
+        [dict get $row lowest] [dict get $row result]]
+}
+
+proc sweep::write {path params grid corner rows} {
+    variable periods
+    set misses 0
+    foreach row $rows { if {[dict get $row result] ne "met"} { incr misses } }
+    file mkdir [file dirname $path]
     set handle [open $path w]
-    puts $handle "Written by model/divider_sweep.tcl from $params, loop model, [llength $rows] runs."
+    puts $handle "Written by model/divider_sweep.tcl: grid form of the loop model at $corner, parameters $params,\
+        grid [expr {$grid eq "" ? "from the same file" : $grid}]. Reset is released at 0.8 us, and a setting is met\
+        when lock.tcl passes it with the phase settled within $periods comparison periods of the release and the ring\
+        never below 50 MHz over four cycles. [llength $rows] settings, $misses missed."
     puts $handle ""
-    puts $handle "| Run | Codes I B O | I | B | O | REF (MHz) | VCO (MHz) | Region | Locked | Fout error (ppm) | Settle (us) | Note |"
-    puts $handle "|---|---|---|---|---|---|---|---|---|---|---|---|"
-    set number 0
-    foreach row $rows {
-        lassign [dict get $row values] divideI divideB divideO
-        puts $handle [format "| %d | %s | %d | %d | %d | %.3f | %.1f | %s | %s | %s | %s | %s |" \
-            $number [dict get $row codes] $divideI $divideB $divideO [dict get $row fref] [dict get $row vco] \
-            [dict get $row note] [dict get $row locked] [dict get $row ppm] [dict get $row settle] [dict get $row detail]]
-        incr number
-    }
-    puts $handle ""
-    puts $handle "Legal cases that lock.tcl refused and runs that did not complete: [expr {$failures eq {} ? "none" : [join $failures {, }]}]"
+    puts $handle "| Fref (MHz) | I | B | Comparison (MHz) | VCO (MHz) | prop_leg | Settle (us) | Settle (periods) | Lowest VCO (MHz) | Result |"
+    puts $handle "|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows { puts $handle [sweep::line $row] }
     close $handle
+    return $misses
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set options [wave::options $argv {params "" dir build/model/divider_sweep}]
-        if {[dict get $options params] eq ""} { error "--params is required" }
-        set dir [dict get $options dir]
-        lassign [sweep::run [dict get $options params] $dir] rows failures
-        sweep::write [file join $dir divider_sweep.md] [dict get $options params] $rows $failures
-        puts "record: [file join $dir divider_sweep.md]"
-        if {$failures ne {}} { error "legal cases that lock.tcl refused and runs that did not complete: runs [join $failures {, }]" }
+        set options [wave::options $argv {params "" grid "" dir build/model/divider_sweep table "" jobs 2}]
+        set params [dict get $options params]
+        if {$params eq ""} { error "--params is required" }
+        if {[dict get $options jobs] ni {1 2}} { error "--jobs is 1 or 2" }
+        set sweep::parallel [dict get $options jobs]
+        lassign [sweep::grid_file $params [dict get $options grid]] corner grid
+        set dir [file join [dict get $options dir] $corner]
+        set table [dict get $options table]
+        if {$table eq ""} { set table build/model/divider_sweep_$corner.txt }
+        file delete $table
+        set rows [sweep::run $params $grid $dir]
+        set misses [sweep::write $table $params $grid $corner $rows]
+        puts "table: $table"
+        if {$misses > 0} { error "$misses of [llength $rows] legal settings missed" }
     } message]} {
         puts stderr "divider_sweep.tcl: $message"
         exit 1

@@ -62,7 +62,9 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 |---|---|
 | `make lock` | Builds everything and runs the whole circuit from reset at tt_1v80_27c, printing its lock figures (about 17 minutes) |
 | `make model_lock` | Runs the loop model from reset and prints lock.tcl's figures (about 2 s); `PARAMS=path` picks the parameter file |
-| `make divider_sweep`, `make ripple_sweep` | Loop model sweeps over every divider code and over the ripple frequency, outside CI (records in `doc/benches.md`) |
+| `make vbp_grid CORNER=...` | Block runs of the VBP node's large-signal grid for the model's grid form, written to `build/model/grid_CORNER.txt`, outside CI |
+| `make divider_sweep PARAMS=... GRID=...` | The model's grid form locking from reset at every legal divider setting at REF 10, 25 and 50 MHz, table in `build/model/divider_sweep_CORNER.txt`, outside CI |
+| `make ripple_sweep` | Loop model sweep over the ripple frequency, outside CI (record in `doc/benches.md`) |
 | `bash .ci/run` | What CI runs: installs what is missing, builds everything, runs `signoff run` on every configuration in `signoff/`, prints the open items, then the logic and measurement tests |
 | `make all` | Builds the cosimulation library, the gate-level netlist and the layout of the drawn core |
 | `make layout_png` | Draws the pictures of the drawn blocks in `doc/` |
