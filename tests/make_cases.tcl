@@ -388,3 +388,68 @@ params_case $folder/model_params_swapped.txt {
         default { return $line }
     }
 }
+
+# Measured leg gains, and a file whose code 1 gain is not 1
+params_case $folder/model_params_legs.txt {
+    expr {[string match "boost_gain *" $line] ? "$line\nprop_leg_gain_0 0.6\nprop_leg_gain_1 1\nprop_leg_gain_4 2.0" : $line}
+}
+params_case $folder/model_params_leg_one.txt {
+    expr {[string match "boost_gain *" $line] ? "$line\nprop_leg_gain_1 1.1" : $line}
+}
+
+# A VBP grid that is the linear node itself: rows at the ring table's points up to
+# 1.3 V, VBP from 0.6 V below to 0.6 V above VBP_q, the current into VBP that holds it
+# there, (vb - VBP_q) / rvbp, and the rate F + kvbp (vb - VBP_q), never below zero
+proc linear_grid {path corner} {
+    global folder
+    set parameters [open [file join $folder model_params_tt.txt] r]
+    set rows {}
+    foreach line [split [read $parameters] \n] {
+        if {[regexp {^rvbp_ohm (\S+)} $line -> rvbp]} continue
+        if {[regexp {^kvbp_hz_per_v (\S+)} $line -> kvbp]} continue
+        if {[regexp {^point (\S+) (\S+) (\S+) (\S+)} $line -> vctrl rate vbp id] && $vctrl <= 1.3} {
+            lappend rows [list $vctrl $rate $vbp]
+        }
+    }
+    close $parameters
+    set lines [list "corner $corner"]
+    foreach row $rows {
+        lassign $row vctrl rate vbp
+        foreach offset {-0.6 -0.4 -0.2 0 0.2 0.4 0.6} {
+            set ring [expr {$rate > 0 ? max(0.0, $rate + $kvbp * $offset) : 0.0}]
+            lappend lines [format "grid %s %.9e %.6f %.6e" $vctrl [expr {$offset / $rvbp}] [expr {$vbp + $offset}] $ring]
+        }
+    }
+    write_text $path $lines
+}
+linear_grid $folder/model_grid_linear.txt tt_1v80_27c
+linear_grid $folder/model_grid_ss.txt ss_1v62_m40c
+
+# Logs of the VBP grid deck: three rows of five points, the same cut short, a row in
+# which VBP falls, and a row that holds no current out of VBP
+proc grid_log {path rows {counts 1}} {
+    set lines {"Circuit: vbp_grid" "Note: Simulation executed from .control section"}
+    set points 0
+    set live 0
+    foreach row $rows {
+        lassign $row vctrl id entries
+        foreach {ratio vbp rate} $entries {
+            lappend lines "grid vctrl=$vctrl i_a=[expr {$ratio * $id}] vbp=$vbp f_mhz=$rate id_a=$id"
+            incr points
+            if {$rate > 0} { incr live }
+        }
+    }
+    if {$counts} {
+        lappend lines "grid_rows = [llength $rows]" "grid_points = $points" "grid_live_points = $live"
+    }
+    write_text $path $lines
+}
+set gridRows {
+    {1.2 20e-6 {-1 0.95 190 -0.25 1.12 150 0 1.195 134.8 0.25 1.27 110 1 1.79 0}}
+    {1.1 35e-6 {-1 0.87 280 -0.25 1.03 220 0 1.096 202 0.25 1.16 180 1 1.78 40}}
+    {1.3 10e-6 {-1 1.06 120 -0.25 1.22 0 0 1.295 0 0.25 1.37 0 1 1.8 0}}
+}
+grid_log $folder/grid_log_good.txt $gridRows
+grid_log $folder/grid_log_cut.txt [lrange $gridRows 0 1] 0
+grid_log $folder/grid_log_falling.txt [lreplace $gridRows 1 1 {1.1 35e-6 {-1 0.87 280 -0.25 1.03 220 0 1.096 202 0.25 1.02 180 1 1.78 40}}]
+grid_log $folder/grid_log_one_sign.txt [lreplace $gridRows 1 1 {1.1 35e-6 {0 1.096 202 0.25 1.16 180 1 1.78 40 1.5 1.79 30 2 1.8 20}}]

@@ -177,7 +177,9 @@ refuse bench_model_stops $bench [list --params $cases/model_params_garbled.txt -
 # model/loop.tcl
 # Known answers from the open-loop gain in complex arithmetic, outside loop.tcl. The
 # planned tt loop at Fref 25 MHz, B 12: R_eff 9962.9 ohm, crossover 1.243 MHz, 52.59
-# degrees, error transfer 1.2114 at 5 MHz. The built loop (C1 29.1 pF, C2 1.9 pF, both
+# degrees, error transfer 1.2114 at 5 MHz. With its legs at Fref 10 MHz, B 34 (7/4):
+# 52.32 degrees, 1.0935; at 50 MHz, B 4 (3/4): 48.40 degrees, 1.2749. With gains of
+# 2.0 and 0.6 there: 52.04 degrees, 1.1080 and 48.11 degrees, 1.2107. The built loop (C1 29.1 pF, C2 1.9 pF, both
 # pumps 64 uA): crossover 2.927 MHz, 16.07 degrees, error transfer 1.8194.
 set tt $cases/model_params_tt.txt
 expect loop_known_answer model/loop.tcl [list --params $tt] \
@@ -186,6 +188,14 @@ expect loop_known_answer model/loop.tcl [list --params $tt] \
 expect loop_built model/loop.tcl [list --params $cases/model_params_built.txt] \
     {r_eff_ohm 4732.5 1 wc_wref_b12 0.11709 0.0002 pm_deg_b12 16.07 0.05 zeta_b12 0.8303 0.001 wn_wref_b12 0.07676 0.0001 \
      error_5mhz_b12 1.8194 0.002}
+# With the proportional pump's legs: code 0 at B 4 and code 4 at B 34, nominal and measured
+expect loop_prop_legs model/loop.tcl [list --params $tt] \
+    {prop_leg_b4 0 0 prop_leg_b34 4 0 zeta_b34 1.0335 0.001 pm_deg_b34 52.32 0.05 wc_wref_b34 0.08688 0.0001 \
+     error_5mhz_b34 1.0935 0.001 zeta_b4 1.2112 0.001 pm_deg_b4 48.40 0.05 error_5mhz_b4 1.2749 0.001}
+expect loop_prop_legs_measured model/loop.tcl [list --params $cases/model_params_legs.txt] \
+    {zeta_b34 1.1811 0.001 pm_deg_b34 52.04 0.05 error_5mhz_b34 1.1080 0.001 zeta_b4 0.9690 0.001 \
+     pm_deg_b4 48.11 0.05 error_5mhz_b4 1.2107 0.001 zeta_b12 0.9855 0.001}
+refuse loop_leg_gain_not_one model/loop.tcl [list --params $cases/model_params_leg_one.txt] {prop_leg_gain_1 must be 1}
 expect loop_pumps_swapped model/loop.tcl [list --params $cases/model_params_swapped.txt] {wn_wref_b12 0.02519 0.0001}
 refuse loop_missing_file model/loop.tcl [list --params $cases/none.txt] {no parameter file}
 refuse loop_missing_name model/loop.tcl [list --params $cases/model_params_missing.txt] {c1_f.*missing}
@@ -210,25 +220,66 @@ refuse model_missing_name model/run.tcl [list --params $cases/model_params_missi
 refuse model_no_boost model/run.tcl [list --params $cases/model_params_no_boost.txt {*}$short] {boost_gain.*missing}
 refuse model_garbled_point model/run.tcl [list --params $cases/model_params_garbled.txt {*}$short] {garbled point line}
 refuse model_bad_number model/run.tcl [list --params $cases/model_params_bad_number.txt {*}$short] {garbled line}
+expect model_prop_leg_b13 model/run.tcl [list --params $tt {*}$short +div_b=13] {model_prop_leg 2 0 model_fout_hz 162.5e6 1 fout_error_ppm 0 1}
+refuse model_leg_gain_not_one model/run.tcl [list --params $cases/model_params_leg_one.txt {*}$short] {prop_leg_gain_1 must be 1}
 
-# Case choice of the model sweeps
+# The grid form on a grid that is the linear node must lock as the linear form does
+expect model_grid_linear model/run.tcl [list --params $tt {*}$short +vbp_grid +grid=$cases/model_grid_linear.txt] \
+    {settle_us 2.4851 0.001 spo_ps 4.074 0.05 fout_error_ppm 0 1}
+refuse model_grid_without_form model/run.tcl [list --params $tt {*}$short +grid=$cases/model_grid_linear.txt] {only with \+vbp_grid}
+refuse model_grid_no_rows model/run.tcl [list --params $tt {*}$short +vbp_grid] {fewer than two grid rows}
+refuse model_grid_other_corner model/run.tcl [list --params $tt {*}$short +vbp_grid +grid=$cases/model_grid_ss.txt] \
+    {corner ss_1v62_m40c, but tt_1v80_27c}
+refuse model_grid_with_replica model/run.tcl [list --params $tt {*}$short +vbp_grid +vbp_replica +grid=$cases/model_grid_linear.txt] \
+    {exclude each other}
+
+# Settings of the model sweeps, and the divider sweep's stall figure, which counts the
+# ends of the record as edges as lock.tcl's stall check does
 set sweeps [interp create]
 $sweeps eval [list source [file join $root model divider_sweep.tcl]]
 $sweeps eval [list source [file join $root model ripple_sweep.tcl]]
 foreach {name command expected} {
-    sweep_legal_target {sweep::comparison 1 12} {legal 25000000.0}
-    sweep_legal_clipped_low {sweep::comparison 1 4} {legal 50e6}
-    sweep_legal_clipped_high {sweep::comparison 5 34} {legal 10000000.0}
-    sweep_outside_divider {sweep::comparison 3 10} {outside 16666666.666666666}
-    sweep_outside_feedback {sweep::comparison 1 40} {outside 10000000.0}
-    sweep_illegal_codes {sweep::values 0 3 0} {1 4 2}
-    sweep_largest_codes {sweep::values 7 63 15} {8 63 30}
+    sweep_pairs_10mhz {llength [region::pairs 10e6]} 15
+    sweep_pairs_25mhz {llength [region::pairs 25e6]} 18
+    sweep_pairs_50mhz {llength [region::pairs 50e6]} 45
+    sweep_vco_200mhz_end {expr {{50000000 3 12} in [region::pairs 50e6]}} 1
+    sweep_vco_340mhz_end {expr {{10000000 1 34} in [region::pairs 10e6]}} 1
+    sweep_vco_above_340mhz {expr {{50000000 1 7} in [region::pairs 50e6]}} 0
+    sweep_comparison_below_10mhz {expr {{50000000 6 34} in [region::pairs 50e6]}} 0
+    sweep_timing_b34 {sweep::timing 10000000 1 34} {10000000.0 340000000.0 170000000.0 170 1.45e-5}
+    sweep_timing_b4 {sweep::timing 50000000 1 4} {50000000.0 200000000.0 100000000.0 20 3.54e-6}
+    leg_codes {lmap b {4 6 7 12 13 18 19 27 28 63} {params::leg_code $b}} {0 0 1 1 2 2 3 3 4 4}
     ripple_cases {ripple::cases} {300 210 147 103 72 51 36 30 25 17 12 9 6}
 } {
     set got [$sweeps eval $command]
     outcome $name [expr {$got eq $expected}] "$command gave '$got', expected '$expected'"
 }
+foreach {name file release expected} {
+    sweep_lowest_rate lock_good.txt 0 70e6
+    sweep_lowest_rate_ring_stops lock_ring_stops.txt 0 9.1057e6
+    sweep_lowest_rate_stalled lock_stalled.txt 0 11.7647e6
+    sweep_lowest_rate_late_ring lock_late_ring.txt 0.5e-6 70e6
+} {
+    set got [$sweeps eval [list sweep::lowest_rate [file join $cases $file] $release 1.8]]
+    outcome $name [expr {abs($got - $expected) < 1e3}] "$file gave $got Hz, expected $expected"
+}
 interp delete $sweeps
+
+# model/grid.tcl on logs of the grid deck: rows sorted by VCTRL on the way out
+set gridOut [file join $root build tests grid_good.txt]
+expect grid_known_answer model/grid.tcl [list --log $cases/grid_log_good.txt --corner tt_1v80_27c --out $gridOut] \
+    {grid_rows 3 0 grid_points 15 0 grid_live_points 10 0}
+set firstGrid ""
+if {[file exists $gridOut]} {
+    set handle [open $gridOut r]
+    set firstGrid [lsearch -inline [split [read $handle] \n] "grid *"]
+    close $handle
+}
+outcome grid_sorted [string match "grid 1.1 -3.5*e-05 0.87 2.8*e+08" $firstGrid] "first grid line: $firstGrid"
+refuse grid_cut model/grid.tcl [list --log $cases/grid_log_cut.txt --corner tt_1v80_27c --out $gridOut] {did not finish}
+refuse grid_vbp_falling model/grid.tcl [list --log $cases/grid_log_falling.txt --corner tt_1v80_27c --out $gridOut] {does not rise}
+refuse grid_one_sign model/grid.tcl [list --log $cases/grid_log_one_sign.txt --corner tt_1v80_27c --out $gridOut] {both signs}
+refuse grid_missing_log model/grid.tcl [list --log $cases/none.txt --corner tt_1v80_27c --out $gridOut] {no grid log}
 
 if {$misses ne {}} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
