@@ -159,9 +159,11 @@ vbp_grid: all
 	tclsh benches/vbp_grid.tcl $(CORNER)
 
 # Lock of the grid form at every legal setting, on one corner's parameter file and grid
-# (GRID defaults to build/model/grid_CORNER.txt of the file's corner)
+# (GRID defaults to build/model/grid_CORNER.txt of the file's corner), two runs at once
+# unless JOBS=1
 divider_sweep:
-	tclsh model/divider_sweep.tcl --params $(PARAMS) $(if $(GRID),--grid $(GRID)) --dir build/model/divider_sweep
+	tclsh model/divider_sweep.tcl --params $(PARAMS) $(if $(GRID),--grid $(GRID)) $(if $(JOBS),--jobs $(JOBS)) \
+		--dir build/model/divider_sweep
 
 ripple_sweep:
 	tclsh model/ripple_sweep.tcl --params $(PARAMS) --dir build/model/ripple_sweep --table build/model/ripple_sweep.txt
