@@ -11,7 +11,7 @@ set config [scratch_config build/records/vbp_grid.toml {
 name = "vbp_grid"
 deck = "benches/vbp_grid.sp"
 may_fail = ["t1", "t2", "c1", "c2", "ckmax", "ckmin", "vb", "iring"]
-minutes = 60
+minutes = 90
 }]
 
 set jobs {}

@@ -218,7 +218,7 @@ Still left out: the bias amplifier's delay from VCTRL to VBN at low current, the
 
 Reset is released at 0.8 us, and each run stops 137 comparison periods later. `measure/lock.tcl` reads the record with an output window of 5 B cycles, which is ten comparison periods, so the window spans whole periods of the reference-rate pattern. A setting is met when lock.tcl passes it, its phase is settled within 125 comparison periods of the release (5 us at a 25 MHz comparison, 12.5 us at 10 MHz) and its output is within 100 ppm. lock.tcl itself fails a ring that runs below 50 MHz over any four cycles. The run goes on for 12 periods past the limit because lock.tcl takes its final phase from the last ten. A record that lock.tcl refuses for a stall is read again without the floor, to give the settling time beside the reason.
 
-The table has one row a setting: Fref, I, B, the comparison frequency, the VCO rate, the prop_leg code that the logic drove, the settling time in us and in comparison periods, the lowest ring rate over four cycles after release (counted as lock.tcl's stall check counts it, the ends of the record included) and "met" or the reasons for the miss. It is printed as the runs end and written to build/model/divider_sweep_CORNER.txt, and the target exits 1 if any setting missed. Two runs go at once, and the records stay under build/model/divider_sweep/CORNER.
+The table has one row a setting: Fref, I, B, the comparison frequency, the VCO rate, the prop_leg code that the logic drove, the settling time in us and in comparison periods, the lowest ring rate over four cycles after release (counted as lock.tcl's stall check counts it, the ends of the record included) and "met" or the reasons for the miss. It is printed as the runs end and written to build/model/divider_sweep_CORNER.txt, and the target exits 1 if any setting missed. Two runs go at once (one with JOBS=1), and the records stay under build/model/divider_sweep/CORNER.
 
 The sweeps of 2026-12-24 used the parameter files of the model bench's params stage at each corner (build/dev/params_CORNER, copied to build/dev/model_params_CORNER.txt) with the grids above, on the circuit of this branch, and nominal leg gains:
 
@@ -242,7 +242,7 @@ The sweep recorded in the bench document used the model bench's parameter stage 
 
 ## Design failures
 
-- The first tt grid ran its positive currents at 0.04, 0.1, 0.25, 0.45, 0.7 and 1 times the tail current, and every point from 0.25 up landed past VDDA, so the region the loop visits during acquisition had no points. That run was stopped after six rows, and the points at 0.15 and 0.2 were added.
+- The first tt grid ran its positive currents at 0.04, 0.1, 0.25, 0.45, 0.7 and 1 times the tail current, and every point from 0.25 up landed past VDDA, so the region the loop visits during acquisition had no points. That run was stopped in its fifth row, and the points at 0.15 and 0.2 were added.
 - In a trial of the grid deck, ngspice's compose read a list of bare negative numbers as one subtraction, and the vector came out three values long. The negative ratios are bracketed now.
 - After the loop was slowed, every point of the ripple sweep was refused as still settling (181 to 673 ppm off), because its window opened at 3 us and the loop settles about 2.4 us after the release at 0.8 us. The window opens at 5 us now.
 
