@@ -485,8 +485,9 @@ module logic_bench;
     // The loop stays closed through every sweep. Each count is in edges of the clock that
     // the divider counts, so it is exact whether or not the loop has settled after a step.
     task automatic sweep_codes;
-        int  expected;
-        real fcmp;
+        int   expected;
+        real  fcmp;
+        logic boosted;
 
         // DIV_O at the nominal point
         for (int code = 0; code < 16; code++) begin
@@ -516,8 +517,22 @@ module logic_bench;
             set_point(fcmp, 1, expected, 2);
             div_b = code;
             expect_periods("ffb", $sformatf("DIV_B code %0d", code), expected, 16);
+            @(posedge ref_clk);
+            boosted = boost;
+            #1;
+            check(model.prop_leg === leg_for(expected, boosted), $sformatf("prop_leg at DIV_B code %0d", code),
+                  $sformatf("prop_leg is %b with boost %b, expected %0d", model.prop_leg, boosted, leg_for(expected, boosted)));
         end
     endtask
+
+    // Proportional legs: 3 + prop_leg quarters of the B = 12 current, the first quarter
+    // step at or above sqrt(B / 12) within 3 to 7, doubled to at most 10 under boost
+    function automatic logic [2:0] leg_for(int b, logic boosted);
+        int quarters = int'($ceil(4.0 * $sqrt(b / 12.0) - 1e-9));
+        quarters = quarters < 3 ? 3 : (quarters > 7 ? 7 : quarters);
+        if (boosted) quarters = quarters * 2 > 10 ? 10 : quarters * 2;
+        return 3'(quarters - 3);
+    endfunction
 
     // Change points
     // A divider is switched back and forth between two ratios, with the change in each
