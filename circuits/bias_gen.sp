@@ -106,14 +106,16 @@ Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=
 * take. VBP then rises, and only its first few tens of millivolts above the quiescent
 * point slow the ring: once a load carries less than about 0.8 of its share at ss
 * (0.9 at tt), the swing collapses and the ring runs faster, so a DN pulse would speed
-* it up. A load copy is compared with 0.45 of a tail, so once a load would carry less
-* than 0.9 of its share the sense node falls and a pfet follower sinks VBP there. In
-* lock the sense node sits near VDDA and the follower is off. The follower sits in a
-* well of its own on VBP, because with its body at VDDA it could not sink at ss,
-* where VBP sits at 0.5 to 0.9 V; a mirror-driven nfet sink oscillated with C2.
+* it up. A load copy is compared with 0.35 of a tail, so once a load would carry less
+* than 0.7 of its share the sense node falls and a pfet follower sinks VBP there. In
+* lock the sense node sits above VBP and the follower is off; at 0.8 or 0.9 of the
+* share it sat too close at ff 125 C and the follower's leakage pulled VBP 35 mV
+* down. The follower sits in a well of its own on VBP, because with its body at VDDA
+* it could not sink at ss, where VBP sits at 0.5 to 0.9 V; a mirror-driven nfet sink
+* oscillated with C2.
 Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
-Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78  $ 0.45 of a tail, 0.9 of a load's share
-Xcu_sink VSS CLU VBP VBP sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ sinks 1.5 times the largest pump leg at ss with its gate at ground
+Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.81 as=0.81 pd=6.78 ps=6.78  $ 0.35 of a tail, 0.7 of a load's share
+Xcu_sink VSS CLU VBP VBP sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ sinks 1.5 times the largest pump setting at ss with its gate at ground; 0.5 um leaks less at ff
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry
