@@ -13,7 +13,7 @@ benches and the flow, W1 to W7 from the review of the built specification,
 V1 to V5 from the review of the revised loop plan, and N1 to N5 from the
 review of the landing that redesigned the loop and the bias generator and
 from the runs that followed it.
-Cases marked open belong to the work on lock over the whole divider range.
+Cases still marked open are listed in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,10 @@ Cases marked open belong to the work on lock over the whole divider range.
        proportional pump gives zeta near 0.75 at B = 12 with C1 of 29 pF.
        A clamp holds VBP within an lvt threshold of VCTRL during
        acquisition. Zeta at B = 34 is near 0.45 by the same relations.
-     - vco_range; pll_lock; make zeta_b34 (Fref 10 MHz, B = 34, counted by
-       measure/ringing.tcl). At tt the loop falls into a limit cycle and
-       does not lock, so the proportional path must be resized for large
-       B. On the pending list.
+     - vco_range; pll_lock. The proportional pump now follows B through
+       its legs (V2), and make model_loop prints zeta over the legal
+       region; make legal_lock locks at Fref 10 MHz, B = 34 on
+       transistors.
    * - S3
      - Only the VCO core rows were to run on the extracted core, so a
        layout that raises the supply sensitivity from 0.1 to 0.19 %/%
@@ -312,9 +312,11 @@ Cases marked open belong to the work on lock over the whole divider range.
        20 legal divider settings (B of 19 and above at low reference rates)
        into it. The linear model locks them all.
      - serious
-     - None yet. The proportional path has to follow B, and the logic bench
-       needs a lock case at B = 34 once it does.
-     - make zeta_b34 (listed in the pending list)
+     - Proportional legs from B (V2), the upper VBP clamp (W4) and a
+       damped boost. The grid model is in the product (make vbp_grid,
+       make divider_sweep).
+     - make legal_lock; make divider_sweep; logic_bench lock cases at
+       Fref 10 MHz, B 34 and Fref 50 MHz, B 4
    * - M8
      - The CI run took 45.5 minutes on 8 cores. The model bench, with its
        own whole-circuit lock at tt, started only as the three pll_lock
@@ -358,10 +360,16 @@ Cases marked open belong to the work on lock over the whole divider range.
      - The proportional pump can throw VBP to the rail at large B, which
        stops the ring.
      - serious
-     - Open. The proportional pump is smaller now (0.30 of the tail current
-       against the quarter-scale buffer's 0.25), which narrows the gap but
-       does not give the 1.5 times sink that the fix asks for.
-     - pending: zeta_at_b34
+     - An upper clamp in bias_gen: a load copy on VBP against 0.35 of a
+       tail drives a pfet follower in its own well, which sinks VBP once a
+       load would carry less than 0.7 of its share. It is off in lock. The
+       ring's rate against VBP has a minimum only 25 to 140 mV above the
+       quiescent point, so the clamp holds VBP near it rather than merely
+       below VDDA (bias generator notes). vbp_sink holds 1.5 times the
+       pump's largest setting on VBP at the 200 and 340 MHz ends of the
+       window: @VBPSINK@.
+     - vbp_sink rows vbp_sink_headroom and vbp_sink_ring_running; make
+       legal_lock
    * - W5
      - The drawn bias generator was 149.8 x 138.8 um, mostly wiring, with
        about 116 fF on VBN and 179 fF on the amplifier output.
@@ -385,8 +393,15 @@ Cases marked open belong to the work on lock over the whole divider range.
      - The HOLD preset is bang-bang and hunts, so the state at release
        depends on its phase.
      - moderate
-     - Open.
-     - pending: preset_hunt
+     - The comparator is gone. Under HOLD a long nfet sinks about 110 uA
+       into a diode of the load's device type behind a source switch, so
+       C1 settles on the diode's 1/gm with nothing to hunt: 1.1756, 0.8095
+       and 1.5914 V at tt, ss and ff, under 4 uV peak-to-peak from 0.9 to
+       1.2 us (preset_dev runs). pll_lock prints VCTRL at release (1.1817,
+       0.8134 and 1.5999 V). Boost also doubles the proportional pump, so
+       the boosted loop is damped, and the model's lock time over 16
+       release phases spreads by 7.7 % at tt (2.040 to 2.198 us).
+     - pll_lock vctrl_release_v; make model_phases
    * - V1
      - A loop at a twentieth of the reference leaves a pump near 10 uA, so 10
        nA of leakage into VCTRL alone would give 40 ps of offset at ff.
@@ -398,8 +413,13 @@ Cases marked open belong to the work on lock over the whole divider range.
    * - V2
      - No fixed choice of gains holds zeta between 0.7 and 2 from B 4 to 34.
      - serious
-     - Open. make model_loop prints the ends of the legal region.
-     - pending: zeta_at_b34
+     - The proportional pump has legs switched by prop_leg from the
+       divider logic, 3 to 7 quarters of its B = 12 current, the first
+       step at or above sqrt(B / 12). make model_loop on the committed
+       circuit's block runs gives zeta @ZETA@ over every legal setting,
+       and a phase margin of at least @PMMIN@ degrees.
+     - make model_loop; pll_logic_tb and logic_bench check prop_leg at
+       every B code
    * - V3
      - The slower loop would take 3.9 to 4.9 us to lock, leaving the 5 us row
        no reserve.
@@ -412,8 +432,9 @@ Cases marked open belong to the work on lock over the whole divider range.
    * - V4
      - The VBP sink can't come from scaling the buffer.
      - serious
-     - Open.
-     - pending: zeta_at_b34
+     - The sink is the upper clamp of W4, which carries no current in lock
+       (VBP within 4 mV of its value without the clamp at ff 125 C).
+     - vbp_sink; make legal_lock
    * - V5
      - CI at 30 minutes has no room for longer lock records and a second lock
        bench.

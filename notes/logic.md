@@ -9,6 +9,7 @@ The logic is `pll_logic` in `rtl/pll_logic.sv`. It holds the core `pll_dividers`
 | clkout_q | sky130_fd_sc_hd__dfxtp_4 (out_flop) | vco_clk | out_d |
 | hold | none, an inverter in the core | | |
 | boost | none, a NOR in the core | | |
+| prop_leg[2:0] | none, flops in the core | ref_clk | div_b, boost |
 
 ## Ports
 
@@ -25,6 +26,7 @@ The logic is `pll_logic` in `rtl/pll_logic.sv`. It holds the core `pll_dividers`
 | clkout_q | output | vco_clk / O, 50 % duty cycle |
 | hold | output | High from reset until both clock domains run |
 | boost | output | Acquisition boost of the integrating pump, high from the release of hold while the detector slips cycles |
+| prop_leg[2:0] | output | Legs of the proportional pump, from B and boost |
 
 ## Operation
 
@@ -66,6 +68,24 @@ We sample on the falling edge because in lock the ffb edge sits within tens of p
 A window of 5 or 9 edges reads as clean, because the count has two bits. That needs the VCO at five times its target, which only a stopped REF gives.
 
 A change on the divider pins takes effect at the next terminal count of that divider. The period in progress ends with the old value and every later period has the new one (checked for B = 63 to 33).
+
+## Proportional pump legs
+
+The damping falls as the square root of B at a fixed VCO rate, so the proportional pump follows B. It carries 3 + prop_leg quarters of its B = 12 current, through a base and three switched legs of one, two and four quarters in the pump (notes on the charge pump). The code is the first quarter step at or above sqrt(B / 12):
+
+| B | prop_leg | Quarters | Quarters over 4 sqrt(B / 12) |
+|---|---|---|---|
+| 4 to 6 | 0 | 3 | 1.30 to 1.06 |
+| 7 to 12 | 1 | 4 | 1.31 to 1.00 |
+| 13 to 18 | 2 | 5 | 1.20 to 1.02 |
+| 19 to 27 | 3 | 6 | 1.19 to 1.00 |
+| 28 and up | 4 | 7 | 1.15 to 1.01 at B 36 |
+
+So zeta stays between 1.0 and 1.31 times its B = 12 value over the legal region, less what the VCO rate itself does to the loop.
+
+While boost is high the code steps up so that the proportional pump doubles, up to ten quarters (codes 3, 5 and 7 from codes 0, 1 and 2 to 4). Boost multiplies the integrating pump by four, which halves zeta; doubling the proportional pump keeps it, and the boosted loop no longer rings. In the model at tt the lock time over 16 release phases then spreads from 2.040 to 2.198 us, 7.7 %, where without the doubling it spread from 2.345 to 2.833 us, 21 % (make model_phases on the parameter stage of the committed circuit, run px_tt_1v80_27c under build/dev; the figure without the doubling is from the same stage before the clamp's last change).
+
+prop_leg is a register on rising ref_clk edges with ref_rst_n, reset to code 1. boost changes on falling edges, so prop_leg follows it half a reference period later and the two never change together. The legs are static levels for the flow, like hold and boost. pll_logic_tb checks the code after every reset of its 64-code sweep, with boost high or low as it is at that edge, and the bench around the model checks it at every DIV_B code.
 
 ## Timing for the flow
 
