@@ -367,7 +367,9 @@ Cases still marked open are listed in signoff/pending with their reasons.
        quiescent point, so the clamp holds VBP near it rather than merely
        below VDDA (bias generator notes). vbp_sink holds 1.5 times the
        pump's largest setting on VBP at the 200 and 340 MHz ends of the
-       window: @VBPSINK@.
+       window: the ring
+       keeps running (225, 260 and 189 MHz at tt, ss and ff, VBP 0.58, 0.75
+       and 0.29 V below VDDA; runs vsk_* under build/dev).
      - vbp_sink rows vbp_sink_headroom and vbp_sink_ring_running; make
        legal_lock
    * - W5
@@ -416,8 +418,9 @@ Cases still marked open are listed in signoff/pending with their reasons.
      - The proportional pump has legs switched by prop_leg from the
        divider logic, 3 to 7 quarters of its B = 12 current, the first
        step at or above sqrt(B / 12). make model_loop on the committed
-       circuit's block runs gives zeta @ZETA@ over every legal setting,
-       and a phase margin of at least @PMMIN@ degrees.
+       circuit's block runs gives zeta 0.70 to 0.92 at tt, 1.03 to 1.39 at ss and 0.86 to
+       1.12 at ff over every legal setting (runs px_* under build/dev),
+       and a phase margin of at least 51.9, 52.0 and 59.0 degrees.
      - make model_loop; pll_logic_tb and logic_bench check prop_leg at
        every B code
    * - V3

@@ -70,7 +70,7 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `make layout_png` | Draws the pictures of the drawn blocks in `doc/` |
 | `make plots PLOT_RUN=build/signoff/pitro` | Draws the datasheet's curves from a whole sign-off run and the model's ripple sweep |
 | `make logic_bench`, `make logic_reset`, `make flow` | The bench around the model, the Icarus reset test and the stock OpenROAD flow on the logic |
-| `make ref_restart`, `make zeta_b34` | Whole-circuit records outside CI: REF stopped and returned without reset, and Fref 10 MHz with B = 34 |
+| `make legal_lock`, `make ref_restart` | Whole-circuit records outside CI: lock from reset at Fref 10 MHz with B 34 and at Fref 50 MHz with B 4 and 6 at every corner, and REF stopped and returned without reset |
 | `make spo_mismatch`, `make bias_restart` | Records outside CI: the static phase offset of five mismatch samples from reset, and the ring with VCTRL pulled toward VDDA |
 | `make crossings` | Runs the block benches at the corner crossings, outside CI |
 | `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held (also a bench of `signoff/pitro_core.toml`) |

@@ -95,7 +95,15 @@ The damping differs over the corners because kvbp over Kvco does (0.27 at tt, 0.
 
 A scan of the model's figures over the proportional pump, the integrating pump and C2 found only two settings that reach 1.3 at ss with the rest held: the proportional pump at 0.27 again, or C2 halved. Halved, C2's pole moves to 12 to 18 times the crossover and the phase margin rises at every corner (56.7, 62.4 and 64.7 degrees). On transistors that loop gave 27.72, 43.78 and 28.96 ps on the ripple row (tt, ss, ff), against 27.7, 45.5 and 28.1, locked from reset in 2.73, 2.45 and 2.73 us against 2.49, 2.45 and 2.85, and the model bench read -8.8 %. Two of the five fixed-seed mismatch samples of `make spo_mismatch` had not settled by the end of the 5 us record, where all five settle by 3.17 us with 1.0 pF (below). In both the detector slipped cycles until about 2.4 us, the boost was released with 10 to 11 ns of phase error left, and the phase then came within 100 ps only at about 4.7 to 4.8 us, and still moved by more than 100 ps over the last ten reference cycles. So C2 stays at 1.0 pF, and the ss figure stays open (pending: loop_error_transfer_ss).
 
-At the ends of the legal region the same runs give 54 to 59 degrees at Fref 50 MHz with B 4 and 6, but 35 (tt) to 48 (ss, ff) degrees at Fref 10 MHz with B 34, where zeta is 0.44 (tt) to 0.70 (ss). Holding the damping over B needs the proportional legs switched from the B pins, which is open work (pending: zeta_at_b34). With the boost on, the nominal loop has 21 to 33 degrees, so the boost is released after seven clean comparison periods, well before the phase settles.
+Those were the loops before the proportional pump had legs. With the legs from B (notes on the divider logic), the parameter stage of the committed circuit (runs px_CORNER under build/dev of 2026-12-24) gives these figures over all 78 legal settings:
+
+| Corner | zeta, B 12 at 25 MHz | zeta over the legal region | Lowest phase margin | Error transfer at 5 MHz, B 12 | Boosted loop, B 12 |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.746 | 0.705 to 0.916 | 51.9 deg (B 27) | 1.18 | zeta 0.74, 40.3 deg |
+| ss_1v62_m40c | 1.108 | 1.033 to 1.393 | 52.0 deg (B 34) | 1.34 | zeta 1.10, 39.1 deg |
+| ff_1v98_125c | 0.919 | 0.860 to 1.117 | 59.0 deg (B 27) | 1.17 | zeta 0.95, 47.9 deg |
+
+At the ends of the legal region the phase margin at tt is 56.5 degrees at Fref 50 MHz with B 4, 54.6 with B 6, 54.9 at Fref 10 MHz with B 20 and 52.8 with B 34 (57.6, 58.5, 55.9 and 52.0 at ss). Before the legs, B 34 had 35 degrees and zeta 0.44 at tt. The boost now doubles the proportional pump too, so the boosted loop keeps its damping.
 
 ## Recorded runs
 
@@ -106,7 +114,7 @@ Runs that are too long or too special for CI are make targets. Each writes a scr
 | `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp stays in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
 | `make bias_restart` | The ring with VCTRL pulled toward VDDA as when REF is missing, at tt, ss and ff |
 | `make ripple_split` | pll_ripple as in CI, with the ripple on VDDA alone and on VDDD alone, at tt and ss |
-| `make zeta_b34` | pll_lock with Fref 10 MHz and B = 34 (Fvco 340 MHz, CLKOUT 170 MHz) to 9.6 us, at tt (ss with `tclsh benches/zeta_b34.tcl ss_1v62_m40c`) |
+| `make legal_lock` | pll_lock from reset at Fref 10 MHz with B 34 (to 11 us) and at Fref 50 MHz with B 4 and B 6 (to 4.5 us), at tt, ss and ff |
 | `make spo_mismatch` | pll_lock from reset, five fixed-seed mismatch samples at tt, static phase offset over the last ten reference cycles |
 
 ### Start-up after a 100 us supply ramp
@@ -139,19 +147,25 @@ All five are within 50 ps, the widest at -19.0 ps, and they settle within 2.29 t
 
 The first form of this run started near lock, as pll_ripple does, and it did not work for the slower loop. The near-lock search runs the ring alone, and with mismatch its devices draw other values than the same devices in the whole circuit, so a sample starts off its own 300 MHz point (first phase errors of 3.2 to 17 ns), and the near-lock decks hold the boost off. On the previous loop two samples settled within 2.2 us (-12.6 and 9.7 ps). On this one, three of five were still 147 to 3400 ppm off at 2.2 us, sample 4 still slipping cycles (folder spo_mismatch_nearlock_tt_1v80_27c). A start from reset costs about 18 CPU minutes a sample against 16, and every sample locks.
 
-### Lock at Fref 10 MHz and B = 34
+### Lock at the ends of the legal region
 
-The run must lock (lock.tcl with --fout 170e6 over the last 170 output cycles), and its phase error must change sign at most three times once it has first come within 100 ps of its final value (`measure/ringing.tcl`, excursions under 20 ps not counted).
+`make legal_lock` runs pll_lock's start with the divider pins and REF of three settings at the ends of the legal region. lock.tcl reads each over its last microsecond of output cycles. A setting is met when it locks within 100 ppm, settles within 125 comparison periods of reset release (12.5 us at 10 MHz, 2.5 us at 50 MHz) and the ring never runs under 50 MHz over four cycles. The runs of 2026-12-24 on the committed circuit (folders legal_SETTING_CORNER, five at a time):
 
-| Corner | Folder | Result | CPU |
-|---|---|---|---|
-| tt_1v80_27c | zeta_b34_tt_1v80_27c | not locked by 9.6 us, a limit cycle | 38.2 min |
-| tt_1v80_27c, faster preset and wide down switches | zeta_b34_tt_1v80_27c (run again) | not locked by 9.6 us, a limit cycle of about 2.4 us | 30.4 min |
-| ss_1v62_m40c | | not run, stopped for time | |
+| Setting | Corner | settle_us | fout_error_ppm | spo_ps | VCTRL at release | Lowest and highest ring rate | CPU | Result |
+|---|---|---|---|---|---|---|---|---|
+| Fref 10 MHz, B 34 | tt_1v80_27c | 5.41 | 0.02 | -12.5 | 1.182 V | 146 to 526 MHz | 51.3 min | met |
+| Fref 10 MHz, B 34 | ss_1v62_m40c | 3.71 | 2.33 | 20.6 | 0.813 V | 103 to 545 MHz | 48.9 min | met |
+| Fref 10 MHz, B 34 | ff_1v98_125c | 6.21 | -0.12 | -22.9 | 1.600 V | 210 to 486 MHz | 47.3 min | met |
+| Fref 50 MHz, B 4 | tt_1v80_27c | 2.37 | 19.2 | -3.2 | 1.182 V | 146 to 233 MHz | 16.7 min | met |
+| Fref 50 MHz, B 4 | ss_1v62_m40c | 2.83 | 133.6 | -4.5 | 0.813 V | 103 to 245 MHz | 16.1 min | missed: settles after 2.5 us and is 134 ppm off |
+| Fref 50 MHz, B 4 | ff_1v98_125c | 2.05 | 32.3 | -79.5 | 1.600 V | 194 to 213 MHz | 15.8 min | locked in time, offset over 50 ps |
+| Fref 50 MHz, B 6 | tt_1v80_27c | 2.21 | 6.3 | -10.9 | 1.182 V | 146 to 334 MHz | 19.6 min | met |
+| Fref 50 MHz, B 6 | ss_1v62_m40c | 2.47 | 40.1 | 4.0 | 0.813 V | 103 to 344 MHz | 18.6 min | met |
+| Fref 50 MHz, B 6 | ff_1v98_125c | 2.55 | 59.6 | -7.6 | 1.600 V | 210 to 325 MHz | 18.0 min | missed: settles 45 ns after 2.5 us |
 
-The loop did not lock at tt. After HOLD the ring came up from 80 MHz and reached 470 MHz by 2.0 us, and from there it swept in a limit cycle of about 1.2 us for the rest of the run. In each cycle VCTRL falls from 1.22 to about 0.8 V while the rate rises from 150 to about 500 MHz, then VBP is thrown up to 1.76 V (40 mV under VDDA) and held there for about 0.5 us while the rate falls back to 130 to 200 MHz, and VCTRL rises again. The feedback divider slipped five cycles against the reference (80 feedback edges against 85 reference edges after release), so lock.tcl stopped on missing feedback edges near the end and ringing.tcl was not reached. The proportional pump drives VBP to the rail each time the feedback leads, and the integrating path overshoots in turn. This resembles the limit cycle at a low reference in the review of the first whole circuit (finding L2), here without a stall, since the ring never fell below 80 MHz. The proportional path must be resized before this case can lock, and the zeta figure then read.
+The large-B limit cycle is gone: Fref 10 MHz with B 34 locks at every corner within 6.2 of its 12.5 us, where the loop before the legs and the upper VBP clamp cycled at tt with VBP thrown to 1.76 V (38.2 and 30.4 CPU minutes, two runs of the earlier `make zeta_b34`). At Fref 50 MHz the budget of 2.5 us is tight. At ss VBP and VCTRL still creep for microseconds after the boost is released, and the B 4 run at ff sits at -79 ps, which is for the offset over the legal region. The misses stay on the pending list (legal_region_lock).
 
-With the faster HOLD preset and the wide down switches the case was run again. The cycle is now about 2.4 us long. VCTRL swings between 0.86 and 1.23 V and VBP is still thrown to 1.76 V in each cycle, and lock.tcl stopped on missing feedback edges near the end. The model (divider sweep, run 65) locks this case in 1.71 us, so it does not yet capture the large-signal kick of the proportional path at B = 34.
+A first run of the same settings with the upper clamp at 0.9 of the load's share (before its last change) had pll_lock at ff at -99.8 ps and 90 ppm: the clamp's follower leaked with its gate only 0.16 V above VBP at 125 C and pulled VBP 35 mV low in lock, which made the proportional path one-sided. At 0.7 of the share and with a 0.5 um follower, VBP sits within 4 mV of its value without the clamp, and pll_lock at ff gives -6.6 ps.
 
 ### REF stopped and returned without reset
 
@@ -189,80 +203,90 @@ These records come from the real-number loop model (`model/`, described in the m
 
 ### Divider sweep (model)
 
-`make divider_sweep PARAMS=...` ran 68 cases on 2026-12-23 with the model bench's parameter file at tt (run m_params2) and the linear VBP node (record build/model/divider_sweep/divider_sweep.md, on one core): every B code once, from 0 to 63, with the I code at B mod 8 and the O code at B mod 16, so that every I, B and O code appears, the illegal ones (B codes 0 to 3, O code 0) included. The last four runs add the specification's case, the Fref 10 MHz B = 34 case of the transistor record, and the ends of the region. Each run gets the REF that brings the VCO nearest 300 MHz with REF and Fref / I from 10 to 50 MHz and the VCO from 200 to 340 MHz (legal). Where no such REF exists, the run is marked outside and gets the REF nearest 300 MHz with REF alone from 10 to 50 MHz, so codes with I of 6 to 8 and B above 34 are outside by construction. Reset is released at 0.8 us, and the run lasts 150 comparison cycles more plus a window of 20 to 100 output cycles. `measure/lock.tcl` reads each record. Locked means lock.tcl printed its figures with the output within 100 ppm. A run that lock.tcl refused for a ring stall was read again without the stall floor, and "after a stall" means it locked then.
+`make divider_sweep PARAMS=... GRID=...` locks the model's grid form from reset at every legal (I, B) pair at REF 10, 25 and 50 MHz (78 settings, O = 2). The grid comes from `make vbp_grid` at the same corner (bias_gen, the ring and d2s at 13 VCTRL rows with 15 DC currents into VBP, from -1 to +1 times the row's tail current), so the model sees the VBP node's clamps and the ring's rate against VBP as the block runs give them. A setting is met when lock.tcl passes it, it settles within 125 comparison periods of reset release, its output is within 100 ppm and the ring never runs under 50 MHz over four cycles. The linear model stays the one that the model row compares.
 
-| Run | Codes I B O | I | B | O | REF (MHz) | VCO (MHz) | Region | Locked (model) | Fout error (ppm, model) | Settle (us, model) | Note |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 0 0 | 1 | 4 | 2 | 50.000 | 200.0 | legal, B code 0, O code 0 | yes | 0.00 | 0.8051 |  |
-| 1 | 1 1 1 | 2 | 4 | 2 | 50.000 | 100.0 | outside, B code 1 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 81.2 ns from 0.912 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 2 | 2 2 2 | 3 | 4 | 4 | 50.000 | 66.7 | outside, B code 2 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 119.0 ns from 0.883 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 3 | 3 3 3 | 4 | 4 | 6 | 50.000 | 50.0 | outside, B code 3 | no |  |  | lock.tcl: the ring stalls after release: four cycles take 178.8 ns from 0.883 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
-| 4 | 4 4 4 | 5 | 4 | 8 | 50.000 | 40.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 238.6 ns from 0.883 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 5 | 5 5 5 | 6 | 5 | 10 | 50.000 | 41.7 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 269.5 ns from 0.898 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
-| 6 | 6 6 6 | 7 | 6 | 12 | 50.000 | 42.9 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 387.4 ns from 0.869 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
-| 7 | 7 7 7 | 8 | 7 | 14 | 50.000 | 43.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 432.9 ns from 0.876 us; read without the floor: lock.tcl: phase still moving over the last 10 reference cycles, not locked |
-| 8 | 0 8 8 | 1 | 8 | 16 | 37.500 | 300.0 | legal | yes | 0.00 | 0.8584 |  |
-| 9 | 1 9 9 | 2 | 9 | 18 | 50.000 | 225.0 | legal | yes | 0.00 | 0.7451 |  |
-| 10 | 2 10 10 | 3 | 10 | 20 | 50.000 | 166.7 | outside | after a stall | -0.00 | 0.9051 | lock.tcl: the ring stalls after release: four cycles take 90.3 ns from 0.898 us; locked when read without the floor |
-| 11 | 3 11 11 | 4 | 11 | 22 | 50.000 | 137.5 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 135.4 ns from 0.905 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 12 | 4 12 12 | 5 | 12 | 24 | 50.000 | 120.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 180.6 ns from 0.912 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 13 | 5 13 13 | 6 | 13 | 26 | 50.000 | 108.3 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 226.0 ns from 0.920 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 14 | 6 14 14 | 7 | 14 | 28 | 50.000 | 100.0 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 271.4 ns from 0.927 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 15 | 7 15 15 | 8 | 15 | 30 | 50.000 | 93.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 316.8 ns from 0.934 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 16 | 0 16 0 | 1 | 16 | 2 | 18.750 | 300.0 | legal, O code 0 | yes | -0.00 | 1.1251 |  |
-| 17 | 1 17 1 | 2 | 17 | 2 | 35.294 | 300.0 | legal | yes | -0.00 | 1.0184 |  |
-| 18 | 2 18 2 | 3 | 18 | 4 | 50.000 | 300.0 | legal | yes | 0.00 | 0.9651 |  |
-| 19 | 3 19 3 | 4 | 19 | 6 | 50.000 | 237.5 | legal | yes | 0.00 | 1.1851 |  |
-| 20 | 4 20 4 | 5 | 20 | 8 | 50.000 | 200.0 | legal | yes | -0.00 | 1.4651 |  |
-| 21 | 5 21 5 | 6 | 21 | 10 | 50.000 | 175.0 | outside | yes | -0.00 | 1.9851 |  |
-| 22 | 6 22 6 | 7 | 22 | 12 | 50.000 | 157.1 | outside | yes | 0.00 | 2.1651 |  |
-| 23 | 7 23 7 | 8 | 23 | 14 | 50.000 | 143.8 | outside | no |  |  | lock.tcl: the ring stalls after release: four cycles take 201.1 ns from 0.992 us; read without the floor: lock.tcl: feedback edges missing near the end, not locked |
-| 24 | 0 24 8 | 1 | 24 | 16 | 12.500 | 300.0 | legal | after a stall | 0.00 | 1.4451 | lock.tcl: the ring stalls after release: four cycles take 117.7 ns from 1.174 us; locked when read without the floor |
-| 25 | 1 25 9 | 2 | 25 | 18 | 24.000 | 300.0 | legal | after a stall | -0.00 | 1.3301 | lock.tcl: the ring stalls after release: four cycles take 138.5 ns from 1.007 us; locked when read without the floor |
-| 26 | 2 26 10 | 3 | 26 | 20 | 34.615 | 300.0 | legal | yes | -0.00 | 1.3140 |  |
-| 27 | 3 27 11 | 4 | 27 | 22 | 44.444 | 300.0 | legal | yes | -0.00 | 1.3426 |  |
-| 28 | 4 28 12 | 5 | 28 | 24 | 50.000 | 280.0 | legal | yes | 0.00 | 1.4651 |  |
-| 29 | 5 29 13 | 6 | 29 | 26 | 50.000 | 241.7 | outside | yes | -0.00 | 1.7451 |  |
-| 30 | 6 30 14 | 7 | 30 | 28 | 50.000 | 214.3 | outside | yes | 0.00 | 2.3051 |  |
-| 31 | 7 31 15 | 8 | 31 | 30 | 50.000 | 193.8 | outside | yes | -0.00 | 2.6251 |  |
-| 32 | 0 32 0 | 1 | 32 | 2 | 10.000 | 320.0 | legal, O code 0 | yes | 0.00 | 1.8051 |  |
-| 33 | 1 33 1 | 2 | 33 | 2 | 20.000 | 330.0 | legal | yes | 0.00 | 1.5551 |  |
-| 34 | 2 34 2 | 3 | 34 | 4 | 30.000 | 340.0 | legal | yes | -0.00 | 1.4051 |  |
-| 35 | 3 35 3 | 4 | 35 | 6 | 34.286 | 300.0 | outside | yes | -0.00 | 1.7426 |  |
-| 36 | 4 36 4 | 5 | 36 | 8 | 41.667 | 300.0 | outside | yes | 0.00 | 1.6531 |  |
-| 37 | 5 37 5 | 6 | 37 | 10 | 48.649 | 300.0 | outside | yes | 0.00 | 1.6718 |  |
-| 38 | 6 38 6 | 7 | 38 | 12 | 50.000 | 271.4 | outside | yes | -0.00 | 2.1651 |  |
-| 39 | 7 39 7 | 8 | 39 | 14 | 50.000 | 243.8 | outside | yes | 0.00 | 2.4651 |  |
-| 40 | 0 40 8 | 1 | 40 | 16 | 10.000 | 400.0 | outside | yes | -0.00 | 1.6051 |  |
-| 41 | 1 41 9 | 2 | 41 | 18 | 14.634 | 300.0 | outside | after a stall | 0.00 | 2.1434 | lock.tcl: the ring stalls after release: four cycles take 199.2 ns from 1.123 us; locked when read without the floor |
-| 42 | 2 42 10 | 3 | 42 | 20 | 21.429 | 300.0 | outside | yes | 0.00 | 2.2851 |  |
-| 43 | 3 43 11 | 4 | 43 | 22 | 27.907 | 300.0 | outside | yes | -0.00 | 2.1434 |  |
-| 44 | 4 44 12 | 5 | 44 | 24 | 34.091 | 300.0 | outside | yes | 0.00 | 2.1678 |  |
-| 45 | 5 45 13 | 6 | 45 | 26 | 40.000 | 300.0 | outside | yes | -0.00 | 2.1801 |  |
-| 46 | 6 46 14 | 7 | 46 | 28 | 45.652 | 300.0 | outside | yes | 0.00 | 2.2280 |  |
-| 47 | 7 47 15 | 8 | 47 | 30 | 50.000 | 293.8 | outside | yes | -0.00 | 2.3051 |  |
-| 48 | 0 48 0 | 1 | 48 | 2 | 10.000 | 480.0 | outside, O code 0 | yes | -0.01 | 1.6051 |  |
-| 49 | 1 49 1 | 2 | 49 | 2 | 12.245 | 300.0 | outside | after a stall | 0.00 | 2.2268 | lock.tcl: the ring stalls after release: four cycles take 236.1 ns from 1.181 us; locked when read without the floor |
-| 50 | 2 50 2 | 3 | 50 | 4 | 18.000 | 300.0 | outside | yes | -0.00 | 2.5384 |  |
-| 51 | 3 51 3 | 4 | 51 | 6 | 23.529 | 300.0 | outside | yes | -0.00 | 2.5201 |  |
-| 52 | 4 52 4 | 5 | 52 | 8 | 28.846 | 300.0 | outside | yes | -0.00 | 2.3598 |  |
-| 53 | 5 53 5 | 6 | 53 | 10 | 33.962 | 300.0 | outside | yes | -0.00 | 2.3851 |  |
-| 54 | 6 54 6 | 7 | 54 | 12 | 38.889 | 300.0 | outside | yes | -0.00 | 2.4194 |  |
-| 55 | 7 55 7 | 8 | 55 | 14 | 43.636 | 300.0 | outside | yes | -0.00 | 2.4593 |  |
-| 56 | 0 56 8 | 1 | 56 | 16 | 10.000 | 560.0 | outside | after a stall | -0.00 | 1.9051 | lock.tcl: the ring stalls after release: four cycles take 220.8 ns from 1.232 us; locked when read without the floor |
-| 57 | 1 57 9 | 2 | 57 | 18 | 10.526 | 300.0 | outside | after a stall | 0.00 | 3.0051 | lock.tcl: the ring stalls after release: four cycles take 356.2 ns from 1.239 us; locked when read without the floor |
-| 58 | 2 58 10 | 3 | 58 | 20 | 15.517 | 300.0 | outside | yes | 0.00 | 3.1362 |  |
-| 59 | 3 59 11 | 4 | 59 | 22 | 20.339 | 300.0 | outside | yes | -0.00 | 2.9418 |  |
-| 60 | 4 60 12 | 5 | 60 | 24 | 25.000 | 300.0 | outside | yes | -0.00 | 2.9251 |  |
-| 61 | 5 61 13 | 6 | 61 | 26 | 29.508 | 300.0 | outside | yes | -0.00 | 2.9668 |  |
-| 62 | 6 62 14 | 7 | 62 | 28 | 33.871 | 300.0 | outside | yes | 0.00 | 2.9841 |  |
-| 63 | 7 63 15 | 8 | 63 | 30 | 38.095 | 300.0 | outside | yes | -0.00 | 3.0376 |  |
-| 64 | 0 12 1 | 1 | 12 | 2 | 25.000 | 300.0 | legal | yes | -0.00 | 0.9251 |  |
-| 65 | 0 34 1 | 1 | 34 | 2 | 10.000 | 340.0 | legal | yes | 0.01 | 1.7051 |  |
-| 66 | 4 34 1 | 5 | 34 | 2 | 50.000 | 340.0 | legal | yes | -0.00 | 1.3651 |  |
-| 67 | 0 4 15 | 1 | 4 | 30 | 50.000 | 200.0 | legal | yes | 0.00 | 0.8051 |  |
+On the committed circuit at tt (parameter stage px_tt_1v80_27c and grid vbp_grid_tt_1v80_27c of 2026-12-24, 18.1 CPU minutes for the grid) 76 of the 78 settings are met. The two misses are B 4 and B 5 at REF 50 MHz with I 1, the same corner of the region that misses on transistors at ss and ff (above). The ss and ff sweeps were run only on the circuit before the legs and the upper clamp, where tt met 50, ss 68 and ff 77 of the 78 and most tt misses were the large-B limit cycle. They were not run again on the committed circuit.
 
-All 20 legal runs locked, 18 of them directly and to within 0.01 ppm. Two, runs 24 and 25, are misses: the ring stalled for 118 and 139 ns after release, so lock.tcl refuses them as it would refuse pll_lock, although the loop locked afterwards. The stall comes from the table, whose last live point (1.2 V, 135 MHz) lies just above the preset, so the first DN pulse after release stops the model's ring (finding M6 in the design review). The illegal B codes 0 to 3 divided by 4, and O code 0 gave O = 2. Outside the legal region every run whose VCO target lay below the ring's lowest frequency of 135 MHz failed (runs 1 to 7, 11 to 15 and 23), and five more locked only after a stall (runs 10, 41, 49, 56 and 57). Run 65, Fref 10 MHz with B = 34, locked in 1.71 us in the model, where the transistors go into a limit cycle (see above).
+| Fref (MHz) | I | B | Comparison (MHz) | VCO (MHz) | prop_leg | Settle (us) | Settle (periods) | Lowest VCO (MHz) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 | 1 | 20 | 10.000 | 200.0 | 3 | 8.405 | 84.1 | 128.6 | met |
+| 10 | 1 | 21 | 10.000 | 210.0 | 3 | 5.205 | 52.1 | 137.4 | met |
+| 10 | 1 | 22 | 10.000 | 220.0 | 3 | 5.305 | 53.1 | 142.8 | met |
+| 10 | 1 | 23 | 10.000 | 230.0 | 3 | 4.905 | 49.1 | 148.3 | met |
+| 10 | 1 | 24 | 10.000 | 240.0 | 3 | 5.305 | 53.1 | 151.2 | met |
+| 10 | 1 | 25 | 10.000 | 250.0 | 3 | 6.105 | 61.1 | 151.2 | met |
+| 10 | 1 | 26 | 10.000 | 260.0 | 3 | 6.205 | 62.1 | 151.2 | met |
+| 10 | 1 | 27 | 10.000 | 270.0 | 3 | 5.905 | 59.1 | 151.2 | met |
+| 10 | 1 | 28 | 10.000 | 280.0 | 4 | 6.305 | 63.1 | 128.0 | met |
+| 10 | 1 | 29 | 10.000 | 290.0 | 4 | 5.505 | 55.1 | 130.4 | met |
+| 10 | 1 | 30 | 10.000 | 300.0 | 4 | 6.105 | 61.1 | 132.7 | met |
+| 10 | 1 | 31 | 10.000 | 310.0 | 4 | 6.505 | 65.1 | 135.6 | met |
+| 10 | 1 | 32 | 10.000 | 320.0 | 4 | 6.505 | 65.1 | 139.2 | met |
+| 10 | 1 | 33 | 10.000 | 330.0 | 4 | 6.305 | 63.1 | 142.8 | met |
+| 10 | 1 | 34 | 10.000 | 340.0 | 4 | 6.105 | 61.1 | 146.5 | met |
+| 25 | 1 | 8 | 25.000 | 200.0 | 1 | 4.165 | 104.1 | 149.2 | met |
+| 25 | 1 | 9 | 25.000 | 225.0 | 1 | 2.365 | 59.1 | 151.2 | met |
+| 25 | 1 | 10 | 25.000 | 250.0 | 1 | 2.845 | 71.1 | 141.6 | met |
+| 25 | 1 | 11 | 25.000 | 275.0 | 1 | 1.925 | 48.1 | 145.3 | met |
+| 25 | 1 | 12 | 25.000 | 300.0 | 1 | 2.685 | 67.1 | 149.2 | met |
+| 25 | 1 | 13 | 25.000 | 325.0 | 2 | 2.485 | 62.1 | 151.2 | met |
+| 25 | 2 | 16 | 12.500 | 200.0 | 2 | 4.525 | 56.6 | 151.2 | met |
+| 25 | 2 | 17 | 12.500 | 212.5 | 2 | 4.045 | 50.6 | 151.2 | met |
+| 25 | 2 | 18 | 12.500 | 225.0 | 2 | 4.685 | 58.6 | 151.2 | met |
+| 25 | 2 | 19 | 12.500 | 237.5 | 3 | 4.685 | 58.6 | 139.8 | met |
+| 25 | 2 | 20 | 12.500 | 250.0 | 3 | 5.325 | 66.6 | 141.6 | met |
+| 25 | 2 | 21 | 12.500 | 262.5 | 3 | 5.405 | 67.6 | 143.4 | met |
+| 25 | 2 | 22 | 12.500 | 275.0 | 3 | 5.645 | 70.6 | 145.3 | met |
+| 25 | 2 | 23 | 12.500 | 287.5 | 3 | 2.685 | 33.6 | 147.1 | met |
+| 25 | 2 | 24 | 12.500 | 300.0 | 3 | 4.205 | 52.6 | 149.0 | met |
+| 25 | 2 | 25 | 12.500 | 312.5 | 3 | 4.525 | 56.6 | 151.2 | met |
+| 25 | 2 | 26 | 12.500 | 325.0 | 3 | 4.365 | 54.6 | 151.2 | met |
+| 25 | 2 | 27 | 12.500 | 337.5 | 3 | 4.365 | 54.6 | 151.2 | met |
+| 50 | 1 | 4 | 50.000 | 200.0 | 0 |  |  | 146.9 | lock.tcl: phase still moving over the last 10 reference cycles, not locked |
+| 50 | 1 | 5 | 50.000 | 250.0 | 0 | 2.325 | 116.3 | 151.2 | Fout off by 177.81 ppm |
+| 50 | 1 | 6 | 50.000 | 300.0 | 0 | 1.605 | 80.3 | 151.2 | met |
+| 50 | 2 | 8 | 25.000 | 200.0 | 1 | 4.145 | 103.6 | 147.3 | met |
+| 50 | 2 | 9 | 25.000 | 225.0 | 1 | 2.865 | 71.6 | 149.7 | met |
+| 50 | 2 | 10 | 25.000 | 250.0 | 1 | 3.185 | 79.6 | 151.2 | met |
+| 50 | 2 | 11 | 25.000 | 275.0 | 1 | 3.545 | 88.6 | 151.2 | met |
+| 50 | 2 | 12 | 25.000 | 300.0 | 1 | 2.745 | 68.6 | 151.2 | met |
+| 50 | 2 | 13 | 25.000 | 325.0 | 2 | 0.905 | 22.6 | 151.2 | met |
+| 50 | 3 | 12 | 16.667 | 200.0 | 1 | 3.665 | 61.1 | 149.2 | met |
+| 50 | 3 | 13 | 16.667 | 216.7 | 2 | 1.745 | 29.1 | 151.2 | met |
+| 50 | 3 | 14 | 16.667 | 233.3 | 2 | 1.805 | 30.1 | 151.2 | met |
+| 50 | 3 | 15 | 16.667 | 250.0 | 2 | 2.105 | 35.1 | 151.2 | met |
+| 50 | 3 | 16 | 16.667 | 266.7 | 2 | 2.825 | 47.1 | 151.2 | met |
+| 50 | 3 | 17 | 16.667 | 283.3 | 2 | 1.685 | 28.1 | 151.2 | met |
+| 50 | 3 | 18 | 16.667 | 300.0 | 2 | 2.285 | 38.1 | 151.2 | met |
+| 50 | 3 | 19 | 16.667 | 316.7 | 3 | 3.845 | 64.1 | 151.2 | met |
+| 50 | 3 | 20 | 16.667 | 333.3 | 3 | 4.085 | 68.1 | 151.2 | met |
+| 50 | 4 | 16 | 12.500 | 200.0 | 2 | 4.065 | 50.8 | 151.2 | met |
+| 50 | 4 | 17 | 12.500 | 212.5 | 2 | 1.985 | 24.8 | 151.2 | met |
+| 50 | 4 | 18 | 12.500 | 225.0 | 2 | 3.905 | 48.8 | 151.2 | met |
+| 50 | 4 | 19 | 12.500 | 237.5 | 3 | 3.585 | 44.8 | 151.2 | met |
+| 50 | 4 | 20 | 12.500 | 250.0 | 3 | 4.785 | 59.8 | 151.2 | met |
+| 50 | 4 | 21 | 12.500 | 262.5 | 3 | 5.345 | 66.8 | 151.2 | met |
+| 50 | 4 | 22 | 12.500 | 275.0 | 3 | 5.825 | 72.8 | 151.2 | met |
+| 50 | 4 | 23 | 12.500 | 287.5 | 3 | 4.145 | 51.8 | 151.2 | met |
+| 50 | 4 | 24 | 12.500 | 300.0 | 3 | 3.265 | 40.8 | 151.2 | met |
+| 50 | 4 | 25 | 12.500 | 312.5 | 3 | 4.465 | 55.8 | 151.2 | met |
+| 50 | 4 | 26 | 12.500 | 325.0 | 3 | 4.785 | 59.8 | 151.2 | met |
+| 50 | 4 | 27 | 12.500 | 337.5 | 3 | 4.785 | 59.8 | 151.2 | met |
+| 50 | 5 | 20 | 10.000 | 200.0 | 3 | 3.765 | 37.7 | 151.2 | met |
+| 50 | 5 | 21 | 10.000 | 210.0 | 3 | 2.865 | 28.7 | 151.2 | met |
+| 50 | 5 | 22 | 10.000 | 220.0 | 3 | 3.865 | 38.7 | 151.2 | met |
+| 50 | 5 | 23 | 10.000 | 230.0 | 3 | 4.265 | 42.7 | 151.2 | met |
+| 50 | 5 | 24 | 10.000 | 240.0 | 3 | 4.565 | 45.7 | 151.2 | met |
+| 50 | 5 | 25 | 10.000 | 250.0 | 3 | 5.565 | 55.7 | 151.2 | met |
+| 50 | 5 | 26 | 10.000 | 260.0 | 3 | 5.765 | 57.7 | 151.2 | met |
+| 50 | 5 | 27 | 10.000 | 270.0 | 3 | 5.665 | 56.7 | 151.2 | met |
+| 50 | 5 | 28 | 10.000 | 280.0 | 4 | 5.565 | 55.7 | 151.2 | met |
+| 50 | 5 | 29 | 10.000 | 290.0 | 4 | 5.065 | 50.7 | 151.2 | met |
+| 50 | 5 | 30 | 10.000 | 300.0 | 4 | 5.165 | 51.7 | 151.2 | met |
+| 50 | 5 | 31 | 10.000 | 310.0 | 4 | 5.665 | 56.7 | 151.2 | met |
+| 50 | 5 | 32 | 10.000 | 320.0 | 4 | 5.965 | 59.7 | 151.2 | met |
+| 50 | 5 | 33 | 10.000 | 330.0 | 4 | 5.765 | 57.7 | 151.2 | met |
+| 50 | 5 | 34 | 10.000 | 340.0 | 4 | 5.665 | 56.7 | 151.2 | met |
 
 ### Ripple sweep (model)
 

@@ -33,7 +33,7 @@ The divider pins are static. A change takes effect at the next terminal count of
 | CLKOUT load | sky130_fd_sc_hd__clkbuf_16 input and 50 fF | |
 | Supply ripple for the period deviation row | 20 mV peak at 5 MHz on VDDA and VDDD | |
 
-Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N low until both clock domains of the dividers run) the phase detector is cleared and the bias generator presets VCTRL to a swing at which the ring runs slowly. The loop then approaches its target from below.
+Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N low until both clock domains of the dividers run) the phase detector is cleared and the bias generator presets VCTRL to a swing at which the ring runs slowly, within about 0.6 us of power-up. The loop then approaches its target from below.
 
 ## Results
 
@@ -65,11 +65,15 @@ Every row comes from the CI run of `.ci/run` on a clean clone on 2026-12-24 (sig
 
 The ripple row is met at tt and ff and missed at ss. The deviation there is a 5 MHz sine with little reference-rate pattern. VDDA alone gives 34.7 ps and VDDD alone 14.5 ps (make ripple_split), and the ring inside the whole circuit moves about 0.12 %/% at 5 MHz at ss, against 0.078 for the drawn core on its own, because the idle pumps and C2 pull VBP off the buffer's own response to the supply. The pending list and the bench notes carry the analysis and the four attempts.
 
-The static phase offset at a 10 MHz comparison frequency: the leakage into VCTRL at ff, 1.98 V, 125 C is 0.17 nA on the drawn block (vctrl_leak), which alone gives 2.3 ps at 10 MHz against 0.9 ps at 25 MHz. The pump and detector terms do not scale with the reference period.
+Loop figures from the model bench's block runs (`make model_loop`, model, runs px_CORNER of 2026-12-24): at Fref 25 MHz, B 12 the crossover is 0.040, 0.065 and 0.037 of the comparison frequency, the phase margin 53.8, 58.3 and 60.3 degrees, zeta 0.75, 1.11 and 0.92 and the loop lifts 5 MHz by 1.18, 1.34 and 1.17 at tt, ss and ff. The ss figure is over the loop's own target of 1.3 (pending list).
 
-Loop figures from the model bench's block runs (`make model_loop`, model): at Fref 25 MHz, B 12 the crossover is 0.039, 0.066 and 0.041 of the comparison frequency, the phase margin 53.5, 58.3 and 60.3 degrees, zeta 0.74, 1.11 and 1.02 and the loop lifts 5 MHz by 1.17, 1.34 and 1.18 at tt, ss and ff. The ss figure is over the loop's own target of 1.3; a C2 of half the size met it but slowed the lock from reset under mismatch, so it was not kept (bench notes). At Fref 10 MHz with B 34 zeta falls to 0.44 at tt, and the transistors there have shown a limit cycle (recorded run `make zeta_b34` on the previous loop). The rows here hold at the specification's B = 12.
+The damping holds over B because the proportional pump follows B. The divider logic switches its legs in quarters of the B = 12 current, from three quarters at B 4 to 6 up to seven at B 28 and above, the first step at or above sqrt(B / 12). Over all 78 legal settings zeta stays within 0.70 to 0.92 at tt, 1.03 to 1.39 at ss and 0.86 to 1.12 at ff, and the phase margin at or above 51.9 degrees (model). While the acquisition boost is on, the legs double the proportional pump as well.
 
-The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched, the ring's highest frequency and its 5 MHz supply rejection at every corner on the extraction. The drawn blocks measure 75.7 x 106.9 um (bias_gen), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
+The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 340 MHz. On transistors from reset (`make legal_lock`, records in the bench notes) the loop locks at Fref 10 MHz with B 34 in 5.41, 3.71 and 6.21 us at tt, ss and ff (125 comparison periods are 12.5 us there), and at Fref 50 MHz with B 4 and B 6 in 2.37 and 2.21 us at tt. At Fref 50 MHz it misses 125 comparison periods (2.5 us) with B 4 at ss (2.83 us) and with B 6 at ff (2.55 us), and B 4 at ff locks with an offset of -79 ps. The grid model at tt locks 76 of the 78 legal settings within 125 comparison periods (`make divider_sweep`), missing B 4 and B 5 at 50 MHz. These stay on the pending list.
+
+The static phase offset at a 10 MHz comparison frequency is -12.5, 20.6 and -22.9 ps at tt, ss and ff at Fref 10 MHz, B 34 (`make legal_lock`). The leakage into VCTRL at ff, 1.98 V, 125 C is 0.13 nA on the drawn block (vctrl_leak), which alone gives 1.8 ps at 10 MHz.
+
+The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched, the ring's highest frequency and its 5 MHz supply rejection at every corner on the extraction. The drawn blocks measure 101.6 x 107.7 um (bias_gen, wider since the preset diode, the upper VBP clamp and the floor reference were added), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
 
 ## Curves
 
@@ -101,7 +105,9 @@ The drawn core: the bias generator and the ring of four delay cells.
 | The bias amplifier's dominant pole has a nulling resistor, and the pumps take their bias from small copies of the tail current instead of mirroring VBN | The amplifier then crosses over above 100 MHz with at least 45 degrees, so VBN follows 5 MHz supply ripple |
 | The integrating pump is boosted four times from reset release until seven clean comparison periods | The loop crosses over near a twentieth of the comparison frequency against supply ripple, and would otherwise take 4 to 5 us to lock |
 | A tail-current ceiling and a clamp on how far VBP can fall bound the VCO peak | The proportional pump pulls VBP below VCTRL during acquisition, and no fixed VCTRL floor bounds the peak over the corners. The feedback divider is proven at the measured peak |
-| A current floor and a HOLD preset by swing comparator | At power-up C1 holds VCTRL at VDDA, where every self-biased current is zero. No fixed current can serve as the preset at both ss -40 C and ff 125 C |
+| A current floor and a HOLD preset to a swing, set by a diode of the load's device type against a long nfet | At power-up C1 holds VCTRL at VDDA, where every self-biased current is zero. No fixed current can serve as the preset at both ss -40 C and ff 125 C, and the diode settles C1 with nothing to hunt, so VCTRL at release is one point (1.18, 0.81 and 1.60 V at tt, ss and ff) |
+| The proportional pump has legs switched from B, and the boost doubles it | Zeta falls as the square root of B at a fixed VCO rate, and the boosted loop would ring |
+| An upper clamp on VBP, referred to a copy of the load, sinks it once a load would carry less than 0.7 of its share | The ring is slowest only tens of millivolts above the quiescent VBP, so without it a long DN pulse threw VBP to the rail, or sped the ring up, and the loop fell into a limit cycle at large B |
 | Both pumps are cascoded, with a replica node held at the output by a buffer | Keeps the systematic mismatch small over the VCTRL window and stops charge sharing on switching |
 | C1 and C2 are returned to VDDA | VCTRL then follows supply ripple above the loop bandwidth, and the symmetric loads keep their swing |
 | The feedback divider has a full-rate 2/3 prescaler ahead of a half-rate counter | It must count at the VCO's acquisition peak, up to 1.2 GHz at ff |

@@ -54,7 +54,7 @@ The proportional pump's DN pulses push VBP the other way. The buffer's quarter t
 | ss, 0.6655 V | 0.639 V | 0.70 V | 0.77 | 193.1 MHz |
 | ff, 1.6148 V | 1.611 V | 1.75 V | 0.44 | 188.3 MHz |
 
-A DN pulse can therefore slow the ring by only a few percent, and past that VBP must not go, or DN speeds the ring up. The upper clamp compares a copy of the load with 0.45 of a tail, so that it acts once a load would carry less than 0.9 of its share, before the slowest point at every corner. Its pfet follower (20 x 0.35 um lvt) sits in a well of its own on VBP, because with its body at VDDA it could not sink at ss, where VBP is 0.5 to 0.9 V. With current forced into VBP (runs vst_* under build/dev) the rate at the tt 200 MHz point stays between 197.1 and 200.4 MHz up to 90 uA, and at the ss 340 MHz point it falls monotonically to 262 MHz. At the ss 200 MHz point it rises above 200 MHz past 20 uA (204 MHz at 20 uA, 239 MHz at 90 uA), where the legs in use at that rate source at most 28 uA. vbp_sink is the row's bench.
+A DN pulse can therefore slow the ring by only a few percent, and past that VBP must not go, or DN speeds the ring up. The upper clamp compares a copy of the load with 0.35 of a tail, so that it acts once a load would carry less than 0.7 of its share. Its pfet follower (24 x 0.5 um lvt) sits in a well of its own on VBP, because with its body at VDDA it could not sink at ss, where VBP is 0.5 to 0.9 V. The threshold is a compromise. At 0.9 of the share the clamp acted before the slowest point at every corner (the tt 200 MHz point stayed within 197.1 to 200.4 MHz up to 90 uA forced into VBP), but at ff 125 C its sense node sat only 0.16 V above VBP in lock, the follower leaked, VBP sat 35 mV low and pll_lock at ff gave -99.8 ps. At 0.7 VBP sits within 4 mV of its value without the clamp at ff, and the tt 200 MHz point runs up to 9 % fast with 10 uA forced into VBP (runs vst_* and clu_* under build/dev). vbp_sink, the row's bench, holds 1.5 times the pump's largest setting on VBP, and the ring keeps running at 225, 260 and 189 MHz at tt, ss and ff (runs vsk_*).
 
 ## Ports
 
@@ -106,6 +106,7 @@ At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fift
 - With the pumps off VBN, a 0.6 pF compensation capacitor alone gave a crossover of 80 MHz and 77 MHz at the 300 MHz point, but only 28 to 35 degrees at the low-current end of the window (runs r_bl_t25), where the VBN pole falls while the fixed start-up tails keep the amplifier's gm. A 1.25 pF capacitor gave 41 to 45 degrees. A 5 kohm nulling resistor in series with 0.6 pF gave 53 to 67 degrees with the crossover near 130 MHz (runs v_rz5).
 - The tap at two fifths was chosen on the schematic ring (0.061 %/% at ss), but the extracted ring needs VCTRL about 80 mV lower for 300 MHz at ss, where the tap is steep, and the drawn core gave -0.34 %/% static and 0.39 %/% at 5 MHz there. The tap went to five fourteenths. Fourteen diodes of 8 um length made the block 160 um wide, so they are 2 um long now, and one capacitor pair of unequal size replaced the row of equal units.
 
+- The upper clamp at 0.9 of the load's share leaked through its follower at ff 125 C in lock (above), which made the proportional path one-sided and put pll_lock's offset at ff at -99.8 ps.
 - A first upper clamp acted at half the load's share. With current forced into VBP at the tt 200 MHz point the ring then ran up to 37 % fast (275 MHz at 60 uA). At 0.8 of the share it still ran 9 % fast; at 0.9 within 1.4 %. The follower then had its body at VDDA and held VBP at ss only at 0.26 V above the quiescent point, with the ring 29 % fast.
 - An nfet sink driven through two mirrors from the clamp's deficit current (twenty times) did sink at ss, but the clamp loop oscillated with C2 (VBP swinging by 0.4 V under 40 to 90 uA), so the follower stayed and went into its own well.
 - The diode preset first had transmission gates between the diode and VCTRL. The drop across them at the sink current put the preset 0.11 to 0.2 V low, and at ss, where the gates sat at mid-rail, C1 was still moving after 1 us. The switch went to the diode's source.

@@ -102,3 +102,8 @@ The model puts the ss loop's error transfer at 5 MHz at 1.34, over the 1.3 targe
 ## Offset with mismatch from a near-lock start
 
 `make spo_mismatch` first started each sample near lock. With mismatch, the ring-only search lands off the sample's own 300 MHz point, and on the slower loop, with the boost held off, three of five samples were still slipping or drifting at 2.2 us. The run now starts each sample from reset, as pll_lock does.
+
+## Lock over the legal region
+
+Before the proportional pump had legs and VBP an upper clamp, the loop cycled at Fref 10 MHz with B 34: each long DN pulse threw VBP to VDDA, and a forced-VBP run later showed that a weak VBP load makes the ring faster, not slower, once VBP is more than a few tens of millivolts above its quiescent value. The legs hold the damping over B, the clamp keeps VBP near the slowest point, and the boost doubles the proportional pump so that the boosted loop is damped. The first clamp threshold leaked at ff (bias generator notes). `make legal_lock` now locks Fref 10 MHz, B 34 at every corner; Fref 50 MHz misses its 2.5 us at ss and ff by up to 0.33 us (bench notes, pending: legal_region_lock).
+

@@ -58,7 +58,7 @@ The replica half cell is drawn by the same code as a half of the delay cell, wit
 | VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
 | REP | metal3 | above the replica, near the right edge |
 
-The block is 75.67 x 106.95 um (8,093 um2) against 149.8 x 138.8 um (20,790 um2) for the previous drawing. It was 60.35 x 105.55 um with the tap at two fifths (five diodes of 8 um and five 5 um caps). The tap at five fourteenths needs fourteen diodes, which at 8 um length made the block 160 um wide, so they are 2 um long. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
+The block is 101.6 x 107.7 um (the longest row sets the width, `make layout` of 2026-12-24) since the preset diode and its switch, the upper VBP clamp and the floor's nfet reference joined the device table. It was 75.67 x 106.95 um (8,093 um2) before them, against 149.8 x 138.8 um (20,790 um2) for the drawing before that. It was 60.35 x 105.55 um with the tap at two fifths (five diodes of 8 um and five 5 um caps). The tap at five fourteenths needs fourteen diodes, which at 8 um length made the block 160 um wide, so they are 2 um long. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
 
 Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
 
