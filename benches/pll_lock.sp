@@ -13,6 +13,9 @@ Rref ref_source ref 50
 Vrst rst_n 0 pwl(0 0 0.8u 0 0.8002u {vddd})
 Xhold_buf hold_a 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 Xboost_buf boost_a 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
+Xleg0_buf leg0_a 0 0 vddd vddd leg0 sky130_fd_sc_hd__buf_2
+Xleg1_buf leg1_a 0 0 vddd vddd leg1 sky130_fd_sc_hd__buf_2
+Xleg2_buf leg2_a 0 0 vddd vddd leg2 sky130_fd_sc_hd__buf_2
 
 * power-up state: both loop capacitors discharged, so VCTRL and VBP start at
 * VDDA and the preset under HOLD brings the loop to its start point

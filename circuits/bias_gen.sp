@@ -24,7 +24,7 @@ Xan_ld2 A ANM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58
 
 * amplifier, pfet input half
 Xap_tail APT PREF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA for start-up, as Xan_tail
-Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of a ring tail into the pfet mirror; half a tail crossed over near 1 GHz at ff 1.98 V -40 C with 42 degrees
+Xap_copy APB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18  $ 0.35 of a ring tail into the pfet mirror; half a tail crossed over near 1 GHz at ff 1.98 V -40 C with 42 degrees, and a quarter let the core's 5 MHz sensitivity at ss reach 0.124 %/%
 Xap_mdio APB APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror master
 Xap_tail_vbn APT APB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a low Vdsat, the pair leaves 0.15 V at ss
 Xap_in1 APM VCTRL APT VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt covers VCTRL down to 0.45 V
@@ -115,7 +115,7 @@ Xcl_pull VDDA CLS VBP VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.6 nf=1 ad=1.16 as=
 * oscillated with C2.
 Xcu_sense CLU VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of a delay-cell load
 Xcu_ref CLU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.81 as=0.81 pd=6.78 ps=6.78  $ 0.35 of a tail, 0.7 of a load's share
-Xcu_sink VSS CLU VBP VBP sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ sinks 1.5 times the largest pump setting at ss with its gate at ground; 0.5 um leaks less at ff
+Xcu_sink VSS CLU VBP VBP sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.5 um leaks less at ff; its well is capacitance on VBP, and at 24 um the core's 5 MHz sensitivity at ff reached 0.124 %/%
 
 * current floor and start-up
 * Below the floor the sense node rises and sinks VCTRL until the tails carry

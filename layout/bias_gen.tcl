@@ -34,7 +34,7 @@ set rows {
         mid_12      pl  0.42 2    1  MD12  MD12  MD11
         mid_13      pl  0.42 2    1  MD13  MD13  MD12
         mid_14      pl  0.42 2    1  VBP   VBP   MD13
-        cu_sink     pl  6    0.5  4  VSS   CLU   VBP
+        cu_sink     pl  4    0.5  2  VSS   CLU   VBP
     }
     nfet {
         ref_dio     n   2    2    1  NREF  NREF  VSS
@@ -57,7 +57,7 @@ set rows {
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
         cu_ref      n   2.8  0.5  1  CLU   VBN   VSS
         flr_sense   n   1    0.5  1  FLR   VBN   VSS
-        ap_copy     n   2    0.5  1  APB   VBN   VSS
+        ap_copy     n   2.8  0.5  1  APB   VBN   VSS
         an_tail     n   2    2    1  ANT   NREF  VSS
         an_tail_vbn n   1    0.5  1  ANT   VBN   VSS
         an_in       n   2    0.5  2  {ANM A} {VCTRL SENSE} ANT

@@ -16,9 +16,13 @@ Vrst rst_n 0 pwl(0 0 {release-100e-12} 0 {release+100e-12} {vddd})
 
 * The loop runs from the first edges, so hold and boost stay low. The logic's own
 * hold would hold the phase detector for five reference edges and preset VCTRL,
-* and its boost would then raise the integrating pump until seven clean periods.
+* and its boost would then raise the integrating pump until seven clean periods and
+* double the proportional pump through its legs, so the legs stay at B = 12's code.
 Xhold_buf tie_low 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 Xboost_buf tie_low 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
+Xleg0_buf tie_high 0 0 vddd vddd leg0 sky130_fd_sc_hd__buf_2
+Xleg1_buf tie_low 0 0 vddd vddd leg1 sky130_fd_sc_hd__buf_2
+Xleg2_buf tie_low 0 0 vddd vddd leg2 sky130_fd_sc_hd__buf_2
 
 * control voltage from the search, the ring kicked as in the search, pfd clear
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.vcop)={vdd} v(xcore.vcon)={vdd-0.6}

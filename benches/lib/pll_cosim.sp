@@ -1,5 +1,6 @@
 * PITRO whole circuit with the dividers cosimulated behind their kit edge cells
-* The deck supplies vdda, vddd and vload, drives ref and rst_n, and buffers hold and boost.
+* The deck supplies vdda, vddd and vload, drives ref and rst_n, and buffers hold, boost
+* and the proportional pump's legs leg0 to leg2.
 
 .include $ROOT/circuits/vco.sp
 .include $ROOT/circuits/pll_core.sp
@@ -23,11 +24,6 @@ Acosim [d_o3 d_o2 d_o1 d_o0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_i2 d_i1 d_i0 d_rst d
 Abridge_out [d_leg2 d_leg1 d_leg0 d_boost d_hold d_out d_fb_en d_ref_en]
 + [leg2_a leg1_a leg0_a boost_a hold_a out_d_a fb_en_a ref_en_a] dac_out
 .model dac_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p input_load=1f
-
-* proportional pump legs, static levels
-Xleg0_buf leg0_a 0 0 vddd vddd leg0 sky130_fd_sc_hd__buf_2
-Xleg1_buf leg1_a 0 0 vddd vddd leg1 sky130_fd_sc_hd__buf_2
-Xleg2_buf leg2_a 0 0 vddd vddd leg2 sky130_fd_sc_hd__buf_2
 
 * edge cells, the only sources of timed edges
 Xref_gate refclk ref_en_a 0 0 vddd vddd fref_g sky130_fd_sc_hd__dlclkp_1
