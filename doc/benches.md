@@ -149,7 +149,7 @@ The first form of this run started near lock, as pll_ripple does, and it did not
 
 ### Lock at the ends of the legal region
 
-`make legal_lock` runs pll_lock's start with the divider pins and REF of three settings at the ends of the legal region. lock.tcl reads each over its last microsecond of output cycles. A setting is met when it locks within 100 ppm, settles within 125 comparison periods of reset release (12.5 us at 10 MHz, 2.5 us at 50 MHz) and the ring never runs under 50 MHz over four cycles. The runs of 2026-12-24 on the committed circuit (folders legal_SETTING_CORNER, five at a time):
+`make legal_lock` runs pll_lock's start with the divider pins and REF of three settings at the ends of the legal region. lock.tcl reads each over its last microsecond of output cycles. A setting is met when it locks within 100 ppm, settles within 125 comparison periods of reset release (12.5 us at 10 MHz, 2.5 us at 50 MHz) and the ring never runs under 50 MHz over four cycles. The runs of 2026-12-24 (folders legal_SETTING_CORNER, five at a time) were made before the last change of bias_gen, which set the amplifier's pfet-half copy from a quarter to 0.35 of a tail and the upper clamp's follower from 24 to 8 um for the core's 5 MHz sensitivity. They were not run again on that change for time:
 
 | Setting | Corner | settle_us | fout_error_ppm | spo_ps | VCTRL at release | Lowest and highest ring rate | CPU | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -205,7 +205,7 @@ These records come from the real-number loop model (`model/`, described in the m
 
 `make divider_sweep PARAMS=... GRID=...` locks the model's grid form from reset at every legal (I, B) pair at REF 10, 25 and 50 MHz (78 settings, O = 2). The grid comes from `make vbp_grid` at the same corner (bias_gen, the ring and d2s at 13 VCTRL rows with 15 DC currents into VBP, from -1 to +1 times the row's tail current), so the model sees the VBP node's clamps and the ring's rate against VBP as the block runs give them. A setting is met when lock.tcl passes it, it settles within 125 comparison periods of reset release, its output is within 100 ppm and the ring never runs under 50 MHz over four cycles. The linear model stays the one that the model row compares.
 
-On the committed circuit at tt (parameter stage px_tt_1v80_27c and grid vbp_grid_tt_1v80_27c of 2026-12-24, 18.1 CPU minutes for the grid) 76 of the 78 settings are met. The two misses are B 4 and B 5 at REF 50 MHz with I 1, the same corner of the region that misses on transistors at ss and ff (above). The ss and ff sweeps were run only on the circuit before the legs and the upper clamp, where tt met 50, ss 68 and ff 77 of the 78 and most tt misses were the large-B limit cycle. They were not run again on the committed circuit.
+At tt, on the circuit of the legal_lock runs (parameter stage px_tt_1v80_27c and grid vbp_grid_tt_1v80_27c of 2026-12-24, 18.1 CPU minutes for the grid), 76 of the 78 settings are met. The two misses are B 4 and B 5 at REF 50 MHz with I 1, the same corner of the region that misses on transistors at ss and ff (above). The ss and ff sweeps were run only on the circuit before the legs and the upper clamp, where tt met 50, ss 68 and ff 77 of the 78 and most tt misses were the large-B limit cycle. They were not run again on the committed circuit.
 
 | Fref (MHz) | I | B | Comparison (MHz) | VCO (MHz) | prop_leg | Settle (us) | Settle (periods) | Lowest VCO (MHz) | Result |
 |---|---|---|---|---|---|---|---|---|---|

@@ -69,7 +69,7 @@ Loop figures from the model bench's block runs (`make model_loop`, model, runs p
 
 The damping holds over B because the proportional pump follows B. The divider logic switches its legs in quarters of the B = 12 current, from three quarters at B 4 to 6 up to seven at B 28 and above, the first step at or above sqrt(B / 12). Over all 78 legal settings zeta stays within 0.70 to 0.92 at tt, 1.03 to 1.39 at ss and 0.86 to 1.12 at ff, and the phase margin at or above 51.9 degrees (model). While the acquisition boost is on, the legs double the proportional pump as well.
 
-The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 340 MHz. On transistors from reset (`make legal_lock`, records in the bench notes) the loop locks at Fref 10 MHz with B 34 in 5.41, 3.71 and 6.21 us at tt, ss and ff (125 comparison periods are 12.5 us there), and at Fref 50 MHz with B 4 and B 6 in 2.37 and 2.21 us at tt. At Fref 50 MHz it misses 125 comparison periods (2.5 us) with B 4 at ss (2.83 us) and with B 6 at ff (2.55 us), and B 4 at ff locks with an offset of -79 ps. The grid model at tt locks 76 of the 78 legal settings within 125 comparison periods (`make divider_sweep`), missing B 4 and B 5 at 50 MHz. These stay on the pending list.
+The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 340 MHz. On transistors from reset (`make legal_lock`, records in the bench notes, made before the last change of bias_gen's amplifier copy and clamp follower) the loop locks at Fref 10 MHz with B 34 in 5.41, 3.71 and 6.21 us at tt, ss and ff (125 comparison periods are 12.5 us there), and at Fref 50 MHz with B 4 and B 6 in 2.37 and 2.21 us at tt. At Fref 50 MHz it misses 125 comparison periods (2.5 us) with B 4 at ss (2.83 us) and with B 6 at ff (2.55 us), and B 4 at ff locks with an offset of -79 ps. The grid model at tt locks 76 of the 78 legal settings within 125 comparison periods (`make divider_sweep`), missing B 4 and B 5 at 50 MHz. These stay on the pending list.
 
 The static phase offset at a 10 MHz comparison frequency is -12.5, 20.6 and -22.9 ps at tt, ss and ff at Fref 10 MHz, B 34 (`make legal_lock`). The leakage into VCTRL at ff, 1.98 V, 125 C is 0.13 nA on the drawn block (vctrl_leak), which alone gives 1.8 ps at 10 MHz.
 

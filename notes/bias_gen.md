@@ -6,7 +6,7 @@ bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by V
 
 The replica's pair device does not sit with its gate at VDDA. Its gate is a tap five fourteenths of the way from VDDA down to VBP, on a string of fourteen lvt diodes (0.42/2 um) that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss. A pair of MIM capacitors in the same ratio (8.1 um from MID to VDDA, 6 um from MID to VBP, about 0.14 and 0.08 pF) holds the tap's ratio at high frequency. Without them MID follows its own wiring and the pair's gate above a few kilohertz, and the tap is wrong by about 7 % of the ripple at 5 MHz.
 
-The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, a quarter for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
+The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, 0.35 of one for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
 
 A gate-grounded pfet_01v8 gives a reference of about 10 uA at tt, 5 uA at ss and 16 uA at ff. These parts are set from it:
 
@@ -54,7 +54,7 @@ The proportional pump's DN pulses push VBP the other way. The buffer's quarter t
 | ss, 0.6655 V | 0.639 V | 0.70 V | 0.77 | 193.1 MHz |
 | ff, 1.6148 V | 1.611 V | 1.75 V | 0.44 | 188.3 MHz |
 
-A DN pulse can therefore slow the ring by only a few percent, and past that VBP must not go, or DN speeds the ring up. The upper clamp compares a copy of the load with 0.35 of a tail, so that it acts once a load would carry less than 0.7 of its share. Its pfet follower (24 x 0.5 um lvt) sits in a well of its own on VBP, because with its body at VDDA it could not sink at ss, where VBP is 0.5 to 0.9 V. The threshold is a compromise. At 0.9 of the share the clamp acted before the slowest point at every corner (the tt 200 MHz point stayed within 197.1 to 200.4 MHz up to 90 uA forced into VBP), but at ff 125 C its sense node sat only 0.16 V above VBP in lock, the follower leaked, VBP sat 35 mV low and pll_lock at ff gave -99.8 ps. At 0.7 VBP sits within 4 mV of its value without the clamp at ff, and the tt 200 MHz point runs up to 9 % fast with 10 uA forced into VBP (runs vst_* and clu_* under build/dev). vbp_sink, the row's bench, holds 1.5 times the pump's largest setting on VBP, and the ring keeps running at 225, 260 and 189 MHz at tt, ss and ff (runs vsk_*).
+A DN pulse can therefore slow the ring by only a few percent, and past that VBP must not go, or DN speeds the ring up. The upper clamp compares a copy of the load with 0.35 of a tail, so that it acts once a load would carry less than 0.7 of its share. Its pfet follower (8 x 0.5 um lvt) sits in a well of its own on VBP, because with its body at VDDA it could not sink at ss, where VBP is 0.5 to 0.9 V. The threshold is a compromise. At 0.9 of the share the clamp acted before the slowest point at every corner (the tt 200 MHz point stayed within 197.1 to 200.4 MHz up to 90 uA forced into VBP), but at ff 125 C its sense node sat only 0.16 V above VBP in lock, the follower leaked, VBP sat 35 mV low and pll_lock at ff gave -99.8 ps. At 0.7 VBP sits within 4 mV of its value without the clamp at ff, and the tt 200 MHz point runs up to 9 % fast with 10 uA forced into VBP (runs vst_* and clu_* under build/dev). vbp_sink, the row's bench, holds 1.5 times the pump's largest setting on VBP, and the ring keeps running at 225, 260 and 189 MHz at tt, ss and ff (runs vsk_*).
 
 ## Ports
 
@@ -111,7 +111,7 @@ At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fift
 - An nfet sink driven through two mirrors from the clamp's deficit current (twenty times) did sink at ss, but the clamp loop oscillated with C2 (VBP swinging by 0.4 V under 40 to 90 uA), so the follower stayed and went into its own well.
 - The diode preset first had transmission gates between the diode and VCTRL. The drop across them at the sink current put the preset 0.11 to 0.2 V low, and at ss, where the gates sat at mid-rail, C1 was still moving after 1 us. The switch went to the diode's source.
 - The floor's pfet reference spread 2.2 times from ss to ff, and the ring at the floor ran at 16.7 MHz at ss, not full swing, with the clamp's extra load (make bias_restart). The flat nfet reference gives 30.1, 68.4 and 140.8 MHz at ss, tt and ff. At a fixed tail current the ring's rate spreads about 4.7 times from ss to ff, so no floor current keeps it both above 50 MHz at ss and below 200 MHz at ff.
-- The pfet half of the amplifier followed half a ring tail. With the proportional pump's legs on VBN, its crossover reached 1 GHz at VCTRL 0.8 V at the ff 1.98 V -40 C crossing, with 42 degrees. A quarter tail gives 56 degrees there (run bl_x in a trial worktree); 0.35 of a tail gave 51.
+- The pfet half of the amplifier followed half a ring tail. With the proportional pump's legs on VBN, its crossover reached 1 GHz at VCTRL 0.8 V at the ff 1.98 V -40 C crossing, with 42 degrees. A quarter tail gave 56 degrees there and 0.35 of a tail 51 (runs bl_x in trial worktrees). The quarter went into a CI run, where the core's 5 MHz sensitivity (core_ripple) rose to 0.124 %/% at ss and 0.1235 at ff against the row's 0.12, so the row failed. At ss the pfet half's gain was the cause (0.35 of a tail gave 0.108, half a tail 0.095). At ff it was the clamp follower's well on VBP (24 um: 0.1235, 12 um: 0.1175, 8 um: 0.113). The block now has 0.35 of a tail and an 8 um follower: 0.111, 0.098 and 0.113 %/% at tt, ss and ff (runs cr8_* in a trial worktree), and 50.4 degrees at the ff 1.98 V -40 C crossing (bias_loop, run blx in the same worktree), where the earlier design had 40.1.
 - The first preset was the floor point, reached by a 5 uA pull-up on 29 pF. A 10 x pull-up made it fast, but the ring was stopped at the floor at tt and ss (the floor current, set from the pfet reference, was four times weaker at ss), so HOLD could have waited for VCO edges for ever. A floor from a long nfet with its gate at VDDA spread less but still could not serve both ss and ff, which led to the swing comparator.
 - An unlimited floor sink brought VCTRL from VDDA down to 0.2 V at ss before the slow floor loop caught it, running the ring at its ceiling during reset. The sink is now limited to five times the reference.
 - The preset comparator of four squares against 1.4 to 2.6 uA, with a 1 um inverter, hunted by 0.31 V at tt in the drawn block and let the ring fall under 50 MHz after release at ss. Three comparator sizes (six, five and four squares) had moved the ss figure only between 42.9 and 48.6 MHz. The cause was the comparator's delay, not its threshold. Twice its current and a short inverter cut the hunt to about 20 mV on the schematic and to about 0.1 V on the drawn block, and pll_lock locks at every corner (runs w5_lock_*).
