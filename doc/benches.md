@@ -309,3 +309,8 @@ At tt, on the circuit of the legal_lock runs (parameter stage px_tt_1v80_27c and
 | 25.0000 | 32.92 | 0.51 | 32.94 |
 
 Every point gave a figure. The deviation stays near 18 to 20 ps from 0.5 to 6 MHz, with no peak near the loop's bandwidth, and then rises with the ring's own sensitivity to 32.9 ps at 25 MHz. At 5 MHz the model gives 18.0 ps, against 25.7 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split). The sweep recorded before this one, from an earlier parameter file of the redesigned loop, gave 13.4 ps at 0.5 MHz and 18.3 ps at 5 MHz, and the first loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
+
+## CI run of 2026-12-24, 21:21
+
+The clean-clone run of `.ci/run` with an empty HOME on the committed circuit took 34.4 minutes on 8 cores (238.6 CPU minutes) and exited 0: pitro SIGNOFF OPEN (22 of 23 rows met, the ripple row open at 27.22, 50.25 and 27.24 ps) and pitro_core SIGNOFF PASS. For its first eight minutes a crossing run of bias_loop and a vbp_sink run of this work shared the machine, so the wall time is longer than the circuit alone needs; it is over the 30-minute aim. The run before it (20:41, 29.8 minutes) failed pitro_core's core_ripple row, which led to the last bias_gen change.
+
