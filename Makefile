@@ -12,7 +12,7 @@ GL_CELLS := build/logic/pll_logic_cells.txt
 GL_VCO := build/logic/pll_logic_vco_gl.sp
 
 .PHONY: all cosim gatelevel layout layout_png plots logic_test logic_bench logic_reset flow measure_test lock crossings core_ripple signoff test clean \
-	tap_ac startup_slow_ramp bias_restart ripple_split legal_lock ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep vbp_grid
+	tap_ac startup_slow_ramp bias_restart ripple_split ripple_ramp legal_lock ref_restart spo_mismatch model_lock model_phases model_loop divider_sweep ripple_sweep vbp_grid
 
 all: cosim gatelevel layout
 
@@ -123,6 +123,9 @@ bias_restart: all
 
 ripple_split: all
 	tclsh benches/ripple_split.tcl
+
+ripple_ramp: all
+	tclsh benches/ripple_ramp.tcl
 
 legal_lock: all
 	tclsh benches/legal_lock.tcl

@@ -55,28 +55,27 @@ Xrep_in REP MID RT VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as
 * their Vds is lower than with the gate at VDDA. The replica tail is put at a
 * Vds between the two, so that the loop also corrects the tails' drain-voltage
 * dependence, which sets most of the supply sensitivity at ss. The tap is steep
-* there: on the drawn ring ss gave 0.26 %/% at a quarter, 0.093 at a third,
-* -0.005 at five fourteenths, -0.113 at three eighths and -0.34 at two fifths,
-* while tt and ff stayed near 0.09. Fourteen equal long diodes split VDDA to
-* VBP, each well on its own source, and draw nanoamperes from VBP. Capacitors
-* in the same ratio hold the tap at high frequency, where the diodes' own
-* capacitance and the pair's gate would otherwise set it.
-Xmid_1 MD1 MD1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long enough for subthreshold current only, short enough that fourteen fit one row
-Xmid_2 MD2 MD2 MD1 MD1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_3 MD3 MD3 MD2 MD2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_4 MD4 MD4 MD3 MD3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_5 MID MID MD4 MD4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_6 MD6 MD6 MID MID sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_7 MD7 MD7 MD6 MD6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_8 MD8 MD8 MD7 MD7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_9 MD9 MD9 MD8 MD8 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_10 MD10 MD10 MD9 MD9 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_11 MD11 MD11 MD10 MD10 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_12 MD12 MD12 MD11 MD11 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_13 MD13 MD13 MD12 MD12 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xmid_14 VBP VBP MD13 MD13 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ equal divider unit
-Xtap_top MID VDDA sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1  $ 9/5 of Xtap_bot with the plate edges counted, about 0.14 pF, far above the pair gate on MID
-Xtap_bot MID VBP sky130_fd_pr__cap_mim_m3_1 W=6 L=6  $ the five-fourteenths point with Xtap_top
+* there, while tt and ff hardly depend on it. Fourteen equal poly units split
+* VDDA to VBT and carry 0.3 to 1 uA, so the tap reaches its point within about
+* 0.5 us of any supply ramp at every corner. Their well sits on VDDA, which
+* moves as the swing's top does. Capacitors in the same ratio hold the tap at
+* high frequency, where MID's wiring would set it.
+Xtap_1 VDDA MD1 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ about 75 kohm, five folds of the drawn unit; 1 Mohm in all settles the tap in about 0.1 us
+Xtap_2 MD1 MD2 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_3 MD2 MD3 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_4 MD3 MD4 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_5 MD4 MID VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_6 MID MD6 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_7 MD6 MD7 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_8 MD7 MD8 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_9 MD8 MD9 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_10 MD9 MD10 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_11 MD10 MD11 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_12 MD11 MD12 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_13 MD12 MD13 VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_14 MD13 VBT VDDA sky130_fd_pr__res_high_po_0p35 l=73.86  $ equal divider unit
+Xtap_top MID VDDA sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6  $ 9/5 of Xtap_bot with the plate edges counted, about 0.28 pF; at half this MID's 7 fF of wiring to ground put the tap 4 % off at 5 MHz
+Xtap_bot MID VBT sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6  $ the five-fourteenths point with Xtap_top, on VBT so that VBP carries no plate
 Xrep_dio REP REP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 Xrep_bias REP VCTRL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load as the delay cell
 
@@ -87,6 +86,15 @@ Xbuf_tail BT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 Xbuf_in VBP VDDA BT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest lvt, fully on like the replica pair
 Xbuf_dio VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
 Xbuf_bias VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ W/L a quarter of the load
+
+* tap buffer, a copy of the VBP buffer that carries the divider and Xtap_bot
+* Its output moves with VBP, so the tap stays five fourteenths down the swing,
+* while VBP keeps neither the divider's current, which would lift it about
+* 12 mV at ss, nor the capacitor's bottom plate.
+Xtb_tail TBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as Xbuf_tail
+Xtb_in VBT VDDA TBT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as Xbuf_in
+Xtb_dio VBT VBT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as Xbuf_dio
+Xtb_bias VBT VBT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.392 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as Xbuf_bias
 
 * VBP clamp
 * A copy of the VBP-biased load is compared with one tail current. While UP

@@ -10,9 +10,10 @@ covers it. Cases R1 to R9 come from the first review of the plan, S1 to S5
 from the second, L1 to L7 from the review of the first whole circuit, and
 M1 to M8 from the review of the landing that added the model, the logic
 benches and the flow, W1 to W7 from the review of the built specification,
-V1 to V5 from the review of the revised loop plan, and N1 to N5 from the
+V1 to V5 from the review of the revised loop plan, N1 to N5 from the
 review of the landing that redesigned the loop and the bias generator and
-from the runs that followed it.
+from the runs that followed it, and P1 from a review of the bias generator
+after a supply ramp.
 Cases still marked open are listed in signoff/pending with their reasons.
 
 .. list-table::
@@ -495,3 +496,12 @@ Cases still marked open are listed in signoff/pending with their reasons.
      - C2 kept at 1.0 pF. A release that also waits for a small phase error
        belongs to the work on lock over the divider range. Open.
      - make spo_mismatch (settle_us of each sample), pll_lock settle_us
+   * - P1
+     - After a supply ramp from 0 V the diode string could not set the
+       replica tap at ss -40 C, so 5 us later the ring moved -1.43 %/% per
+       1 % supply step there, although every bench from an operating point
+       passed.
+     - serious
+     - The tap is a 1 Mohm poly divider on a copy of the VBP buffer, set
+       within about 0.5 us of the ramp at every corner.
+     - ramp_supply at every corner (row ramp_supply_sensitivity)

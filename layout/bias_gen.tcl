@@ -8,7 +8,9 @@ source [file join [file dirname [info script]] common.tcl]
 # matched pair, drawn interleaved (ABBA for two fingers a side, each finger a
 # device of its own). Kind r is the nulling resistor, W and L of its body,
 # with its top end in the drain column and its bottom end in the source one.
-# Rows are listed from the bottom and filled from left to right. A row's
+# Kind rs is a resistor folded into an odd number of segments (the fingers
+# column) of length L, with its top end at the right and its bottom end at the
+# left. Rows are listed from the bottom and filled from left to right. A row's
 # bodies are VSS (nfet rows), VDDA (pfet rows) or the device's own source
 # (the wells row, each device in a well of its own).
 set generator(n) sky130_fd_pr__nfet_01v8
@@ -17,23 +19,26 @@ set generator(nn) sky130_fd_pr__nfet_03v3_nvt
 set generator(p) sky130_fd_pr__pfet_01v8
 set generator(pl) sky130_fd_pr__pfet_01v8_lvt
 set generator(r) sky130_fd_pr__res_high_po_0p35
+set generator(rs) sky130_fd_pr__res_high_po_0p35
 
 set rows {
+    pfet {
+        tap_1       rs  0.35 15.5 5  VDDA  -     MD1
+        tap_2       rs  0.35 15.5 5  MD2   -     MD1
+        tap_3       rs  0.35 15.5 5  MD2   -     MD3
+        tap_4       rs  0.35 15.5 5  MD4   -     MD3
+        tap_5       rs  0.35 15.5 5  MD4   -     MID
+        tap_6       rs  0.35 15.5 5  MD6   -     MID
+        tap_7       rs  0.35 15.5 5  MD6   -     MD7
+        tap_8       rs  0.35 15.5 5  MD8   -     MD7
+        tap_9       rs  0.35 15.5 5  MD8   -     MD9
+        tap_10      rs  0.35 15.5 5  MD10  -     MD9
+        tap_11      rs  0.35 15.5 5  MD10  -     MD11
+        tap_12      rs  0.35 15.5 5  MD12  -     MD11
+        tap_13      rs  0.35 15.5 5  MD12  -     MD13
+        tap_14      rs  0.35 15.5 5  VBT   -     MD13
+    }
     wells {
-        mid_1       pl  0.42 2    1  MD1   MD1   VDDA
-        mid_2       pl  0.42 2    1  MD2   MD2   MD1
-        mid_3       pl  0.42 2    1  MD3   MD3   MD2
-        mid_4       pl  0.42 2    1  MD4   MD4   MD3
-        mid_5       pl  0.42 2    1  MID   MID   MD4
-        mid_6       pl  0.42 2    1  MD6   MD6   MID
-        mid_7       pl  0.42 2    1  MD7   MD7   MD6
-        mid_8       pl  0.42 2    1  MD8   MD8   MD7
-        mid_9       pl  0.42 2    1  MD9   MD9   MD8
-        mid_10      pl  0.42 2    1  MD10  MD10  MD9
-        mid_11      pl  0.42 2    1  MD11  MD11  MD10
-        mid_12      pl  0.42 2    1  MD12  MD12  MD11
-        mid_13      pl  0.42 2    1  MD13  MD13  MD12
-        mid_14      pl  0.42 2    1  VBP   VBP   MD13
         cu_sink     pl  4    0.5  2  VSS   CLU   VBP
     }
     nfet {
@@ -53,6 +58,8 @@ set rows {
     nfet {
         buf_in      nl  0.42 0.15 1  VBP   VDDA  BT
         buf_tail    n   2    0.5  1  BT    VBN   VSS
+        tb_in       nl  0.42 0.15 1  VBT   VDDA  TBT
+        tb_tail     n   2    0.5  1  TBT   VBN   VSS
         cl_ref_a    n   4    0.5  1  CLS   VBN   VSS
         cl_ref_b    n   4    0.5  1  CLS   VBN   VSS
         cu_ref      n   2.8  0.5  1  CLU   VBN   VSS
@@ -76,6 +83,8 @@ set rows {
         cu_sense    pl  1.5  0.35 1  CLU   VBP   VDDA
         buf_dio     pl  0.42 0.39 1  VBP   VBP   VDDA
         buf_bias    pl  0.42 0.39 1  VBP   VBP   VDDA
+        tb_dio      pl  0.42 0.39 1  VBT   VBT   VDDA
+        tb_bias     pl  0.42 0.39 1  VBT   VBT   VDDA
         ap_mdio     p   8    0.5  1  APB   APB   VDDA
         ap_tail_vbn p   8    0.5  1  APT   APB   VDDA
         ap_tail     p   4    2    1  APT   PREF  VDDA
@@ -94,14 +103,15 @@ set rows {
 }
 
 # Capacitors under the bottom channel, from the left: name, side, top plate
-# net, bottom plate net. The compensation cap sits under the amplifier end.
+# net, bottom plate net. The tap pair sits under the divider's MID ends and
+# the compensation cap under the amplifier end.
 set caps {
-    tap_top  8.1  MID VDDA
-    tap_bot  6    MID VBP
+    tap_top  11.6 MID VDDA
+    tap_bot  8.6  MID VBT
     comp      17.5 CZ  VDDA
 }
 
-set replica_row 1
+set replica_row 2
 set replica_width 12.0
 set gap 1.0
 set pitch 0.7
@@ -162,10 +172,16 @@ set rows $expanded
 proc finger_pitch {l} { return [expr {$l + 0.29}] }
 proc half_width {kind l nf} {
     if {$kind eq "r"} { return 1.0 }
+    if {$kind eq "rs"} { return [expr {($nf - 1) * [segment_pitch] / 2.0 + 0.675}] }
     return [expr {$nf * [finger_pitch $l] / 2.0 + 0.145}]
 }
 proc diff_centre {kind} { return [expr {[string index $kind 0] eq "n" ? 0.155 : 0.18}] }
 proc pad_centre {kind} { return [expr {[string index $kind 0] eq "n" ? -0.275 : -0.32}] }
+
+# a folded resistor's segment pitch, and its end contacts' centres from its own
+# centre, as the kit's generator draws them
+proc segment_pitch {} { return 0.83 }
+proc end_offset {l nf} { return [list [expr {($nf - 1) * [segment_pitch] / 2.0}] [expr {$l / 2.0 - 1.08}]] }
 
 # the resistor's centre above the row edge, and its contact vias
 set resistor_centre 4.3
@@ -190,6 +206,12 @@ foreach {style devices} $rows {
             lappend terminals [list $index $drain $centre $resistor_top up pad]
             lappend terminals [list $index $source $centre $resistor_bottom down pad]
             set tallest [expr {max($tallest, $resistor_height)}]
+        } elseif {$kind eq "rs"} {
+            lassign [end_offset $l $nf] dx dy
+            set middle [expr {$l / 2.0 + 0.8}]
+            lappend terminals [list $index $drain [expr {$centre + $dx}] [expr {$middle + $dy}] up end]
+            lappend terminals [list $index $source [expr {$centre - $dx}] [expr {$middle - $dy}] down end]
+            set tallest [expr {max($tallest, $l + 1.6)}]
         } else {
             set step [finger_pitch $l]
             for {set k 0} {$k <= $nf} {incr k} {
@@ -240,7 +262,7 @@ for {set index 0} {$index < $row_count} {incr index} {
 for {set index 0} {$index < $row_count} {incr index} {
     set row [dict get $layout $index]
     set shift [expr {$width - [dict get $row right]}]
-    if {[dict get $row style] eq "wells" || $shift < 0.01} { continue }
+    if {$shift < 0.01} { continue }
     set placed {}
     foreach entry [dict get $row devices] {
         lset entry end [expr {[lindex $entry end] + $shift}]
@@ -258,9 +280,18 @@ for {set index 0} {$index < $row_count} {incr index} {
     set terminals $moved
 }
 
-# Tap and compensation caps under the bottom channel
+# Tap and compensation caps under the bottom channel, the tap pair centred
+# under the divider's MID ends so that MID stays short
 set caps_top -0.8
-set x 0.0
+set mid_ends {}
+foreach terminal $terminals {
+    if {[lindex $terminal 1] eq "MID" && [lindex $terminal 4] eq "down"} { lappend mid_ends [lindex $terminal 2] }
+}
+set pair 0.0
+foreach {name side top_net bottom_net} $caps {
+    if {$name ne "comp"} { set pair [expr {$pair + $side + 1.86 + 1.2}] }
+}
+set x [expr {max(0.0, [tcl::mathop::+ {*}$mid_ends] / [llength $mid_ends] - $pair / 2.0)}]
 set risers {}
 foreach {name side top_net bottom_net} $caps {
     set half [expr {$side / 2.0 + 0.93}]
@@ -457,6 +488,10 @@ for {set index 0} {$index < $row_count} {incr index} {
             device $name $generator($kind) $centre [expr {$base + $resistor_centre}] w $w l $l
             continue
         }
+        if {$kind eq "rs"} {
+            device $name $generator($kind) $centre [expr {$base + $l / 2.0 + 0.8}] w $w l $l nx $nf snake 1 guard 0
+            continue
+        }
         device $name $generator($kind) $centre [expr {$base + $w / 2.0 - [diff_centre $kind]}] \
             w $w l $l nf $nf guard 0 topc 0 botc 1
         if {$style eq "wells"} {
@@ -498,6 +533,11 @@ foreach terminal $terminals {
             via1 $x $y
         }
         pad - tie { via1 $x $y }
+        end {
+            rect metal1 [expr {$x - 0.125}] [expr {$y - 1.0}] [expr {$x + 0.125}] [expr {$y + 1.0}]
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            via1 $x $y
+        }
     }
     rect metal2 [expr {$x - 0.13}] [expr {min($y, $target)}] [expr {$x + 0.13}] [expr {max($y, $target)}]
     via2 $x $target

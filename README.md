@@ -76,6 +76,7 @@ The project needs the machine's EDA tools: ngspice 45 with Verilator support (`n
 | `make crossings` | Runs the block benches at the corner crossings, outside CI |
 | `make core_ripple` | Runs the core under 5 MHz ripple on VDDA with the control held (also a bench of `signoff/pitro_core.toml`) |
 | `make tap_ac` | The replica tap's error under supply ripple at 10 Hz, 100 kHz and 5 MHz, outside CI |
+| `make ripple_ramp` | pll_ripple's 5 MHz ripple on the whole circuit started from a supply ramp and reset rather than near lock, at ss, outside CI |
 | `signoff sim signoff/pitro.toml BENCH --corner tt_1v80_27c` | One bench at one corner while designing |
 
 ## Layout of the repository

@@ -10,6 +10,7 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | overshoot | pll_core as built with REF idle, UP set by one edge on FREF_G and held because FFB_G stays low, VCTRL from 0.45 V, gate-level logic with B = 12 on VCOCLK, 10 to 190 ns | lost_edges, peak_mhz | measure/count.tcl |
 | vco_range | bias_gen, vco, d2s and clkbuf over VCTRL from 0.45 V, with Kvco, kvbp and I_D at 300 MHz | fmin_mhz, fmax_mhz | deck |
 | vco_supply | As vco_range at 300 MHz with VCTRL held as an offset from VDDA, VDDA stepped by 1 % | sens_pct_per_pct | deck |
+| ramp_supply | pll_core with the pumps idle (legs at B = 12's code) and the VCO clock's loads, started from a 100 ns supply ramp from 0 V with HOLD until 1.08 us, VCTRL then walked by a 10 uA bench pump to the 300 MHz drop below VDDA (found first from the operating point) and held there, VDDA stepped by 1 % at 5.2 us; the project's own row ramp_supply_sensitivity holds it to the specification's 0.2 %/% | sens_pct_per_pct, ramp_rate_mhz, drop_v | deck |
 | cp_match | cp with bias_gen at the VCTRL of 300 MHz found in each sample, 30 fixed-seed samples | mismatch_pct | deck |
 | bias_loop | Loop gain of the bias amplifier over the VCTRL window and at the 300 MHz point (the loop is opened between the drawn block's REP and SENSE pins), and of the pump buffer at the VCTRL of 340, 300 and 200 MHz | phase_margin_deg, ugb_300_mhz, pm_300_deg | deck |
 | bias_startup | Supply ramps of 100 ns and 10 us with HOLD released after | start_us | deck |
@@ -114,6 +115,7 @@ Runs that are too long or too special for CI are make targets. Each writes a scr
 | `make startup_slow_ramp` | bias_startup with the 10 us ramp replaced by 100 us (the 100 ns ramp stays in), at tt, ss and ff. start_slow_us is the 100 us ramp alone |
 | `make bias_restart` | The ring with VCTRL pulled toward VDDA as when REF is missing, at tt, ss and ff |
 | `make ripple_split` | pll_ripple as in CI, with the ripple on VDDA alone and on VDDD alone, at tt and ss |
+| `make ripple_ramp` | pll_lock's whole circuit from a 100 ns supply ramp from 0 V with no initial condition, RST_N released 0.8 us after it, and pll_ripple's 20 mV at 5 MHz on VDDA and VDDD from 5 us after release; the period is read from 6.1 to 6.9 us as pll_ripple reads it, at ss |
 | `make legal_lock` | pll_lock from reset at Fref 10 MHz with B 34 (to 11 us) and at Fref 50 MHz with B 4 and B 6 (to 4.5 us), at tt, ss and ff |
 | `make spo_mismatch` | pll_lock from reset, five fixed-seed mismatch samples at tt, static phase offset over the last ten reference cycles |
 

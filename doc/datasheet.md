@@ -33,7 +33,7 @@ The divider pins are static. A change takes effect at the next terminal count of
 | CLKOUT load | sky130_fd_sc_hd__clkbuf_16 input and 50 fF | |
 | Supply ripple for the period deviation row | 20 mV peak at 5 MHz on VDDA and VDDD | |
 
-Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N low until both clock domains of the dividers run) the phase detector is cleared and the bias generator presets VCTRL to a swing at which the ring runs slowly, within about 0.6 us of power-up. The loop then approaches its target from below.
+Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N low until both clock domains of the dividers run) the phase detector is cleared and the bias generator presets VCTRL to a swing at which the ring runs slowly, within about 0.6 us of power-up. In the same time the replica tap settles to its ratio, so the supply rejection after power-up is the rejection from a settled state (ramp_supply). The loop then approaches its target from below.
 
 ## Results
 
@@ -73,7 +73,7 @@ The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 
 
 The static phase offset at a 10 MHz comparison frequency is -12.5, 20.6 and -22.9 ps at tt, ss and ff at Fref 10 MHz, B 34 (`make legal_lock`). The leakage into VCTRL at ff, 1.98 V, 125 C is 0.13 nA on the drawn block (vctrl_leak), which alone gives 1.8 ps at 10 MHz.
 
-The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched, the ring's highest frequency and its 5 MHz supply rejection at every corner on the extraction. The drawn blocks measure 101.6 x 107.7 um (bias_gen, wider since the preset diode, the upper VBP clamp and the floor reference were added), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
+The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched, the ring's highest frequency and its 5 MHz supply rejection at every corner on the extraction. The drawn blocks measure 101.6 x 128.4 um (bias_gen, of which the tap divider's row takes about 20 um of height), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
 
 ## Curves
 
@@ -101,7 +101,7 @@ The drawn core: the bias generator and the ring of four delay cells.
 |---|---|
 | Loads and replicas are pfet_01v8_lvt | With pfet_01v8 loads the swing would exceed 1.3 V at ss -40 C |
 | The bias amplifier has a complementary input (nfet and lvt pfet pairs into one output) | VCTRL spans about 0.45 V (ss) to 1.6 V (ff), which neither pair covers alone |
-| The replica pair's gate sits on a tap five fourteenths of the way from VDDA to VBP, not on VDDA, with capacitors that hold its ratio at high frequency | The ring's tails work near the crossing point at a lower Vds. With the replica tail at a similar Vds the loop also corrects the tails' drain dependence, which was most of the supply sensitivity at ss |
+| The replica pair's gate sits on a tap five fourteenths of the way from VDDA to VBP, not on VDDA. A poly divider of about 1 Mohm sets it, from a copy of the VBP buffer, with capacitors that hold its ratio at high frequency | The ring's tails work near the crossing point at a lower Vds. With the replica tail at a similar Vds the loop also corrects the tails' drain dependence, which was most of the supply sensitivity at ss. The divider carries enough current to set the tap within about 0.5 us of any supply ramp at every corner, and its own buffer keeps that current off VBP |
 | The bias amplifier's dominant pole has a nulling resistor, and the pumps take their bias from small copies of the tail current instead of mirroring VBN | The amplifier then crosses over above 100 MHz with at least 45 degrees, so VBN follows 5 MHz supply ripple |
 | The integrating pump is boosted four times from reset release until seven clean comparison periods | The loop crosses over near a twentieth of the comparison frequency against supply ripple, and would otherwise take 4 to 5 us to lock |
 | A tail-current ceiling and a clamp on how far VBP can fall bound the VCO peak | The proportional pump pulls VBP below VCTRL during acquisition, and no fixed VCTRL floor bounds the peak over the corners. The feedback divider is proven at the measured peak |

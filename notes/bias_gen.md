@@ -4,7 +4,7 @@
 
 bias_gen sets VBN so that a replica half cell, with its VBP-side load gated by VCTRL, pulls its low side down to exactly VCTRL. A second replica on the same VBN has both loads connected as diodes, and its output is VBP. It is drawn at a quarter of a half cell at the same current density, so VBP is a buffered copy of VCTRL with an output impedance near 19.5 kohm at tt. That impedance is the effective loop resistor that the proportional pump drives.
 
-The replica's pair device does not sit with its gate at VDDA. Its gate is a tap five fourteenths of the way from VDDA down to VBP, on a string of fourteen lvt diodes (0.42/2 um) that draws nanoamperes. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss. A pair of MIM capacitors in the same ratio (8.1 um from MID to VDDA, 6 um from MID to VBP, about 0.14 and 0.08 pF) holds the tap's ratio at high frequency. Without them MID follows its own wiring and the pair's gate above a few kilohertz, and the tap is wrong by about 7 % of the ripple at 5 MHz.
+The replica's pair device does not sit with its gate at VDDA. Its gate is a tap five fourteenths of the way from VDDA down to VBP. In the ring the tails do their work near the crossing point, where their Vds is lower than in a fully switched cell, and at ss -40 C the tail is close to triode there. With the replica tail at a similar Vds, the loop also corrects the tails' drain-voltage dependence, which was most of the supply sensitivity at ss. The tap is a divider of fourteen equal res_high_po units (0.35 um wide, 73.9 um long, each folded into five segments, about 75 kohm and 1.05 Mohm in all at tt) in a well on VDDA. It carries 0.3 to 1 uA, so its time constant with the tap capacitors is about 0.1 us, and after a supply ramp MID is at its point about 0.5 us after the ramp's end at every corner, before HOLD is released. The divider's bottom end is VBT, the output of a tap buffer: a second quarter-scale copy of the VBP buffer on the same VBN, so VBT moves as VBP does. VBP itself then carries neither the divider's current, which would lift it by about 12 mV at ss, nor the bottom plate of a tap capacitor. A pair of MIM capacitors in the same ratio (11.6 um from MID to VDDA and 8.6 um from MID to VBT, about 0.28 and 0.15 pF) holds the tap's ratio at high frequency, where MID's own wiring would set it. On the drawn block the tap is off by 2.8 % of the ripple at 5 MHz at ss (tap_ac), most of it from MID's 7 fF of wiring to ground.
 
 The amplifier is a single stage with a complementary input, because VCTRL runs from about 0.45 V (ss) to 1.6 V (ff). Its two five-transistor halves drive one output node A, whose dominant pole is a 0.6 pF MIM capacitor to VDDA in series with a 5 kohm res_high_po resistor. The resistor's zero (about 50 MHz) lets the loop cross over near 130 MHz at the 300 MHz point with at least 50 degrees over the control window. The capacitor returns to VDDA, so above the crossover the driver's Vsg, and with it the tail current, holds still while VDDA moves. The nfet pair has an lvt mirror so that it keeps its headroom with VCTRL near 1.6 V, and the pfet_01v8_lvt pair has an nfet mirror. Each half has a small fixed tail from the reference for start-up and a second tail that copies part of a ring tail (an eighth for the nfet half, 0.35 of one for the pfet half, which alone works at the ss operating point), so the loop's crossover follows the ring's current, as in the published self-biased form. The output drives an lvt pfet into a VBN diode that is a whole tail. VBN carries only the ring, the replica, the clamp and floor devices, the converter and the two pumps' copy devices (5.75 um2 of the pumps' gate, against 301 um2 when the pumps mirrored VBN directly).
 
@@ -72,17 +72,18 @@ REP and SENSE are separate pins of the drawn block, so that bias_loop can open t
 
 ## Results
 
-The bias loop and the core's ripple rejection of the present circuit, from `signoff sim` runs on 2026-12-24 with the drawn ring and bias generator extracted. The CI run's figures are in the README.
+The bias loop, the core's supply rejection and the tap of the present circuit, from `signoff sim` runs on 2026-12-25 with the drawn ring and bias generator extracted (folders under build/dev). The CI run's figures are in the README.
 
-| Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Run (build/signoff/ or build/dev/) |
+| Figure | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Runs |
 |---|---|---|---|---|
-| bias_loop phase_margin_deg, drawn block | 68.0 | 81.7 | 72.0 | the CI run of 2026-12-24 (build/signoff/pitro of the clean clone) |
-| core_ripple, 5 MHz sensitivity (%/%) | 0.112 | 0.078 | 0.110 | cr_CORNER |
-| core_ripple with both pumps idle and loop_cap on VCTRL and VBP (%/%) | 0.119 | 0.122 | | rip2_CORNER |
-| Replica tap error at 5 MHz, % of the ripple (tap_ac, schematic) | 0.14 | 0.14 | 0.15 | tap_after_CORNER |
-| The same with the previous eight-diode tap and no capacitors | 6.8 | 7.1 | 5.5 | tap_before_CORNER |
+| bias_loop phase_margin_deg | 76.9 | 87.7 | 76.2 | T1_bl_CORNER |
+| vco_supply, static (%/%) | 0.082 | 0.004 | 0.078 | T1_sup_CORNER |
+| ramp_supply, 5 us after a supply ramp from 0 V (%/%) | 0.090 | 0.027 | 0.084 | T1_ramp_CORNER |
+| core_ripple, 5 MHz sensitivity (%/%) | 0.104 | 0.097 | 0.106 | T1_rip_CORNER |
+| Replica tap error at 5 MHz, % of the ripple (tap_ac) | 3.07 | 2.77 | 3.39 | T1_tap_CORNER |
+| Tap ratio against VDDA less VBP, 0.5 and 1.0 us after a 100 ns ramp from 0 V | 0.346, 0.346 | 0.344, 0.348 | 0.342, 0.341 | tapwatch_CORNER, the T1_ramp decks to 2 us |
 
-The same tap error at 10 Hz and 100 kHz was 0.04 and 0.14 % at tt after the change, against 0.036 and 6.7 % before. The capacitor pair's ratio is set by its areas and edges within a few percent, which is the 0.14 % left.
+The tap error at 10 Hz and 100 kHz is under 0.02 and 0.26 % at every corner. At 5 MHz it is MID's wiring to ground. The ratio after a ramp is read against VBP, which the divider's end at VBT sits a few millivolts above, so it is below five fourteenths by that much. It then follows VCTRL's walk from the preset to the 300 MHz point.
 
 The history of the core's 5 MHz rejection (`make core_ripple`, 20 mV at 5 MHz on VDDA with VCTRL held as an offset from VDDA, as C1 holds it):
 
@@ -93,6 +94,7 @@ The history of the core's 5 MHz rejection (`make core_ripple`, 20 mV at 5 MHz on
 | Drawn core extracted, 2.5 pF, pumps mirrored from VBN (run base_ripple_ss) | 0.196 %/% | 0.379 %/% | 0.167 %/% |
 | Nulling resistor, 0.6 pF, tap capacitors, schematic bias generator with the extracted ring (runs v_f514r) | 0.095 %/% | 0.064 %/% | 0.082 %/% |
 | The same drawn and extracted (runs cr_CORNER) | 0.112 %/% | 0.078 %/% | 0.110 %/% |
+| Poly tap divider on its own buffer, capacitors doubled, drawn and extracted (runs T1_rip_CORNER) | 0.104 %/% | 0.097 %/% | 0.106 %/% |
 
 At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fifths and three eighths gave the same figure within 0.001), and it is the same static and at 5 MHz, so it is not the bias loop's speed. At ss the whole circuit adds about 0.04 %/% to the core's figure: both the idle pumps' capacitance on VBP and C2 move VBP away from the buffer's own response to VDDA (0.979 of the ripple at 5 MHz at ss), see rip2 to rip4 under build/dev.
 
@@ -103,8 +105,13 @@ At tt and ff the remaining 0.09 to 0.11 %/% does not move with the tap (two fift
 
 ## Design failures
 
+- The tap first sat on fourteen lvt diodes in series (0.42/2 um, each in a well on its own source). At ss -40 C each diode has about 80 mV across it and carries almost nothing, so the string could not set MID after a supply ramp: the tap capacitors and the string's wells kept the ratio that the ramp gave them (0.437 of the swing after the preset at ss, still moving 50 ms later), and 5 us after a ramp from 0 V the ring moved -1.43 %/% for a 1 % supply step at ss (ramp_supply, runs ramp_base_CORNER), against 0.070 and 0.077 at tt and ff. Every bench before had started from an operating point, where the string sits at its ratio. The diodes gave way to a poly divider that carries real current.
+- The first poly divider ended on VBP itself. Its current lifted VBP by 12 mV at ss with 1 Mohm in all, and on the drawn block the core's 5 MHz sensitivity at ss read 0.132 %/% (0.125 with the tap capacitors doubled), against 0.098 with the diodes; with 2 Mohm and doubled capacitors it read 0.112 (runs L1_rip_ss, L4_rip_ss and L3_rip_ss in trial worktrees). The same extractions with the divider's end and the tap capacitor moved to a copy of the VBP buffer read 0.095 and 0.092 (runs dec/t_L4tb and dec/t_tb1 under build/dev), so the divider ends on the tap buffer at 1 Mohm.
+- The divider's first drawing put the tap capacitors at the block's left edge, 40 um from MID's ends, and VBP's tracks across the whole width. MID had 9.6 fF and VBP 23 fF to ground, and core_ripple at ss read 0.149 %/%. The capacitors now sit under MID's ends and the clamp follower's well at the right edge instead of the left, and with the divider and the capacitor plate on VBT, MID has 6.9 fF and VBP 11.5 fF to ground.
+- The tap's error at 5 MHz was only ever run on the schematic (0.14 %). On the drawn diode tap it was 6.6 % of the ripple at ss, set by MID's wiring to ground, and 8.5 % even at 10 Hz, where the string barely conducts at ss (tap_ac, run base_tap_ss). tap_ac now runs on the drawn block.
+
 - With the pumps off VBN, a 0.6 pF compensation capacitor alone gave a crossover of 80 MHz and 77 MHz at the 300 MHz point, but only 28 to 35 degrees at the low-current end of the window (runs r_bl_t25), where the VBN pole falls while the fixed start-up tails keep the amplifier's gm. A 1.25 pF capacitor gave 41 to 45 degrees. A 5 kohm nulling resistor in series with 0.6 pF gave 53 to 67 degrees with the crossover near 130 MHz (runs v_rz5).
-- The tap at two fifths was chosen on the schematic ring (0.061 %/% at ss), but the extracted ring needs VCTRL about 80 mV lower for 300 MHz at ss, where the tap is steep, and the drawn core gave -0.34 %/% static and 0.39 %/% at 5 MHz there. The tap went to five fourteenths. Fourteen diodes of 8 um length made the block 160 um wide, so they are 2 um long now, and one capacitor pair of unequal size replaced the row of equal units.
+- The tap at two fifths was chosen on the schematic ring (0.061 %/% at ss), but the extracted ring needs VCTRL about 80 mV lower for 300 MHz at ss, where the tap is steep, and the drawn core gave -0.34 %/% static and 0.39 %/% at 5 MHz there. The tap went to five fourteenths. Fourteen diodes of 8 um length made the block 160 um wide, so they went to 2 um, and one capacitor pair of unequal size replaced the row of equal units.
 
 - The upper clamp at 0.9 of the load's share leaked through its follower at ff 125 C in lock (above), which made the proportional path one-sided and put pll_lock's offset at ff at -99.8 ps.
 - A first upper clamp acted at half the load's share. With current forced into VBP at the tt 200 MHz point the ring then ran up to 37 % fast (275 MHz at 60 uA). At 0.8 of the share it still ran 9 % fast; at 0.9 within 1.4 %. The follower then had its body at VDDA and held VBP at ss only at 0.26 V above the quiescent point, with the ring 29 % fast.

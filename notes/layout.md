@@ -32,23 +32,24 @@ The two outputs of a cell sit in opposite halves, and each feeds the next cell's
 
 ## Bias generator
 
-bias_gen is drawn from a device table in the script. Each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets, so a size change is a one-line edit and the rows, channels and tracks follow. A line whose drain and gate are pairs is a matched pair. The script splits it into single-finger devices and places them A B B A, which LVS merges back into the schematic's two devices. Both input pairs of the amplifier are drawn this way (an_in as 4 x 2 um nfet_01v8 and ap_in as 4 x 4 um pfet_01v8_lvt, two fingers a side). The nulling resistor (kind r) sits in a row like a device, its top contact rising to the channel above and its bottom contact falling to the one below.
+bias_gen is drawn from a device table in the script. Each line gives a device's generator, finger width, length, finger count and its drain, gate and source nets, so a size change is a one-line edit and the rows, channels and tracks follow. A line whose drain and gate are pairs is a matched pair. The script splits it into single-finger devices and places them A B B A, which LVS merges back into the schematic's two devices. Both input pairs of the amplifier are drawn this way (an_in as 4 x 2 um nfet_01v8 and ap_in as 4 x 4 um pfet_01v8_lvt, two fingers a side). The nulling resistor (kind r) sits in a row like a device, its top contact rising to the channel above and its bottom contact falling to the one below. The tap divider's units (kind rs) are folded by the kit's generator into an odd number of segments, so one end contact sits at the top right and the other at the bottom left. Each unit is one device of 73.86 um in LVS. The table alternates which net a unit has at its top, so the node between two units stays in one channel.
 
 The rows, from the bottom, are:
 
 | Row | Holds |
 |---|---|
-| wells | the fourteen tap diodes Xmid_1 to Xmid_14, each in its own n-well tied to its source |
+| pfet | the fourteen tap divider units Xtap_1 to Xtap_14 (five segments of 15.5 um each), in one n-well on VDDA, MID's ends at the bottom |
+| wells | the upper clamp's follower Xcu_sink, in its own n-well on VBP |
 | nfet | the reference mirror, the floor sink, the HOLD sink and switches, the native clamp follower, and the replica at the right end |
-| nfet | the VBP buffer, the VBN-gated copies (clamp, floor, pfet-half copy, nfet-half tail), the nfet input pair, the pfet half's loads, Xrz, the two VBN diodes |
-| pfet | the HOLD source and switches, the clamp sense device, the VBP buffer loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
+| nfet | the VBP buffer and the tap buffer's tail and input, the VBN-gated copies (clamp, floor, pfet-half copy, nfet-half tail), the nfet input pair, the pfet half's loads, Xrz, the two VBN diodes |
+| pfet | the HOLD source and switches, the clamp sense device, the VBP buffer's and the tap buffer's loads, the pfet half's mirror and tails, the pfet input pair, the nfet half's loads, the driver |
 | pfet | the preset sense device, the floor reference, the reference source and mirror, the current ceiling (16 fingers of 12.5 um) |
 
-Rows start at the left edge, and a row shorter than the block is pushed to the right edge, where the amplifier and VBN are. The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
+Rows start at the left edge, and a row shorter than the block is pushed to the right edge, where the amplifier and VBN are. The wells row, which holds only the clamp follower, goes there too, near the VBP devices of the rows above. The amplifier and the VBN devices sit at the right ends of the two middle rows, on either side of one channel, with the replica's tail right under the VBN diodes. The amplifier output A, the driver's gate, Xrz and the VBN diodes therefore meet in that channel within about 15 um, and the driver's drain reaches VBN one row higher.
 
 Gates leave downward and sources and drains upward, each on a straight metal2 line to its net's metal3 track in the channel between two rows. Nets whose spans in a channel don't overlap share a track. A line rising from the row below must meet its track under any line falling from the row above at the same place, and the script orders the tracks to keep that. A cycle, or two lines of different nets that still meet, is printed as CLASH, and the row order is then changed by hand. A net in more than one channel is joined by a metal4 spine placed near the middle of its own terminals, not at the block edge, which keeps every track short. VBN's spine is at the right edge, where its track in the amplifier channel ends as the VBN pin, facing the ring and the pumps.
 
-The two tap caps (8.1 and 6 um) and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
+The two tap caps (11.6 and 8.6 um) and the 17.5 um compensation cap lie under the bottom channel, the compensation cap at the right under the amplifier end and the tap pair centred under the divider's two MID ends, so that MID's track in that channel is a few microns long. Each plate rises to its track on metal4, the top plate from inside its own area and the bottom plate from the kit's contact strip on the cap's right side.
 
 The replica half cell is drawn by the same code as a half of the delay cell, with the second tail device in the place of the other half's tail. Its input device, loads and tail therefore match the ring's in orientation and surroundings. In the replica the VBP bus carries VCTRL and the input column carries MID.
 
@@ -58,25 +59,25 @@ The replica half cell is drawn by the same code as a half of the delay cell, wit
 | VDDA, VSS, VCTRL, VBP, HOLD, SENSE | metal3 (VDDA on the via to metal4) | right end of the net's track that reaches farthest right |
 | REP | metal3 | above the replica, near the right edge |
 
-The block is 101.6 x 107.7 um (the longest row sets the width, `make layout` of 2026-12-24) since the preset diode and its switch, the upper VBP clamp and the floor's nfet reference joined the device table. It was 75.67 x 106.95 um (8,093 um2) before them, against 149.8 x 138.8 um (20,790 um2) for the drawing before that. It was 60.35 x 105.55 um with the tap at two fifths (five diodes of 8 um and five 5 um caps). The tap at five fourteenths needs fourteen diodes, which at 8 um length made the block 160 um wide, so they are 2 um long. Most of the remaining empty space is left of the compensation cap, under the tap caps, and at the left end of the amplifier's nfet row.
+The block is 101.6 x 128.4 um (`make layout` of 2026-12-25). The tap divider's row and its channel make up most of the 20.7 um of height that it gained over the diode tap, whose fourteen diodes of 0.42 x 2 um fitted in a row 3 um high. The block was 101.6 x 107.7 um with them, 75.67 x 106.95 um (8,093 um2) before the preset diode, the upper VBP clamp and the floor's nfet reference, and 149.8 x 138.8 um (20,790 um2) for the first drawing. Most of the empty space is above the divider at the left, under the tap caps, and at the left end of the amplifier's nfet row.
 
 Wiring capacitance is the sum of every extracted capacitor on the net, to the substrate and to other nets, from Magic's extraction by `signoff extract signoff/pitro_core.toml bias_gen`. The previous drawing was extracted at commit c028341, where the schematic had already changed, so that extraction failed LVS and its figures were read from the flat netlist. There the 2.5 pF array sat on A, so no CZ existed.
 
-| Net | Previous drawing (fF) | Tap at two fifths (fF) | This drawing (fF) |
-|---|---|---|---|
-| VBN | 116.0 | 25.0 | 25.6 |
-| A | 178.5 | 22.3 | 22.2 |
-| CZ | | 34.4 | 35.0 |
-| REP | 34.5 | 2.7 | 2.7 |
-| SENSE | 40.7 | 9.0 | 9.0 |
-| VBP | 71.2 | 42.5 | 47.4 |
-| MID | 78.6 (eight-diode string) | 40.2 | 32.1 |
+| Net | First drawing (fF) | Tap at two fifths (fF) | Diode tap at five fourteenths (fF) | This drawing, in all and to VSS (fF) |
+|---|---|---|---|---|
+| VBN | 116.0 | 25.0 | 26.3 | 28.6, 15.3 |
+| A | 178.5 | 22.3 | 19.9 | 21.5, 6.2 |
+| CZ | | 34.4 | 34.8 | 37.2, 5.3 |
+| REP | 34.5 | 2.7 | 2.7 | 2.7, 0.5 |
+| SENSE | 40.7 | 9.0 | 8.8 | 8.5, 1.8 |
+| VBP | 71.2 | 42.5 | 49.3 | 39.7, 11.5 |
+| MID | 78.6 (eight-diode string) | 40.2 | 37.3 | 42.1, 6.9 |
 
-Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. In the drawing with five diodes MID's wiring had 15.5 fF to VDDA, 9.8 fF to VSS and 6.3 fF to VBP, against about 300 fF of tap caps. The present pair of tap caps is about 0.22 pF. The last column is from `signoff extract` on 2026-12-24.
+Of CZ's 34.4 fF, 28.7 fF is to VDDA, mostly the compensation cap's own plate edges, and so adds to the 0.6 pF. MID's wiring to VSS sets the tap's error under 5 MHz ripple (bias generator notes), against about 0.43 pF of tap caps. The last two columns are from `signoff extract` of the diode tap (commit 2caa414) and of this drawing on 2026-12-25.
 
 ## Checks
 
-`signoff run signoff/pitro_core.toml --only drc,lvs` passes for the three drawn cells: DRC in Magic's full rules and the kit's KLayout deck, and LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen (63, with the fingers merged). Its area figure for bias_gen is 6,369.6 um2. `--only faults` passes too: the planted fault `tests/faults/pair_drain_via.patch` (the drain via of the shared half cell left out) is caught by LVS. The bias generator's planted fault, `tests/faults/replica_gate_vdda.patch`, builds clean and matches its patched schematic, so only the supply-sensitivity row of `signoff/pitro.toml` can catch it.
+`signoff run signoff/pitro_core.toml --only drc,lvs` passes for the three drawn cells: DRC in Magic's full rules and the kit's KLayout deck, and LVS by Magic and netgen for delay_cell (10 devices), vco (40) and bias_gen. `--only faults` passes too: the planted fault `tests/faults/pair_drain_via.patch` (the drain via of the shared half cell left out) is caught by LVS. The bias generator's planted fault, `tests/faults/replica_gate_vdda.patch`, builds clean and matches its patched schematic, so only the supply-sensitivity row of `signoff/pitro.toml` can catch it.
 
 The benches below ran one corner at a time with `signoff sim` on the extracted ring and bias generator, with the converter and pumps from their schematics where the bench has them. Each run folder was copied to `build/signoff/CONFIG.sim.BENCH.CORNER` after the run, because the next corner empties the folder.
 

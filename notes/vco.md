@@ -54,16 +54,16 @@ The converter gives full-swing edges after the clkbuf_4 at every live sweep poin
 
 ## Crossings
 
-`make crossings` (benches/crossings.tcl) runs the block benches at the corner crossings that the operating ranges allow, outside CI, on the extracted ring and bias generator, and writes build/crossings/summary.txt. The runs below are from 2026-12-24, with the redesigned bias generator (nulling resistor, tap at five fourteenths with its capacitors) and the pumps on their own bias.
+`make crossings` (benches/crossings.tcl) runs the block benches at the corner crossings that the operating ranges allow, outside CI, on the extracted ring and bias generator, and writes build/crossings/summary.txt. The runs below are from 2026-12-25, with the tap divider on its own buffer (`tclsh benches/crossings.tcl` with vco_supply, ramp_supply, core_ripple and bias_startup, then vco_range and bias_loop). The jitter estimates are from the runs of 2026-12-24, because delay_noise holds only the delay cell, which did not change.
 
-| Crossing | fmin / fmax (MHz) | sens (%/%) | worst phase margin (deg) | start_us | jitter estimate (ps) |
-|---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 101 / 444 | 0.059 | 69.6 | 0.105 | 3.12 |
-| ff, 1.98 V, -40 C | 82 / 1212 | 0.081 | 40.1 | 0.035 | 3.27 |
-| ff, 1.62 V, 125 C | 111 / 759 | 0.076 | 80.5 | 0.061 | 5.35 |
-| ss, 1.62 V, -40 C, passives low | 138 / 473 | 0.135 | 68.9 | 0.172 | 2.89 |
-| ff, 1.98 V, 125 C, passives high | 84 / 840 | 0.070 | 54.4 | 0.061 | 4.09 |
+| Crossing | fmin / fmax (MHz) | sens (%/%) | sens after a ramp (%/%) | 5 MHz sens (%/%) | worst phase margin (deg) | start_us | jitter estimate (ps) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 101 / 448 | 0.043 | 0.058 | 0.096 | 82.2 | 0.111 | 3.12 |
+| ff, 1.98 V, -40 C | 111 / 1227 | 0.074 | 0.078 | 0.082 | 49.7 | 0.032 | 3.27 |
+| ff, 1.62 V, 125 C | 98 / 774 | 0.071 | 0.077 | 0.100 | 79.2 | 0.056 | 5.35 |
+| ss, 1.62 V, -40 C, passives low | 138 / 474 | 0.134 | 0.147 | 0.180 | 82.9 | 0.063 | 2.89 |
+| ff, 1.98 V, 125 C, passives high | 113 / 852 | 0.067 | 0.072 | 0.088 | 59.4 | 0.054 | 4.09 |
 
-Every block still works at every crossing. Two figures miss. The bias loop at ff, 1.98 V, -40 C has 40.1 degrees at its low-current end, up from 36.4 with the previous amplifier but still under 45 (pending: crossing_bias_loop_ff_1v98_m40c). The jitter estimate misses the 5 ps stretch goal at ff, 1.62 V, 125 C, as at the ff corner. The static supply sensitivity at ss with low passives is 0.135 %/%, inside the 0.2 row but above the 0.1 stretch goal, because the tap is steep at ss and the drawn ring's passives move the 300 MHz point. The restart case of bias_startup (VCTRL pulled toward VDDA, no row) printed no figure at ff, 1.62 V, 125 C. pfd_cp ran at every crossing with hold_clear and polarity_ok at 1 and zero-charge phases from -13.4 to -2.7 ps.
+Every block works at every crossing, and every figure that has a row at the locked corners meets it here, but one. The core's 5 MHz sensitivity at ss with low passives is 0.180 %/% against the 0.12 of the project's core_ripple row (pending: crossing_core_ripple_ss_rclo). The diode tap gave 0.185 there (`tclsh benches/crossings.tcl core_ripple` at commit 6f476d5, in a worktree of its own), so it is not new. The static figure there is 0.134 %/%, inside the 0.2 row but above the 0.1 stretch goal, because the tap is steep at ss and the low passives move the 300 MHz point. The jitter estimate misses the 5 ps stretch goal at ff, 1.62 V, 125 C, as at the ff corner.
 
-The runs of 2026-12-23 with the previous bias generator gave 36.4 to 60.6 degrees and sensitivities of 0.026 to 0.112 %/% at the same crossings.
+The runs of 2026-12-24 with the diode tap gave 40.1 to 80.5 degrees and static sensitivities of 0.059 to 0.135 %/% at the same crossings, and those of 2026-12-23 with the bias generator before it 36.4 to 60.6 degrees and 0.026 to 0.112 %/%.
