@@ -21,29 +21,31 @@ Square brackets mark logic. The clock gates (ICG, sky130_fd_sc_hd__dlclkp_1) and
 
 ## Results
 
-Every figure below is from the last CI run of `.ci/run` on a clean clone (2026-12-24 at 21:21, signoff 1.6c, 34.4 minutes of wall time on 8 cores, over the 30-minute aim, empty HOME), on the committed circuit. It ended SIGNOFF OPEN for `signoff/pitro.toml`, with 22 of 23 rows met and the ripple row open at ss alone, and SIGNOFF PASS for `signoff/pitro_core.toml`. All five planted faults were caught and 116 measurement tests passed. The ring and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads.
+Every figure below is from the last CI run of `.ci/run` on a clean clone (2026-12-25 at 10:33, signoff 1.6c, 36.5 minutes of wall time on 8 cores, over the 30-minute aim, empty HOME), on the committed circuit, except the ripple row's second ss figure, which is a recorded run (below). It ended SIGNOFF OPEN for `signoff/pitro.toml`, with 23 of 24 rows met and the ripple row open at ss alone, and SIGNOFF PASS for `signoff/pitro_core.toml`. All five planted faults were caught and 116 measurement tests passed. The ring and bias_gen are simulated from their extracted layouts, the other blocks from their schematics with estimated wire loads.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Status |
 |---|---|---|---|---|---|
-| Lock time from reset release (pll_lock) | at most 5 us | 2.57 us | 2.81 us | 3.05 us | met |
-| Static phase offset (pll_lock) | within 50 ps | -10.5 ps | 6.9 ps | -3.9 ps | met |
-| Output frequency error and duty cycle (pll_lock) | 100 ppm, 48 to 52 % | -3.6 ppm, 50.08 % | 7.8 ppm, 50.44 % | 39.2 ppm, 50.36 % | met |
-| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.2 ps | 50.3 ps | 27.2 ps | open at ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.01 mA | | | met |
-| Divider edges lost at the VCO peak, every proportional leg on (overshoot) | 0 | 0 at 849 MHz | 0 at 539 MHz | 0 at 1148 MHz | met |
-| VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 734 MHz | 111 to 388 MHz | 139 to 1035 MHz | met |
-| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.082 | -0.012 | 0.079 | met |
-| Core's 5 MHz sensitivity, drawn core (core_ripple, project row) | at most 0.12 %/% | 0.111 | 0.098 | 0.113 | met |
-| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.20 to 3.39 % | | | met |
-| Bias loop phase margin (bias_loop) | at least 45 deg | 77.5 | 87.7 | 76.6 | met |
-| Start-up after reset release (bias_startup) | at most 1 us | 0.061 us | 0.079 us | 0.044 us | met |
-| Model lock time against the transistors (model) | within 20 % | -19.97 % (2.0851 against 2.6054 us, 4.2 us records), at the edge of the limit | | | met |
+| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.53 us | 3.01 us | met |
+| Static phase offset (pll_lock) | within 50 ps | -10.4 ps | 3.2 ps | 0.1 ps | met |
+| Output frequency error and duty cycle (pll_lock) | 100 ppm, 48 to 52 % | -9.2 ppm, 50.08 % | 0.4 ppm, 50.43 % | 30.3 ppm, 50.36 % | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple, from near lock) | at most 40 ps | 26.1 ps | 49.7 ps | 25.8 ps | open at ss |
+| The same from a supply ramp and reset (make ripple_ramp, outside CI) | at most 40 ps | | 49.0 ps | | open at ss |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.03 mA | | | met |
+| Divider edges lost at the VCO peak, every proportional leg on (overshoot) | 0 | 0 at 849 MHz | 0 at 539 MHz | 0 at 1147 MHz | met |
+| VCO range on the extracted core (vco_range) | 200 to 340 MHz covered | 135 to 734 MHz | 111 to 386 MHz | 139 to 1034 MHz | met |
+| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.082 | 0.004 | 0.078 | met |
+| The same 5 us after a supply ramp from 0 V and the HOLD preset (ramp_supply, project row) | within 0.2 %/% | 0.090 | 0.027 | 0.084 | met |
+| Core's 5 MHz sensitivity, drawn core (core_ripple, project row) | at most 0.12 %/% | 0.104 | 0.097 | 0.106 | met |
+| Pump mismatch, 3 sigma of 30 samples (cp_match) | within 8 % | -3.83 to 4.02 % | | | met |
+| Bias loop phase margin (bias_loop) | at least 45 deg | 76.9 | 87.7 | 76.2 | met |
+| Start-up after reset release (bias_startup) | at most 1 us | 0.062 us | 0.085 us | 0.045 us | met |
+| Model lock time against the transistors (model) | within 20 % | -17.72 % (2.0451 against 2.4854 us, 4.2 us records) | | | met |
 | Logic bench, reset test (logic_bench, logic_reset) | 0 | 0 failures, 0 unknown | | | met |
 | Stock flow, routes and slack (logic_flow) | 0 violations, slack at least 0 | 0; setup 0.199 and 0.375 ns, hold 0.304 and 0.161 ns at slow and fast | | | met |
 | Period jitter estimate, stretch (delay_noise) | at most 5 ps | 3.2 ps | 2.2 ps | 5.4 ps | stretch, missed at ff |
-| Ring running with 1.5 times the proportional pump's largest setting on VBP (vbp_sink, project row) | at least 50 MHz | 231 MHz | 271 MHz | 189 MHz | met |
+| Ring running with 1.5 times the proportional pump's largest setting on VBP (vbp_sink, project row) | at least 50 MHz | 232 MHz | 271 MHz | 189 MHz | met |
 
-The ripple row misses at ss after four recorded attempts on this loop. Each supply alone stays inside 40 ps there (34.7 ps from VDDA, 14.5 ps from VDDD, `make ripple_split`), and the two add nearly in phase. The ring inside the whole circuit moves about 0.12 %/% at 5 MHz at ss, against 0.078 for the drawn core alone, and the loop lifts 5 MHz by 1.34 there. The static phase offset holds within 50 ps in five fixed-seed mismatch samples from reset at tt as well (-19.0 to 17.7 ps, `make spo_mismatch`). The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, restart, mismatch offset, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
+The ripple row misses at ss after four recorded attempts on this loop. The near-lock start of pll_ripple and a start from a supply ramp and reset (`make ripple_ramp`, 49.03 ps at ss, run of 2026-12-25, locked within 2.1 ppm) give the same figure, because the replica tap now settles within about 0.5 us of the ramp. Each supply alone stays inside 40 ps at ss (34.7 ps from VDDA, 14.5 ps from VDDD, `make ripple_split` on the circuit of 2026-12-24), and the two add nearly in phase. The ring inside the whole circuit rejects 5 MHz worse than the drawn core alone (0.097 %/% at ss), because the idle pumps and C2 load VBP, and the loop lifts 5 MHz by 1.34 there. The static phase offset holds within 50 ps in five fixed-seed mismatch samples from reset at tt as well (-19.0 to 17.7 ps, `make spo_mismatch`). The [datasheet](doc/datasheet.md) has the changes from the published self-biased form and the tool limits. Runs outside CI (crossings, core ripple, ripple split, tap error, restart, mismatch offset, the model's sweeps and the loop figures at each corner) are recorded in `doc/benches.md` and the block notes, failures included.
 
 ## Design
 

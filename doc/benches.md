@@ -195,6 +195,17 @@ The limit is that of the ripple row, 40 ps peak to peak, 20 mV peak at 5 MHz. Ea
 
 Each supply alone stays inside the limit at ss, and the two together miss it, because the ring's frequency modulation (from VDDA) and the output path's delay modulation (from VDDD) add nearly in phase: 34.7 and 14.5 ps give 45.5 together, against 49.2 in exact phase. At tt VDDA carries most of it. The first circuit gave 58.0 ps from VDDA alone at tt and 164.3 ps at ss, and the loop at 0.27 of the tail current with C2 at 1.5 pF gave 35.4 and 14.4 ps at ss. With C2 at 0.52 pF (not kept) the ss figures were 32.45 and 13.70 ps alone and 43.78 ps together.
 
+### Ripple after a supply ramp
+
+The limit is that of the ripple row, 40 ps peak to peak. `make ripple_ramp` derives its deck from pll_lock.sp: the supplies ramp from 0 V in 100 ns with no initial condition, RST_N is released at 0.9 us, 20 mV peak at 5 MHz goes on VDDA and VDDD from 5.9 us, and `measure/clock.tcl` reads the output from 6.1 to 6.9 us with pll_ripple's lock checks.
+
+| Circuit | Folder | period_pp_ps | fout_error_ppm | CPU | Result |
+|---|---|---|---|---|---|
+| Tap on the poly divider (committed) | ripple_ramp_ss_1v62_m40c, 2026-12-25 | 49.03 | -2.11 | 33.3 min | missed, as from near lock (49.70 ps in CI) |
+| Tap on the diode string (commit 6f476d5) | ripple_ramp_base_ss_1v62_m40c, 2026-12-25 | none | -238 | 33.9 min | not locked in the window; its CLKOUT periods spread 197 ps |
+
+With the diode string the replica tap had not settled 5 us after release, the ring's supply rejection at ss was gone, and the output was not locked to 100 ppm in the window, so clock.tcl gave no figure. The 197 ps is read from the same record with the lock checks left out.
+
 ### Ripple below the loop's bandwidth, with C2 halved
 
 The model's sweep puts more deviation near the loop's bandwidth when C2 is halved: 34.0 against 20.2 ps at 0.71 MHz at tt (the sweep's parameter file with C2 at 0.53 pF). Each reference cycle's correction then reaches the period in fewer output cycles. pll_ripple at ss with the ripple at 0.7143 MHz and a window of one ripple period (0.3 to 1.7 us, 210 output periods), in scratch copies of the tree with each C2, read 9.12 ps with 0.52 pF and 7.85 ps with 1.0 pF (runs lf_ss, 2026-12-24; read with the drift check opened to 1 ns, because over a 1.4 us window the slow loop's phase moves by 33 to 36 ps, and the bench would refuse it as unsettled). The transistors gain 1.3 ps there, far less than the model suggests, and both stay far inside 40 ps. C2 stayed at 1.0 pF for the lock time, not for this.
@@ -311,6 +322,10 @@ At tt, on the circuit of the legal_lock runs (parameter stage px_tt_1v80_27c and
 | 25.0000 | 32.92 | 0.51 | 32.94 |
 
 Every point gave a figure. The deviation stays near 18 to 20 ps from 0.5 to 6 MHz, with no peak near the loop's bandwidth, and then rises with the ring's own sensitivity to 32.9 ps at 25 MHz. At 5 MHz the model gives 18.0 ps, against 25.7 ps on transistors with the ripple on VDDA alone and 27.7 ps on both supplies (make ripple_split). The sweep recorded before this one, from an earlier parameter file of the redesigned loop, gave 13.4 ps at 0.5 MHz and 18.3 ps at 5 MHz, and the first loop gave 50.0 ps at 5 MHz with a peak of 54.8 ps near 4 MHz.
+
+## CI run of 2026-12-25, 10:33
+
+The clean-clone run of `.ci/run` with an empty HOME on the committed circuit took 36.5 minutes on 8 cores (2192 s) and exited 0: pitro SIGNOFF OPEN (23 of 24 rows met, the ripple row open at 26.10, 49.70 and 25.77 ps) and pitro_core SIGNOFF PASS, with every fault caught and 116 measurement tests passed. The spec group of `pitro.toml` took 32.6 minutes. ramp_supply, new in this run, started about 22 minutes in, after the locked rows' benches, and its three runs of about 10 minutes each ended the spec group. The run is over the 30-minute aim, as the one before it was.
 
 ## CI run of 2026-12-24, 21:21
 

@@ -37,51 +37,53 @@ Start-up: the supplies ramp with RST_N low. While HOLD is asserted (from RST_N l
 
 ## Results
 
-Every row comes from the CI run of `.ci/run` on a clean clone on 2026-12-24 at 21:21 (signoff 1.6c, 34.4 minutes on 8 cores) on the committed circuit, except the mismatch offset, a recorded run of the circuit before the pump legs. The ring (vco) and bias_gen are simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. "Model" marks figures of the real-number loop model, "estimate" the .noise estimate.
+Every row comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 at 10:33 (signoff 1.6c, 36.5 minutes on 8 cores) on the committed circuit, except the mismatch offset, a recorded run of the circuit before the pump legs, and the ripple row from a supply ramp, a recorded run of the committed circuit. The ring (vco) and bias_gen are simulated from their extracted layouts (capacitance only), the other blocks from their schematics with estimated wire loads. "Model" marks figures of the real-number loop model, "estimate" the .noise estimate.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time from reset release (pll_lock) | at most 5 us | 2.57 us | 2.81 us | 3.05 us | whole circuit, extracted core | met |
-| Static phase offset (pll_lock) | within 50 ps | -10.5 ps | 6.9 ps | -3.9 ps | whole circuit, extracted core | met |
+| Lock time from reset release (pll_lock) | at most 5 us | 2.49 us | 2.53 us | 3.01 us | whole circuit, extracted core | met |
+| Static phase offset (pll_lock) | within 50 ps | -10.4 ps | 3.2 ps | 0.1 ps | whole circuit, extracted core | met |
 | Static phase offset, five fixed-seed mismatch samples (make spo_mismatch, outside CI) | within 50 ps | -19.0 to 17.7 ps | | | whole circuit from reset, extracted core | met |
-| Output period deviation, 20 mV at 5 MHz (pll_ripple) | at most 40 ps | 27.2 ps | 50.3 ps | 27.2 ps | whole circuit, extracted core | not met at ss |
-| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.01 mA | | | whole circuit and gate-level dividers | met |
-| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 849 MHz | 0 at 539 MHz | 0 at 1148 MHz | pll_core, gate-level div_fb | met |
-| Lowest VCO frequency (vco_range) | at most 200 MHz | 134.7 MHz | 111.2 MHz | 138.8 MHz | extracted core | met |
-| Highest VCO frequency (vco_range) | at least 340 MHz | 734.3 MHz | 387.9 MHz | 1034.6 MHz | extracted core | met |
-| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.082 | -0.012 | 0.079 | extracted core | met |
-| Supply sensitivity at 5 MHz, control riding VDDA (core_ripple) | at most 0.12 %/% (the project's own) | 0.111 | 0.098 | 0.113 | extracted core | met |
-| Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | -3.20 to 3.39 % | | | schematic | met |
-| Bias loop phase margin (bias_loop) | at least 45 deg | 77.5 | 87.7 | 76.6 | extracted core | met |
-| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.061 us | 0.079 us | 0.044 us | extracted core | met |
-| Model lock time against the transistors (model) | within 20 % | -19.97 % (2.0851 against 2.6054 us, both to 4.2 us) | | | model and whole circuit, same block runs | met |
+| Output period deviation, 20 mV at 5 MHz (pll_ripple, from near lock) | at most 40 ps | 26.1 ps | 49.7 ps | 25.8 ps | whole circuit, extracted core | not met at ss |
+| The same from a supply ramp and reset (make ripple_ramp, outside CI) | at most 40 ps | | 49.0 ps | | whole circuit, extracted core | not met at ss |
+| Supply current with the dividers (pll_current) | at most 1.5 mA | 1.03 mA | | | whole circuit and gate-level dividers | met |
+| Divider edges lost at the VCO peak (overshoot) | 0 | 0 at 849 MHz | 0 at 539 MHz | 0 at 1147 MHz | pll_core, gate-level div_fb | met |
+| Lowest VCO frequency (vco_range) | at most 200 MHz | 134.6 MHz | 111.1 MHz | 138.8 MHz | extracted core | met |
+| Highest VCO frequency (vco_range) | at least 340 MHz | 733.9 MHz | 385.8 MHz | 1034.4 MHz | extracted core | met |
+| Supply sensitivity at 300 MHz (vco_supply) | within 0.2 %/% | 0.082 | 0.004 | 0.078 | extracted core | met |
+| Supply sensitivity 5 us after a supply ramp from 0 V and the HOLD preset (ramp_supply) | within 0.2 %/% (the project's own row) | 0.090 | 0.027 | 0.084 | pll_core's wiring, extracted core | met |
+| Supply sensitivity at 5 MHz, control riding VDDA (core_ripple) | at most 0.12 %/% (the project's own) | 0.104 | 0.097 | 0.106 | extracted core | met |
+| Pump mismatch, 3 sigma of 30 fixed-seed samples (cp_match) | within 8 % | -3.83 to 4.02 % | | | schematic | met |
+| Bias loop phase margin (bias_loop) | at least 45 deg | 76.9 | 87.7 | 76.2 | extracted core | met |
+| Start-up after power-up and reset release (bias_startup) | at most 1 us | 0.062 us | 0.085 us | 0.045 us | extracted core | met |
+| Model lock time against the transistors (model) | within 20 % | -17.72 % (2.0451 against 2.4854 us, both to 4.2 us) | | | model and whole circuit, same block runs | met |
 | Logic bench failures (logic_bench) | 0 | 0 | | | model and RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus | met |
 | Route violations (logic_flow) | 0 | 0 | | | stock flow, sky130hd | met |
 | Setup and hold slack, slow Liberty (logic_flow) | at least 0 | 0.199 and 0.304 ns | | | ss_100C_1v60, 5 % derate | met |
 | Setup and hold slack, fast Liberty (logic_flow) | at least 0 | 0.375 and 0.161 ns | | | ff_n40C_1v95, 5 % derate | met |
 | Period jitter, stretch (delay_noise) | at most 5 ps rms | 3.2 ps | 2.2 ps | 5.4 ps | estimate from .noise on the delay cell | stretch, missed at ff |
-| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.089 | 0.001 | 0.080 | extracted core | stretch, met |
+| Supply sensitivity, stretch (vco_supply) | within 0.1 %/% | 0.082 | 0.004 | 0.078 | extracted core | stretch, met |
 
-The ripple row is met at tt and ff and missed at ss, where it rose from 45.5 to 50.3 ps with the upper VBP clamp and the pump legs. The split below is from the circuit before them (make ripple_split, not run again). The deviation there is a 5 MHz sine with little reference-rate pattern. VDDA alone gives 34.7 ps and VDDD alone 14.5 ps (make ripple_split), and the ring inside the whole circuit moves about 0.12 %/% at 5 MHz at ss, against 0.078 for the drawn core on its own, because the idle pumps and C2 pull VBP off the buffer's own response to the supply. The pending list and the bench notes carry the analysis and the four attempts.
+The ripple row is met at tt and ff and missed at ss, at 49.7 ps from near lock (pll_ripple in CI) and 49.0 ps from a supply ramp and reset with the ripple from 5 us after release (`make ripple_ramp`, run ripple_ramp_ss_1v62_m40c of 2026-12-25, locked within 2.1 ppm). The two starts agree because the replica tap settles within about 0.5 us of the ramp. The deviation is a 5 MHz sine with little reference-rate pattern. On the circuit before the pump legs and the upper VBP clamp (make ripple_split, not run again) VDDA alone gave 34.7 ps and VDDD alone 14.5 ps at ss. The ring inside the whole circuit rejects 5 MHz worse than the drawn core on its own (0.097 %/% at ss), because the idle pumps and C2 pull VBP off the buffer's own response to the supply. The pending list and the bench notes carry the analysis and the four attempts.
 
-Loop figures from the model bench's block runs (`make model_loop`, model, runs px_CORNER of 2026-12-24): at Fref 25 MHz, B 12 the crossover is 0.040, 0.065 and 0.037 of the comparison frequency, the phase margin 53.8, 58.3 and 60.3 degrees, zeta 0.75, 1.11 and 0.92 and the loop lifts 5 MHz by 1.18, 1.34 and 1.17 at tt, ss and ff. The ss figure is over the loop's own target of 1.3 (pending list).
+Loop figures from the model bench's block runs (`make model_loop`, model, runs px_CORNER of 2026-12-24, on the circuit before the tap divider): at Fref 25 MHz, B 12 the crossover is 0.040, 0.065 and 0.037 of the comparison frequency, the phase margin 53.8, 58.3 and 60.3 degrees, zeta 0.75, 1.11 and 0.92 and the loop lifts 5 MHz by 1.18, 1.34 and 1.17 at tt, ss and ff. The ss figure is over the loop's own target of 1.3 (pending list).
 
 The damping holds over B because the proportional pump follows B. The divider logic switches its legs in quarters of the B = 12 current, from three quarters at B 4 to 6 up to seven at B 28 and above, the first step at or above sqrt(B / 12). Over all 78 legal settings zeta stays within 0.70 to 0.92 at tt, 1.03 to 1.39 at ss and 0.86 to 1.12 at ff, and the phase margin at or above 51.9 degrees (model). While the acquisition boost is on, the legs double the proportional pump as well.
 
-The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 340 MHz. On transistors from reset (`make legal_lock`, records in the bench notes, made before the last change of bias_gen's amplifier copy and clamp follower) the loop locks at Fref 10 MHz with B 34 in 5.41, 3.71 and 6.21 us at tt, ss and ff (125 comparison periods are 12.5 us there), and at Fref 50 MHz with B 4 and B 6 in 2.37 and 2.21 us at tt. At Fref 50 MHz it misses 125 comparison periods (2.5 us) with B 4 at ss (2.83 us) and with B 6 at ff (2.55 us), and B 4 at ff locks with an offset of -79 ps. The grid model at tt locks 76 of the 78 legal settings within 125 comparison periods (`make divider_sweep`), missing B 4 and B 5 at 50 MHz. These stay on the pending list.
+The legal region is REF and Fref / I from 10 to 50 MHz with the VCO from 200 to 340 MHz. On transistors from reset (`make legal_lock`, records in the bench notes, made before the last two changes of bias_gen, its amplifier copy and clamp follower and then the tap divider) the loop locks at Fref 10 MHz with B 34 in 5.41, 3.71 and 6.21 us at tt, ss and ff (125 comparison periods are 12.5 us there), and at Fref 50 MHz with B 4 and B 6 in 2.37 and 2.21 us at tt. At Fref 50 MHz it misses 125 comparison periods (2.5 us) with B 4 at ss (2.83 us) and with B 6 at ff (2.55 us), and B 4 at ff locks with an offset of -79 ps. The grid model at tt locks 76 of the 78 legal settings within 125 comparison periods (`make divider_sweep`), missing B 4 and B 5 at 50 MHz. These stay on the pending list.
 
-The static phase offset at a 10 MHz comparison frequency is -12.5, 20.6 and -22.9 ps at tt, ss and ff at Fref 10 MHz, B 34 (`make legal_lock`). The leakage into VCTRL at ff, 1.98 V, 125 C is 0.13 nA on the drawn block (vctrl_leak), which alone gives 1.8 ps at 10 MHz.
+The static phase offset at a 10 MHz comparison frequency is -12.5, 20.6 and -22.9 ps at tt, ss and ff at Fref 10 MHz, B 34 (`make legal_lock`). The leakage into VCTRL at ff, 1.98 V, 125 C is 0.12 nA on the drawn block (vctrl_leak, run T1_leak_ff of 2026-12-25), which alone gives 1.7 ps at 10 MHz.
 
 The drawn core has a configuration of its own (`signoff/pitro_core.toml`), with DRC clean, LVS matched, the ring's highest frequency and its 5 MHz supply rejection at every corner on the extraction. The drawn blocks measure 101.6 x 128.4 um (bias_gen, of which the tap divider's row takes about 20 um of height), 48.0 x 16.1 um (vco) and 12.0 x 12.7 um (one delay cell).
 
 ## Curves
 
-Made by `make plots` from the CI run's records and the model's ripple sweep.
+Made by `make plots` from the CI run's records and the model's ripple sweep. The ripple sweep's picture is from the parameter file of 2026-12-24 (bench notes) and was not drawn again.
 
 ![Lock transient](lock_transient.png)
 
-VCTRL from power-up at the three corners, from the CI run of 2026-12-24. Reset is released at 0.8 us, after the HOLD preset has brought VCTRL down from VDDA, and the boost holds the integrating pump at four times its current until seven clean comparison periods.
+VCTRL from power-up at the three corners, from the CI run of 2026-12-25. Reset is released at 0.8 us, after the HOLD preset has brought VCTRL down from VDDA, and the boost holds the integrating pump at four times its current until seven clean comparison periods.
 
 ![VCO frequency against VCTRL](vco_curve.png)
 
@@ -121,4 +123,4 @@ The drawn core: the bias generator and the ring of four delay cells.
 
 ## Figure of merit
 
-The figure of merit is 10 log10((sigma_t / 1 s)^2 x P / 1 mW). With the period jitter estimate of 3.22 ps rms at tt (delay_noise, a .noise estimate on one delay cell turned into period jitter) and the supply current of 1.00 mA at 1.8 V (pll_current, 1.81 mW), it is -227.3 dB. It is an estimate, because the jitter figure is.
+The figure of merit is 10 log10((sigma_t / 1 s)^2 x P / 1 mW). With the period jitter estimate of 3.22 ps rms at tt (delay_noise, a .noise estimate on one delay cell turned into period jitter) and the supply current of 1.03 mA at 1.8 V (pll_current, 1.85 mW), it is -227.2 dB. It is an estimate, because the jitter figure is.
