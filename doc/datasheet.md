@@ -14,7 +14,7 @@ PITRO is a clock-multiplying PLL hard macro in SKY130 for an industrial motor-co
 | CLKOUT | output | VDDD | Fout, 50 % duty cycle |
 | VDDA, VDDD, VSS | supply | | 1.62 to 1.98 V, one common ground |
 
-The divider pins are static. A change takes effect at the next terminal count of that divider, and the loop then relocks (the logic bench checks the exact edge counts around each change). The legal operating region is Fref / I from 10 to 50 MHz and Fref x B / I from 200 to 340 MHz.
+The divider pins are static. A change takes effect at the next terminal count of that divider, or one period later if it comes in the last VCO cycle before that terminal count (for O, the last VCO cycle of a half period). The loop then relocks (the logic bench checks the exact edge counts around each change). The legal operating region is Fref / I from 10 to 50 MHz and Fref x B / I from 200 to 340 MHz.
 
 | Example | REF | I | B | O | VCO | CLKOUT |
 |---|---|---|---|---|---|---|

@@ -67,7 +67,7 @@ We sample on the falling edge because in lock the ffb edge sits within tens of p
 
 A window of 5 or 9 edges reads as clean, because the count has two bits. That needs the VCO at five times its target, which only a stopped REF gives.
 
-A change on the divider pins takes effect at the next terminal count of that divider. The period in progress ends with the old value and every later period has the new one (checked for B = 63 to 33).
+A change on the divider pins takes effect at the next terminal count of that divider, or one period later if it comes in the last VCO cycle before that terminal count (for O, the last VCO cycle of a half period). The bench section below gives the reason and the checks (B = 63 to 33 among them).
 
 ## Proportional pump legs
 
