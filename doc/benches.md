@@ -25,6 +25,10 @@ Every row of the specification has a bench under `benches/`, a plain ngspice dec
 | vctrl_leak | bias_gen, vco, d2s, loop_cap and both pumps idle, DC at the VCTRL of 300 MHz with HOLD off; no row | vctrl_leak_na, pump_ua, spo_leak_25mhz_ps, spo_leak_10mhz_ps | deck |
 | tap_ac | bias_gen, vco and d2s with an AC source in series with VDDA and VCTRL held from VDDA, outside CI (`make tap_ac`) | tap_error_10hz_pct, tap_error_100khz_pct, tap_error_5mhz_pct | deck |
 
+## The supply step after a ramp
+
+ramp_supply runs its 300 MHz search and its ramp run in one deck, switching between them with `alterparam` and `reset`. The bench pump on VCTRL is a B source whose expression names its parameters bare (`drop`, `hold_from`). Written in braces there, they kept their first values after `alterparam`, and the first version of the deck searched at one drop seven times. The search holds VCTRL from the operating point at full supply, so the drop it finds is the settled core's, and the ramp run then shows whether the core after a ramp still runs near 300 MHz at that drop (299.6 MHz at every corner in the CI run of 2026-12-25).
+
 ## Benches that start near lock
 
 pll_ripple and pll_current start from the locked state instead of from reset, so that their windows open on a locked loop a few hundred nanoseconds into the run. `benches/near_lock.tcl` runs them. It writes each deck from the corner's header (`$SIGNOFF_HEADER`), the cells (`$SIGNOFF_NETLIST`) and the bench file, and stops with an error on any ngspice error or missing result.
